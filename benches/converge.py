@@ -1,0 +1,74 @@
+# ============================================================================
+# converge.py  micro-volt figures at the sign-off and a tenth tolerance
+# ============================================================================
+# Each bench runs twice per corner through the sign-off command, once with
+# the configuration's tolerances and once with reltol and vntol ten times
+# tighter. The figures must agree within 1 uV.
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff/moipong.toml"
+PLAN = {
+    "offset": (["tt", "ss_cold", "ss_hot", "ff_hot"], ["vos_a1_uv", "vos_a2_uv"]),
+    "droop": (["ff_hot"], ["droop_signed_uv"]),
+}
+AGREE_UV = 1.0
+SAMPLES = 2
+
+
+def tightened(text):
+    """The configuration with every tolerance in [spice] options ten times tighter."""
+    def tighter(match):
+        return f"{match[1]}={float(match[2]) / 10:g}"
+    options = re.search(r'(?m)^options\s*=\s*"([^"]*)"', text)
+    if not options or not re.search(r"reltol=", options[1]) or not re.search(r"vntol=", options[1]):
+        raise ValueError("the configuration sets no reltol and vntol in [spice] options")
+    changed = re.sub(r"(reltol|vntol|abstol)=([0-9.eE+-]+)", tighter, options[1])
+    return text.replace(options[0], f'options = "{changed}"')
+
+
+def figures(output, names):
+    found = {}
+    for name in names:
+        values = [float(value) for value in re.findall(rf"(?m)\b{name}\s*=\s*(\S+)", output)]
+        if not values:
+            raise ValueError(f"no {name} in the output")
+        found[name] = values
+    return found
+
+
+def simulate(config, bench, corner):
+    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--samples", str(SAMPLES)],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"signoff sim {bench} at {corner} failed:\n{done.stdout[-3000:]}{done.stderr[-2000:]}")
+    return done.stdout
+
+
+def main():
+    tight = ROOT / "build/converge/moipong.toml"
+    tight.parent.mkdir(parents=True, exist_ok=True)
+    tight.write_text(tightened(CONFIG.read_text()))
+    rows, worst = [], 0.0
+    for bench, (corners, names) in PLAN.items():
+        for corner in corners:
+            normal = figures(simulate(CONFIG, bench, corner), names)
+            fine = figures(simulate(tight, bench, corner), names)
+            for name in names:
+                if len(normal[name]) != len(fine[name]):
+                    raise ValueError(f"{bench} {name} at {corner}: {len(normal[name])} and {len(fine[name])} values")
+                for k, (a, b) in enumerate(zip(normal[name], fine[name])):
+                    worst = max(worst, abs(a - b))
+                    rows.append(f"{bench:8s} {corner:8s} {name:16s} sample {k + 1}  {a:10.3f}  {b:10.3f}  {abs(a - b):8.3f}")
+    print("bench    corner   figure           sample   signoff uV  tenth uV   diff uV")
+    print("\n".join(rows))
+    print(f"worst difference = {worst:.3f} uV (limit {AGREE_UV} uV)")
+    return 0 if worst <= AGREE_UV else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+# ============================================================================
+# startup_post.py  settling and first-hold times from the startup run
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BAND       = 0.01
+SETTLED    = ["bias_a1", "bias_a2", "vcmc", "cm_out", "cm_core", "cm_a1", "cm_a2"]
+THRESHOLD  = 0.9
+TAIL       = 0.9
+
+
+def read(path):
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def settle_time(time, values, band=BAND):
+    """Last time the trace lies outside the band around its final value."""
+    final = values[-1]
+    outside = np.nonzero(np.abs(values - final) > band * abs(final))[0]
+    if final == 0:
+        raise ValueError("final value is zero, so a relative band means nothing")
+    if not len(outside):
+        return time[0]
+    settled = time[outside[-1] + 1]
+    if settled > time[0] + TAIL * (time[-1] - time[0]):
+        raise ValueError("trace settles only in the last tenth of the run, so its final value is not known")
+    return settled
+
+
+def first_fall(time, values, threshold=THRESHOLD, after=0.0):
+    """First falling crossing after a time, between samples."""
+    high = values > threshold
+    for k in range(1, len(time)):
+        if time[k] > after and high[k - 1] and not high[k]:
+            share = (values[k - 1] - threshold) / (values[k - 1] - values[k])
+            return time[k - 1] + share * (time[k] - time[k - 1])
+    raise ValueError("no falling edge")
+
+
+def figures(table):
+    time = table["time"]
+    found = {f"settle_{name}_us": settle_time(time, table[name]) * 1e6 for name in SETTLED}
+    found["settle_us"] = max(found.values())
+    found["first_hold_a2_us"] = first_fall(time, table["v(az2)"]) * 1e6
+    found["first_hold_a1_us"] = first_fall(time, table["v(az1)"]) * 1e6
+    found["first_hold_us"] = max(found["first_hold_a1_us"], found["first_hold_a2_us"])
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        found = figures(read(folder / "startup.txt"))
+    except (OSError, ValueError, KeyError) as error:
+        print(f"Error: startup data unusable: {error}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

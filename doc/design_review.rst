@@ -1,0 +1,69 @@
+=======================================
+moipong design review
+=======================================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any design work by readers who had only the
+requirements and the plan. Each finding below was shown with a failing case
+and fixed in the plan. The last column names the run or test that covers it
+in this project, and says plainly where that run is not built yet.
+
+The findings of the first review are listed below.
+
+====  ==========================================================  ========  ==================================================  =====================================================
+No.   Failing case                                                Severity  Fix                                                 Covered by
+====  ==========================================================  ========  ==================================================  =====================================================
+R1    Plain PMOS input pairs need 1.1 V of gate drive at          serious   Input pairs in pfet_01v8_lvt, input common mode     loops bench prints the saturation margin of every
+      ss_cold, which leaves no tail headroom at 1.71 V.                     0.5 V.                                              device; every row runs at ss_cold
+R2    Switches on nodes near 0.9 V sit in the transmission-gate   serious   Every switched node at or below 0.6 V at ss_cold,   loops bench prints ron_in_ohm and ron_fb_ohm;
+      dead band and reach hundreds of kilohms.                              weak-inversion output NMOS, NMOS sized alone for    stability_autozero row
+                                                                            on-resistance.
+R3    Zero-delay kit delay cells in simulation move all six       serious   Tap-cell simulation model with the fast-corner      tests/test_sequencer.py checks order and minimum gap
+      phases at once, so no bench sees the real edge order.                 minimum delay; flow keeps the cells.                on every boundary kind
+R4    Reset puts an unzeroed half online, a held mode can hold    serious   p changes only when the line has settled, a flag    tests/test_sequencer.py checks held-mode entry after
+      a raw offset, and a runt can close az on a floating output.           per half records a full auto-zero, held modes       a full auto-zero and the absence of runts
+                                                                            start only after one.
+R5    An offset injected at the amplifier input is nulled by      serious   Inject in series with one half's online input in a  tester_readback row; the tester procedure is not
+      whichever half is online, so swapped halves pass.                     copy of the core netlist.                           built yet and stands in signoff/pending
+R6    At a 1/10 auxiliary ratio the held correction over A_v1     serious   W*L of at least 100 um^2 per main device,           offset_a1 and offset_a2 rows; loops bench prints
+      gives 56 to 160 uV of residual offset.                                gm_aux/gm_main about 1/5, A_v1 at least 66 dB.      av1_db
+R7    Droop arithmetic was off five times, and unequal hold-node  serious   10 pF per hold node, identical diffusion on both    droop row (8 samples at ff_hot); junction areas are
+      diffusion makes differential leakage.                                 hold nodes, junction areas on every device.         enforced by tests/test_sizing.py
+R8    Sampled auto-zero noise on C_H, invisible to .noise, gives  serious   (gm_aux/gm_main)/C_H lowered 2.5 times; the model   low_frequency_noise row; the model is not built yet
+      1.4 uV rms from 0.5 Hz to 100 Hz.                                     carries the term.
+R9    CI did not fit: a switching droop run costs 23 minutes.     serious   Offset run of about 40 us from the operating        CPU time of each bench in the README
+                                                                            point, static droop hold, convergence as a make
+                                                                            target.
+R10   Start-up cannot include the first hold of each half.        minor     settle_us covers bias and CM loops, first_hold_us   startup row; first_hold_us printed by the startup
+                                                                            is reported apart.                                  bench
+R11   UGF margin at ss_hot was about 6 %.                         minor     gm_main about 110 uS per side at tt.                unity_gain_frequency row
+R12   The incoming half's held level kicks the Miller node at     minor     Offset read over the settled end of each online     offset rows
+      each hand-over.                                                       window.
+R13   Budget arithmetic errors in gain error and supply current.  minor     Budget table corrected.                             gain_error and supply_current rows
+====  ==========================================================  ========  ==================================================  =====================================================
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan raised the cases below. Each was checked
+against the built circuit and benches where they exist. The outcome column
+says whether the case held for the plan and what covers it now.
+
+====  ==========================================================  ==================================================  =====================================================
+No.   Case                                                        Outcome                                             Covered by
+====  ==========================================================  ==================================================  =====================================================
+C1    Error figures with only an upper limit let a negative       Held for the plan. gain_error_pct is the largest    tests/test_measurements.py feeds a gain 3 % low and
+      error pass.                                                 magnitude over the whole-period gain and each       unequal halves in both orders; droop_uv is printed
+                                                                  half's gain. droop_uv is a magnitude. The model     as a magnitude beside its signed value
+                                                                  and tester figures carry the same rule in
+                                                                  signoff/pending until they are built.
+C2    The datasheet range of 0.40 V to 0.70 V input common mode   Held for the plan. S_in and S_sh are sized for      loops bench at vcm 0.40 V and 0.70 V, see the
+      is never simulated.                                         0.70 V and the tails are plain long-L sources.      datasheet section on the input range
+C3    Plain PMOS sensing pairs leave both CM loops without        Held for the plan. Both CM sensing pairs are        saturation margins of the CM devices in the loops
+      headroom.                                                   pfet_01v8_lvt.                                      bench at ss_cold
+C4    Static benches solve the operating point with the online    Held for the plan. The static benches solve the     benches/whole.py; loops bench prints the auxiliary
+      half's hold nodes floating.                                 auto-zero state first and hold the online half's    tail current of each half
+                                                                  nodes there through 1 Tohm.
+====  ==========================================================  ==================================================  =====================================================

@@ -1,0 +1,59 @@
+* ============================================================================
+* core.spice  ping-pong transconductor pair with switches and hold
+* ============================================================================
+
+.include transconductor.spice
+.include switches.spice
+
+.subckt core vdd vss sum_p sum_n cp cn vcmc ibias1 ibias2 on1 sh1 az1 on2 sh2 az2
+
+* ----------------------------------------------------------------------------
+* transconductors
+* ----------------------------------------------------------------------------
+* The p-side main gates of both halves sit on sum_p, so only gnK is switched.
+xa1  vdd vss sum_p gn1 hp1 hn1 yp1 yn1 vcmc ibias1  transconductor
+xa2  vdd vss sum_p gn2 hp2 hn2 yp2 yn2 vcmc ibias2  transconductor
+
+* ----------------------------------------------------------------------------
+* switch network
+* ----------------------------------------------------------------------------
+xsw  vdd vss sum_p sum_n cp cn gn1 yp1 yn1 hp1 hn1 gn2 yp2 yn2 hp2 hn2
++    on1 sh1 az1 on2 sh2 az2  switches
+
+* ----------------------------------------------------------------------------
+* hold capacitors, 4 x 2.5 pF per node
+* ----------------------------------------------------------------------------
+* Top plate on the hold node, bottom plate on vss, so the node sees no
+* substrate capacitance of its own and both nodes of a half stay alike.
+* half 1
+xchp1_1  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchp1_2  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchp1_3  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchp1_4  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchn1_1  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchn1_2  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchn1_3  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchn1_4  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+
+* half 2
+xchp2_1  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchp2_2  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchp2_3  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchp2_4  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchn2_1  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchn2_2  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchn2_3  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchn2_4  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+
+* ----------------------------------------------------------------------------
+* estimated wire loads
+* ----------------------------------------------------------------------------
+* The layout will drop these once the core is extracted.
+cwire_cp    cp     vss  60f     $ both halves to the output stage
+cwire_cn    cn     vss  60f
+cwire_sp    sum_p  vss  40f     $ four main gates and S_sh
+cwire_sn    sum_n  vss  40f
+cwire_gn1   gn1    vss  15f
+cwire_gn2   gn2    vss  15f
+
+.ends core

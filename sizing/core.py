@@ -1,0 +1,43 @@
+# ============================================================================
+# core.py  hold capacitor sizing of the auto-zero core
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gmid import snap  # noqa: E402
+
+NETLIST = "ip/core.spice"
+
+# ----------------------------------------------------------------------------
+# Budget
+# ----------------------------------------------------------------------------
+# 10 pF per hold node keeps droop under budget with 0.5 pA of differential
+# leakage, and the sampled noise (gm_aux/gm_main)/C_H inside the stretch row.
+# Each hold capacitor is four square units, so the layout can interleave them.
+
+HOLD_F       = 10e-12
+UNITS        = 4
+MIM_F_UM2    = 2e-15     # cap_mim_m3_1 area capacitance
+MIM_GROW_UM  = 0.15      # drawn-to-effective size
+
+
+def unit_side(farads=HOLD_F / UNITS):
+    return snap(math.sqrt(farads / MIM_F_UM2) - MIM_GROW_UM, 0.05)
+
+
+def sizes():
+    side = unit_side()
+    found = {}
+    for half in (1, 2):
+        for node in ("hp", "hn"):
+            for k in range(1, UNITS + 1):
+                found[f"xc{node}{half}_{k}"] = {"w": side, "l": side, "reason": f"hold unit {k} of {UNITS}"}
+    return found
+
+
+if __name__ == "__main__":
+    for name, size in sizes().items():
+        print(f"{name:12s} w={size['w']:<8g} l={size['l']:<8g} {size['reason']}")

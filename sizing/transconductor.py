@@ -1,0 +1,168 @@
+# ============================================================================
+# transconductor.py  sizes of the folded-cascode transconductor half
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from gmid import Table, junction, snap  # noqa: E402
+
+NETLIST = "ip/transconductor.spice"
+
+# ----------------------------------------------------------------------------
+# Budgets
+# ----------------------------------------------------------------------------
+# Every current that must ratio exactly is a whole number of identical units,
+# because kit devices of unequal width carry unequal current densities.
+
+I_REFERENCE      = 10e-6     # A, pulled out of port ibias by the bias block
+REFERENCE_UNITS  = 6         # unit current 1.67 uA
+MAIN_UNITS       = 5         # per side, auxiliary pair takes 1
+CASCODE_UNITS    = 1         # per side, output branch
+STEER_UNITS      = 2         # per side, folding sink units steered by the CM loop
+
+GM_ID_MAIN       = 15.0      # 1/V, gm about 130 uS per side
+L_MAIN           = 2         # um, W*L of a main device about 200 um^2
+
+# PMOS current sources share the reference gate
+GM_ID_SOURCE     = 10.0      # vdsat about 0.17 V, tail headroom at ss_cold
+L_SOURCE         = 4
+
+# NMOS folding sink units, each over its own degeneration resistor
+GM_ID_SINK       = 18.0      # small vdsat, so the sink keeps its gds low at ff_hot
+L_SINK           = 4
+V_DEGENERATION   = 0.12      # V across each resistor, gm*R about 2.6
+
+# cascodes
+GM_ID_NCASCODE   = 18.0      # weak inversion, small vdsat above the sink
+L_NCASCODE       = 4
+GM_ID_PCASCODE   = 12.0      # its vsg alone sets the top-source vds
+L_PCASCODE       = 1
+
+# vcn diode, level tuned by simulation at tt
+I_NCASCODE_BIAS  = 1.0e-6    # A
+V_FOLD           = 0.255     # V, folding node level set through vcn
+L_NCASCODE_BIAS  = 8
+
+# res_high_po, nominal kit model
+W_RESISTOR       = 0.35      # um
+SHEET_BODY       = 325.0     # ohm per square
+SHEET_HEAD       = 345.8     # ohm, both contact heads over (w + 0.156 um)
+
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+def unit_current():
+    return I_REFERENCE / REFERENCE_UNITS
+
+
+def sink_units():
+    """Folding sink units per side: main, auxiliary and output branch."""
+    return MAIN_UNITS + 1 + CASCODE_UNITS
+
+
+def source_width():
+    return Table("pfet_01v8", L_SOURCE).width(unit_current(), GM_ID_SOURCE)
+
+
+def sink_width():
+    return Table("nfet_01v8", L_SINK).width(unit_current(), GM_ID_SINK)
+
+
+def ncascode_width(current=None):
+    current = CASCODE_UNITS * unit_current() if current is None else current
+    return Table("nfet_01v8", L_NCASCODE).width(current, GM_ID_NCASCODE)
+
+
+def resistor_length(resistance, width=W_RESISTOR):
+    """Body length of a res_high_po for a resistance, heads included."""
+    effective = width - 0.001 - 0.0672 * max(0.69 - width, 0)
+    head = SHEET_HEAD / (effective + 0.1558)
+    return snap((resistance - head) * effective / SHEET_BODY - 0.247)
+
+
+def degeneration_length():
+    return resistor_length(V_DEGENERATION / unit_current())
+
+
+def units(name, count, device, w, l, reason):
+    """Identical devices repeated as separate instances, numbered from 1."""
+    if count == 1:
+        return [(name, device, w, l, reason)]
+    return [(f"{name}_{index}", device, w, l, reason) for index in range(1, count + 1)]
+
+
+def _table():
+    """Rows of (instance, device, w, l, reason) for every kit device."""
+    unit = unit_current()
+    lvt = Table("pfet_01v8_lvt", L_MAIN)
+    ncascode = Table("nfet_01v8", L_NCASCODE)
+    ncascode_bias = Table("nfet_01v8", L_NCASCODE_BIAS)
+    source = Table("pfet_01v8", L_SOURCE)
+
+    w_input = lvt.width(unit, GM_ID_MAIN)
+    w_source = source_width()
+    w_sink = sink_width()
+    w_ncascode = ncascode_width()
+    w_pcascode = Table("pfet_01v8", L_PCASCODE).width(CASCODE_UNITS * unit, GM_ID_PCASCODE)
+    w_copy_ncascode = source.width(I_NCASCODE_BIAS, GM_ID_SOURCE)
+    l_resistor = degeneration_length()
+
+    # vcn diode runs in strong inversion, one V_FOLD above the cascode's vgs
+    vgs_ncascode = ncascode.at_gm_id(GM_ID_NCASCODE)["vgs"]
+    w_ncascode_bias = snap(I_NCASCODE_BIAS / ncascode_bias.at_vgs(vgs_ncascode + V_FOLD)["id_w"])
+
+    fixed = sink_units() - STEER_UNITS
+    rows = []
+    rows += units("xreference", REFERENCE_UNITS, "pfet_01v8", w_source, L_SOURCE, "reference diode unit")
+    rows += units("xtail", 2 * MAIN_UNITS, "pfet_01v8", w_source, L_SOURCE, "main tail unit")
+    rows += units("xtail_auxiliary", 2, "pfet_01v8", w_source, L_SOURCE, "auxiliary tail unit")
+    rows += units("xinput_p", MAIN_UNITS, "pfet_01v8_lvt", w_input, L_MAIN, "main device unit, gm/ID 15")
+    rows += units("xinput_n", MAIN_UNITS, "pfet_01v8_lvt", w_input, L_MAIN, "main device unit, gm/ID 15")
+    rows += [("xauxiliary_p", "pfet_01v8_lvt", w_input, L_MAIN, "one main unit, gm ratio 1/5"),
+             ("xauxiliary_n", "pfet_01v8_lvt", w_input, L_MAIN, "one main unit, gm ratio 1/5")]
+    for side in "pn":
+        for index in range(1, fixed + 1):
+            rows += [(f"xsink_{side}_{index}", "nfet_01v8", w_sink, L_SINK, "fixed sink unit, gm/ID 22"),
+                     (f"xdegeneration_{side}_{index}", "res_high_po", W_RESISTOR, l_resistor,
+                      "V_DEGENERATION at one unit")]
+    rows += [
+        ("xcascode_np",           "nfet_01v8",   w_ncascode,      L_NCASCODE,      "NMOS cascode, gm/ID 18"),
+        ("xcascode_nn",           "nfet_01v8",   w_ncascode,      L_NCASCODE,      "NMOS cascode, gm/ID 18"),
+    ]
+    rows += units("xsource_p", CASCODE_UNITS, "pfet_01v8", w_source, L_SOURCE, "top source unit")
+    rows += units("xsource_n", CASCODE_UNITS, "pfet_01v8", w_source, L_SOURCE, "top source unit")
+    rows += [
+        ("xcascode_pp",           "pfet_01v8",   w_pcascode,      L_PCASCODE,      "PMOS cascode, gm/ID 12"),
+        ("xcascode_pn",           "pfet_01v8",   w_pcascode,      L_PCASCODE,      "PMOS cascode, gm/ID 12"),
+        ("xcopy_sink",            "pfet_01v8",   w_source,        L_SOURCE,        "feeds sink replica, one unit"),
+        ("xreplica_cascode",      "nfet_01v8",   ncascode_width(unit), L_NCASCODE, "cascode density at one unit"),
+        ("xreplica_sink",         "nfet_01v8",   w_sink,          L_SINK,          "copy of sink unit"),
+        ("xdegeneration_replica", "res_high_po", W_RESISTOR,      l_resistor,      "copy of sink unit"),
+        ("xcopy_ncascode",        "pfet_01v8",   w_copy_ncascode, L_SOURCE,        "feeds vcn diode"),
+        ("xdiode_ncascode",       "nfet_01v8",   w_ncascode_bias, L_NCASCODE_BIAS, "vgs one V_FOLD above cascode"),
+    ]
+    return rows
+
+
+def sizes():
+    return {name: {"w": w, "l": l} for name, _, w, l, _ in _table()}
+
+
+def netlist_fields(name):
+    """w, l and, for a MOSFET, junction fields as they appear in the netlist."""
+    device = {row[0]: row[1] for row in _table()}[name]
+    size = sizes()[name]
+    if device == "res_high_po":
+        return {"w": size["w"], "l": size["l"]}
+    return {"w": size["w"], "l": size["l"], **junction(size["w"])}
+
+
+if __name__ == "__main__":
+    print(f"{'instance':<22} {'device':<14} {'w':>7} {'l':>6}  reason")
+    for name, device, w, l, reason in _table():
+        print(f"{name:<22} {device:<14} {w:>7.2f} {l:>6.2f}  {reason}")

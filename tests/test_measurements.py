@@ -1,0 +1,171 @@
+# ============================================================================
+# test_measurements.py  bench arithmetic on signals with known answers
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import noise             # noqa: E402
+import pingpong_post     # noqa: E402
+import startup_post      # noqa: E402
+import whole             # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Loop crossover and phase margin
+# ----------------------------------------------------------------------------
+
+
+def two_pole(gain, first, second):
+    frequency = np.logspace(0, 9, 721)
+    s = 1j * frequency
+    return frequency, gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_known_loop():
+    frequency, loop = two_pole(1e4, 100.0, 2e6)
+    crossing, margin = whole.crossover(frequency, loop)
+    # with f >> f1, unity loop gain gives fc^2 = 2e12 (sqrt(2) - 1)
+    exact_fc = math.sqrt(2e12 * (math.sqrt(2) - 1))
+    exact = 180 - math.degrees(math.atan(exact_fc / 100.0) + math.atan(exact_fc / 2e6))
+    assert crossing == pytest.approx(exact_fc, rel=0.01)
+    assert margin == pytest.approx(exact, abs=0.5)
+
+
+def test_phase_margin_halves_when_second_pole_moves():
+    frequency, wide = two_pole(1e4, 100.0, 1e8)
+    _, narrow_loop = two_pole(1e4, 100.0, 1e6)
+    _, margin_wide = whole.crossover(frequency, wide)
+    _, margin_narrow = whole.crossover(frequency, narrow_loop)
+    assert margin_wide > 85
+    assert margin_narrow < 60
+
+
+def test_positive_feedback_refused():
+    frequency, loop = two_pole(1e4, 100.0, 2e6)
+    with pytest.raises(whole.BenchError):
+        whole.crossover(frequency, -loop)
+
+
+def test_loop_without_crossover_refused():
+    frequency, loop = two_pole(0.5, 100.0, 2e6)
+    with pytest.raises(whole.BenchError):
+        whole.crossover(frequency, loop)
+
+
+def test_unity_frequency():
+    frequency, gain = two_pole(1e5, 30.0, 1e9)
+    assert whole.unity(frequency, gain) == pytest.approx(3e6, rel=0.02)
+
+
+def test_complex_data_garbled(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("1 2 3\n")
+    with pytest.raises((whole.BenchError, ValueError)):
+        whole.read_complex(path)
+
+
+# ----------------------------------------------------------------------------
+# Noise split
+# ----------------------------------------------------------------------------
+
+
+def test_noise_totals_and_split():
+    names = ["inoise_spectrum", "onoise_spectrum", "onoise_r.xdut.xfb.xrin_p.rbody", "onoise_r.xdut.xfb.xrin_p.rbody_thermal",
+             "onoise_m.xdut.xcore.xa1.xinput_p.msky130_fd_pr__pfet_01v8_lvt",
+             "onoise_m.xdut.xcore.xa1.xinput_p.msky130_fd_pr__pfet_01v8_lvt_id", "onoise_rsp"]
+    values = [1.0, 20.0, 300e-9, 300e-9, 400e-9, 390e-9, 999e-9]
+    devices = noise.totals(names, values)
+    assert set(devices) == {"r.xdut.xfb.xrin_p.rbody", "m.xdut.xcore.xa1.xinput_p.msky130_fd_pr__pfet_01v8_lvt", "rsp"}
+    amplifier, feedback = noise.split(devices, output=20.0, inputs=1.0)
+    assert amplifier == pytest.approx(400e-9 / 20)
+    assert feedback == pytest.approx(300e-9 / 20)
+
+
+def test_noise_split_needs_both_parts():
+    with pytest.raises(whole.BenchError):
+        noise.split({"m.xdut.xcore.m1": 1e-8}, output=1.0, inputs=1.0)
+
+
+# ----------------------------------------------------------------------------
+# Ping-pong gain and gain error
+# ----------------------------------------------------------------------------
+
+
+def averages(gain=19.9, half_x=19.9, half_y=19.9, ratio=20.0):
+    step = 1e-3
+    arm = step / 2
+    # sum_p - srcp falls by the step while outn - sum_p falls by ratio times it
+    return {"od_plus": gain * step / 2, "od_minus": -gain * step / 2, "id_plus": step / 2, "id_minus": -step / 2,
+            "fp_plus": -ratio * arm, "fp_minus": ratio * arm, "ap_plus": -arm, "ap_minus": arm,
+            "fn_plus": ratio * arm, "fn_minus": -ratio * arm, "an_plus": arm, "an_minus": -arm,
+            "hx_plus": half_x * step / 2, "hx_minus": -half_x * step / 2, "hy_plus": half_y * step / 2, "hy_minus": -half_y * step / 2}
+
+
+def test_gain_and_ratio_known():
+    found = pingpong_post.figures(averages(gain=19.9))
+    assert found["gain_vv"] == pytest.approx(19.9)
+    assert found["ratio_vv"] == pytest.approx(20.0)
+    assert found["gain_error_pct"] == pytest.approx(0.5)
+    assert found["gain_error_signed_pct"] == pytest.approx(-0.5)
+
+
+def test_low_gain_is_an_error_magnitude():
+    found = pingpong_post.figures(averages(gain=19.4, half_x=19.4, half_y=19.4))
+    assert found["gain_error_pct"] == pytest.approx(3.0)
+
+
+def test_worst_half_either_order():
+    one = pingpong_post.figures(averages(half_x=19.0, half_y=19.9))
+    two = pingpong_post.figures(averages(half_x=19.9, half_y=19.0))
+    assert one["gain_error_pct"] == pytest.approx(5.0)
+    assert two["gain_error_pct"] == pytest.approx(5.0)
+
+
+def test_pingpong_log_garbled():
+    with pytest.raises(ValueError):
+        pingpong_post.read("od_plus = 1\nod_minus = oops\n")
+
+
+# ----------------------------------------------------------------------------
+# Start-up settling and first hold
+# ----------------------------------------------------------------------------
+
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 100e-6, 10001)
+    values = 1.0 - np.exp(-time / 5e-6)
+    # within 1 % after 5 us * ln(100)
+    assert startup_post.settle_time(time, values) == pytest.approx(5e-6 * math.log(100), rel=0.01)
+
+
+def test_settle_time_late_kick():
+    time = np.linspace(0, 100e-6, 10001)
+    values = np.ones_like(time)
+    values[(time > 40e-6) & (time < 41e-6)] = 1.5
+    assert startup_post.settle_time(time, values) == pytest.approx(41e-6, abs=0.02e-6)
+
+
+def test_unsettled_trace_refused():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        startup_post.settle_time(time, np.linspace(0, 1, 11) + np.where(time == 1, 5, 0))
+
+
+def test_first_fall_ignores_rise():
+    time = np.linspace(0, 10, 101)
+    values = np.where((time > 2) & (time < 6), 1.8, 0.0)
+    assert startup_post.first_fall(time, values) == pytest.approx(6.0, abs=0.1)
+
+
+def test_startup_file_garbled(tmp_path):
+    path = tmp_path / "startup.txt"
+    path.write_text("time vcmc\n0 0.5\n")
+    with pytest.raises(ValueError):
+        startup_post.read(path)
