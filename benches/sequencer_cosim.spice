@@ -50,5 +50,9 @@ ronline online_s online  {rout}
 * run defines its own copy of this model ahead of the include, because
 * ngspice keeps the first definition of a model name. ngspice also lowers
 * the case of this path, so the project's root must be in lower case.
-.model sequencer_logic d_cosim simulation="ivlng" delay=1p
+* Every output leaves 1 ns after Icarus makes it, so the gaps between the
+* phases stay exact. With a 1 ps delay d_cosim cut the analog step 0.3 ps
+* past each output, ngspice rejected that step and went back past Icarus's
+* time, and the shim reported a time reversal, which voids the run.
+.model sequencer_logic d_cosim simulation="ivlng" delay=1n
 +      sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp"]

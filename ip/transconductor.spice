@@ -2,6 +2,8 @@
 * transconductor.spice  folded-cascode transconductor with auxiliary pair
 * ============================================================================
 
+.include cm_folded.spice
+
 .subckt transconductor vdd vss gp gn hp hn yp yn vcmc ibias
 
 * ----------------------------------------------------------------------------

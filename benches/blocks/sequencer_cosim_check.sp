@@ -8,7 +8,7 @@ sequencer co-simulation switch order around two boundaries
 
 * Plain runs name the image by a path from the root. This copy comes ahead
 * of the include, and ngspice keeps the first definition of a model name.
-.model sequencer_logic d_cosim simulation="ivlng" delay=1p
+.model sequencer_logic d_cosim simulation="ivlng" delay=1n
 +      sim_args=["build/cosim/sequencer_cosim.vvp"]
 
 .include benches/sequencer_cosim.spice
