@@ -7,6 +7,11 @@ moipong input offset of each half after one auto-zero and hold
 * A2 goes online at the first boundary and A1 at the second, each after one
 * full auto-zero. Offsets are read over the settled end of each window and
 * referred to the input by the noise gain, 1 + Rf / (Rin + 1 kohm) = 21.
+*
+* The reset synchroniser needs two rising clock edges after release, and the
+* first boundary comes one edge later. Those four edges run 0.25 us apart,
+* as a tester may clock the part out of reset, so the run lasts about 36 us
+* instead of three half-periods more.
 
 .include ip/moipong.spice
 .include benches/sequencer_cosim.spice
@@ -14,8 +19,9 @@ moipong input offset of each half after one auto-zero and hold
 .param vdd    = 1.8
 .param vcm    = 0.5
 .param thalf  = {0.5 / 30k}
-.param tedge  = 2u
-.param tstop  = {tedge + 2 * thalf + 0.5u}
+.param tfast  = 0.25u
+.param tedge  = {0.5u + 3 * tfast}
+.param tstop  = {tedge + 2 * thalf - 0.2u}
 .param window = 6u
 .param noise_gain = 21
 
@@ -40,9 +46,16 @@ rsn    src   inn    1k
 * ----------------------------------------------------------------------------
 * clock, reset and mode
 * ----------------------------------------------------------------------------
-vclk   clks  vss    pulse(0 {vdd} {tedge} 5n 5n {thalf - 5n} {2 * thalf})
+* fast edges at 0.5, 0.75 and 1.0 us, first boundary at tedge, then 30 kHz
+vclk   clks  vss    pwl(0 0
++                       {0.5u} 0  {0.5u + 5n} {vdd}
++                       {0.5u + tfast} {vdd}  {0.5u + tfast + 5n} 0
++                       {0.5u + 2 * tfast} 0  {0.5u + 2 * tfast + 5n} {vdd}
++                       {tedge} {vdd}  {tedge + 5n} 0
++                       {tedge + thalf} 0  {tedge + thalf + 5n} {vdd}
++                       {tedge + 2 * thalf} {vdd}  {tedge + 2 * thalf + 5n} 0)
 rclk   clks  clk    50
-vrst   rsts  vss    pwl(0 0 0.3u 0 0.305u {vdd})
+vrst   rsts  vss    pwl(0 0 0.2u 0 0.205u {vdd})
 rrst   rsts  rst_n  50
 vmode  mode  vss    0
 
