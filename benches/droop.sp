@@ -5,7 +5,9 @@ moipong hold droop of A1 held online for 1 ms
 * ============================================================================
 * Mode 01 is set from reset. A1 is first auto-zeroed through one normal
 * cycle, then held online with A2 auto-zeroing statically, so nothing
-* switches for the millisecond and the time step can grow.
+* switches for the millisecond and the time step can grow. As in the offset
+* bench, four clock edges 0.25 us apart take the sequencer out of reset, and
+* the clock then runs at 30 kHz.
 
 .include ip/moipong.spice
 .include benches/sequencer_cosim.spice
@@ -13,11 +15,12 @@ moipong hold droop of A1 held online for 1 ms
 .param vdd    = 1.8
 .param vcm    = 0.5
 .param thalf  = {0.5 / 30k}
-.param tedge  = 2u
+.param tfast  = 0.25u
+.param tedge  = {0.5u + 3 * tfast}
 .param thold  = 1m
 .param window = 6u
 .param noise_gain = 21
-.param tstop  = {tedge + 2 * thalf + thold + 20u}
+.param tstop  = {tedge + thalf + thold + 20u}
 
 * control-language copies
 .csparam thalf      = {thalf}
@@ -41,9 +44,15 @@ rsn    src   inn    1k
 * ----------------------------------------------------------------------------
 * clock, reset and mode 01 (A1 held online)
 * ----------------------------------------------------------------------------
-vclk   clks  vss    pulse(0 {vdd} {tedge} 5n 5n {thalf - 5n} {2 * thalf})
+* fast edges up to the first boundary at tedge, then 30 kHz in series
+vfast  clks  clkm   pwl(0 0
++                       {0.5u} 0  {0.5u + 5n} {vdd}
++                       {0.5u + tfast} {vdd}  {0.5u + tfast + 5n} 0
++                       {0.5u + 2 * tfast} 0  {0.5u + 2 * tfast + 5n} {vdd}
++                       {tedge} {vdd}  {tedge + 5n} 0)
+vclk   clkm  vss    pulse(0 {vdd} {tedge + thalf} 5n 5n {thalf - 5n} {2 * thalf})
 rclk   clks  clk    50
-vrst   rsts  vss    pwl(0 0 0.3u 0 0.305u {vdd})
+vrst   rsts  vss    pwl(0 0 0.2u 0 0.205u {vdd})
 rrst   rsts  rst_n  50
 vmode0 mode0 vss    {vdd}
 vmode1 mode1 vss    0
