@@ -52,6 +52,28 @@ def subcircuit(text, name):
     return match[0]
 
 
+def probed_cm_folded(cells):
+    """A copy of cm_folded whose steering gates are fed through a series probe."""
+    block = subcircuit(cells, "cm_folded")
+    block = block.replace(".subckt cm_folded", ".subckt cm_folded_probed", 1).replace(".ends cm_folded", ".ends cm_folded_probed")
+    block, count = re.subn(r"(?im)^(xsteer_\S+\s+\S+\s+)control\b", r"\1control_gate", block)
+    if count == 0:
+        raise BenchError("cm_folded: no steering device with its gate on control")
+    probe = "vcm_gm control_gate control dc 0\niinj_gm 0 control_gate dc 0 ac 0\n"
+    return block.replace(".ends cm_folded_probed", probe + ".ends cm_folded_probed")
+
+
+def probed_transconductor(cells):
+    """A copy of transconductor that uses the probed CM loop."""
+    block = subcircuit(cells, "transconductor")
+    block = block.replace(".subckt transconductor", ".subckt transconductor_probed", 1)
+    block = block.replace(".ends transconductor", ".ends transconductor_probed")
+    block, count = re.subn(r"(?im)^(xcm\s.*\s)cm_folded\s*$", r"\1cm_folded_probed", block)
+    if count != 1:
+        raise BenchError("transconductor: the cm_folded instance xcm not found once")
+    return probed_cm_folded(cells) + "\n" + block
+
+
 def probed_core(cells):
     """A copy of core whose auxiliary gates are fed through series probes."""
     core = subcircuit(cells, "core")
@@ -64,15 +86,18 @@ def probed_core(cells):
         match = re.match(r"(?i)^(xa([12]))\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(hp\d)\s+(hn\d)\s+(.*)$", line)
         if match:
             half = match[2]
-            lines.append(f"{match[1]} {match[3]} {match[4]} {match[5]} {match[6]} hp{half}_gate hn{half}_gate {match[9]}")
+            rest = re.sub(r"(?i)\btransconductor\s*$", "transconductor_probed", match[9])
+            lines.append(f"{match[1]} {match[3]} {match[4]} {match[5]} {match[6]} hp{half}_gate hn{half}_gate {rest}")
             lines.append(f"vaz_hp{half} hp{half}_gate hp{half} dc 0")
             lines.append(f"vaz_hn{half} hn{half}_gate hn{half} dc 0")
+            lines.append(f"iinj_hp{half} 0 hp{half}_gate dc 0 ac 0")
+            lines.append(f"iinj_hn{half} 0 hn{half}_gate dc 0 ac 0")
             found += 1
         else:
             lines.append(line)
     if found != 2:
         raise BenchError(f"found {found} of the two transconductor instances in core")
-    return "\n".join(lines).replace(".ends core", ".ends core_probed")
+    return probed_transconductor(cells) + "\n" + "\n".join(lines).replace(".ends core", ".ends core_probed")
 
 
 def probed_top():
@@ -89,7 +114,9 @@ def probed_top():
         top, count = re.subn(pattern, replacement, top)
         if count != 1:
             raise BenchError(f"moipong.spice: the line for {pattern!r} not found once")
-    probes = ["* loop probes", "vdm_p outp_fb outp dc 0", "vdm_n outn_fb outn dc 0", "vcm_out vcmfb_gate vcmfb dc 0"]
+    probes = ["* loop probes, series sources and current injections on the load side",
+              "vdm_p outp_fb outp dc 0", "vdm_n outn_fb outn dc 0", "vcm_out vcmfb_gate vcmfb dc 0",
+              "iinj_dm_p 0 outp_fb dc 0 ac 0", "iinj_dm_n 0 outn_fb dc 0 ac 0", "iinj_cm_out 0 vcmfb_gate dc 0 ac 0"]
     return top.replace(".ends moipong_probed", "\n".join(probes) + "\n.ends moipong_probed")
 
 
@@ -174,6 +201,15 @@ def read_complex(path):
     return frequency, values
 
 
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from a voltage and a current injection at the same break.
+
+    Each ratio alone is the loop gain only where the driver's impedance is
+    far below the load's; the combination holds at any impedance.
+    """
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def crossover(frequency, gain):
     """Frequency and phase margin where |T| falls through 1; T is positive at DC for negative feedback."""
     magnitude = np.abs(gain)
@@ -187,9 +223,20 @@ def crossover(frequency, gain):
     y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
     share = y0 / (y0 - y1)
     phase = np.unwrap(np.angle(gain))
-    if abs(phase[0]) > math.pi / 2:
-        raise BenchError(f"loop gain at DC has phase {math.degrees(phase[0]):.0f} deg, so the loop is not negative feedback")
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
     angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    if abs(phase[0]) > math.pi / 2:
+        # Opening one common-mode loop can leave the others with a
+        # right-half-plane pole. T then starts at -180 deg and rises towards
+        # -90 deg, and the closed loop is stable by Nyquist when T reaches
+        # unity without falling back through -180 deg.
+        if abs(abs(phase[0]) - math.pi) > math.radians(20):
+            raise BenchError(f"loop gain at DC has phase {math.degrees(phase[0]):.0f} deg")
+        phase = phase if phase[0] < 0 else phase - 2 * math.pi
+        angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
+        if np.any(phase[:k] < -math.pi - math.radians(1)) or angle <= -math.pi:
+            raise BenchError("loop gain starts at -180 deg and falls through it before crossover, so the loop is unstable")
+        print(f"note: loop gain at DC is {abs(gain[0]):.3g} at -180 deg, an open-loop pole in the right half plane")
     return math.exp(x0 + share * (x1 - x0)), 180.0 + math.degrees(angle)
 
 
