@@ -23,21 +23,29 @@ def analyses(vdd):
         whole.settle_holds(vdd),
         "alter @vdiff[acmag] = 1",
         f"noise v(outp,outn) vdiff lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
-        "setplot noise1",
+        # the density plot is the current one after noise
+        "set wr_vecnames",
+        "set wr_singlescale",
         "wrdata noise_density.txt all",
     ])
 
 
-def totals(names, values):
-    """Each device's own total: names that are not another name plus a component suffix."""
+def totals(table):
+    """Each device's own total, leaving out its components.
+
+    MOSFET components end in .id, .1overf and so on, resistor components in
+    _thermal and _1overf; a component's name is its device's plus one part.
+    """
+    devices = {name[len("onoise") + 1:]: value for name, value in table.items()
+               if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"}
     found = {}
-    for name, value in zip(names, values):
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
+    for name, value in devices.items():
+        parents = {name.rsplit(mark, 1)[0] for mark in "._" if mark in name}
+        if parents & devices.keys():
             continue
-        device = name.removeprefix("onoise_")
-        if any(device.startswith(other + "_") for other in (n.removeprefix("onoise_") for n in names if n != name)):
-            continue
-        found[device] = value
+        found[name] = value
+    if not found:
+        raise whole.BenchError("no device noise in the noise plot")
     return found
 
 
@@ -54,25 +62,24 @@ def split(devices, output, inputs):
 
 
 def read(path):
-    """wrdata of the noise plot: names come from the log's vector list."""
-    text = Path(path).read_text().split()
-    return [float(word) for word in text]
+    """wrdata with vector names: a header line, then one row at 100 kHz."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise whole.BenchError(f"{path}: expected a header and one row of noise densities")
+    return {name: float(value) for name, value in zip(lines[0], lines[1])}
 
 
 def measure(env):
     vdd = float(env["SIGNOFF_VDD"])
     folder = Path(env["SIGNOFF_DIR"])
-    text = whole.deck(env, analyses(vdd) + "\ndisplay")
-    log = whole.run(env, text, "noise")
-    names = re.findall(r"(?m)^\s+(\S+)\s+: voltage-density", log)
-    names = [name for name in names]
-    numbers = read(folder / "noise_density.txt")
-    # wrdata writes the frequency before every vector
-    values = numbers[1::2]
-    if len(values) != len(names):
-        raise whole.BenchError(f"noise data holds {len(values)} values for {len(names)} vectors")
-    table = dict(zip(names, values))
-    devices = totals(names, values)
+    vcm = float(env.get("SIGNOFF_VCM") or 0.5)
+    text = whole.deck(env, analyses(vdd), vcm=vcm)
+    whole.run(env, text, "noise")
+    table = read(folder / "noise_density.txt")
+    for needed in ("onoise_spectrum", "inoise_spectrum"):
+        if needed not in table:
+            raise whole.BenchError(f"no {needed} in the noise plot")
+    devices = totals(table)
     amplifier, feedback = split(devices, table["onoise_spectrum"], table["inoise_spectrum"])
     print("noise figures are an estimate from .noise in the static A1-online state")
     return {"vn_100k_nv": amplifier * 1e9, "vn_feedback_nv": feedback * 1e9,
