@@ -12,6 +12,7 @@ BAND       = 0.01
 SETTLED    = ["bias_a1", "bias_a2", "vcmc", "cm_out", "cm_core", "cm_a1", "cm_a2"]
 THRESHOLD  = 0.9
 TAIL       = 0.9
+GUARD      = 0.2e-6
 
 
 def read(path):
@@ -48,8 +49,13 @@ def first_fall(time, values, threshold=THRESHOLD, after=0.0):
 
 
 def figures(table):
+    # The loops are judged up to the first boundary, where A2 first holds.
+    # After it every hand-over kicks the transconductor outputs, and the
+    # first hold of each half is reported apart.
     time = table["time"]
-    found = {f"settle_{name}_us": settle_time(time, table[name]) * 1e6 for name in SETTLED}
+    switching = first_fall(time, table["v(az2)"])
+    before = time < switching - GUARD
+    found = {f"settle_{name}_us": settle_time(time[before], table[name][before]) * 1e6 for name in SETTLED}
     found["settle_us"] = max(found.values())
     found["first_hold_a2_us"] = first_fall(time, table["v(az2)"]) * 1e6
     found["first_hold_a1_us"] = first_fall(time, table["v(az1)"]) * 1e6
