@@ -182,8 +182,7 @@ def measure(env):
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     DEVICES = mosfets(cells)
     vdd = float(env["SIGNOFF_VDD"])
-    vcm = float(env.get("SIGNOFF_VCM") or 0.5)
-    log = whole.run(env, whole.deck(env, analyses(vdd), vcm=vcm), "loops")
+    log = whole.run(env, whole.deck(env, analyses(vdd)), "loops")
     folder = Path(env["SIGNOFF_DIR"])
     figures = {}
 

@@ -72,8 +72,7 @@ def read(path):
 def measure(env):
     vdd = float(env["SIGNOFF_VDD"])
     folder = Path(env["SIGNOFF_DIR"])
-    vcm = float(env.get("SIGNOFF_VCM") or 0.5)
-    text = whole.deck(env, analyses(vdd), vcm=vcm)
+    text = whole.deck(env, analyses(vdd))
     whole.run(env, text, "noise")
     table = read(folder / "noise_density.txt")
     for needed in ("onoise_spectrum", "inoise_spectrum"):

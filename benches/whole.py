@@ -126,9 +126,11 @@ def deck(env, analyses, vcm=0.5, state=ONLINE_A1):
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     vdd = float(env["SIGNOFF_VDD"])
     phases = "\n".join(f"v{name:4s} {name:4s} vss {vdd * level:g}" for name, level in state.items())
-    clamps = "\n".join(f"rclamp_{node} xdut.xcore.{node} clamp_{node} {CLAMP_OHM:g}\nvclamp_{node} clamp_{node} vss {vcm}"
+    clamps = "\n".join(f"rclamp_{node} xdut.xcore.{node} clamp_{node} {CLAMP_OHM:g}\nvclamp_{node} clamp_{node} vss {{vcm}}"
                        for node in HOLD_NODES)
+    # The header's own .param vcm, from a row's 'at', comes later and wins.
     return f"""static whole-circuit bench
+.param vcm = {vcm}
 {header}
 .include {env['SIGNOFF_NETLIST']}
 {probed_core(cells)}
@@ -138,7 +140,7 @@ vss    vss   0    0
 vdd    vdd   vss  {vdd}
 vrefs  refs  vss  {vdd}
 iref   refs  iref 10u
-vcm    cm    vss  {vcm}
+vcm    cm    vss  {{vcm}}
 vdiff  srcp  cm   dc 0 ac 0
 rsp    srcp  inp  {SOURCE_OHM:g}
 rsn    cm    inn  {SOURCE_OHM:g}
