@@ -16,7 +16,8 @@ The findings of the first review are listed below.
 No.   Failing case                                                Severity  Fix                                                 Covered by
 ====  ==========================================================  ========  ==================================================  =====================================================
 R1    Plain PMOS input pairs need 1.1 V of gate drive at          serious   Input pairs in pfet_01v8_lvt, input common mode     loops bench prints the saturation margin of every
-      ss_cold, which leaves no tail headroom at 1.71 V.                     0.5 V.                                              device; every row runs at ss_cold
+      ss_cold, which leaves no tail headroom at 1.71 V.                     0.5 V.                                              device; project row saturation holds it at 0 or
+                                                                                                                                more at every corner
 R2    Switches on nodes near 0.9 V sit in the transmission-gate   serious   Every switched node at or below 0.6 V at ss_cold,   loops bench prints ron_in_ohm and ron_fb_ohm;
       dead band and reach hundreds of kilohms.                              weak-inversion output NMOS, NMOS sized alone for    stability_autozero row
                                                                             on-resistance.
@@ -59,11 +60,14 @@ C1    Error figures with only an upper limit let a negative       Held for the p
                                                                   half's gain. droop_uv is a magnitude. The model     as a magnitude beside its signed value
                                                                   and tester figures carry the same rule in
                                                                   signoff/pending until they are built.
-C2    The datasheet range of 0.40 V to 0.70 V input common mode   Held for the plan. S_in and S_sh are sized for      loops bench at vcm 0.40 V and 0.70 V, see the
-      is never simulated.                                         0.70 V and the tails are plain long-L sources.      datasheet section on the input range
-C3    Plain PMOS sensing pairs leave both CM loops without        Held for the plan. Both CM sensing pairs are        saturation margins of the CM devices in the loops
-      headroom.                                                   pfet_01v8_lvt.                                      bench at ss_cold
-C4    Static benches solve the operating point with the online    Held for the plan. The static benches solve the     benches/whole.py; loops bench prints the auxiliary
-      half's hold nodes floating.                                 auto-zero state first and hold the online half's    tail current of each half
-                                                                  nodes there through 1 Tohm.
+C2    The datasheet range of 0.40 V to 0.70 V input common mode   Held for the plan. S_in and S_sh are sized for      project rows input_range_gain (pingpong at ss_cold
+      is never simulated.                                         0.70 V and the tails are plain long-L sources.      and ff_hot), input_range_offset_a1 and _a2 (16
+                                                                  At ss_cold and 0.70 V the loops bench gives         samples at ss_cold), input_range_saturation and
+                                                                  410 ohm for S_in and 25.6 mV of smallest            input_range_stability (loops at every corner), all
+                                                                  saturation margin.                                  at 0.40 V and 0.70 V
+C3    Plain PMOS sensing pairs leave both CM loops without        Held for the plan. Both CM sensing pairs are        project row saturation (loops bench, every device
+      headroom.                                                   pfet_01v8_lvt.                                      outside the switches, every corner)
+C4    Static benches solve the operating point with the online    Held for the plan. The static benches solve the     benches/whole.py; loops bench prints aux_a1_ua and
+      half's hold nodes floating.                                 auto-zero state first and hold the online half's    aux_a2_ua, 3.15 uA to 3.34 uA over the corners
+                                                                  nodes there through 1 Tohm.                         against 3.33 uA nominal
 ====  ==========================================================  ==================================================  =====================================================

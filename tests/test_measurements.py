@@ -77,15 +77,28 @@ def test_complex_data_garbled(tmp_path):
 
 
 def test_noise_totals_and_split():
-    names = ["inoise_spectrum", "onoise_spectrum", "onoise_r.xdut.xfb.xrin_p.rbody", "onoise_r.xdut.xfb.xrin_p.rbody_thermal",
-             "onoise_m.xdut.xcore.xa1.xinput_p.msky130_fd_pr__pfet_01v8_lvt",
-             "onoise_m.xdut.xcore.xa1.xinput_p.msky130_fd_pr__pfet_01v8_lvt_id", "onoise_rsp"]
-    values = [1.0, 20.0, 300e-9, 300e-9, 400e-9, 390e-9, 999e-9]
-    devices = noise.totals(names, values)
+    # ngspice names MOSFET parts with dots and resistor parts with underscores
+    table = {"inoise_spectrum": 1.0, "onoise_spectrum": 20.0,
+             "onoise_r.xdut.xfb.xrin_p.rbody": 300e-9, "onoise_r.xdut.xfb.xrin_p.rbody_thermal": 300e-9,
+             "onoise.m.xdut.xcore.xa1.xinput_p.msky130_fd_pr__pfet_01v8_lvt": 400e-9,
+             "onoise.m.xdut.xcore.xa1.xinput_p.msky130_fd_pr__pfet_01v8_lvt.id": 390e-9,
+             "onoise.m.xdut.xcore.xa1.xinput_p.msky130_fd_pr__pfet_01v8_lvt.1overf": 90e-9,
+             "onoise_rsp": 999e-9}
+    devices = noise.totals(table)
     assert set(devices) == {"r.xdut.xfb.xrin_p.rbody", "m.xdut.xcore.xa1.xinput_p.msky130_fd_pr__pfet_01v8_lvt", "rsp"}
     amplifier, feedback = noise.split(devices, output=20.0, inputs=1.0)
     assert amplifier == pytest.approx(400e-9 / 20)
     assert feedback == pytest.approx(300e-9 / 20)
+
+
+def test_noise_read_needs_header_and_one_row(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" frequency onoise_spectrum\n 1e5 2e-6\n")
+    assert noise.read(good) == {"frequency": 1e5, "onoise_spectrum": 2e-6}
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" frequency onoise_spectrum\n 1e5\n")
+    with pytest.raises(whole.BenchError):
+        noise.read(garbled)
 
 
 def test_noise_split_needs_both_parts():
@@ -169,3 +182,43 @@ def test_startup_file_garbled(tmp_path):
     path.write_text("time vcmc\n0 0.5\n")
     with pytest.raises(ValueError):
         startup_post.read(path)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def test_middlebrook_recovers_a_loaded_loop():
+    # driver -A v_f behind Zo, load Zl: the true loop gain is A Zl / (Zo + Zl)
+    gain, driver, load = 1000.0, 50e3, 20e3
+    voltage_ratio = gain + driver / load
+    current_ratio = (1 + gain) * load / driver
+    assert whole.middlebrook(voltage_ratio, current_ratio) == pytest.approx(gain * load / (driver + load))
+
+
+def single_pole(frequency, dc=1000.0, pole=100.0, second=10e6):
+    s = 1j * frequency
+    return dc / ((1 + s / pole) * (1 + s / second))
+
+
+def test_crossover_single_pole():
+    frequency = np.logspace(0, 9, 901)
+    crossing, margin = whole.crossover(frequency, single_pole(frequency))
+    assert crossing == pytest.approx(100e3, rel=0.02)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.01)), abs=0.5)
+
+
+def test_crossover_right_half_plane_pole():
+    # -K / (1 - s/p): starts at -180 deg and rises to -90 deg, stable closed
+    frequency = np.logspace(-3, 9, 1201)
+    s = 1j * frequency
+    gain = -1000.0 / (1 - s / 100.0) / (1 + s / 10e6)
+    crossing, margin = whole.crossover(frequency, gain)
+    assert crossing == pytest.approx(100e3, rel=0.02)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.01)), abs=0.5)
+
+
+def test_crossover_rejects_positive_feedback():
+    frequency = np.logspace(0, 9, 901)
+    with pytest.raises(whole.BenchError):
+        whole.crossover(frequency, single_pole(frequency) * np.exp(1j * math.pi / 2 * 1.5))

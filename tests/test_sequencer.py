@@ -50,7 +50,8 @@ def mutate(folder, source, old, new, name):
     text = source.read_text()
     assert text.count(old) == 1, f"mutant {name} no longer applies to {source.name}"
     target = folder / f"{name}{source.suffix}"
-    target.write_text(text.replace(old, new))
+    banner = f"// Deliberate test bug '{name}', written by tests/test_sequencer.py into a copy of {source.name}.\n"
+    target.write_text(banner + text.replace(old, new))
     return target
 
 

@@ -1,0 +1,118 @@
+# moipong
+
+moipong is a fully differential gain stage of 20 V/V for the biopotential
+front end of a wearable ECG and EEG chip on SKY130. It runs from 1.71 V to
+1.89 V between -20 C and 85 C and holds its input offset to 60 uV without
+trim by ping-pong auto-zeroing. Two matched folded-cascode transconductors
+take turns. One drives the shared Miller output stage while the other nulls
+its own offset through an auxiliary input pair and holds the correction on
+MIM capacitors. A SystemVerilog sequencer makes the switch phases from a
+30 kHz clock and four tester modes.
+
+## 1. Block diagram
+
+The diagram below shows the signal path with A1 online and A2 auto-zeroing.
+At each clock edge the halves change places.
+
+```
+             Rin                      S_in1      +-----------+  S_out1
+  inp  ---/\/\/\---+--- sum_p ---+---o o---gn1---|    A1     |---o o---+
+                   |             |               | aux pair  |         |   +--------------+
+                   |             +---------------|  hp1 hn1  |         +---| output stage |--+-- outp
+                   |                             +-----------+             |  Miller, 5 pF|  |
+                   |                                hold 10 pF             +--------------+  |
+                   |                                                          ^   vcmfb      |
+                   |              S_sh2, S_fb2   +-----------+                |              |
+                   |             (auto-zero)  ---|    A2     |   cm_output  --+   res_high_po |
+                   |                             | aux pair  |   averages out against sum   |
+                   |                             +-----------+                               |
+                   +------------------------ Rf (21 x 20 kohm) -----------------------------+
+  (mirror image for inn, sum_n and outn)
+
+  clk, rst_n, mode[1:0] --> sequencer --> on1 sh1 az1 on2 sh2 az2 online
+  iref 10 uA --> bias --> ibias1, ibias2, ibias_cmo, vcmc
+```
+
+The blocks and their files are listed in the table below.
+
+| Block | File | Function |
+|---|---|---|
+| transconductor | ip/transconductor.spice | lvt main and auxiliary pairs, folded cascode |
+| cm_folded | ip/cm_folded.spice | differential-pair CM loop of each transconductor |
+| switches | ip/switches.spice | 12 transmission gates, half-size dummies, local drivers |
+| core | ip/core.spice | A1, A2, switches and four 10 pF hold capacitors |
+| output_stage | ip/output_stage.spice | Miller stage with weak-inversion NMOS input |
+| cm_output | ip/cm_output.spice | resistor-averaging output CM loop against the summing nodes |
+| bias | ip/bias.spice | currents and vcmc from the 10 uA reference |
+| feedback | ip/feedback.spice | Rin and Rf in res_high_po, Rf = 20 (Rin + 1 kohm) |
+| moipong | ip/moipong.spice | top cell |
+| sequencer | rtl/sequencer.sv | phases, six-tap delay line, four modes |
+
+## 2. Results
+
+Every figure below comes from the schematic with transistors, junction areas
+and estimated wire loads, with the sequencer acting through Icarus
+co-simulation. Rows at several corners show the worst corner. The run is
+named in the last column.
+
+| Row | Figure | Limit | Corner | Source | Run |
+|---|---|---|---|---|---|
+| function_tt | 20.00 V/V | 19 to 21 | tt | schematic | signoff sim pingpong, tt |
+| gain_error | 0.030 % | at most 0.5 | tt | schematic | signoff sim pingpong, tt |
+| supply_current | 175 uA | at most 400 | tt | schematic | signoff sim pingpong, tt |
+| offset_a1 | 13.9 uV (3 sigma, 16 samples) | -60 to 60 | tt | schematic | signoff sim offset, tt |
+| offset_a2 | 15.2 uV (3 sigma, 16 samples) | -60 to 60 | tt | schematic | signoff sim offset, tt |
+| droop | 1.08 uV (worst of 8 samples) | at most 50 | tt | schematic | signoff sim droop, tt |
+| unity_gain_frequency | 2.73 MHz | at least 2 | ss_hot | schematic | signoff sim loops, each corner |
+| noise (estimate from .noise) | 22.5 nV/rtHz | at most 30 | tt | schematic | signoff sim noise, tt |
+| feedback_noise (estimate from .noise) | 26.4 nV/rtHz | none | tt | schematic | signoff sim noise, tt |
+| stability_differential | 86.7 deg | at least 60 | ss_cold | schematic | signoff sim loops, each corner |
+| stability_output_cm | 105.6 deg | at least 45 | tt | schematic | signoff sim loops, each corner |
+| stability_transconductor_cm | 79.8 deg | at least 45 | ff_hot | schematic | signoff sim loops, each corner |
+| stability_autozero | 88.0 deg | at least 45 | ff_hot | schematic | signoff sim loops, each corner |
+| startup | 9.9 us | at most 50 | tt | schematic | signoff sim startup, tt |
+
+The rows of the model, the tester procedure, the sequencer's cocotb bench
+and flow are not built yet and stand in signoff/pending. The whole sign-off
+run in CI holds every row at every corner that the limits name.
+
+## 3. Commands
+
+The amplifier runs at tt and writes a small plot of its output
+(doc/pingpong_tt.png) with the first command. The second builds everything
+from source, passes the tests, prints signoff/pending and runs the whole
+sign-off.
+
+```
+make demo
+make check
+```
+
+`make converge` reruns the micro-volt benches at a tenth of the tolerance,
+one sample a corner, and prints how far each figure moved.
+
+## 4. Tools
+
+The project needs `signoff`, the sign-off command of this machine. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failure is on the pending list. The other tools are ngspice 45
+with its XSPICE d_cosim model and the ivlng library, Icarus Verilog 13, the
+sky130A kit under PDK_ROOT, GNU make and Python 3 with numpy, scipy and
+pytest. .ci/run installs what is missing and runs `make check`.
+
+## 5. CPU time
+
+Each bench's CPU time at tt, for one run of the deck or script, is given
+below. The sign-off runs every corner and sample of a bench in parallel.
+
+| Bench | CPU time of one run | Runs in the whole sign-off |
+|---|---|---|
+| pingpong | 24 s | 4 corners, and 4 more for the input range |
+| offset | 29 s (a 36 us transient) | 16 samples at 4 corners, and 32 for the input range |
+| droop | 200 s (1 ms hold, nothing switching) | 8 samples at ff_hot |
+| loops | 10 s | 4 corners, and 8 more for the input range |
+| noise | 4 s | 4 corners |
+| startup | 19 s | 4 corners |
+
+The offset figure is the user time of 16 parallel samples divided by 16.
+The droop figure likewise divides 8 samples.
