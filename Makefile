@@ -51,7 +51,7 @@ check: tables sizing cosim
 # The amplifier at tt with a small plot of its output.
 demo: tables cosim
 	$(SIGNOFF) sim $(CONFIG) pingpong --corner tt
-	$(PYTHON) benches/plot_pingpong.py build/signoff/moipong/spec doc/pingpong_tt.png
+	$(PYTHON) benches/plot_pingpong.py build/signoff/moipong.sim.pingpong/spec/pingpong/tt doc/pingpong_tt.png
 
 # Micro-volt figures rerun at a tenth of the tolerance, one sample a corner.
 converge: tables cosim

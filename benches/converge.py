@@ -31,22 +31,28 @@ def tightened(text):
     return text.replace(options[0], f'options = "{changed}"')
 
 
-def figures(output, names):
-    found = {}
-    for name in names:
-        values = [float(value) for value in re.findall(rf"(?m)\b{name}\s*=\s*(\S+)", output)]
-        if not values:
-            raise ValueError(f"no {name} in the output")
-        found[name] = values
+def figures(bench, corner, names):
+    """Each sample's figures, read from the run logs that the last run left."""
+    logs = sorted((ROOT / f"build/signoff/moipong.sim.{bench}/spec/{bench}").glob(f"{corner}_sample_*/run.log"),
+                  key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    if len(logs) != SAMPLES:
+        raise ValueError(f"{bench} at {corner}: {len(logs)} run logs for {SAMPLES} samples")
+    found = {name: [] for name in names}
+    for log in logs:
+        text = log.read_text()
+        for name in names:
+            values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
+            if not values:
+                raise ValueError(f"{log}: no {name}")
+            found[name].append(float(values[-1]))
     return found
 
 
 def simulate(config, bench, corner):
     done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--samples", str(SAMPLES)],
                           cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
+    if done.returncode != 0 or "runs failed" in done.stdout:
         raise RuntimeError(f"signoff sim {bench} at {corner} failed:\n{done.stdout[-3000:]}{done.stderr[-2000:]}")
-    return done.stdout
 
 
 def main():
@@ -56,8 +62,10 @@ def main():
     rows, worst = [], 0.0
     for bench, (corners, names) in PLAN.items():
         for corner in corners:
-            normal = figures(simulate(CONFIG, bench, corner), names)
-            fine = figures(simulate(tight, bench, corner), names)
+            simulate(CONFIG, bench, corner)
+            normal = figures(bench, corner, names)
+            simulate(tight, bench, corner)
+            fine = figures(bench, corner, names)
             for name in names:
                 if len(normal[name]) != len(fine[name]):
                     raise ValueError(f"{bench} {name} at {corner}: {len(normal[name])} and {len(fine[name])} values")

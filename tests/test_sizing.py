@@ -48,3 +48,47 @@ def test_missing_junction_caught(tmp_path):
     netlist.write_text("xm1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=1\n")
     (model, values), = check.devices(netlist).values()
     assert "as" not in values
+
+
+# ----------------------------------------------------------------------------
+# Hold-node diffusion
+# ----------------------------------------------------------------------------
+# Both hold nodes of a half must leak alike, so the switch and dummy
+# diffusions on them, and the capacitors, must be identical.
+
+def diffusion(path, node):
+    """Sorted (model, w, l, area, perimeter) of every device terminal on a node."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        model = plain[-1]
+        if "fet" in model:
+            drain, source = plain[1], plain[3]
+            if drain == node:
+                found.append((model, values["w"], values["l"], values["ad"], values["pd"]))
+            if source == node:
+                found.append((model, values["w"], values["l"], values["as"], values["ps"]))
+        elif "cap_mim" in model and node in plain[1:3]:
+            found.append((model, values["w"], values["l"], plain.index(node), ""))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("half", ["1", "2"])
+def test_hold_nodes_alike(half):
+    for netlist in ("ip/switches.spice", "ip/core.spice"):
+        positive = diffusion(ROOT / netlist, f"hp{half}")
+        negative = diffusion(ROOT / netlist, f"hn{half}")
+        assert positive, f"nothing on hp{half} in {netlist}"
+        assert positive == negative, netlist
+
+
+def test_hold_node_difference_caught(tmp_path):
+    netlist = tmp_path / "switches.spice"
+    text = (ROOT / "ip/switches.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("xfb_n1_n_dummy_b"))
+    netlist.write_text(text.replace(line, line.replace("w=0.42", "w=0.84")))
+    assert diffusion(netlist, "hp1") != diffusion(netlist, "hn1")
