@@ -30,7 +30,7 @@ def main(folder, target):
     bottom.set_ylabel("mV")
     bottom.legend(loc="upper right", fontsize=7)
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"moipong at tt, {found[-1].parent.name}", fontsize=9)
+    figure.suptitle(f"moipong pingpong bench at {found[-1].parent.name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target} from {found[-1]}")
