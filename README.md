@@ -52,29 +52,52 @@ The blocks and their files are listed in the table below.
 
 Every figure below comes from the schematic with transistors, junction areas
 and estimated wire loads, with the sequencer acting through Icarus
-co-simulation. Rows at several corners show the worst corner. The run is
-named in the last column.
+co-simulation. Each is the worst over the corners that its row names, and
+all come from one whole `signoff run signoff/moipong.toml` by .ci/run in a
+clean clone on 2026-12-22 (spec/table.md of that run).
 
-| Row | Figure | Limit | Corner | Source | Run |
-|---|---|---|---|---|---|
-| function_tt | 20.00 V/V | 19 to 21 | tt | schematic | signoff sim pingpong, tt |
-| gain_error | 0.030 % | at most 0.5 | tt | schematic | signoff sim pingpong, tt |
-| supply_current | 175 uA | at most 400 | tt | schematic | signoff sim pingpong, tt |
-| offset_a1 | 13.9 uV (3 sigma, 16 samples) | -60 to 60 | tt | schematic | signoff sim offset, tt |
-| offset_a2 | 15.2 uV (3 sigma, 16 samples) | -60 to 60 | tt | schematic | signoff sim offset, tt |
-| droop | 1.08 uV (worst of 8 samples) | at most 50 | tt | schematic | signoff sim droop, tt |
-| unity_gain_frequency | 2.73 MHz | at least 2 | ss_hot | schematic | signoff sim loops, each corner |
-| noise (estimate from .noise) | 22.5 nV/rtHz | at most 30 | tt | schematic | signoff sim noise, tt |
-| feedback_noise (estimate from .noise) | 26.4 nV/rtHz | none | tt | schematic | signoff sim noise, tt |
-| stability_differential | 86.7 deg | at least 60 | ss_cold | schematic | signoff sim loops, each corner |
-| stability_output_cm | 105.6 deg | at least 45 | tt | schematic | signoff sim loops, each corner |
-| stability_transconductor_cm | 79.8 deg | at least 45 | ff_hot | schematic | signoff sim loops, each corner |
-| stability_autozero | 88.0 deg | at least 45 | ff_hot | schematic | signoff sim loops, each corner |
-| startup | 9.9 us | at most 50 | tt | schematic | signoff sim startup, tt |
+| Row | Figure | Limit | Worst corner | Source |
+|---|---|---|---|---|
+| function_tt | 20.00 V/V | 19 to 21 | tt | schematic |
+| function | 19.88 to 20.13 V/V | 19 to 21 | ff_hot, ss_hot | schematic |
+| gain_error | 0.050 % | at most 0.5 | ff_hot | schematic |
+| supply_current | 175 uA | at most 400 | tt | schematic |
+| offset_a1 | 16.5 uV (3 sigma, 16 samples) | -60 to 60 | ff_hot | schematic |
+| offset_a2 | 17.1 uV (3 sigma, 16 samples) | -60 to 60 | ff_hot | schematic |
+| droop | 1.38 uV (worst of 8 samples) | at most 50 | ff_hot | schematic |
+| unity_gain_frequency | 2.73 MHz | at least 2 | ss_hot | schematic |
+| noise (estimate from .noise) | 26.7 nV/rtHz | at most 30 | ff_hot | schematic |
+| feedback_noise (estimate from .noise) | 31.1 nV/rtHz | none | ss_hot | schematic |
+| stability_differential | 86.7 deg | at least 60 | ss_cold | schematic |
+| stability_output_cm | 105.6 deg | at least 45 | tt | schematic |
+| stability_transconductor_cm | 79.8 deg | at least 45 | ff_hot | schematic |
+| stability_autozero | 88.0 deg | at least 45 | ff_hot | schematic |
+| startup | 10.8 us | at most 50 | ff_hot | schematic |
 
-The rows of the model, the tester procedure, the sequencer's cocotb bench
-and flow are not built yet and stand in signoff/pending. The whole sign-off
-run in CI holds every row at every corner that the limits name.
+The project adds rows of its own for the ends of the input common-mode
+range (0.40 V and 0.70 V) and for the saturation margin of every device
+outside the switches. Their results from the same run are given below.
+
+| Row | Figure | Limit | Worst corner | Source |
+|---|---|---|---|---|
+| input_range_gain | 0.056 % | at most 0.5 | ss_cold, 0.40 V | schematic |
+| input_range_offset_a1 | 14.1 uV (3 sigma, 16 samples) | -60 to 60 | ss_cold, 0.40 V | schematic |
+| input_range_offset_a2 | 15.2 uV (3 sigma, 16 samples) | -60 to 60 | ss_cold, 0.40 V | schematic |
+| input_range_saturation | 25.3 mV | at least 0 | ss_cold, 0.40 V | schematic |
+| input_range_stability | 86.7 deg | at least 60 | ss_cold, 0.40 V | schematic |
+| saturation | 25.4 mV | at least 0 | ss_cold | schematic |
+
+The loops bench also prints the on-resistance of the closed input switch
+and feedback switch, the first-stage gain with its auto-zero loads (av1_db)
+and the auxiliary pair currents. At ss_cold and 0.50 V they are 155 ohm,
+2.9 kohm, 81 dB and 3.15 uA (signoff sim loops at each corner). The startup
+bench reports the first hold of A2 at 62 us and of A1 at 79 us after the
+start of the supply ramp at tt, apart from the startup row.
+
+The rows of the model, the tester procedure, the sequencer's cocotb bench,
+its reset bench and its flow are not built yet. They stand in
+signoff/pending with the other parts not built yet, so the whole run ends
+SIGNOFF OPEN, which is not a sign-off.
 
 ## 3. Commands
 
