@@ -147,4 +147,5 @@ below. The sign-off runs every corner and sample of a bench in parallel.
 | startup | 19 s | 4 corners |
 
 The offset figure is the user time of 16 parallel samples divided by 16.
-The droop figure likewise divides 8 samples.
+The droop figure likewise divides 8 samples. The whole of .ci/run took
+13 min 50 s on 8 cores and 88 minutes of CPU time on 2026-12-22.
