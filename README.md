@@ -148,4 +148,5 @@ below. The sign-off runs every corner and sample of a bench in parallel.
 
 The offset figure is the user time of 16 parallel samples divided by 16.
 The droop figure likewise divides 8 samples. The whole of .ci/run took
-13 min 50 s on 8 cores and 88 minutes of CPU time on 2026-12-22.
+14 min 40 s on 8 cores and 89 minutes of CPU time in its final run on
+2026-12-22.
