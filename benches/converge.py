@@ -22,7 +22,7 @@ SAMPLES = 2
 # The input-range rows would add runs at 0.40 V and 0.70 V; only the
 # specification's 0.50 V is checked here.
 AT = "vcm=0.5"
-FOLDER = "{corner}_vcm_0.5_sample_*"
+FOLDER = "{corner}_" + AT.replace("=", "_") + "_sample_*"
 
 
 def tightened(text):
@@ -61,7 +61,8 @@ def simulate(config, bench, corner):
                            "--at", AT],
                           cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
-        raise RuntimeError(f"signoff sim {bench} at {corner} failed:\n{done.stdout[-3000:]}{done.stderr[-2000:]}")
+        reason = next((line for line in done.stdout.splitlines() if "failed" in line), f"exit {done.returncode}")
+        raise RuntimeError(f"signoff sim {bench} at {corner}: {reason}\n{done.stdout[-3000:]}{done.stderr[-2000:]}")
 
 
 def main():

@@ -85,6 +85,14 @@ def analyses(vdd):
     return "\n".join(lines)
 
 
+def echoed(log, tag, name, count):
+    """The values that the operating point echoed under one tag and figure name."""
+    found = [float(value) for value in re.findall(rf"(?m)^{tag} {name} \S+ (\S+)$", log)]
+    if len(found) != count:
+        raise whole.BenchError(f"{name}: {len(found)} of {count} values in the log")
+    return found
+
+
 def loop_gain(folder, name):
     """Middlebrook loop gain of one loop, and the extra vectors of its voltage run."""
     loop = LOOPS[name]
@@ -201,15 +209,9 @@ def measure(env):
     figures["pm_cmgm_deg"] = min(figures["pm_cmgm1_deg"], figures["pm_cmgm2_deg"])
 
     for name, devices in CLOSED.items():
-        found = re.findall(rf"(?m)^switch {name} \S+ (\S+)$", log)
-        if len(found) != len(devices):
-            raise whole.BenchError(f"{name}: {len(found)} of {len(devices)} conductances in the log")
-        figures[name] = 1.0 / sum(float(value) for value in found)
+        figures[name] = 1.0 / sum(echoed(log, "switch", name, len(devices)))
     for name, devices in AUXILIARY.items():
-        found = re.findall(rf"(?m)^auxiliary {name} \S+ (\S+)$", log)
-        if len(found) != len(devices):
-            raise whole.BenchError(f"{name}: {len(found)} of {len(devices)} currents in the log")
-        figures[name] = sum(abs(float(value)) for value in found) * 1e6
+        figures[name] = sum(abs(value) for value in echoed(log, "auxiliary", name, len(devices))) * 1e6
 
     found = margins(log)
     worst = min(found, key=found.get)

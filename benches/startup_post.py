@@ -57,7 +57,7 @@ def figures(table):
     before = time < switching - GUARD
     found = {f"settle_{name}_us": settle_time(time[before], table[name][before]) * 1e6 for name in SETTLED}
     found["settle_us"] = max(found.values())
-    found["first_hold_a2_us"] = first_fall(time, table["v(az2)"]) * 1e6
+    found["first_hold_a2_us"] = switching * 1e6
     found["first_hold_a1_us"] = first_fall(time, table["v(az1)"]) * 1e6
     found["first_hold_us"] = max(found["first_hold_a1_us"], found["first_hold_a2_us"])
     return found

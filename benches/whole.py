@@ -213,7 +213,11 @@ def middlebrook(voltage_ratio, current_ratio):
 
 
 def crossover(frequency, gain):
-    """Frequency and phase margin where |T| falls through 1; T is positive at DC for negative feedback."""
+    """Frequency and phase margin where |T| falls through 1.
+
+    T is positive at DC for negative feedback, or at -180 deg where the
+    opened circuit has one right-half-plane pole.
+    """
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise BenchError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is under 1, so there is no crossover")
