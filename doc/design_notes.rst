@@ -7,6 +7,9 @@ moipong design notes
 
 Each failure below was met in a simulation or a test of the first-cut
 circuit. The cause and the fix are given with the run that showed it.
+Notes 1.1 to 1.4 were met while the blocks were built on their own block
+benches under benches/blocks/, whose failing runs were not kept, so their
+figures are not repeated here.
 
 1.1 Mirror ratios set by width
 ------------------------------

@@ -92,7 +92,8 @@ and feedback switch, the first-stage gain with its auto-zero loads (av1_db)
 and the auxiliary pair currents. At ss_cold and 0.50 V they are 155 ohm,
 2.9 kohm, 81 dB and 3.15 uA (signoff sim loops at each corner). The startup
 bench reports the first hold of A2 at 62 us and of A1 at 79 us after the
-start of the supply ramp at tt, apart from the startup row.
+start of the supply ramp, apart from the startup row (signoff sim startup,
+tt and ff_hot alike).
 
 The rows of the model, the tester procedure, the sequencer's cocotb bench,
 its reset bench and its flow are not built yet. They stand in
@@ -135,7 +136,9 @@ pytest. .ci/run installs what is missing and runs `make check`.
 ## 5. CPU time
 
 Each bench's CPU time at tt, for one run of the deck or script, is given
-below. The sign-off runs every corner and sample of a bench in parallel.
+below. Each was taken as the user time of `signoff sim signoff/moipong.toml
+BENCH --corner tt` on 2026-12-22. The sign-off runs every corner and sample
+of a bench in parallel.
 
 | Bench | CPU time of one run | Runs in the whole sign-off |
 |---|---|---|
