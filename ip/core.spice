@@ -21,29 +21,38 @@ xsw  vdd vss sum_p sum_n cp cn gn1 yp1 yn1 hp1 hn1 gn2 yp2 yn2 hp2 hn2
 +    on1 sh1 az1 on2 sh2 az2  switches
 
 * ----------------------------------------------------------------------------
-* hold capacitors, 4 x 2.5 pF per node
+* hold capacitors, 6 x 1.67 pF per node
 * ----------------------------------------------------------------------------
 * Top plate on the hold node, bottom plate on vss, so the node sees no
 * substrate capacitance of its own and both nodes of a half stay alike.
+* Units of 28.7 um stay under the generator's 30 um limit.
 * half 1
-xchp1_1  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchp1_2  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchp1_3  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchp1_4  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchn1_1  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchn1_2  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchn1_3  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchn1_4  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchp1_1  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchp1_2  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchp1_3  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchp1_4  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchp1_5  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchp1_6  hp1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn1_1  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn1_2  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn1_3  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn1_4  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn1_5  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn1_6  hn1  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
 
 * half 2
-xchp2_1  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchp2_2  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchp2_3  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchp2_4  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchn2_1  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchn2_2  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchn2_3  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
-xchn2_4  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=35.2  l=35.2
+xchp2_1  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchp2_2  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchp2_3  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchp2_4  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchp2_5  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchp2_6  hp2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn2_1  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn2_2  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn2_3  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn2_4  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn2_5  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
+xchn2_6  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
 
 * ----------------------------------------------------------------------------
 * estimated wire loads

@@ -16,16 +16,22 @@ NETLIST = "ip/core.spice"
 # ----------------------------------------------------------------------------
 # 10 pF per hold node keeps droop under budget with 0.5 pA of differential
 # leakage, and the sampled noise (gm_aux/gm_main)/C_H inside the stretch row.
-# Each hold capacitor is four square units, so the layout can interleave them.
+# Each hold capacitor is six square units, an even count for the common
+# centroid. The kit's generator draws a MIM side of at most 30 um and clips a
+# larger request with only a message, so the unit must come out under that.
 
 HOLD_F       = 10e-12
-UNITS        = 4
+UNITS        = 6
 MIM_F_UM2    = 2e-15     # cap_mim_m3_1 area capacitance
 MIM_GROW_UM  = 0.15      # drawn-to-effective size
+MIM_MAX_UM   = 30.0      # largest side the generator draws
 
 
 def unit_side(farads=HOLD_F / UNITS):
-    return snap(math.sqrt(farads / MIM_F_UM2) - MIM_GROW_UM, 0.05)
+    side = snap(math.sqrt(farads / MIM_F_UM2) - MIM_GROW_UM, 0.05)
+    if side > MIM_MAX_UM:
+        raise ValueError(f"hold unit of {side} um is wider than the generator draws")
+    return side
 
 
 def sizes():
