@@ -1,0 +1,202 @@
+# ============================================================================
+# input_array.py  common-centroid input array and auxiliary pairs
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import devices    # noqa: E402
+import floorplan  # noqa: E402
+import metal      # noqa: E402
+import tracks     # noqa: E402
+from metal import MET2, PSDM, rect  # noqa: E402
+
+LVTN = (125, 44)     # low-threshold implant, not in the shared layer list
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Placement, um
+# ----------------------------------------------------------------------------
+# Every finger is half a schematic unit (10.15 of 20.3 um). The pattern is
+# a palindrome, so the row is its own mirror image about x = 0 and all four
+# groups sit on the centroid x = 0.
+
+PATTERN       = ["A1p", "A2n", "A2p", "A1n", "A1n", "A2p", "A2n", "A1p"]
+REPEATS       = 5
+FINGER_PITCH  = 3.00     # psdm and lvtn drawn over the whole row
+ROW_Y         = -13.0    # centre line, top ring clear of the pins
+AUXILIARY_X   = {"hn": floorplan.CROSSING["hn1"], "hp": floorplan.CROSSING["hp1"]}
+
+# group: gate, drain, source
+GROUPS = {
+    "A1p": ("sum_p", "fold_n1", "tail1"),
+    "A1n": ("gn1",   "fold_p1", "tail1"),
+    "A2p": ("sum_p", "fold_n2", "tail2"),
+    "A2n": ("gn2",   "fold_p2", "tail2"),
+}
+
+GATE_TRACKS  = ["sum_p", "gn1", "gn2", "vdd"]
+STRIP_TRACKS = ["tail1", "tail2", "fold_n1", "fold_p1", "fold_n2", "fold_p2", "vdd"]
+
+
+def device_cells():
+    found = devices.cells({
+        "tc_input":     ("sky130_fd_pr__pfet_01v8_lvt",
+                         {"w": 10.15, "l": 2, "nf": 1, "guard": 0, "botc": 0}),
+        "tc_auxiliary": ("sky130_fd_pr__pfet_01v8_lvt",
+                         {"w": 10.15, "l": 2, "nf": 2, "guard": 0, "botc": 0}),
+    })
+    return {name: tracks.Device(cell) for name, cell in found.items()}
+
+
+def implants(cell, row, placed):
+    """One psdm and one lvtn box over a run of lvt fingers, so that no gap
+    between two fingers' implants is narrower than the spacing rule."""
+    for layer in (PSDM, LVTN):
+        boxes = []
+        for device, x, *_ in placed:
+            for polygon in device.cell.polygons:
+                if (polygon.layer, polygon.datatype) == layer:
+                    (x0, y0), (x1, y1) = polygon.bounding_box()
+                    boxes.append((x + x0, row.y + y0, x + x1, row.y + y1))
+        rect(cell, layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
+             max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+# ----------------------------------------------------------------------------
+# Main array
+# ----------------------------------------------------------------------------
+
+def main_array(parts):
+    """The 40 input fingers and two dummies, with the rows left undrawn."""
+    cell = gdstk.Cell("tc_input_array")
+    finger = parts["tc_input"]
+    row = tracks.Row(cell, ROW_Y, GATE_TRACKS, STRIP_TRACKS)
+    sites = REPEATS * len(PATTERN) + 2
+    for k in range(sites):
+        x = (k - (sites - 1) / 2) * FINGER_PITCH
+        if k in (0, sites - 1):
+            row.place(finger, x, "vdd", ["vdd", "vdd"])
+            continue
+        gate, drain, source = GROUPS[PATTERN[(k - 1) % len(PATTERN)]]
+        # sources face the centre line on both sides, so each group has as
+        # many fingers of one orientation as of the other
+        strips = [drain, source] if x < 0 else [source, drain]
+        row.place(finger, x, gate, strips)
+    row.settle()
+    implants(cell, row, row.placed)
+
+    edge = (sites - 1) / 2 * FINGER_PITCH + 1.47 + tracks.RING_GAP
+    ring = tracks.Ring(cell, -edge, row.lower - tracks.RING_GAP, edge, row.upper + tracks.RING_GAP, "n")
+    ring.tie(row.track("gate", "vdd"))
+    ring.tie(row.track("strip", "vdd"))
+
+    # crossing pins of the gates
+    for net in ("sum_p", "gn1", "gn2"):
+        box = floorplan.pin_box(net, "below")
+        rect(cell, MET2, *box)
+        x = (box[0] + box[2]) / 2
+        tracks.via2(cell, x, (box[1] + box[3]) / 2)
+        tracks.riser(cell, x, [row.track("gate", net)], reach=(box[1] + box[3]) / 2)
+    return cell, row, ring
+
+
+# ----------------------------------------------------------------------------
+# Auxiliary pair of A1
+# ----------------------------------------------------------------------------
+# Drawn at negative x; A2's is the same cell mirrored about x = 0.
+
+AUXILIARY_GATES  = ["hp", "hn"]
+AUXILIARY_STRIPS = ["tail_auxiliary", "fold_n", "fold_p", "vdd"]
+
+
+def auxiliary_pair(parts):
+    cell = gdstk.Cell("tc_auxiliary_pair")
+    pair = parts["tc_auxiliary"]
+    row = tracks.Row(cell, ROW_Y, AUXILIARY_GATES, AUXILIARY_STRIPS)
+    row.place(pair, AUXILIARY_X["hn"], "hn", ["tail_auxiliary", "fold_p", "tail_auxiliary"])
+    row.place(pair, AUXILIARY_X["hp"], "hp", ["tail_auxiliary", "fold_n", "tail_auxiliary"])
+    row.settle()
+    implants(cell, row, row.placed)
+
+    left = AUXILIARY_X["hn"] + pair.left - tracks.RING_GAP - 1.0
+    right = AUXILIARY_X["hp"] + pair.right + tracks.RING_GAP + 1.0
+    ring = tracks.Ring(cell, left, row.lower - tracks.RING_GAP, right, row.upper + tracks.RING_GAP, "n")
+    ring.tie(row.track("strip", "vdd"))
+
+    for net in ("hp", "hn"):
+        box = floorplan.pin_box(net + "1", "below")
+        rect(cell, MET2, *box)
+        x = (box[0] + box[2]) / 2
+        tracks.via2(cell, x, (box[1] + box[3]) / 2)
+        tracks.riser(cell, x, [row.track("gate", net)], reach=(box[1] + box[3]) / 2)
+    return cell, row, ring
+
+
+def mirrored(cell):
+    """A reference that mirrors a cell about x = 0."""
+    return gdstk.Reference(cell, (0, 0), rotation=3.141592653589793, x_reflection=True)
+
+
+# ----------------------------------------------------------------------------
+# Check layout: the array and both auxiliary pairs alone
+# ----------------------------------------------------------------------------
+
+def build():
+    parts = device_cells()
+    cell = gdstk.Cell("tc_input_block")
+    array, array_row, _ = main_array(parts)
+    pair, pair_row, pair_ring = auxiliary_pair(parts)
+    cell.add(gdstk.Reference(array))
+    cell.add(gdstk.Reference(pair))
+    cell.add(mirrored(pair))
+
+    # the pair's well joins the array's vdd track on a riser, mirrored for A2
+    link = array_row.track("strip", "vdd")
+    vdd_x = pair_ring.inner[0] + 1.0
+    tracks.riser(pair, vdd_x, [pair_row.track("strip", "vdd"), link])
+    link.tap(-vdd_x)
+
+    array_row.draw()
+    pair_row.draw()
+
+    labels = []
+    for net in STRIP_TRACKS[:-1]:
+        track = array_row.track("strip", net)
+        labels.append((net, MET2, min(track.taps), track.y))
+    # the pair's drains join the folding nodes only in the half rows
+    for net, text in (("tail_auxiliary", "tail_auxiliary"), ("fold_n", "fold_n_auxiliary"),
+                      ("fold_p", "fold_p_auxiliary")):
+        track = pair_row.track("strip", net)
+        x = min(track.taps)
+        labels.append((f"{text}1", MET2, x, track.y))
+        labels.append((f"{text}2", MET2, -x, track.y))
+    for net in ("sum_p", "gn1", "gn2", "hp1", "hn1", "hp2", "hn2"):
+        box = floorplan.pin_box(net, "below")
+        labels.append((net, MET2, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2))
+    vdd = array_row.track("strip", "vdd")
+    labels.append(("vdd", MET2, 0.0, vdd.y))
+    return cell, labels
+
+
+def write(cell, labels, name):
+    top = gdstk.Cell(f"{name}_top")
+    top.add(gdstk.Reference(cell))
+    for text, layer, x, y in labels:
+        metal.label(top, text, layer, x, y)
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    for each in devices.library_cells(top):
+        library.add(each)
+    path = ROOT / f"build/gds/{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    return path
+
+
+if __name__ == "__main__":
+    print(write(*build(), "input_array"))
