@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
 import whole  # noqa: E402
 
 # The sweep starts far below the hold nodes' bench clamps (1 Tohm on 10 pF),
@@ -33,10 +34,10 @@ LOOPS = {
               "injections": {"xdut.xcore.iinj_hp2": 1, "xdut.xcore.iinj_hn2": -1},
               "forward": "v(xdut.xcore.hp2_gate)-v(xdut.xcore.hn2_gate)",
               "back": "v(xdut.xcore.hp2)-v(xdut.xcore.hn2)"},
-    "cmgm1": {"probes": {"xdut.xcore.xa1.xcm.vcm_gm": 1}, "injections": {"xdut.xcore.xa1.xcm.iinj_gm": 1},
-              "forward": "v(xdut.xcore.xa1.xcm.control_gate)", "back": "v(xdut.xcore.xa1.xcm.control)"},
-    "cmgm2": {"probes": {"xdut.xcore.xa2.xcm.vcm_gm": 1}, "injections": {"xdut.xcore.xa2.xcm.iinj_gm": 1},
-              "forward": "v(xdut.xcore.xa2.xcm.control_gate)", "back": "v(xdut.xcore.xa2.xcm.control)"},
+    "cmgm1": {"probes": {"xdut.xcore.vcm_gm1": 1}, "injections": {"xdut.xcore.iinj_gm1": 1},
+              "forward": "v(xdut.xcore.xa1_xcm_control_gate)", "back": "v(xdut.xcore.xa1_xcm_control)"},
+    "cmgm2": {"probes": {"xdut.xcore.vcm_gm2": 1}, "injections": {"xdut.xcore.iinj_gm2": 1},
+              "forward": "v(xdut.xcore.xa2_xcm_control_gate)", "back": "v(xdut.xcore.xa2_xcm_control)"},
 }
 
 
@@ -58,17 +59,14 @@ def drive(loop, kind):
     return lines
 
 
-def analyses(vdd):
+def analyses(vdd, probed, devices):
     lines = [whole.settle_holds(vdd)]
     lines.append("wrdata op_levels.txt v(xdut.sum_p) v(xdut.sum_n) v(xdut.cp) v(xdut.cn) v(outp) v(outn)")
-    lines.append(saturation_lines())
-    for name, devices in CLOSED.items():
-        for device in devices:
-            kind = "nfet_01v8" if device.endswith("_n") else "pfet_01v8"
-            lines.append(f'echo "switch {name} {device} $&@m.{device}.msky130_fd_pr__{kind}[gds]"')
-    for name, devices in AUXILIARY.items():
-        for device in devices:
-            lines.append(f'echo "auxiliary {name} {device} $&@m.{device}.{PFET_LVT}[id]"')
+    lines.append(saturation_lines(devices))
+    for name, found in probed.found.items():
+        tag, reading = ("switch", "gds") if name in CONDUCTANCE else ("auxiliary", "id")
+        for part in found:
+            lines.append(f'echo "{tag} {name} {part.name} $&@{whole.device("xdut.xcore", part)}[{reading}]"')
     for name, loop in LOOPS.items():
         lines += drive(loop, "probes")
         lines.append(SWEEP)
@@ -108,66 +106,59 @@ def loop_gain(folder, name):
 
 # Closed switches of the measured state (A1 online, A2 auto-zeroing). The
 # on-resistance is that of both devices of the gate at zero drain-source
-# voltage, where the operating point leaves them.
-CLOSED = {
-    "ron_in_ohm": ["xdut.xcore.xsw.xin1_n", "xdut.xcore.xsw.xin1_p"],
-    "ron_fb_ohm": ["xdut.xcore.xsw.xfb_n2_n", "xdut.xcore.xsw.xfb_n2_p"],
+# voltage, where the operating point leaves them. A switch device has one
+# end on each net, while its dummies have both ends on one. Then both sides
+# of each auxiliary pair. Each entry is (what, model, gate nets, channel
+# nets, count), as netlist.Flat.find takes them.
+READINGS = {
+    "ron_in_ohm": [("S_in1 NMOS", "nfet_01v8", {"xsw_on1_true"}, [{"gn1"}, {"sum_n"}], 1),
+                   ("S_in1 PMOS", "pfet_01v8", {"xsw_on1_bar"}, [{"gn1"}, {"sum_n"}], 1)],
+    "ron_fb_ohm": [("S_fb2 NMOS", "nfet_01v8", {"xsw_az2_true"}, [{"yp2"}, {"hn2"}], 1),
+                   ("S_fb2 PMOS", "pfet_01v8", {"xsw_az2_bar"}, [{"yp2"}, {"hn2"}], 1)],
+    "aux_a1_ua":  [("auxiliary devices of A1", "pfet_01v8_lvt", {"hp1", "hn1"}, (), 2)],
+    "aux_a2_ua":  [("auxiliary devices of A2", "pfet_01v8_lvt", {"hp2", "hn2"}, (), 2)],
 }
-
-# Auxiliary pairs, both sides of each half.
-AUXILIARY = {
-    "aux_a1_ua": ["xdut.xcore.xa1.xauxiliary_p", "xdut.xcore.xa1.xauxiliary_n"],
-    "aux_a2_ua": ["xdut.xcore.xa2.xauxiliary_p", "xdut.xcore.xa2.xauxiliary_n"],
-}
-PFET_LVT = "msky130_fd_pr__pfet_01v8_lvt"
+CONDUCTANCE = ("ron_in_ohm", "ron_fb_ohm")
 
 
 # ----------------------------------------------------------------------------
 # Operating point margins
 # ----------------------------------------------------------------------------
 
-def mosfets(cells):
-    """Hierarchical paths of every MOSFET under xdut, from the cells' netlist."""
-    blocks, current = {}, None
-    for line in re.sub(r"\n\+", " ", cells).split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            blocks[current] = []
-        elif words[0].lower().startswith(".ends"):
-            current = None
-        elif current and words[0][0].lower() == "x":
-            plain = [word for word in words if "=" not in word]
-            blocks[current].append((words[0].lower(), plain[-1].lower()))
-    top = ("xdut", "moipong_probed")
-    blocks["moipong_probed"] = [("xcore", "core_probed"), ("xout", "output_stage"), ("xcmo", "cm_output"),
-                                ("xbias", "bias"), ("xfb", "feedback")]
-    blocks["core_probed"] = blocks["core"]
-    found = []
+# A switch device is told apart by its gate net, a rule that holds on the
+# schematic's flat copy and on the extraction alike, which keeps no instance
+# names: every driver stage, transmission gate and dummy has its gate on a
+# phase input (on1 to az2) or on a node of that phase's driver (xsw_on1_mid,
+# xsw_on1_true, xsw_on1_bar), and no other MOSFET of the core has.
+SWITCH_GATE = re.compile(r"^(xsw_)?(on|sh|az)[12](_mid|_true|_bar)?$")
 
-    def walk(path, name):
-        for instance, model in blocks.get(name, []):
-            if re.match(r"sky130_fd_pr__[np]fet_", model):
-                found.append((f"m.{path}.{instance}.m{model}", f"{path}.{instance}"))
-            elif model in blocks:
-                walk(f"{path}.{instance}", model)
 
-    walk(*top)
+def switched(part):
+    return bool(SWITCH_GATE.match(part.nodes[1]))
+
+
+def mosfets(cells, probed):
+    """Every MOSFET under xdut outside the switches, as its ngspice name and a label."""
+    switches = [part for part in probed.flat.mosfets() if switched(part)]
+    wanted = [part for part in probed.reference.mosfets() if switched(part)]
+    have, need = (sum(map(flat.width, parts)) for flat, parts in ((probed.flat, switches), (probed.reference, wanted)))
+    if not switches or abs(have - need) > 0.01 * need:
+        raise whole.BenchError(f"switch devices of {have:.4g} um in all, told by their gate nets, where the schematic has {need:.4g} um")
+    found = [(whole.device("xdut.xcore", part), f"xdut.xcore.{part.name}", part.nodes) for part in probed.flat.mosfets() if not switched(part)]
+    top = netlist.parse(cells + "\n" + (whole.ROOT / "ip/moipong.spice").read_text())["moipong"]
+    blocks = [(part.name, part.model) for part in top.elements if part.model and not part.model.startswith(netlist.KIT)]
+    if [model for _, model in blocks].count("core") != 1:
+        raise whole.BenchError("moipong.spice: the core instance not found once")
+    for instance, model in blocks:
+        if model != "core":
+            found += [(whole.device(f"xdut.{instance}", part), f"xdut.{instance}.{part.name}", part.nodes)
+                      for part in netlist.flatten(cells, model).mosfets()]
     return found
 
 
-SWITCHED = re.compile(r"\.xsw\.")
-
-
-def saturation_lines():
-    lines = []
-    for device, label in DEVICES:
-        if SWITCHED.search(label):
-            continue
-        lines.append(f'echo "saturation {label} $&@{device}[vds] $&@{device}[vdsat] $&@{device}[id]"')
-    return "\n".join(lines)
+def saturation_lines(devices):
+    return "\n".join(f'echo "saturation {label} $&@{device}[vds] $&@{device}[vdsat] $&@{device}[id]"'
+                     for device, label, _ in devices)
 
 
 def margins(log):
@@ -186,11 +177,11 @@ def margins(log):
 # ----------------------------------------------------------------------------
 
 def measure(env):
-    global DEVICES
-    cells = Path(env["SIGNOFF_NETLIST"]).read_text()
-    DEVICES = mosfets(cells)
+    cells = netlist.read_file(env["SIGNOFF_NETLIST"])
+    probed = whole.probed_core(cells, READINGS)
+    devices = mosfets(cells, probed)
     vdd = float(env["SIGNOFF_VDD"])
-    log = whole.run(env, whole.deck(env, analyses(vdd)), "loops")
+    log = whole.run(env, whole.deck(env, analyses(vdd, probed, devices), probed), "loops")
     folder = Path(env["SIGNOFF_DIR"])
     figures = {}
 
@@ -208,21 +199,19 @@ def measure(env):
         figures[f"loop_{name}_mhz"] = crossing / 1e6
     figures["pm_cmgm_deg"] = min(figures["pm_cmgm1_deg"], figures["pm_cmgm2_deg"])
 
-    for name, devices in CLOSED.items():
-        figures[name] = 1.0 / sum(echoed(log, "switch", name, len(devices)))
-    for name, devices in AUXILIARY.items():
-        figures[name] = sum(abs(value) for value in echoed(log, "auxiliary", name, len(devices))) * 1e6
+    for name, found in probed.found.items():
+        values = echoed(log, "switch" if name in CONDUCTANCE else "auxiliary", name, len(found))
+        figures[name] = 1.0 / sum(values) if name in CONDUCTANCE else sum(abs(value) for value in values) * 1e6
 
     found = margins(log)
+    nets = {label: nodes for _, label, nodes in devices}
     worst = min(found, key=found.get)
     for label, margin in sorted(found.items()):
-        print(f"saturation margin {label} {margin:.1f} mV")
+        print(f"saturation margin {label} {margin:.1f} mV  d g s = {' '.join(nets[label][:3])}")
     print(f"worst saturation margin at {worst}")
     figures["saturation_margin_mv"] = found[worst]
     return figures
 
-
-DEVICES = []
 
 if __name__ == "__main__":
     whole.main(measure)

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
 import whole  # noqa: E402
 
 FREQUENCY = 100e3
@@ -72,7 +73,8 @@ def read(path):
 def measure(env):
     vdd = float(env["SIGNOFF_VDD"])
     folder = Path(env["SIGNOFF_DIR"])
-    text = whole.deck(env, analyses(vdd))
+    probed = whole.probed_core(netlist.read_file(env["SIGNOFF_NETLIST"]))
+    text = whole.deck(env, analyses(vdd), probed)
     whole.run(env, text, "noise")
     table = read(folder / "noise_density.txt")
     for needed in ("onoise_spectrum", "inoise_spectrum"):

@@ -2,6 +2,7 @@
 # whole.py  static whole-circuit decks for loop, noise and bias benches
 # ============================================================================
 
+import dataclasses
 import math
 import os
 import re
@@ -12,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import netlist  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Static switch states
@@ -52,52 +55,55 @@ def subcircuit(text, name):
     return match[0]
 
 
-def probed_cm_folded(cells):
-    """A copy of cm_folded whose steering gates are fed through a series probe."""
-    block = subcircuit(cells, "cm_folded")
-    block = block.replace(".subckt cm_folded", ".subckt cm_folded_probed", 1).replace(".ends cm_folded", ".ends cm_folded_probed")
-    block, count = re.subn(r"(?im)^(xsteer_\S+\s+\S+\s+)control\b", r"\1control_gate", block)
-    if count == 0:
-        raise BenchError("cm_folded: no steering device with its gate on control")
-    probe = "vcm_gm control_gate control dc 0\niinj_gm 0 control_gate dc 0 ac 0\n"
-    return block.replace(".ends cm_folded_probed", probe + ".ends cm_folded_probed")
+# The core is copied flat from whatever $SIGNOFF_NETLIST holds, schematic or
+# extraction, and each loop inside it is cut at the gates of the devices
+# that close it, found by model and nets. Counts are held against the
+# schematic, whose flat copy the extraction must match in gate width.
+SCHEMATIC = ROOT / "ip/core.spice"
+
+# auto-zero loop of A2, at its auxiliary pair, one unit a side
+AUTOZERO = [("hp2", "pfet_01v8_lvt", 1), ("hn2", "pfet_01v8_lvt", 1)]
+
+# CM loop of each transconductor, at its steering sinks, two units a side
+STEERING = 4
 
 
-def probed_transconductor(cells):
-    """A copy of transconductor that uses the probed CM loop."""
-    block = subcircuit(cells, "transconductor")
-    block = block.replace(".subckt transconductor", ".subckt transconductor_probed", 1)
-    block = block.replace(".ends transconductor", ".ends transconductor_probed")
-    block, count = re.subn(r"(?im)^(xcm\s.*\s)cm_folded\s*$", r"\1cm_folded_probed", block)
-    if count != 1:
-        raise BenchError("transconductor: the cm_folded instance xcm not found once")
-    return probed_cm_folded(cells) + "\n" + block
+@dataclasses.dataclass
+class Probed:
+    text: str
+    flat: netlist.Flat
+    reference: netlist.Flat
+    found: dict
 
 
-def probed_core(cells):
-    """A copy of core whose auxiliary gates are fed through series probes."""
-    core = subcircuit(cells, "core")
-    head, *body = core.split("\n")
-    if not re.match(r"(?i)\.subckt core ", head):
-        raise BenchError("core header not understood")
-    lines = [head.replace("core", "core_probed", 1)]
-    found = 0
-    for line in body:
-        match = re.match(r"(?i)^(xa([12]))\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(hp\d)\s+(hn\d)\s+(.*)$", line)
-        if match:
-            half = match[2]
-            rest = re.sub(r"(?i)\btransconductor\s*$", "transconductor_probed", match[9])
-            lines.append(f"{match[1]} {match[3]} {match[4]} {match[5]} {match[6]} hp{half}_gate hn{half}_gate {rest}")
-            lines.append(f"vaz_hp{half} hp{half}_gate hp{half} dc 0")
-            lines.append(f"vaz_hn{half} hn{half}_gate hn{half} dc 0")
-            lines.append(f"iinj_hp{half} 0 hp{half}_gate dc 0 ac 0")
-            lines.append(f"iinj_hn{half} 0 hn{half}_gate dc 0 ac 0")
-            found += 1
-        else:
-            lines.append(line)
-    if found != 2:
-        raise BenchError(f"found {found} of the two transconductor instances in core")
-    return probed_transconductor(cells) + "\n" + "\n".join(lines).replace(".ends core", ".ends core_probed")
+def probed_core(cells, readings=None):
+    """A flat copy of core with series probes in the auto-zero and CM loops.
+
+    readings maps a figure to the devices that it reads, each given as
+    (what, model, gate nets, channel nets, count), as netlist.Flat.find
+    takes them. They are found before the cuts move any gate.
+    """
+    reference = netlist.flatten(netlist.read_file(SCHEMATIC), "core")
+    core = netlist.flatten(cells, "core")
+    found = {figure: [device for what, model, gate, channel, count in devices
+                      for device in core.find(what, model, gate, channel, count, reference)]
+             for figure, devices in (readings or {}).items()}
+    probes = ["* loop probes, series sources and current injections on the gate side"]
+    for node, model, count in AUTOZERO:
+        pair = core.find(f"auxiliary devices on {node}", model, {node}, (), count, reference)
+        core.move_gates(pair, f"{node}_gate")
+        probes += [f"vaz_{node} {node}_gate {node} dc 0", f"iinj_{node} 0 {node}_gate dc 0 ac 0"]
+    for half in (1, 2):
+        control, fold = f"xa{half}_xcm_control", f"xa{half}_fold"
+        sinks = core.find(f"steering sinks of A{half}", "nfet_01v8", {control}, [{f"{fold}_p", f"{fold}_n"}], STEERING, reference)
+        core.move_gates(sinks, f"{control}_gate")
+        probes += [f"vcm_gm{half} {control}_gate {control} dc 0", f"iinj_gm{half} 0 {control}_gate dc 0 ac 0"]
+    return Probed(core.text("core_probed", probes), core, reference, found)
+
+
+def device(path, part):
+    """ngspice's name of the MOSFET inside a kit device instance."""
+    return f"m.{path}.{part.name}.m{part.model}"
 
 
 def probed_top():
@@ -120,10 +126,9 @@ def probed_top():
     return top.replace(".ends moipong_probed", "\n".join(probes) + "\n.ends moipong_probed")
 
 
-def deck(env, analyses, vcm=0.5, state=ONLINE_A1):
+def deck(env, analyses, core, vcm=0.5, state=ONLINE_A1):
     """The whole static bench: sources, probed circuit, loads and clamps."""
     header = Path(env["SIGNOFF_HEADER"]).read_text()
-    cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     vdd = float(env["SIGNOFF_VDD"])
     phases = "\n".join(f"v{name:4s} {name:4s} vss {vdd * level:g}" for name, level in state.items())
     clamps = "\n".join(f"rclamp_{node} xdut.xcore.{node} clamp_{node} {CLAMP_OHM:g}\nvclamp_{node} clamp_{node} vss {{vcm}}"
@@ -133,7 +138,7 @@ def deck(env, analyses, vcm=0.5, state=ONLINE_A1):
 .param vcm = {vcm}
 {header}
 .include {env['SIGNOFF_NETLIST']}
-{probed_core(cells)}
+{core.text}
 {probed_top()}
 
 vss    vss   0    0
@@ -268,6 +273,6 @@ def report(figures):
 def main(measure):
     try:
         report(measure(environment()))
-    except BenchError as error:
+    except (BenchError, netlist.NetlistError) as error:
         print(f"Error: {error}")
         sys.exit(1)
