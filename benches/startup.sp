@@ -57,10 +57,12 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.vcmc) v(xdut.cp) v(xdut.cn) v(az1) v(az2)
 save v(xdut.xcore.yp1) v(xdut.xcore.yn1) v(xdut.xcore.yp2) v(xdut.xcore.yn2)
-save @m.xdut.xcore.xa1.xreference_1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xa2.xreference_1.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.ibias1) v(xdut.ibias2)
 tran 20n $&tstop uic
-let bias_a1 = 6 * abs(@m.xdut.xcore.xa1.xreference_1.msky130_fd_pr__pfet_01v8[id])
-let bias_a2 = 6 * abs(@m.xdut.xcore.xa2.xreference_1.msky130_fd_pr__pfet_01v8[id])
+* Each bias current is read as the voltage of its diode node, since a
+* device probe finds no device in the extracted core.
+let bias_a1 = v(xdut.ibias1)
+let bias_a2 = v(xdut.ibias2)
 let vcmc = v(xdut.vcmc)
 let cm_out = (v(outp) + v(outn)) / 2
 let cm_core = (v(xdut.cp) + v(xdut.cn)) / 2
