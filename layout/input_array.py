@@ -14,8 +14,7 @@ import floorplan  # noqa: E402
 import metal      # noqa: E402
 import tracks     # noqa: E402
 from metal import MET2, PSDM, rect  # noqa: E402
-
-LVTN = (125, 44)     # low-threshold implant, not in the shared layer list
+from tracks import LVTN  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -54,20 +53,6 @@ def device_cells():
     return {name: tracks.Device(cell) for name, cell in found.items()}
 
 
-def implants(cell, row, placed):
-    """One psdm and one lvtn box over a run of lvt fingers, so that no gap
-    between two fingers' implants is narrower than the spacing rule."""
-    for layer in (PSDM, LVTN):
-        boxes = []
-        for device, x, *_ in placed:
-            for polygon in device.cell.polygons:
-                if (polygon.layer, polygon.datatype) == layer:
-                    (x0, y0), (x1, y1) = polygon.bounding_box()
-                    boxes.append((x + x0, row.y + y0, x + x1, row.y + y1))
-        rect(cell, layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
-             max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
 # ----------------------------------------------------------------------------
 # Main array
 # ----------------------------------------------------------------------------
@@ -89,7 +74,7 @@ def main_array(parts):
         strips = [drain, source] if x < 0 else [source, drain]
         row.place(finger, x, gate, strips)
     row.settle()
-    implants(cell, row, row.placed)
+    tracks.cover(cell, row, row.placed, [PSDM, LVTN])
 
     edge = (sites - 1) / 2 * FINGER_PITCH + 1.47 + tracks.RING_GAP
     ring = tracks.Ring(cell, -edge, row.lower - tracks.RING_GAP, edge, row.upper + tracks.RING_GAP, "n")
@@ -122,7 +107,7 @@ def auxiliary_pair(parts):
     row.place(pair, AUXILIARY_X["hn"], "hn", ["tail_auxiliary", "fold_p", "tail_auxiliary"])
     row.place(pair, AUXILIARY_X["hp"], "hp", ["tail_auxiliary", "fold_n", "tail_auxiliary"])
     row.settle()
-    implants(cell, row, row.placed)
+    tracks.cover(cell, row, row.placed, [PSDM, LVTN])
 
     left = AUXILIARY_X["hn"] + pair.left - tracks.RING_GAP - 1.0
     right = AUXILIARY_X["hp"] + pair.right + tracks.RING_GAP + 1.0

@@ -10,7 +10,9 @@
 import gdstk
 
 import metal
-from metal import DIFF, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PSDM, TAP, rect
+from metal import LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PSDM, TAP, rect
+
+LVTN = (125, 44)     # low-threshold implant, not in the shared layer list
 
 # ----------------------------------------------------------------------------
 # Dimensions, um
@@ -46,9 +48,6 @@ class Device:
         self.strips = sorted(((a[0] + b[0]) / 2, a[1], b[1]) for a, b in strips)
         self.gates = sorted(((a[0] + b[0]) / 2, a[1], b[1]) for a, b in bars)
         (self.left, self.bottom), (self.right, self.top) = cell.bounding_box()
-        diffusion = [polygon.bounding_box() for polygon in cell.polygons
-                     if (polygon.layer, polygon.datatype) == DIFF]
-        self.diffusion = (min(box[0][0] for box in diffusion), max(box[1][0] for box in diffusion))
 
     @property
     def width(self):
@@ -171,6 +170,20 @@ class Row:
         for track in self.tracks.values():
             if track.taps:
                 track.draw(cell)
+
+
+def cover(cell, row, placed, layers):
+    """One box of each implant over a run of devices, so that no gap between
+    two devices' implants is narrower than the spacing rule."""
+    for layer in layers:
+        boxes = []
+        for device, x, *_ in placed:
+            for polygon in device.cell.polygons:
+                if (polygon.layer, polygon.datatype) == layer:
+                    (x0, y0), (x1, y1) = polygon.bounding_box()
+                    boxes.append((x + x0, row.y + y0, x + x1, row.y + y1))
+        rect(cell, layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
+             max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,298 @@
+# ============================================================================
+# half.py  one transconductor half: bias, folded cascode and CM loop
+# ============================================================================
+# Drawn for A1 at negative x; A2 is the same cell mirrored about x = 0. The
+# PMOS band (reference, tails, top sources, local bias and the CM sensing
+# pairs) lies under the input array, the NMOS band below it, and each
+# degenerated sink stands on its own resistor in the band under that.
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import devices      # noqa: E402
+import floorplan    # noqa: E402
+import input_array  # noqa: E402
+import metal        # noqa: E402
+import tracks       # noqa: E402
+from metal import MET1, MET2, NSDM, PSDM, rect  # noqa: E402
+from tracks import LVTN  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# One generated device per kind; units that share all four nets are one
+# multi-finger device of the same finger width, which LVS merges back.
+
+KINDS = {
+    "tc_pfet_unit_1":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85, "l": 4, "nf": 1}),
+    "tc_pfet_unit_2":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85, "l": 4, "nf": 2}),
+    "tc_pfet_unit_6":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85, "l": 4, "nf": 6}),
+    "tc_pfet_unit_10":    ("sky130_fd_pr__pfet_01v8",     {"w": 5.85, "l": 4, "nf": 10}),
+    "tc_copy_ncascode":   ("sky130_fd_pr__pfet_01v8",     {"w": 3.5,  "l": 4, "nf": 1}),
+    "tc_cascode_p":       ("sky130_fd_pr__pfet_01v8",     {"w": 2.45, "l": 1, "nf": 1}),
+    "tc_sense":           ("sky130_fd_pr__pfet_01v8_lvt", {"w": 5.5,  "l": 1, "nf": 2}),   # 11 um in two fingers
+    "tc_nfet_unit_1":     ("sky130_fd_pr__nfet_01v8",     {"w": 7.35, "l": 4, "nf": 1}),
+    "tc_nfet_unit_2":     ("sky130_fd_pr__nfet_01v8",     {"w": 7.35, "l": 4, "nf": 2}),   # 14.7 um control cascode
+    "tc_diode_ncascode":  ("sky130_fd_pr__nfet_01v8",     {"w": 0.6,  "l": 8, "nf": 1}),
+}
+
+
+def device_cells():
+    specs = {name: (model, dict(params, guard=0, botc=0)) for name, (model, params) in KINDS.items()}
+    specs["tc_resistor"] = ("sky130_fd_pr__res_high_po_0p35", {"l": 71.3, "guard": 0})
+    found = {name: tracks.Device(cell) for name, cell in devices.cells(specs).items()}
+    found.update(input_array.device_cells())
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Rows, right to left from the centre line
+# ----------------------------------------------------------------------------
+# name, kind, gate, strips left to right. A strip of None is a sink source,
+# which runs straight down to its own resistor.
+
+def unit_strips(fingers, drain):
+    return ["vdd" if k % 2 == 0 else drain for k in range(fingers + 1)]
+
+
+PMOS = [
+    ("tail",            "tc_pfet_unit_10",  "ibias", unit_strips(10, "tail")),
+    ("reference",       "tc_pfet_unit_6",   "ibias", unit_strips(6, "ibias")),
+    ("copy_sink",       "tc_pfet_unit_1",   "ibias", ["vdd", "nsink"]),
+    ("copy_ncascode",   "tc_copy_ncascode", "ibias", ["vdd", "vcn"]),
+    ("source_p",        "tc_pfet_unit_1",   "ibias", ["vdd", "top_p"]),
+    ("cascode_pp",      "tc_cascode_p",     "vss",   ["yp", "top_p"]),
+    ("source_n",        "tc_pfet_unit_1",   "ibias", ["vdd", "top_n"]),
+    ("cascode_pn",      "tc_cascode_p",     "vss",   ["yn", "top_n"]),
+    ("tail_auxiliary",  "tc_pfet_unit_2",   "ibias", unit_strips(2, "tail_auxiliary")),
+    ("cm_tail_p",       "tc_pfet_unit_2",   "ibias", unit_strips(2, "tail_p")),
+    ("sense_p",         "tc_sense",         "yp",    ["tail_p", "balance", "tail_p"]),
+    ("sense_pr",        "tc_sense",         "vcmc",  ["tail_p", "control", "tail_p"]),
+    ("sense_nr",        "tc_sense",         "vcmc",  ["tail_n", "control", "tail_n"]),
+    ("sense_n",         "tc_sense",         "yn",    ["tail_n", "balance", "tail_n"]),
+    ("cm_tail_n",       "tc_pfet_unit_2",   "ibias", unit_strips(2, "tail_n")),
+]
+LVT = ["sense_p", "sense_pr", "sense_nr", "sense_n"]
+
+PMOS_GATES  = ["ibias", "vss", "yp", "yn", "vcmc"]
+PMOS_STRIPS = ["vdd", "ibias", "tail", "tail_auxiliary", "top_p", "top_n", "nsink", "vcn",
+               "tail_p", "tail_n", "yp", "yn", "balance", "control"]
+
+# sinks of the two folding nodes alternate, so both see the same row
+SINKS = []
+for k in range(1, 6):
+    SINKS.append((f"sink_p_{k}", "tc_nfet_unit_1", "nsink", [None, "fold_p"]))
+    SINKS.append((f"sink_n_{k}", "tc_nfet_unit_1", "nsink", [None, "fold_n"]))
+
+NMOS = SINKS + [
+    ("steer_p_1",       "tc_nfet_unit_1",    "control", [None, "fold_p"]),
+    ("steer_n_1",       "tc_nfet_unit_1",    "control", [None, "fold_n"]),
+    ("steer_p_2",       "tc_nfet_unit_1",    "control", [None, "fold_p"]),
+    ("steer_n_2",       "tc_nfet_unit_1",    "control", [None, "fold_n"]),
+    ("replica_sink",    "tc_nfet_unit_1",    "nsink",   [None, "replica"]),
+    ("diode_control_1", "tc_nfet_unit_1",    "control", [None, "mirror"]),
+    ("diode_control_2", "tc_nfet_unit_1",    "control", [None, "mirror"]),
+    ("diode_balance_1", "tc_nfet_unit_1",    "balance", [None, "balance"]),
+    ("diode_balance_2", "tc_nfet_unit_1",    "balance", [None, "balance"]),
+    ("replica_cascode", "tc_nfet_unit_1",    "vcn",     ["replica", "nsink"]),
+    ("cascode_np",      "tc_nfet_unit_1",    "vcn",     ["fold_p", "yp"]),
+    ("cascode_nn",      "tc_nfet_unit_1",    "vcn",     ["fold_n", "yn"]),
+    ("cascode_control", "tc_nfet_unit_2",    "vcn",     ["mirror", "control", "mirror"]),
+    ("diode_ncascode",  "tc_diode_ncascode", "vcn",     ["vss", "vcn"]),
+]
+
+NMOS_GATES  = ["nsink", "control", "vcn", "balance"]
+NMOS_STRIPS = ["fold_p", "fold_n", "nsink", "replica", "vcn", "control", "mirror", "balance",
+               "yp", "yn", "vss"]
+
+# ----------------------------------------------------------------------------
+# Placement, um
+# ----------------------------------------------------------------------------
+
+RIGHT_EDGE    = -3.0      # first device, clear of the centre line
+GAP           = 1.5       # between devices of a row
+LVT_GAP       = 2.5       # round the lvt group, clear of plain gates
+RING_LEFT     = -214.0    # inner edge, past the vss pin
+RING_RIGHT    = -1.41     # outer edge at x = -1, both halves' wells 2 um apart
+PMOS_TOP      = -29.5     # n-well top, 2.3 um under the array's well
+BAND_GAP      = 2.0       # n-well to the p-tap ring
+RESISTOR_GAP  = 1.5       # last NMOS track to the resistor contacts
+
+# risers between bands (x of A1)
+RISERS = {
+    "ibias":   None,      # over the reference, set from its place
+    "nsink":   -78.0,
+    "vcn":     -85.0,
+    "balance": -138.0,
+    "control": -141.0,
+}
+AUXILIARY_RISERS = {"tail_auxiliary": -123.0, "fold_n": -117.0, "fold_p": -116.0}
+
+
+def pack(row, parts, entries, right, gap_of):
+    """Places entries right to left from x = right; returns name: index."""
+    places = {}
+    for name, kind, gate, strips in entries:
+        device = parts[kind]
+        right -= gap_of(name)
+        x = right - device.right
+        row.place(device, x, gate, strips)
+        places[name] = len(row.placed) - 1
+        right = x + device.left
+    return places
+
+
+def row_height(parts, entries, gates):
+    """Device top over the row centre and the band above it to the ring."""
+    top = max(parts[kind].top for _, kind, *_ in entries)
+    return top + tracks.CLEARANCE + (len(gates) - 1) * tracks.TRACK_PITCH + tracks.RING_GAP
+
+
+def pin(cell, net, x=None):
+    """A crossing pin with a via2 at its centre; returns its centre."""
+    box = floorplan.pin_box(net, "below", x)
+    rect(cell, MET2, *box)
+    cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+    tracks.via2(cell, cx, cy)
+    return cx, cy
+
+
+# ----------------------------------------------------------------------------
+# Half
+# ----------------------------------------------------------------------------
+
+class Half:
+    """The half cell with its rows left undrawn, so that the block can still
+    tap its tracks; draw() finishes it."""
+
+    def __init__(self, parts):
+        cell = self.cell = gdstk.Cell("tc_half")
+        auxiliary, self.auxiliary, auxiliary_ring = input_array.auxiliary_pair(parts)
+        cell.add(gdstk.Reference(auxiliary))
+
+        # PMOS band
+        ring_top = PMOS_TOP - tracks.WELL_OVER - tracks.RING_WIDTH
+        pmos = self.pmos = tracks.Row(cell, ring_top - row_height(parts, PMOS, PMOS_GATES), PMOS_GATES, PMOS_STRIPS)
+
+        def pmos_gap(name):
+            return LVT_GAP if name in (LVT[0], "cm_tail_n") else GAP
+        places = pack(pmos, parts, PMOS, RIGHT_EDGE, pmos_gap)
+        pmos.settle()
+        tracks.cover(cell, pmos, pmos.placed, [PSDM])
+        tracks.cover(cell, pmos, [pmos.placed[places[name]] for name in LVT], [LVTN])
+        self.pmos_ring = tracks.Ring(cell, RING_LEFT, pmos.lower - tracks.RING_GAP,
+                                     RING_RIGHT - tracks.RING_WIDTH, ring_top, "n")
+        self.pmos_ring.tie(pmos.track("strip", "vdd"))
+
+        # NMOS band
+        ring_top = self.pmos_ring.outer[1] - tracks.WELL_OVER - BAND_GAP - tracks.RING_WIDTH
+        nmos = self.nmos = tracks.Row(cell, ring_top - row_height(parts, NMOS, NMOS_GATES), NMOS_GATES, NMOS_STRIPS)
+        nplaces = pack(nmos, parts, NMOS, RIGHT_EDGE, lambda name: GAP)
+        nmos.settle()
+        tracks.cover(cell, nmos, nmos.placed, [NSDM])
+
+        # resistors under the sink sources, their far ends on one vss bar
+        resistor = parts["tc_resistor"]
+        top_contact = resistor.strips[1]
+        resistor_y = nmos.lower - RESISTOR_GAP - top_contact[2]
+        columns = []
+        for index, (_, _, _, strips) in enumerate(nmos.placed):
+            if strips[0] is not None:
+                continue
+            x, bottom = nmos.strip(index, 0)
+            cell.add(gdstk.Reference(resistor.cell, (x, resistor_y)))
+            rect(cell, MET1, x - tracks.STUB_WIDTH / 2, resistor_y + top_contact[1] + 0.1,
+                 x + tracks.STUB_WIDTH / 2, bottom + 0.1)
+            columns.append(x)
+        bottom_contact = resistor.strips[0]
+        bar_y = resistor_y + (bottom_contact[1] + bottom_contact[2]) / 2
+        rect(cell, MET1, RING_LEFT, bar_y - 0.25, RING_RIGHT - tracks.RING_WIDTH, bar_y + 0.25)
+        self.resistors = len(columns)
+        self.nmos_ring = tracks.Ring(cell, RING_LEFT, resistor_y + resistor.bottom - tracks.RING_GAP,
+                                     RING_RIGHT - tracks.RING_WIDTH, ring_top, "p")
+        self.nmos_ring.tie(nmos.track("strip", "vss"))
+
+        self._risers(places, parts)
+        self.places, self.nplaces = places, nplaces
+
+    def _risers(self, places, parts):
+        cell, pmos, nmos, auxiliary = self.cell, self.pmos, self.nmos, self.auxiliary
+
+        # pins and supplies
+        x, y = pin(cell, "vss", floorplan.RAILS["vss"][0])
+        tracks.riser(cell, x, [pmos.track("gate", "vss"), nmos.track("strip", "vss")], reach=y)
+        x, y = pin(cell, "vdd", floorplan.RAILS["vdd"][0])
+        tracks.riser(cell, x, [auxiliary.track("strip", "vdd"), pmos.track("strip", "vdd")], reach=y)
+        for net in ("yp", "yn"):
+            x, y = pin(cell, net + "1")
+            tracks.riser(cell, x, [pmos.track("gate", net), pmos.track("strip", net),
+                                   nmos.track("strip", net)], reach=y)
+
+        # auxiliary pair down to its tail and the folding nodes
+        x = AUXILIARY_RISERS["tail_auxiliary"]
+        tracks.riser(cell, x, [auxiliary.track("strip", "tail_auxiliary"), pmos.track("strip", "tail_auxiliary")])
+        for net in ("fold_n", "fold_p"):
+            tracks.riser(cell, AUXILIARY_RISERS[net], [auxiliary.track("strip", net), nmos.track("strip", net)])
+
+        # bias nets between the bands
+        device, x_reference, _, _ = pmos.placed[places["reference"]]
+        tracks.riser(cell, x_reference + device.strips[3][0] + 1.0,
+                     [pmos.track("gate", "ibias"), pmos.track("strip", "ibias")])
+        for net in ("nsink", "vcn", "balance", "control"):
+            tracks.riser(cell, RISERS[net], [pmos.track("strip", net), nmos.track("gate", net),
+                                            nmos.track("strip", net)])
+
+        # nets shared with A2 meet their mirror image at x = 0
+        pmos.track("gate", "vcmc").tap(0.0)
+        nmos.track("strip", "vss").tap(0.0)
+
+    def draw(self):
+        self.auxiliary.draw()
+        self.pmos.draw()
+        self.nmos.draw()
+        return self.cell
+
+    def labels(self, suffix):
+        """Inner ports of the half in its own coordinates."""
+        pmos, nmos = self.pmos, self.nmos
+        found = []
+        ibias = pmos.track("gate", "ibias")
+        found.append((f"ibias{suffix}", MET2, min(ibias.taps), ibias.y))
+        control = nmos.track("gate", "control")
+        found.append((f"xa{suffix}/xcm/control", MET2, min(control.taps), control.y))
+        vcmc = pmos.track("gate", "vcmc")
+        found.append(("vcmc", MET2, -0.1, vcmc.y))
+        return found
+
+
+# ----------------------------------------------------------------------------
+# Check layout: one half alone
+# ----------------------------------------------------------------------------
+
+def build():
+    half = Half(device_cells())
+    pmos, nmos = half.pmos, half.nmos
+    cell = half.draw()
+    labels = half.labels("1")
+    # the input array's nets, cut here, are ports of the check
+    for side, row, net, text in (("strip", pmos, "tail", "tail1"), ("strip", nmos, "fold_p", "fold_p1"),
+                                 ("strip", nmos, "fold_n", "fold_n1")):
+        track = row.track(side, net)
+        labels.append((text, MET2, max(track.taps), track.y))
+    for net in ("vdd", "vss"):
+        x, y = (floorplan.RAILS[net][0], -0.5)
+        labels.append((net, MET2, x, y))
+    for net in ("hp1", "hn1", "yp1", "yn1"):
+        labels.append((net, MET2, floorplan.CROSSING[net], -0.5))
+    labels = [label for label in labels if label[0] != "xa1/xcm/control"]
+    return cell, labels
+
+
+if __name__ == "__main__":
+    print(input_array.write(*build(), "half"))
