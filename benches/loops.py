@@ -106,15 +106,16 @@ def loop_gain(folder, name):
 
 # Closed switches of the measured state (A1 online, A2 auto-zeroing). The
 # on-resistance is that of both devices of the gate at zero drain-source
-# voltage, where the operating point leaves them. A switch device has one
-# end on each net, while its dummies have both ends on one. Then both sides
-# of each auxiliary pair. Each entry is (what, model, gate nets, channel
-# nets, count), as netlist.Flat.find takes them.
+# voltage, where the operating point leaves them. A switch device is the
+# only one with an end on each of its two nets, since its dummies have both
+# ends on one, so no drive net's name is needed. Then both sides of each
+# auxiliary pair. Each entry is (what, model, gate nets, channel nets,
+# count), as netlist.Flat.find takes them.
 READINGS = {
-    "ron_in_ohm": [("S_in1 NMOS", "nfet_01v8", {"xsw_on1_true"}, [{"gn1"}, {"sum_n"}], 1),
-                   ("S_in1 PMOS", "pfet_01v8", {"xsw_on1_bar"}, [{"gn1"}, {"sum_n"}], 1)],
-    "ron_fb_ohm": [("S_fb2 NMOS", "nfet_01v8", {"xsw_az2_true"}, [{"yp2"}, {"hn2"}], 1),
-                   ("S_fb2 PMOS", "pfet_01v8", {"xsw_az2_bar"}, [{"yp2"}, {"hn2"}], 1)],
+    "ron_in_ohm": [("S_in1 NMOS", "nfet_01v8", None, [{"gn1"}, {"sum_n"}], 1),
+                   ("S_in1 PMOS", "pfet_01v8", None, [{"gn1"}, {"sum_n"}], 1)],
+    "ron_fb_ohm": [("S_fb2 NMOS", "nfet_01v8", None, [{"yp2"}, {"hn2"}], 1),
+                   ("S_fb2 PMOS", "pfet_01v8", None, [{"yp2"}, {"hn2"}], 1)],
     "aux_a1_ua":  [("auxiliary devices of A1", "pfet_01v8_lvt", {"hp1", "hn1"}, (), 2)],
     "aux_a2_ua":  [("auxiliary devices of A2", "pfet_01v8_lvt", {"hp2", "hn2"}, (), 2)],
 }
@@ -125,26 +126,44 @@ CONDUCTANCE = ("ron_in_ohm", "ron_fb_ohm")
 # Operating point margins
 # ----------------------------------------------------------------------------
 
-# A switch device is told apart by its gate net, a rule that holds on the
-# schematic's flat copy and on the extraction alike, which keeps no instance
-# names: every driver stage, transmission gate and dummy has its gate on a
-# phase input (on1 to az2) or on a node of that phase's driver (xsw_on1_mid,
-# xsw_on1_true, xsw_on1_bar), and no other MOSFET of the core has.
-SWITCH_GATE = re.compile(r"^(xsw_)?(on|sh|az)[12](_mid|_true|_bar)?$")
+# Switch devices are told apart by structure, a rule that holds on the
+# schematic's flat copy and on the extraction alike, and needs no inner net
+# names, which a layout fault may lose. From each phase port, a MOSFET whose
+# gate is on a drive net and whose channel ends on a rail is a driver stage,
+# and its other end is the next drive net (on1_mid, on1_true, on1_bar). Every
+# MOSFET gated by a drive net, drivers, transmission gates and dummies, is a
+# switch device, and no other MOSFET of the core has its gate there.
+PHASES = ["on1", "sh1", "az1", "on2", "sh2", "az2"]
+RAILS  = {"vdd", "vss"}
 
 
-def switched(part):
-    return bool(SWITCH_GATE.match(part.nodes[1]))
+def drive_nets(flat):
+    nets, grown = set(PHASES), True
+    while grown:
+        grown = False
+        for part in flat.mosfets():
+            drain, gate, source, _ = part.nodes
+            ends = {drain, source}
+            if gate in nets and len(ends & RAILS) == 1 and not (ends - RAILS) <= nets:
+                nets |= ends - RAILS
+                grown = True
+    return nets
+
+
+def switch_devices(flat):
+    nets = drive_nets(flat)
+    return [part for part in flat.mosfets() if part.nodes[1] in nets]
 
 
 def mosfets(cells, probed):
     """Every MOSFET under xdut outside the switches, as its ngspice name and a label."""
-    switches = [part for part in probed.flat.mosfets() if switched(part)]
-    wanted = [part for part in probed.reference.mosfets() if switched(part)]
+    switches, wanted = switch_devices(probed.flat), switch_devices(probed.reference)
     have, need = (sum(map(flat.width, parts)) for flat, parts in ((probed.flat, switches), (probed.reference, wanted)))
     if not switches or abs(have - need) > 0.01 * need:
-        raise whole.BenchError(f"switch devices of {have:.4g} um in all, told by their gate nets, where the schematic has {need:.4g} um")
-    found = [(whole.device("xdut.xcore", part), f"xdut.xcore.{part.name}", part.nodes) for part in probed.flat.mosfets() if not switched(part)]
+        raise whole.BenchError(f"switch devices of {have:.4g} um in all, told by their drive nets, where the schematic has {need:.4g} um")
+    apart = {id(part) for part in switches}
+    found = [(whole.device("xdut.xcore", part), f"xdut.xcore.{part.name}", part.nodes)
+             for part in probed.flat.mosfets() if id(part) not in apart]
     top = netlist.parse(cells + "\n" + (whole.ROOT / "ip/moipong.spice").read_text())["moipong"]
     blocks = [(part.name, part.model) for part in top.elements if part.model and not part.model.startswith(netlist.KIT)]
     if [model for _, model in blocks].count("core") != 1:

@@ -216,12 +216,31 @@ def test_saturation_leaves_out_every_switch_device():
         inside = [nodes for _, label, nodes in devices if label.startswith("xdut.xcore.")]
         # 2 x 68 transconductor devices; the 108 switch devices are left out
         assert len(inside) == len(probed.flat.mosfets()) - 108 == 136
-        assert not any(loops.switched(netlist.Element("x", nodes, NFET, [])) for nodes in inside)
+        assert not any(nodes[1].startswith(("on", "sh", "az", "xsw_")) for nodes in inside)
         assert any(label.startswith("xdut.xout.") for _, label, _ in devices)
 
 
-def test_switch_rule_by_gate_net():
-    assert loops.switched(netlist.Element("x1", ["gn1", "xsw_on1_true", "sum_n", "vss"], NFET, []))
-    assert loops.switched(netlist.Element("x2", ["xsw_az2_mid", "az2", "vss", "vss"], NFET, []))
-    assert not loops.switched(netlist.Element("x3", ["xa1_fold_p", "xa1_nsink", "xa1_sink_p_1", "vss"], NFET, []))
-    assert not loops.switched(netlist.Element("x4", ["xa1_fold_p", "hn1", "xa1_tail_auxiliary", "vdd"], PFET, []))
+def test_drive_nets_found_without_their_names():
+    core = netlist.flatten(netlist.read_file(ROOT / "ip/core.spice"), "core")
+    nets = loops.drive_nets(core)
+    assert nets == {f"{start}{suffix}" for phase in loops.PHASES
+                    for start, suffix in ((phase, ""), (f"xsw_{phase}", "_mid"), (f"xsw_{phase}", "_true"), (f"xsw_{phase}", "_bar"))}
+    # a layout fault may leave a drive net with Magic's own name
+    for part in core.elements:
+        part.nodes = ["a_100_200#" if node == "xsw_on1_true" else node for node in part.nodes]
+    renamed = loops.switch_devices(core)
+    assert len(renamed) == 108
+    assert "a_100_200#" in loops.drive_nets(core)
+
+
+def test_switch_rule_leaves_an_analog_gate_out():
+    # an inverter on a phase port is a driver; a sink on an analog bias is not
+    flat = netlist.flatten(f"""
+.subckt part vdd vss on1 bias out
+xa_n  mid  on1   vss  vss  {NFET} w=1 l=0.15
+xa_p  mid  on1   vdd  vdd  {PFET} w=2 l=0.15
+xgate out  mid   bias vss  {NFET} w=1 l=0.15
+xsink out  bias  vss  vss  {NFET} w=1 l=4
+.ends part
+""", "part")
+    assert sorted(part.name for part in loops.switch_devices(flat)) == ["xa_n", "xa_p", "xgate"]
