@@ -85,15 +85,19 @@ def via2(cell, x, y):
     metal.via(cell, MET2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
-def riser(cell, x, tracks, reach=None):
+def riser(cell, x, tracks, reach=None, landings=()):
     """A met3 run at x through the given tracks, with a via2 onto each.
 
-    reach extends the run to one more y (a pin), where the caller puts its via.
+    reach extends the run to one more y (a pin), where the caller puts its
+    via; landings are more y where a via2 goes onto a track that the caller
+    taps itself (the mirror image of a tapped track).
     """
-    places = [track.y for track in tracks] + ([reach] if reach is not None else [])
+    places = [track.y for track in tracks] + list(landings) + ([reach] if reach is not None else [])
     for track in tracks:
         track.tap(x)
         via2(cell, x, track.y)
+    for y in landings:
+        via2(cell, x, y)
     half = 0.185
     rect(cell, MET3, x - RISER_WIDTH / 2, min(places) - half, x + RISER_WIDTH / 2, max(places) + half)
 

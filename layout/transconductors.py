@@ -1,0 +1,81 @@
+# ============================================================================
+# transconductors.py  transconductor block of the core, A1 and A2
+# ============================================================================
+# The input array lies under the crossing pins, the auxiliary pairs beside
+# it, and each half's bands below, A2 the mirror image of A1 about x = 0.
+
+import sys
+import time
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import floorplan    # noqa: E402
+import half         # noqa: E402
+import input_array  # noqa: E402
+import tracks       # noqa: E402
+from metal import MET2  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Risers from the input array to each half, x of A1
+# ----------------------------------------------------------------------------
+
+ARRAY_RISERS = {
+    "tail":   -20.0,
+    "fold_n": -24.0,
+    "fold_p": -28.0,
+}
+ARRAY_SIDES = {
+    "tail":   ("strip", "tail"),
+    "fold_n": ("strip", "fold_n"),
+    "fold_p": ("strip", "fold_p"),
+}
+BANDS = {"tail": "pmos", "fold_n": "nmos", "fold_p": "nmos"}
+
+
+def build():
+    parts = half.device_cells()
+    cell = gdstk.Cell("transconductors")
+    array, array_row, _ = input_array.main_array(parts)
+    side = half.Half(parts)
+    cell.add(gdstk.Reference(array))
+    cell.add(gdstk.Reference(side.cell))
+    cell.add(input_array.mirrored(side.cell))
+
+    # input array to the tails and folding nodes of each half
+    for net, x in ARRAY_RISERS.items():
+        band = side.pmos if BANDS[net] == "pmos" else side.nmos
+        target = band.track(*ARRAY_SIDES[net])
+        tracks.riser(cell, x, [array_row.track("strip", net + "1"), target])
+        tracks.riser(cell, -x, [array_row.track("strip", net + "2")], landings=[target.y])
+
+    # the array's well on the vdd risers of both halves
+    vdd = array_row.track("strip", "vdd")
+    for x in floorplan.RAILS["vdd"]:
+        vdd.tap(x)
+        tracks.via2(cell, x, vdd.y)
+
+    array_row.draw()
+    side.draw()
+
+    labels = [("sum_p", MET2, floorplan.CROSSING["sum_p"], -0.5)]
+    for net in ("vdd", "vss"):
+        for x in floorplan.RAILS[net]:
+            labels.append((net, MET2, x, -0.5))
+    for text, layer, x, y in side.labels("1"):
+        labels.append((text, layer, x, y))
+        if text != "vcmc":
+            labels.append((text.replace("1", "2"), layer, -x, y))
+    return cell, labels
+
+
+if __name__ == "__main__":
+    start = time.perf_counter()
+    cell, labels = build()
+    pins = [(net, MET2, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+            for net, boxes in floorplan.pins("below").items() for box in boxes]
+    path = input_array.write(cell, labels + [pin for pin in pins if pin not in labels], "transconductors")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{path}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {time.perf_counter() - start:.1f} s")
