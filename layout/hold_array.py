@@ -45,7 +45,7 @@ TRACK_WIDTH  = 0.8
 TRACK_CLEAR  = 0.41     # from the strip ends and plates, wide-metal rule
 STUB_WIDTH   = 2.0
 JOINER_WIDTH = 1.0
-JOINER_CLEAR = 1.5      # sheet edge to joiner; capm to unrelated met3 1.34
+JOINER_CLEAR = 1.72     # puts the hn1 joiner over its pin; capm to met3 1.34
 
 # active row: (node at even column, node at odd column, node up, node down)
 PATTERN = [

@@ -1,0 +1,447 @@
+# ============================================================================
+# switches.py  transmission gates and local drivers of both halves
+# ============================================================================
+# One row of devices per half. Every nfet stands on one diffusion line with
+# its gate contact below, every pfet hangs from one line with its gate
+# contact above, and the three kinds of wire keep to their own layers:
+#
+#     y     band             layer   nets
+#     9     output tracks    met4    cp, cn
+#     12    n-gate channel   met2    switch phases, met1 stubs from the gates
+#     19    nfets                    source and drain bars on met1
+#     29    vss rail         met1    p-tap strip
+#     31    signal band      met4    gn, sum_p, sum_n, y, hold nodes
+#     38    vdd rail         met1    n-tap strip, n-well above
+#     40    pfets
+#     50    p-gate channel   met2    switch phases
+#
+# Each switch terminal and each driver output is one met3 riser from the
+# nfet to the pfet, so no phase line runs in the signal band and the hold
+# and summing nodes meet control lines nowhere. Half 2 is the mirror image
+# of half 1 about x = 0.
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import devices
+import floorplan
+import metal
+from metal import DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, TAP
+
+# ----------------------------------------------------------------------------
+# Rows and tracks (y, um)
+# ----------------------------------------------------------------------------
+
+OUTPUT_TRACKS = {"cp": 9.0, "cn": 10.4}
+N_CHANNEL     = [12.5, 13.4, 14.3, 15.2, 16.1, 17.0]
+N_EDGE        = 18.6                 # diffusion bottom of every nfet
+VSS_RAIL      = 29.0
+SIGNAL        = [30.6, 31.8, 33.0, 34.2, 35.4, 36.6]
+VDD_RAIL      = 38.2
+P_EDGE        = 48.8                 # diffusion top of every pfet
+P_CHANNEL     = [50.0, 50.9, 51.8, 52.7, 53.6, 54.5]
+WELL          = (37.4, 49.4)
+TOP           = 55.0                 # hold risers end here, under the array
+
+CHANNEL_WIDTH = 0.4
+SIGNAL_WIDTH  = 0.8
+OUTPUT_WIDTH  = 0.8
+RAIL_WIDTH    = 0.8
+RISER_WIDTH   = 0.4
+STUB_WIDTH    = 0.32
+VSS_END       = -216.0               # rails, half 1
+VDD_END       = -204.5
+
+# ----------------------------------------------------------------------------
+# Placement of half 1 (x, um)
+# ----------------------------------------------------------------------------
+# Gate pitch 1.1 inside a switch leaves 0.37 um between diffusions. Each
+# switch names its left and right terminal; the dummy on each side shares
+# that terminal.
+
+GATE_PITCH   = 1.1
+DRIVER_PITCH = 2.0
+
+# channel level of each phase net, the same in both channels
+LEVELS = {"on_true": 0, "on_bar": 1, "sh_true": 2, "sh_bar": 3, "on": 4, "sh": 4, "on_mid": 5, "sh_mid": 5,
+          "az_true": 0, "az_bar": 1, "az": 4, "az_mid": 5}
+
+# signal-band level of each net
+SIGNAL_LEVELS = {"gn": 0, "sum_p": 1, "sum_n": 2, "yp": 0, "yn": 1, "hn": 3, "hp": 4}
+
+# switch: centre, left net, right net, phase, main width
+SWITCHES = {
+    "sh":    (-16.0,  "gn",  "sum_p", "sh", 4.52),
+    "in":    (-22.0,  "gn",  "sum_n", "on", 9.04),
+    "out_n": (-104.6, "cn",  "yn",    "on", 0.84),
+    "out_p": (-109.4, "yp",  "cp",    "on", 0.84),
+    "fb_p":  (-137.6, "hp",  "yn",    "az", 0.84),
+    "fb_n":  (-142.4, "yp",  "hn",    "az", 0.84),
+}
+
+# driver: first inverter column, (nfet, pfet) widths of its three inverters
+DRIVERS = {
+    "sh": (-34.0,  [(0.42, 0.84), (1.25, 2.5), (1.0, 2.0)]),
+    "on": (-46.0,  [(0.72, 1.44), (2.85, 5.7), (2.28, 4.56)]),
+    "az": (-154.0, [(0.42, 0.84), (0.66, 1.32), (0.53, 1.06)]),
+}
+
+# nets of half 1 that keep their names in half 2
+SHARED = {"sum_p", "sum_n", "cp", "cn", "vdd", "vss"}
+
+
+def half_net(net, half):
+    """The schematic name of a net of one half."""
+    if net in SHARED:
+        return net
+    for suffix in ("_true", "_bar", "_mid"):
+        if net.endswith(suffix):
+            return f"{net[:-len(suffix)]}{half}{suffix}"
+    return f"{net}{half}"
+
+
+def device_name(kind, width):
+    return f"sw_{kind}fet_{width:.2f}".replace(".", "p")
+
+
+def device_specs():
+    """Every distinct device of the network, for the generator."""
+    widths = {"n": set(), "p": set()}
+    for _, _, _, _, main in SWITCHES.values():
+        for kind in "np":
+            widths[kind] |= {main, main / 2}
+    for _, stages in DRIVERS.values():
+        for n_width, p_width in stages:
+            widths["n"].add(n_width)
+            widths["p"].add(p_width)
+    specs = {}
+    for kind, model in (("n", "sky130_fd_pr__nfet_01v8"), ("p", "sky130_fd_pr__pfet_01v8")):
+        # gate contact only on the channel side, so the other end is free
+        # for the source strip to reach its rail
+        ends = {"topc": 0, "botc": 1} if kind == "n" else {"topc": 1, "botc": 0}
+        for width in sorted(widths[kind]):
+            specs[device_name(kind, width)] = (model, {"w": round(width, 3), "l": 0.15, "nf": 1, "guard": 0, **ends})
+    return specs
+
+
+def _box(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return x0, y0, x1, y1
+
+
+def device_frame(cell):
+    """Diffusion box and gate-contact pad of a generated single-finger fet."""
+    diffusion = [_box(p) for p in cell.polygons if (p.layer, p.datatype) == DIFF]
+    if len(diffusion) != 1:
+        raise RuntimeError(f"{cell.name} has {len(diffusion)} diffusions")
+    diffusion = diffusion[0]
+    pads = [_box(p) for p in cell.polygons if (p.layer, p.datatype) == MET1
+            and (_box(p)[3] < diffusion[1] or _box(p)[1] > diffusion[3])]
+    if len(pads) != 1:
+        raise RuntimeError(f"{cell.name} has {len(pads)} gate pads")
+    return diffusion, pads[0]
+
+
+# ----------------------------------------------------------------------------
+# Drawing one half
+# ----------------------------------------------------------------------------
+
+class Half:
+    """Draws half 1 as is, or half 2 mirrored about x = 0."""
+
+    def __init__(self, cell, parts, half):
+        self.cell = cell
+        self.parts = parts
+        self.half = half
+        self.sign = 1 if half == 1 else -1
+        self.channel = {}      # (side, level) -> {net: [x]}
+        self.signal = {}       # level -> {net: [x]}
+        self.risers = {}       # (x, net) -> [y]
+        self.outputs = {}      # net -> [x] on the output tracks
+        self.cuts = set()
+
+    # geometry in half-1 coordinates
+    def rect(self, layer, x0, y0, x1, y1):
+        metal.rect(self.cell, layer, self.sign * x0, y0, self.sign * x1, y1)
+
+    def via(self, lower, x, y, width=0.0, height=0.0):
+        if (lower, x, y) in self.cuts:
+            return
+        self.cuts.add((lower, x, y))
+        cut = metal.CUTS[lower][1]
+        half_x = max(width, cut) / 2
+        half_y = max(height, cut) / 2
+        metal.via(self.cell, lower, self.sign * (x - half_x), y - half_y, self.sign * (x + half_x), y + half_y)
+
+    def place(self, name, x, y):
+        reflect = {} if self.sign == 1 else {"rotation": 3.141592653589793, "x_reflection": True}
+        self.cell.add(gdstk.Reference(self.parts[name], (self.sign * x, y), **reflect))
+
+    def net(self, name):
+        return half_net(name, self.half)
+
+    # ------------------------------------------------------------------------
+    # devices
+    # ------------------------------------------------------------------------
+
+    def fet(self, kind, width, x):
+        """Places one fet on its diffusion line; returns its diffusion and pad."""
+        name = device_name(kind, width)
+        diffusion, pad = device_frame(self.parts[name])
+        y = N_EDGE - diffusion[1] if kind == "n" else P_EDGE - diffusion[3]
+        self.place(name, x, y)
+        return (diffusion[0] + x, diffusion[1] + y, diffusion[2] + x, diffusion[3] + y), \
+               (pad[0] + x, pad[1] + y, pad[2] + x, pad[3] + y)
+
+    def gate(self, kind, pad, net):
+        """A met1 stub from a gate pad into the channel, with a via on its track."""
+        x = (pad[0] + pad[2]) / 2
+        side = "n" if kind == "n" else "p"
+        level = LEVELS[net]
+        y = (N_CHANNEL if side == "n" else P_CHANNEL)[level]
+        middle = (pad[1] + pad[3]) / 2
+        self.rect(MET1, x - STUB_WIDTH / 2, y - STUB_WIDTH / 2, x + STUB_WIDTH / 2, middle)
+        self.via(MET1, x, y)
+        self.channel.setdefault((side, level), {}).setdefault(net, []).append(x)
+
+    def riser_to_channels(self, x, net, reach):
+        """A met3 riser landing on the phase tracks of net in both channels."""
+        level = LEVELS[net]
+        for side, rows in (("n", N_CHANNEL), ("p", P_CHANNEL)):
+            self.via(MET2, x, rows[level])
+            self.channel.setdefault((side, level), {}).setdefault(net, []).append(x)
+            reach.append(rows[level])
+        self.risers.setdefault((x, net), []).extend(reach)
+
+    def riser_to_signal(self, x, net, reach):
+        """A met3 riser landing on the signal-band track of net."""
+        level = SIGNAL_LEVELS[net]
+        y = SIGNAL[level]
+        self.via(MET3, x, y)
+        self.signal.setdefault(level, {}).setdefault(net, []).append(x)
+        self.risers.setdefault((x, net), []).extend(reach + [y])
+
+    # ------------------------------------------------------------------------
+    # transmission gate
+    # ------------------------------------------------------------------------
+
+    def switch(self, centre, left, right, phase, main):
+        """Main nfet and pfet with a half-size dummy of each on both sides."""
+        dummy = main / 2
+        true, bar = f"{phase}_true", f"{phase}_bar"
+        columns = [centre - GATE_PITCH, centre, centre + GATE_PITCH]
+        for kind, edge in (("n", N_EDGE), ("p", P_EDGE)):
+            on, off = (true, bar) if kind == "n" else (bar, true)
+            frames = [self.fet(kind, dummy, columns[0]), self.fet(kind, main, columns[1]),
+                      self.fet(kind, dummy, columns[2])]
+            for (_, pad), net in zip(frames, (off, on, off)):
+                self.gate(kind, pad, net)
+
+            # One implant over the three fets: the short dummies beside the
+            # main fet would leave notches under the implant spacing.
+            implant = NSDM if kind == "n" else PSDM
+            self.rect(implant, columns[0] - 0.49, frames[1][0][1] - 0.125, columns[2] + 0.49, frames[1][0][3] + 0.125)
+
+            # bars over each dummy and the main strip beside it
+            low, high = (edge, edge + dummy) if kind == "n" else (edge - dummy, edge)
+            self.rect(MET1, columns[0] - 0.335, low, centre - 0.105, high)
+            self.rect(MET1, centre + 0.105, low, columns[2] + 0.335, high)
+            for x in (columns[0], columns[2]):
+                self.via(MET1, x, (low + high) / 2)
+                self.via(MET2, x, (low + high) / 2)
+
+        bar_n = N_EDGE + dummy / 2
+        bar_p = P_EDGE - dummy / 2
+        for x, net in ((columns[0], left), (columns[2], right)):
+            if net in OUTPUT_TRACKS:
+                y = OUTPUT_TRACKS[net]
+                self.via(MET3, x, y)
+                self.risers.setdefault((x, net), []).extend([y, bar_n, bar_p])
+                self.outputs.setdefault(net, []).append(x)
+            else:
+                self.riser_to_signal(x, net, [bar_n, bar_p])
+
+    # ------------------------------------------------------------------------
+    # driver
+    # ------------------------------------------------------------------------
+
+    def driver(self, phase, first, stages):
+        """Three inverters: phase to phase_mid to phase_true to phase_bar."""
+        nets = [phase, f"{phase}_mid", f"{phase}_true", f"{phase}_bar"]
+
+        # input riser joins the input tracks of both channels
+        self.riser_to_channels(first - 1.0, phase, [])
+
+        for index, (n_width, p_width) in enumerate(stages):
+            x = first + index * DRIVER_PITCH
+            drain = x + 0.265
+            ends = []
+            for kind, width in (("n", n_width), ("p", p_width)):
+                diffusion, pad = self.fet(kind, width, x)
+                self.gate(kind, pad, nets[index])
+
+                # source strip to its rail
+                if kind == "n":
+                    self.rect(MET1, x - 0.335, diffusion[3] - 0.2, x - 0.105, VSS_RAIL)
+                else:
+                    self.rect(MET1, x - 0.335, VDD_RAIL, x - 0.105, diffusion[1] + 0.2)
+
+                # drain strip widened for its via
+                self.rect(MET1, x + 0.105, diffusion[1], x + 0.425, diffusion[3])
+                middle = (diffusion[1] + diffusion[3]) / 2
+                self.via(MET1, drain, middle)
+                self.via(MET2, drain, middle)
+                ends.append(middle)
+            self.riser_to_channels(drain, nets[index + 1], ends)
+
+    # ------------------------------------------------------------------------
+    # tracks and risers
+    # ------------------------------------------------------------------------
+
+    def tracks(self):
+        for (side, level), nets in self.channel.items():
+            y = (N_CHANNEL if side == "n" else P_CHANNEL)[level]
+            spans = sorted((min(xs) - 0.2, max(xs) + 0.2, net) for net, xs in nets.items())
+            for (a0, a1, first), (b0, b1, second) in zip(spans, spans[1:]):
+                if b0 < a1 + 0.5:
+                    raise RuntimeError(f"{first} and {second} overlap on {side} channel level {level}")
+            for x0, x1, _ in spans:
+                self.rect(MET2, x0, y - CHANNEL_WIDTH / 2, x1, y + CHANNEL_WIDTH / 2)
+
+        for level, nets in self.signal.items():
+            y = SIGNAL[level]
+            spans = sorted((min(xs) - 0.3, max(xs) + 0.3, net) for net, xs in nets.items())
+            for (a0, a1, first), (b0, b1, second) in zip(spans, spans[1:]):
+                if b0 < a1 + 0.5:
+                    raise RuntimeError(f"{first} and {second} overlap on signal level {level}")
+            for x0, x1, _ in spans:
+                self.rect(MET4, x0, y - SIGNAL_WIDTH / 2, x1, y + SIGNAL_WIDTH / 2)
+
+        for (x, _), ys in self.risers.items():
+            self.rect(MET3, x - RISER_WIDTH / 2, min(ys) - 0.2, x + RISER_WIDTH / 2, max(ys) + 0.2)
+
+
+# ----------------------------------------------------------------------------
+# Rails
+# ----------------------------------------------------------------------------
+
+def tap_strip(half, kind, x0, x1, y):
+    """A tap strip with contacts up to a met1 rail, from x0 to x1 (x1 > x0)."""
+    half.rect(TAP, x0, y - 0.205, x1, y + 0.205)
+    half.rect(PSDM if kind == "p" else NSDM, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    half.rect(LI, x0, y - 0.165, x1, y + 0.165)
+    half.rect(MET1, x0, y - RAIL_WIDTH / 2, x1, y + RAIL_WIDTH / 2)
+    for cut, size, space, margin in ((LICON, 0.17, 0.17, 0.12), (MCON, 0.17, 0.19, 0.12)):
+        x = x0 + margin
+        while x + size <= x1 - margin + 1e-9:
+            half.rect(cut, x, y - size / 2, x + size, y + size / 2)
+            x += size + space
+
+
+def draw_half(cell, parts, half, joiners):
+    """One half of the network; joiners maps hold nodes of half 1 to the x of
+    their array joiners."""
+    drawer = Half(cell, parts, half)
+
+    for centre, left, right, phase, main in SWITCHES.values():
+        drawer.switch(centre, left, right, phase, main)
+    for phase, (first, stages) in DRIVERS.items():
+        drawer.driver(phase, first, stages)
+
+    # crossing nets rise from their pins to the signal band
+    for net in ("gn", "hp", "hn", "yp", "yn"):
+        x = abs(floorplan.CROSSING[f"{net}1"])
+        drawer.via(MET2, -x, floorplan.GAP + 0.6)
+        drawer.riser_to_signal(-x, net, [floorplan.GAP + 0.6])
+
+    # hold nodes continue up to the array's joiners
+    for net, x in joiners.items():
+        drawer.riser_to_signal(x, net, [TOP])
+
+    # shared nets end on the centre line, where the mirror copy meets them
+    for net in ("sum_p", "sum_n"):
+        drawer.signal[SIGNAL_LEVELS[net]][net].append(-0.3)
+    for net, xs in drawer.outputs.items():
+        y = OUTPUT_TRACKS[net]
+        drawer.rect(MET4, min(xs) - 0.3, y - OUTPUT_WIDTH / 2, 0.0, y + OUTPUT_WIDTH / 2)
+
+    drawer.tracks()
+
+    # rails and well
+    tap_strip(drawer, "p", VSS_END, 0.0, VSS_RAIL)
+    tap_strip(drawer, "n", VDD_END, 0.0, VDD_RAIL)
+    drawer.rect(NWELL, VDD_END - 0.5, WELL[0], 0.0, WELL[1])
+    return drawer
+
+
+# ----------------------------------------------------------------------------
+# Network
+# ----------------------------------------------------------------------------
+
+def build(joiners=None):
+    """The network cell, in block coordinates, and its labels.
+
+    joiners maps hp1 and hn1 to the x of their array joiners (half 2 is the
+    mirror image); each hold node then rises to TOP there.
+    """
+    parts = devices.cells(device_specs())
+    cell = gdstk.Cell("sw_network")
+    joiners = {net[:-1]: x for net, x in (joiners or {}).items() if net.endswith("1")}
+    for half in (1, 2):
+        draw_half(cell, parts, half, joiners)
+
+    # sum_p rises on the centre line from its pin
+    x = floorplan.CROSSING["sum_p"]
+    metal.via(cell, MET2, x - 0.1, floorplan.GAP + 0.5, x + 0.1, floorplan.GAP + 0.7)
+    metal.via(cell, MET3, x - 0.1, SIGNAL[SIGNAL_LEVELS["sum_p"]] - 0.1, x + 0.1, SIGNAL[SIGNAL_LEVELS["sum_p"]] + 0.1)
+    metal.rect(cell, MET3, x - RISER_WIDTH / 2, floorplan.GAP + 0.4, x + RISER_WIDTH / 2,
+               SIGNAL[SIGNAL_LEVELS["sum_p"]] + 0.2)
+
+    # pins on the facing edge
+    for net, boxes in floorplan.pins("above").items():
+        for box in boxes:
+            metal.rect(cell, MET2, *box)
+
+    # supply pins rise to their rails
+    for net, rail in (("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
+        for box in floorplan.pins("above")[net]:
+            metal.rect(cell, MET2, box[0], box[3], box[2], rail + RAIL_WIDTH / 2)
+            metal.via(cell, MET1, box[0] + 0.2, rail - 0.15, box[2] - 0.2, rail + 0.15)
+
+    labels = [("vdd", MET1, 0.0, VDD_RAIL), ("vss", MET1, 0.0, VSS_RAIL),
+              ("sum_p", MET3, 0.0, 20.0), ("sum_n", MET4, 0.0, SIGNAL[SIGNAL_LEVELS["sum_n"]]),
+              ("cp", MET4, 0.0, OUTPUT_TRACKS["cp"]), ("cn", MET4, 0.0, OUTPUT_TRACKS["cn"])]
+    for half in (1, 2):
+        sign = 1 if half == 1 else -1
+        for net in ("gn", "hp", "hn", "yp", "yn"):
+            name = f"{net}{half}"
+            labels.append((name, MET3, floorplan.CROSSING[name], 20.0))
+        for phase, (first, _) in DRIVERS.items():
+            labels.append((f"{phase}{half}", MET2, sign * (first - 1.0), N_CHANNEL[LEVELS[phase]]))
+    return cell, labels
+
+
+# ----------------------------------------------------------------------------
+# Stand-alone check
+# ----------------------------------------------------------------------------
+
+def main():
+    cell, labels = build()
+    top = gdstk.Cell("switches")
+    top.add(gdstk.Reference(cell))
+    for text, layer, x, y in labels:
+        metal.label(top, text, layer, x, y)
+    library = gdstk.Library("switches")
+    library.add(top, *devices.library_cells(cell))
+    path = devices.ROOT / "build/gds/switches.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
