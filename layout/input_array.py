@@ -39,7 +39,8 @@ GROUPS = {
     "A2n": ("gn2",   "fold_p2", "tail2"),
 }
 
-GATE_TRACKS  = ["sum_p", "gn1", "gn2", "vdd"]
+# sum_p runs between the two halves' gn tracks and keeps them apart
+GATE_TRACKS  = ["gn1", "sum_p", "gn2", "vdd"]
 STRIP_TRACKS = ["tail1", "tail2", "fold_n1", "fold_p1", "fold_n2", "fold_p2", "vdd"]
 
 
