@@ -16,7 +16,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices      # noqa: E402
 import floorplan    # noqa: E402
 import input_array  # noqa: E402
-import metal        # noqa: E402
 import tracks       # noqa: E402
 from metal import MET1, MET2, NSDM, PSDM, rect  # noqa: E402
 from tracks import LVTN  # noqa: E402
@@ -124,9 +123,8 @@ PMOS_TOP      = -29.5     # n-well top, 2.3 um under the array's well
 BAND_GAP      = 2.0       # n-well to the p-tap ring
 RESISTOR_GAP  = 1.5       # last NMOS track to the resistor contacts
 
-# risers between bands (x of A1)
+# risers between bands (x of A1); ibias rises over the reference diode
 RISERS = {
-    "ibias":   None,      # over the reference, set from its place
     "nsink":   -78.0,
     "vcn":     -85.0,
     "balance": -138.0,
@@ -154,15 +152,6 @@ def row_height(parts, entries, gates):
     return top + tracks.CLEARANCE + (len(gates) - 1) * tracks.TRACK_PITCH + tracks.RING_GAP
 
 
-def pin(cell, net, x=None):
-    """A crossing pin with a via2 at its centre; returns its centre."""
-    box = floorplan.pin_box(net, "below", x)
-    rect(cell, MET2, *box)
-    cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
-    tracks.via2(cell, cx, cy)
-    return cx, cy
-
-
 # ----------------------------------------------------------------------------
 # Half
 # ----------------------------------------------------------------------------
@@ -173,7 +162,7 @@ class Half:
 
     def __init__(self, parts):
         cell = self.cell = gdstk.Cell("tc_half")
-        auxiliary, self.auxiliary, auxiliary_ring = input_array.auxiliary_pair(parts)
+        auxiliary, self.auxiliary, _ = input_array.auxiliary_pair(parts)
         cell.add(gdstk.Reference(auxiliary))
 
         # PMOS band
@@ -193,7 +182,7 @@ class Half:
         # NMOS band
         ring_top = self.pmos_ring.outer[1] - tracks.WELL_OVER - BAND_GAP - tracks.RING_WIDTH
         nmos = self.nmos = tracks.Row(cell, ring_top - row_height(parts, NMOS, NMOS_GATES), NMOS_GATES, NMOS_STRIPS)
-        nplaces = pack(nmos, parts, NMOS, RIGHT_EDGE, lambda name: GAP)
+        pack(nmos, parts, NMOS, RIGHT_EDGE, lambda name: GAP)
         nmos.settle()
         tracks.cover(cell, nmos, nmos.placed, [NSDM])
 
@@ -201,7 +190,6 @@ class Half:
         resistor = parts["tc_resistor"]
         top_contact = resistor.strips[1]
         resistor_y = nmos.lower - RESISTOR_GAP - top_contact[2]
-        columns = []
         for index, (_, _, _, strips) in enumerate(nmos.placed):
             if strips[0] is not None:
                 continue
@@ -209,28 +197,25 @@ class Half:
             cell.add(gdstk.Reference(resistor.cell, (x, resistor_y)))
             rect(cell, MET1, x - tracks.STUB_WIDTH / 2, resistor_y + top_contact[1] + 0.1,
                  x + tracks.STUB_WIDTH / 2, bottom + 0.1)
-            columns.append(x)
         bottom_contact = resistor.strips[0]
         bar_y = resistor_y + (bottom_contact[1] + bottom_contact[2]) / 2
         rect(cell, MET1, RING_LEFT, bar_y - 0.25, RING_RIGHT - tracks.RING_WIDTH, bar_y + 0.25)
-        self.resistors = len(columns)
         self.nmos_ring = tracks.Ring(cell, RING_LEFT, resistor_y + resistor.bottom - tracks.RING_GAP,
                                      RING_RIGHT - tracks.RING_WIDTH, ring_top, "p")
         self.nmos_ring.tie(nmos.track("strip", "vss"))
 
-        self._risers(places, parts)
-        self.places, self.nplaces = places, nplaces
+        self._risers(places)
 
-    def _risers(self, places, parts):
+    def _risers(self, places):
         cell, pmos, nmos, auxiliary = self.cell, self.pmos, self.nmos, self.auxiliary
 
         # pins and supplies
-        x, y = pin(cell, "vss", floorplan.RAILS["vss"][0])
+        x, y = input_array.pin(cell, "vss", floorplan.RAILS["vss"][0])
         tracks.riser(cell, x, [pmos.track("gate", "vss"), nmos.track("strip", "vss")], reach=y)
-        x, y = pin(cell, "vdd", floorplan.RAILS["vdd"][0])
+        x, y = input_array.pin(cell, "vdd", floorplan.RAILS["vdd"][0])
         tracks.riser(cell, x, [auxiliary.track("strip", "vdd"), pmos.track("strip", "vdd")], reach=y)
         for net in ("yp", "yn"):
-            x, y = pin(cell, net + "1")
+            x, y = input_array.pin(cell, net + "1")
             tracks.riser(cell, x, [pmos.track("gate", net), pmos.track("strip", net),
                                    nmos.track("strip", net)], reach=y)
 
@@ -258,17 +243,16 @@ class Half:
         self.nmos.draw()
         return self.cell
 
-    def labels(self, suffix):
-        """Inner ports of the half in its own coordinates."""
-        pmos, nmos = self.pmos, self.nmos
-        found = []
-        ibias = pmos.track("gate", "ibias")
-        found.append((f"ibias{suffix}", MET2, min(ibias.taps), ibias.y))
-        control = nmos.track("gate", "control")
-        found.append((f"xa{suffix}/xcm/control", MET2, min(control.taps), control.y))
-        vcmc = pmos.track("gate", "vcmc")
-        found.append(("vcmc", MET2, -0.1, vcmc.y))
-        return found
+    def labels(self):
+        """Ports of A1's half in its own coordinates, after draw()."""
+        ibias = self.pmos.track("gate", "ibias")
+        vcmc = self.pmos.track("gate", "vcmc")
+        return [("ibias1", MET2, min(ibias.taps), ibias.y), ("vcmc", MET2, -0.1, vcmc.y)]
+
+    def probes(self):
+        """Probed inner nets of A1's half, named as the schematic's."""
+        control = self.nmos.track("gate", "control")
+        return [("xa1/xcm/control", MET2, min(control.taps), control.y)]
 
 
 # ----------------------------------------------------------------------------
@@ -279,7 +263,7 @@ def build():
     half = Half(device_cells())
     pmos, nmos = half.pmos, half.nmos
     cell = half.draw()
-    labels = half.labels("1")
+    labels = half.labels()
     # the input array's nets, cut here, are ports of the check
     for side, row, net, text in (("strip", pmos, "tail", "tail1"), ("strip", nmos, "fold_p", "fold_p1"),
                                  ("strip", nmos, "fold_n", "fold_n1")):
@@ -290,7 +274,6 @@ def build():
         labels.append((net, MET2, x, y))
     for net in ("hp1", "hn1", "yp1", "yn1"):
         labels.append((net, MET2, floorplan.CROSSING[net], -0.5))
-    labels = [label for label in labels if label[0] != "xa1/xcm/control"]
     return cell, labels
 
 

@@ -2,6 +2,7 @@
 # input_array.py  common-centroid input array and auxiliary pairs
 # ============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -54,6 +55,15 @@ def device_cells():
     return {name: tracks.Device(cell) for name, cell in found.items()}
 
 
+def pin(cell, net, x=None):
+    """A crossing pin with a via2 at its centre; returns the centre."""
+    box = floorplan.pin_box(net, "below", x)
+    rect(cell, MET2, *box)
+    cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+    tracks.via2(cell, cx, cy)
+    return cx, cy
+
+
 # ----------------------------------------------------------------------------
 # Main array
 # ----------------------------------------------------------------------------
@@ -77,18 +87,15 @@ def main_array(parts):
     row.settle()
     tracks.cover(cell, row, row.placed, [PSDM, LVTN])
 
-    edge = (sites - 1) / 2 * FINGER_PITCH + 1.47 + tracks.RING_GAP
+    edge = (sites - 1) / 2 * FINGER_PITCH + finger.right + tracks.RING_GAP
     ring = tracks.Ring(cell, -edge, row.lower - tracks.RING_GAP, edge, row.upper + tracks.RING_GAP, "n")
     ring.tie(row.track("gate", "vdd"))
     ring.tie(row.track("strip", "vdd"))
 
     # crossing pins of the gates
     for net in ("sum_p", "gn1", "gn2"):
-        box = floorplan.pin_box(net, "below")
-        rect(cell, MET2, *box)
-        x = (box[0] + box[2]) / 2
-        tracks.via2(cell, x, (box[1] + box[3]) / 2)
-        tracks.riser(cell, x, [row.track("gate", net)], reach=(box[1] + box[3]) / 2)
+        x, y = pin(cell, net)
+        tracks.riser(cell, x, [row.track("gate", net)], reach=y)
     return cell, row, ring
 
 
@@ -110,23 +117,21 @@ def auxiliary_pair(parts):
     row.settle()
     tracks.cover(cell, row, row.placed, [PSDM, LVTN])
 
+    # a micron more each side for the risers that leave the pair
     left = AUXILIARY_X["hn"] + pair.left - tracks.RING_GAP - 1.0
     right = AUXILIARY_X["hp"] + pair.right + tracks.RING_GAP + 1.0
     ring = tracks.Ring(cell, left, row.lower - tracks.RING_GAP, right, row.upper + tracks.RING_GAP, "n")
     ring.tie(row.track("strip", "vdd"))
 
     for net in ("hp", "hn"):
-        box = floorplan.pin_box(net + "1", "below")
-        rect(cell, MET2, *box)
-        x = (box[0] + box[2]) / 2
-        tracks.via2(cell, x, (box[1] + box[3]) / 2)
-        tracks.riser(cell, x, [row.track("gate", net)], reach=(box[1] + box[3]) / 2)
+        x, y = pin(cell, net + "1")
+        tracks.riser(cell, x, [row.track("gate", net)], reach=y)
     return cell, row, ring
 
 
 def mirrored(cell):
     """A reference that mirrors a cell about x = 0."""
-    return gdstk.Reference(cell, (0, 0), rotation=3.141592653589793, x_reflection=True)
+    return gdstk.Reference(cell, (0, 0), rotation=math.pi, x_reflection=True)
 
 
 # ----------------------------------------------------------------------------

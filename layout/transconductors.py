@@ -64,8 +64,8 @@ def build():
     for net in ("vdd", "vss"):
         for x in floorplan.RAILS[net]:
             labels.append((net, MET2, x, -0.5))
-    for text, layer, x, y in side.labels("1"):
-        labels.append((text, layer, x, y))
+    labels.extend(side.labels() + side.probes())
+    for text, layer, x, y in side.labels() + side.probes():
         if text != "vcmc":
             labels.append((text.replace("1", "2"), layer, -x, y))
     return cell, labels
