@@ -27,11 +27,6 @@ ARRAY_RISERS = {
     "fold_n": -24.0,
     "fold_p": -28.0,
 }
-ARRAY_SIDES = {
-    "tail":   ("strip", "tail"),
-    "fold_n": ("strip", "fold_n"),
-    "fold_p": ("strip", "fold_p"),
-}
 BANDS = {"tail": "pmos", "fold_n": "nmos", "fold_p": "nmos"}
 
 
@@ -47,7 +42,7 @@ def build():
     # input array to the tails and folding nodes of each half
     for net, x in ARRAY_RISERS.items():
         band = side.pmos if BANDS[net] == "pmos" else side.nmos
-        target = band.track(*ARRAY_SIDES[net])
+        target = band.track("strip", net)
         tracks.riser(cell, x, [array_row.track("strip", net + "1"), target])
         tracks.riser(cell, -x, [array_row.track("strip", net + "2")], landings=[target.y])
 
