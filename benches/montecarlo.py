@@ -1,0 +1,245 @@
+# ============================================================================
+# montecarlo.py  mismatch statistics of offset and droop, table and histogram
+# ============================================================================
+# Runs the offset bench at tt and the droop bench at ff_hot with fixed-seed
+# mismatch samples through the sign-off command, then writes the statistics
+# of each figure to doc/montecarlo.rst and a histogram of the offsets to
+# doc/offset_histogram.png. 'run' simulates, 'report' only reads the runs.
+
+import datetime
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/moipong.toml"
+OUT    = ROOT / "build/montecarlo"
+TABLE  = ROOT / "doc/montecarlo.rst"
+PLOT   = ROOT / "doc/offset_histogram.png"
+CORES  = int(os.environ.get("MONTECARLO_CORES", "4"))
+
+# Only the specification's 0.50 V of input common mode; the input-range rows
+# would add two more points to each offset sample.
+PLAN = {
+    "offset": {"corner": "tt", "samples": 200, "at": "vcm=0.5", "folder": "tt_vcm_0.5_sample_{n}",
+               "figures": ["vos_a1_uv", "vos_a2_uv"]},
+    "droop":  {"corner": "ff_hot", "samples": 24, "at": None, "folder": "ff_hot_sample_{n}",
+               "figures": ["droop_uv"]},
+}
+ABOUT = {"vos_a1_uv": "Input offset of A1 after one auto-zero and hold",
+         "vos_a2_uv": "Input offset of A2 after one auto-zero and hold",
+         "droop_uv":  "Input offset movement of the held half over 1 ms"}
+
+
+class MonteCarloError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Statistics
+# ----------------------------------------------------------------------------
+
+def summary(values):
+    """Mean, sample sigma (as the sign-off's 3sigma statistic), |mean| + 3 sigma and the worst sample."""
+    if len(values) < 2:
+        raise MonteCarloError(f"{len(values)} samples, too few for a sigma")
+    if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        raise MonteCarloError("a sample is not a finite number")
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    return {"mean": mean, "sigma": sigma, "bound": abs(mean) + 3 * sigma,
+            "worst": max(values, key=abs), "count": len(values)}
+
+
+def figure_values(text, names):
+    """The last value printed under each name in one run's log."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
+        if not values:
+            raise MonteCarloError(f"no {name} in the log")
+        try:
+            found[name] = float(values[-1])
+        except ValueError:
+            raise MonteCarloError(f"{name} = {values[-1]} is not a number") from None
+    return found
+
+
+def collect(bench, plan, out=OUT):
+    """Each figure's samples, in sample order, from the run logs of one bench."""
+    values = {name: [] for name in plan["figures"]}
+    for n in range(1, plan["samples"] + 1):
+        log = out / bench / "spec" / bench / plan["folder"].format(n=n) / "run.log"
+        if not log.exists():
+            raise MonteCarloError(f"{log}: missing, so sample {n} of {plan['samples']} did not run")
+        try:
+            found = figure_values(log.read_text(), plan["figures"])
+        except MonteCarloError as error:
+            raise MonteCarloError(f"{log}: {error}") from None
+        for name, value in found.items():
+            values[name].append(value)
+    extra = out / bench / "spec" / bench / plan["folder"].format(n=plan["samples"] + 1)
+    if extra.exists():
+        raise MonteCarloError(f"{extra} exists, so the run holds more samples than {plan['samples']}")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def command(bench, plan):
+    words = ["signoff", "sim", CONFIG, bench, "--corner", plan["corner"], "--samples", str(plan["samples"])]
+    words += ["--at", plan["at"]] if plan["at"] else []
+    return words + ["-j", str(CORES), "--out", f"build/montecarlo/{bench}"]
+
+
+def source():
+    """The last commit of the circuit files, and whether they had changed since, at the start of the run."""
+    head = subprocess.run(["git", "log", "-1", "--format=%h", "--", "ip"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "ip"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    if not head:
+        raise MonteCarloError("git names no commit of ip/")
+    return head + (" with uncommitted changes" if changed else "")
+
+
+def run():
+    OUT.mkdir(parents=True, exist_ok=True)
+    started = datetime.date.today().isoformat()
+    lines = [f"date = {started}", f"commit = {source()}"]
+    for bench, plan in PLAN.items():
+        words = command(bench, plan)
+        print(" ".join(words), flush=True)
+        done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
+        (OUT / f"{bench}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise MonteCarloError(f"{bench}: signoff sim exited with {done.returncode}; see build/montecarlo/{bench}.log")
+        lines.append(f"command_{bench} = {' '.join(words)}")
+    (OUT / "source.txt").write_text("\n".join(lines) + "\n")
+
+
+def provenance(out=OUT):
+    """Date, commit, commands and netlist of the last run."""
+    path = out / "source.txt"
+    if not path.exists():
+        raise MonteCarloError(f"{path}: missing, so the run's date and commit are unknown")
+    found = dict(line.split(" = ", 1) for line in path.read_text().splitlines() if " = " in line)
+    for bench in PLAN:
+        log = (out / f"{bench}.log").read_text() if (out / f"{bench}.log").exists() else ""
+        netlist = re.search(r"(?m)^Not a sign-off\. (.*?); runs in", log)
+        if not netlist or f"command_{bench}" not in found:
+            raise MonteCarloError(f"build/montecarlo/{bench}.log or its command is missing, so its netlist is unknown")
+        found[f"netlist_{bench}"] = netlist[1]
+    if "date" not in found or "commit" not in found:
+        raise MonteCarloError(f"{path}: no date or commit")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Table and histogram
+# ----------------------------------------------------------------------------
+
+def netlists(facts):
+    """The netlist of each bench, as the sign-off command named it."""
+    named = {bench: facts[f"netlist_{bench}"][:1].lower() + facts[f"netlist_{bench}"][1:] for bench in PLAN}
+    if len(set(named.values())) == 1:
+        return next(iter(named.values()))
+    return " and ".join(f"{text} ({bench})" for bench, text in named.items())
+
+
+def table(results, facts):
+    rows = [("Figure", "Corner", "Samples", "Mean", "Sigma", "\\|Mean\\| + 3 sigma", "Worst sample")]
+    for bench, plan in PLAN.items():
+        for name in plan["figures"]:
+            found = results[name]
+            rows.append((name, plan["corner"], str(found["count"]), f"{found['mean']:.2f} uV", f"{found['sigma']:.2f} uV",
+                         f"{found['bound']:.2f} uV", f"{found['worst']:.2f} uV"))
+    widths = [max(len(row[k]) for row in rows) for k in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    grid = [rule, body[0], rule, *body[1:], rule]
+    runs = "\n".join(f"   {facts[f'command_{bench}']}" for bench in PLAN)
+    lines = [
+        ".. Generated by benches/montecarlo.py (make montecarlo). Do not edit.",
+        "",
+        "1. Mismatch statistics",
+        "======================",
+        "",
+        f"These figures come from fixed-seed mismatch samples run on {facts['date']}, with the circuit files of ip/ as of",
+        f"commit {facts['commit']}, on the {netlists(facts)}. The offset samples sit at 0.50 V of input",
+        "common mode. `make montecarlo` runs the commands below and then writes this table.",
+        "",
+        "::",
+        "",
+        runs,
+        "",
+        "Sigma is the sample standard deviation, as in the sign-off's 3sigma statistic, and the worst sample is the one",
+        "of largest magnitude. The statistics of each figure are given below.",
+        "",
+        *grid,
+        "",
+        "The specification holds \\|mean\\| + 3 sigma of each half's offset to 60 uV and the droop of every sample to 50 uV.",
+        "doc/offset_histogram.png shows the offsets of both halves.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def histogram(values, results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5.0, 2.8), dpi=100)
+    everything = values["vos_a1_uv"] + values["vos_a2_uv"]
+    low, high = math.floor(min(everything)) - 1, math.ceil(max(everything)) + 1
+    bins = list(range(low, high + 1))
+    for name, label, colour in (("vos_a1_uv", "A1", "tab:blue"), ("vos_a2_uv", "A2", "tab:orange")):
+        found = results[name]
+        axis.hist(values[name], bins=bins, histtype="step", color=colour,
+                  label=f"{label}: mean {found['mean']:.1f}, sigma {found['sigma']:.1f}, |mean| + 3 sigma {found['bound']:.1f} uV")
+    axis.set_xlabel("input offset after auto-zero (uV)")
+    axis.set_ylabel("samples")
+    axis.set_title(f"Offset at tt, {results['vos_a1_uv']['count']} mismatch samples, 1 uV bins", fontsize=9)
+    axis.legend(fontsize=7, loc="upper left", frameon=False)
+    axis.tick_params(labelsize=8)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+def report():
+    facts = provenance()
+    values = {}
+    for bench, plan in PLAN.items():
+        values |= collect(bench, plan)
+    results = {name: summary(found) for name, found in values.items()}
+    TABLE.write_text(table(results, facts))
+    histogram(values, results, PLOT)
+    for name, found in results.items():
+        print(f"{name}: mean {found['mean']:.3f} uV, sigma {found['sigma']:.3f} uV, "
+              f"|mean| + 3 sigma {found['bound']:.3f} uV, worst {found['worst']:.3f} uV of {found['count']}")
+    print(f"wrote {TABLE.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
+
+
+def main(argv):
+    steps = argv or ["run", "report"]
+    if any(step not in ("run", "report") for step in steps):
+        print("usage: python3 benches/montecarlo.py [run] [report]")
+        return 2
+    try:
+        if "run" in steps:
+            run()
+        if "report" in steps:
+            report()
+    except (MonteCarloError, OSError) as error:
+        print(f"Error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,98 @@
+# ============================================================================
+# test_montecarlo.py  mismatch statistics on known samples and broken runs
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import montecarlo  # noqa: E402
+
+PLAN = {"corner": "tt", "samples": 3, "at": "vcm=0.5", "folder": "tt_vcm_0.5_sample_{n}",
+        "figures": ["vos_a1_uv", "vos_a2_uv"]}
+
+# ----------------------------------------------------------------------------
+# Statistics
+# ----------------------------------------------------------------------------
+
+
+def test_known_answer():
+    found = montecarlo.summary([1.0, 2.0, 3.0, 6.0])
+    # sample sigma: squares about 3 are 4 + 1 + 0 + 9 = 14, over 3
+    assert found["mean"] == pytest.approx(3.0)
+    assert found["sigma"] == pytest.approx(math.sqrt(14 / 3))
+    assert found["bound"] == pytest.approx(3.0 + 3 * math.sqrt(14 / 3))
+    assert found["worst"] == 6.0
+    assert found["count"] == 4
+
+
+def test_negative_mean_counts_by_magnitude():
+    found = montecarlo.summary([-10.0, -12.0, -14.0])
+    assert found["mean"] == pytest.approx(-12.0)
+    assert found["bound"] == pytest.approx(12.0 + 3 * 2.0)
+    assert found["worst"] == -14.0
+
+
+def test_worst_in_either_order():
+    assert montecarlo.summary([-5.0, 4.0, 1.0])["worst"] == -5.0
+    assert montecarlo.summary([1.0, 4.0, -5.0])["worst"] == -5.0
+    assert montecarlo.summary([5.0, -4.0])["worst"] == 5.0
+    assert montecarlo.summary([-4.0, 5.0])["worst"] == 5.0
+
+
+def test_one_sample_fails():
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.summary([3.0])
+
+
+def test_not_a_number_fails():
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.summary([1.0, float("nan"), 2.0])
+
+
+# ----------------------------------------------------------------------------
+# Run logs
+# ----------------------------------------------------------------------------
+
+
+def write_runs(out, logs):
+    for n, text in enumerate(logs, 1):
+        folder = out / "offset" / "spec" / "offset" / f"tt_vcm_0.5_sample_{n}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+
+
+def test_collect_reads_the_last_value(tmp_path):
+    write_runs(tmp_path, [f"vos_a1_uv = {a}\nvos_a2_uv = 0.5\nvos_a2_uv = {b}\n" for a, b in ((1, 2), (3, -4), (5, 6))])
+    found = montecarlo.collect("offset", PLAN, tmp_path)
+    assert found == {"vos_a1_uv": [1.0, 3.0, 5.0], "vos_a2_uv": [2.0, -4.0, 6.0]}
+
+
+def test_missing_sample_fails(tmp_path):
+    write_runs(tmp_path, ["vos_a1_uv = 1\nvos_a2_uv = 2\n"] * 2)
+    with pytest.raises(montecarlo.MonteCarloError, match="sample 3 of 3"):
+        montecarlo.collect("offset", PLAN, tmp_path)
+
+
+def test_extra_sample_fails(tmp_path):
+    write_runs(tmp_path, ["vos_a1_uv = 1\nvos_a2_uv = 2\n"] * 4)
+    with pytest.raises(montecarlo.MonteCarloError, match="more samples"):
+        montecarlo.collect("offset", PLAN, tmp_path)
+
+
+@pytest.mark.parametrize("garbled", ["vos_a1_uv = 1\n", "vos_a1_uv = 1\nvos_a2_uv = oops\n", ""])
+def test_garbled_log_fails(tmp_path, garbled):
+    write_runs(tmp_path, ["vos_a1_uv = 1\nvos_a2_uv = 2\n", garbled, "vos_a1_uv = 1\nvos_a2_uv = 2\n"])
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.collect("offset", PLAN, tmp_path)
+
+
+def test_unknown_netlist_fails(tmp_path):
+    (tmp_path / "source.txt").write_text("date = 2026-12-23\ncommit = abc\n")
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.provenance(tmp_path)
