@@ -17,7 +17,10 @@
 # its horizontal centre line swaps hp1 with hn1 and hp2 with hn2, tracks
 # included, so both nodes of a half see the same surroundings. The tracks
 # of half 1 leave on the left, those of half 2 on the right, and drop on
-# met3 joiners outside the sheet.
+# met3 joiners outside the sheet. Where a channel holds one track of each
+# half, a vss shield runs between them and drops into the dummies at both
+# ends; without it about 10 fF would couple one half's held correction into
+# the other's.
 
 import sys
 from pathlib import Path
@@ -37,12 +40,14 @@ from metal import MET3, MET4
 UNIT = ("sw_hold_unit", ("sky130_fd_pr__cap_mim_m3_1", {"w": 28.7, "l": 28.7}))
 
 PITCH_X      = 31.0     # strip to next top plate 0.43, over the wide-metal 0.4
-PITCH_Y      = 32.0     # room for two tracks between rows
+PITCH_Y      = 33.0     # two tracks and a shield between rows
 COLUMNS      = 8        # six active and a dummy each side
 ROWS         = 6        # four active and a dummy each side
 
 TRACK_WIDTH  = 0.8
 TRACK_CLEAR  = 0.41     # from the strip ends and plates, wide-metal rule
+SHIELD_WIDTH = 0.6
+SHIELD_CLEAR = 0.4
 STUB_WIDTH   = 2.0
 JOINER_WIDTH = 1.0
 JOINER_CLEAR = 1.72     # puts the hn1 joiner over its pin; capm to met3 1.34
@@ -92,6 +97,15 @@ def centroids():
                 sums[node][1] += row
                 sums[node][2] += 1
     return {node: (x / n, y / n, n) for node, (x, y, n) in sums.items()}
+
+
+def site_plate(row, column):
+    """Top-plate box of an array site, in array coordinates."""
+    unit = devices.cells(dict([UNIT]))[UNIT[0]]
+    outline, plate, _ = _boxes(unit)
+    x = (column - (COLUMNS - 1) / 2) * PITCH_X
+    y = (outline[3] - outline[1]) / 2 + row * PITCH_Y
+    return (x + plate[0], y + plate[1], x + plate[2], y + plate[3])
 
 
 # ----------------------------------------------------------------------------
@@ -158,6 +172,21 @@ def build(joiner_bottom=-4.0):
                 track = (row - 1, "upper", high - TRACK_WIDTH, high)
                 metal.rect(cell, MET4, x - STUB_WIDTH / 2, track[2], x + STUB_WIDTH / 2, y + plate[1] + 0.5)
             spans.setdefault((node, track), []).append(x)
+
+    # shields where the two tracks of a channel belong to different halves
+    for channel in range(1, ROWS - 2):
+        below, above = PATTERN[channel - 1][2], PATTERN[channel][3]
+        if below[-1] == above[-1]:
+            continue
+        low = y_of(channel) + strip[3] + TRACK_CLEAR + TRACK_WIDTH + SHIELD_CLEAR
+        metal.rect(cell, MET4, x_of(0) + plate_centre, low, x_of(COLUMNS - 1) + plate_centre, low + SHIELD_WIDTH)
+        # Each end drops into the dummy on the side whose track leaves the
+        # other way, so the stub crosses no track.
+        for column, side in ((0, "right"), (COLUMNS - 1, "left")):
+            row = channel if JOINERS[below][0] == side else channel + 1
+            x = x_of(column) + plate_centre
+            box = site_plate(row, column)
+            metal.rect(cell, MET4, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, box[3] - 0.5 if row == channel else box[1] + 0.5)
 
     reach = {node: [] for node in NODES}
     for (node, (_, _, low, high)), xs in spans.items():

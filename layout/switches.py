@@ -16,10 +16,11 @@
 #     50    p-gate channel   met2    switch phases
 #
 # Each switch terminal and each driver output is one met3 riser from the
-# nfet to the pfet, so no phase line runs in the signal band and the hold
-# and summing nodes meet control lines nowhere. Half 2 is the mirror image
-# of half 1 about x = 0.
+# nfet to the pfet, so no phase line runs in the signal band and no control
+# wire crosses or runs beside a hold or summing node. Half 2 is the mirror
+# image of half 1 about x = 0.
 
+import math
 import sys
 from pathlib import Path
 
@@ -36,7 +37,7 @@ from metal import DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PS
 # Rows and tracks (y, um)
 # ----------------------------------------------------------------------------
 
-OUTPUT_TRACKS = {"cp": 9.0, "cn": 10.4}
+OUTPUT_TRACKS = {"cp": 8.6, "cn": 11.0}
 N_CHANNEL     = [12.5, 13.4, 14.3, 15.2, 16.1, 17.0]
 N_EDGE        = 18.6                 # diffusion bottom of every nfet
 VSS_RAIL      = 29.0
@@ -66,12 +67,24 @@ VDD_END       = -204.5
 GATE_PITCH   = 1.1
 DRIVER_PITCH = 2.0
 
+# source and drain met1 strips and implant of a generated fet of l = 0.15,
+# from its centre
+STRIP_INNER  = 0.105
+STRIP_OUTER  = 0.335
+VIA_STRIP    = 0.425     # drain strip widened to take a via
+IMPLANT_HALF = 0.49
+
 # channel level of each phase net, the same in both channels
 LEVELS = {"on_true": 0, "on_bar": 1, "sh_true": 2, "sh_bar": 3, "on": 4, "sh": 4, "on_mid": 5, "sh_mid": 5,
           "az_true": 0, "az_bar": 1, "az": 4, "az_mid": 5}
 
 # signal-band level of each net
 SIGNAL_LEVELS = {"gn": 0, "sum_p": 1, "sum_n": 2, "yp": 0, "yn": 1, "hn": 3, "hp": 4}
+
+# vss tracks under hn and over hp, so each hold node has the same neighbours
+# and neither runs beside the y tracks
+HOLD_SHIELDS  = (2, 5)
+SHIELD_SPAN   = (-146.5, -117.0)
 
 # switch: centre, left net, right net, phase, main width
 SWITCHES = {
@@ -89,20 +102,6 @@ DRIVERS = {
     "on": (-46.0,  [(0.72, 1.44), (2.85, 5.7), (2.28, 4.56)]),
     "az": (-154.0, [(0.42, 0.84), (0.66, 1.32), (0.53, 1.06)]),
 }
-
-# nets of half 1 that keep their names in half 2
-SHARED = {"sum_p", "sum_n", "cp", "cn", "vdd", "vss"}
-
-
-def half_net(net, half):
-    """The schematic name of a net of one half."""
-    if net in SHARED:
-        return net
-    for suffix in ("_true", "_bar", "_mid"):
-        if net.endswith(suffix):
-            return f"{net[:-len(suffix)]}{half}{suffix}"
-    return f"{net}{half}"
-
 
 def device_name(kind, width):
     return f"sw_{kind}fet_{width:.2f}".replace(".", "p")
@@ -156,7 +155,6 @@ class Half:
     def __init__(self, cell, parts, half):
         self.cell = cell
         self.parts = parts
-        self.half = half
         self.sign = 1 if half == 1 else -1
         self.channel = {}      # (side, level) -> {net: [x]}
         self.signal = {}       # level -> {net: [x]}
@@ -168,21 +166,17 @@ class Half:
     def rect(self, layer, x0, y0, x1, y1):
         metal.rect(self.cell, layer, self.sign * x0, y0, self.sign * x1, y1)
 
-    def via(self, lower, x, y, width=0.0, height=0.0):
+    def via(self, lower, x, y):
+        """One cut between a metal and the next, once per place."""
         if (lower, x, y) in self.cuts:
             return
         self.cuts.add((lower, x, y))
-        cut = metal.CUTS[lower][1]
-        half_x = max(width, cut) / 2
-        half_y = max(height, cut) / 2
-        metal.via(self.cell, lower, self.sign * (x - half_x), y - half_y, self.sign * (x + half_x), y + half_y)
+        half = metal.CUTS[lower][1] / 2
+        metal.via(self.cell, lower, self.sign * (x - half), y - half, self.sign * (x + half), y + half)
 
     def place(self, name, x, y):
-        reflect = {} if self.sign == 1 else {"rotation": 3.141592653589793, "x_reflection": True}
+        reflect = {} if self.sign == 1 else {"rotation": math.pi, "x_reflection": True}
         self.cell.add(gdstk.Reference(self.parts[name], (self.sign * x, y), **reflect))
-
-    def net(self, name):
-        return half_net(name, self.half)
 
     # ------------------------------------------------------------------------
     # devices
@@ -200,16 +194,16 @@ class Half:
     def gate(self, kind, pad, net):
         """A met1 stub from a gate pad into the channel, with a via on its track."""
         x = (pad[0] + pad[2]) / 2
-        side = "n" if kind == "n" else "p"
         level = LEVELS[net]
-        y = (N_CHANNEL if side == "n" else P_CHANNEL)[level]
+        y = (N_CHANNEL if kind == "n" else P_CHANNEL)[level]
         middle = (pad[1] + pad[3]) / 2
         self.rect(MET1, x - STUB_WIDTH / 2, y - STUB_WIDTH / 2, x + STUB_WIDTH / 2, middle)
         self.via(MET1, x, y)
-        self.channel.setdefault((side, level), {}).setdefault(net, []).append(x)
+        self.channel.setdefault((kind, level), {}).setdefault(net, []).append(x)
 
     def riser_to_channels(self, x, net, reach):
-        """A met3 riser landing on the phase tracks of net in both channels."""
+        """A met3 riser over the y values in reach, landing on the phase
+        tracks of net in both channels."""
         level = LEVELS[net]
         for side, rows in (("n", N_CHANNEL), ("p", P_CHANNEL)):
             self.via(MET2, x, rows[level])
@@ -244,12 +238,13 @@ class Half:
             # One implant over the three fets: the short dummies beside the
             # main fet would leave notches under the implant spacing.
             implant = NSDM if kind == "n" else PSDM
-            self.rect(implant, columns[0] - 0.49, frames[1][0][1] - 0.125, columns[2] + 0.49, frames[1][0][3] + 0.125)
+            self.rect(implant, columns[0] - IMPLANT_HALF, frames[1][0][1] - 0.125,
+                      columns[2] + IMPLANT_HALF, frames[1][0][3] + 0.125)
 
             # bars over each dummy and the main strip beside it
             low, high = (edge, edge + dummy) if kind == "n" else (edge - dummy, edge)
-            self.rect(MET1, columns[0] - 0.335, low, centre - 0.105, high)
-            self.rect(MET1, centre + 0.105, low, columns[2] + 0.335, high)
+            self.rect(MET1, columns[0] - STRIP_OUTER, low, centre - STRIP_INNER, high)
+            self.rect(MET1, centre + STRIP_INNER, low, columns[2] + STRIP_OUTER, high)
             for x in (columns[0], columns[2]):
                 self.via(MET1, x, (low + high) / 2)
                 self.via(MET2, x, (low + high) / 2)
@@ -278,7 +273,7 @@ class Half:
 
         for index, (n_width, p_width) in enumerate(stages):
             x = first + index * DRIVER_PITCH
-            drain = x + 0.265
+            drain = x + (STRIP_INNER + VIA_STRIP) / 2
             ends = []
             for kind, width in (("n", n_width), ("p", p_width)):
                 diffusion, pad = self.fet(kind, width, x)
@@ -286,12 +281,12 @@ class Half:
 
                 # source strip to its rail
                 if kind == "n":
-                    self.rect(MET1, x - 0.335, diffusion[3] - 0.2, x - 0.105, VSS_RAIL)
+                    self.rect(MET1, x - STRIP_OUTER, diffusion[3] - 0.2, x - STRIP_INNER, VSS_RAIL)
                 else:
-                    self.rect(MET1, x - 0.335, VDD_RAIL, x - 0.105, diffusion[1] + 0.2)
+                    self.rect(MET1, x - STRIP_OUTER, VDD_RAIL, x - STRIP_INNER, diffusion[1] + 0.2)
 
                 # drain strip widened for its via
-                self.rect(MET1, x + 0.105, diffusion[1], x + 0.425, diffusion[3])
+                self.rect(MET1, x + STRIP_INNER, diffusion[1], x + VIA_STRIP, diffusion[3])
                 middle = (diffusion[1] + diffusion[3]) / 2
                 self.via(MET1, drain, middle)
                 self.via(MET2, drain, middle)
@@ -361,6 +356,15 @@ def draw_half(cell, parts, half, joiners):
     # hold nodes continue up to the array's joiners
     for net, x in joiners.items():
         drawer.riser_to_signal(x, net, [TOP])
+
+    # hold shields, fed from the vss rail at their outer end
+    x = SHIELD_SPAN[0]
+    for level in HOLD_SHIELDS:
+        drawer.signal.setdefault(level, {}).setdefault("vss", []).extend(SHIELD_SPAN)
+        drawer.via(MET3, x, SIGNAL[level])
+    drawer.via(MET2, x, VSS_RAIL)
+    drawer.via(MET1, x, VSS_RAIL)
+    drawer.risers[(x, "vss")] = [VSS_RAIL, SIGNAL[HOLD_SHIELDS[-1]]]
 
     # shared nets end on the centre line, where the mirror copy meets them
     for net in ("sum_p", "sum_n"):
