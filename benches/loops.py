@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
 import whole  # noqa: E402
 
-# The sweep starts far below the hold nodes' bench clamps (1 Tohm on 10 pF),
+# The sweep starts far below the hold nodes' bench clamps (1 Gohm on 10 pF),
 # so the lowest point shows the loop's sign at DC.
 SWEEP = "ac dec 20 1m 1g"
 

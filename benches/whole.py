@@ -22,11 +22,17 @@ import netlist  # noqa: E402
 # A1 online with A2 auto-zeroing is the measured state. Its mirror (A1
 # auto-zeroing) is solved first, so that A1's hold nodes carry the levels
 # its own auto-zero leaves instead of whatever leakage makes of them.
+#
+# The clamps are 1 Gohm. At 1 Tohm they were no stiffer than ngspice's gmin
+# (1e-12 S) across each junction on a hold node, which lifted A1's held
+# nodes by 0.2 V to 0.35 V in the static solution, against about 1 uV of
+# droop over a real half-period. 1 Gohm leaves a few mV of common mode, and
+# its pole on 10 pF (16 Hz) stays far above the sweep's start.
 
 ONLINE_A1  = {"on1": 1, "sh1": 0, "az1": 0, "on2": 0, "sh2": 1, "az2": 1}
 ONLINE_A2  = {"on1": 0, "sh1": 1, "az1": 1, "on2": 1, "sh2": 0, "az2": 0}
 HOLD_NODES = ["hp1", "hn1", "hp2", "hn2"]
-CLAMP_OHM  = 1e12
+CLAMP_OHM  = 1e9
 LOAD_F     = 5e-12
 SOURCE_OHM = 1e3
 
@@ -153,7 +159,7 @@ rsn    cm    inn  {SOURCE_OHM:g}
 xdut   vdd vss inp inn outp outn iref on1 sh1 az1 on2 sh2 az2 moipong_probed
 clp    outp  vss  {LOAD_F:g}
 cln    outn  vss  {LOAD_F:g}
-* Hold nodes are pulled through 1 Tohm to the level that auto-zero leaves.
+* Hold nodes are pulled through 1 Gohm to the level that auto-zero leaves.
 {clamps}
 
 .control
