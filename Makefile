@@ -57,5 +57,21 @@ demo: tables cosim
 converge: tables cosim
 	$(PYTHON) benches/converge.py
 
+# ----------------------------------------------------------------------------
+# Runs outside CI
+# ----------------------------------------------------------------------------
+# Each writes a generated table under doc/ from its own run folders in build/.
+
+.PHONY: crossings montecarlo
+
+# Shortest benches at the 40 crossings of process, supply, temperature and
+# passives, through a configuration generated under build/crossings.
+crossings: tables cosim
+	$(PYTHON) benches/crossings.py
+
+# Fixed-seed mismatch samples, 200 of offset at tt and 24 of droop at ff_hot.
+montecarlo: tables cosim
+	$(PYTHON) benches/montecarlo.py
+
 clean:
 	rm -rf build
