@@ -152,7 +152,8 @@ def command(bench):
 
 def run():
     write_config()
-    lines = [f"date = {datetime.date.today().isoformat()}", f"commit = {source()}"]
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    lines = [f"date = {datetime.date.today().isoformat()}", f"commit = {source()}", f"head = {head}"]
     for bench in BENCHES:
         words = command(bench)
         print(" ".join(words), flush=True)
@@ -220,6 +221,8 @@ def facts(out=OUT):
     if not path.exists():
         raise CrossingsError(f"{path}: missing, so the run's date and commit are unknown")
     known = dict(line.split(" = ", 1) for line in path.read_text().splitlines() if " = " in line)
+    if not {"date", "commit", "head"} <= known.keys():
+        raise CrossingsError(f"{path}: no date, commit or head")
     for bench in BENCHES:
         log = (out / f"{bench}.log").read_text() if (out / f"{bench}.log").exists() else ""
         netlist = re.search(r"(?m)^Not a sign-off\. (.*?); runs in", log)
@@ -264,8 +267,8 @@ def document(found, known):
         "",
         "Each block's shortest bench ran once at every crossing of process (tt, ss, ff, sf, fs), supply (1.71 V and",
         "1.89 V), temperature (-20 C and 85 C) and passives (resistors and capacitors both low or both high), 40 in",
-        f"all, on {known['date']} with the circuit files of ip/ as of commit {known['commit']}. The benches ran on the",
-        f"{known['netlist_loops'][:1].lower()}{known['netlist_loops'][1:]}. These corners are not in the locked",
+        f"all, on {known['date']} from commit {known['head']}, with the circuit files of ip/ as of commit {known['commit']}.",
+        f"The benches ran on the {known['netlist_loops'][:1].lower()}{known['netlist_loops'][1:]}. These corners are not in the locked",
         "configuration, so they ran through a generated one, build/crossings/moipong_crossings.toml, by the commands",
         "below.",
         "",
