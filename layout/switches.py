@@ -97,10 +97,18 @@ SWITCHES = {
 }
 
 # driver: first inverter column, (nfet, pfet) widths of its three inverters
+#
+# The az driver stands beyond the yn pin, farther than the extraction's
+# 8 um coupling halo from every y riser, and under no y track. Beside S_fb
+# it coupled into yp more than yn, and the az edge, which comes before S_fb
+# opens, left that charge on the hold node. Its true and bar tracks cross
+# the yp and yn pin risers alike. The sh driver likewise keeps its last
+# riser beyond the halo of the gn riser of S_in, so S_sh couples into gn
+# and sum_p alike.
 DRIVERS = {
-    "sh": (-34.0,  [(0.42, 0.84), (1.25, 2.5), (1.0, 2.0)]),
+    "sh": (-36.5,  [(0.42, 0.84), (1.25, 2.5), (1.0, 2.0)]),
     "on": (-46.0,  [(0.72, 1.44), (2.85, 5.7), (2.28, 4.56)]),
-    "az": (-154.0, [(0.42, 0.84), (0.66, 1.32), (0.53, 1.06)]),
+    "az": (-186.0, [(0.42, 0.84), (0.66, 1.32), (0.53, 1.06)]),
 }
 
 def device_name(kind, width):
