@@ -5,10 +5,11 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/moipong.toml
+CONFIGS := signoff/core.toml signoff/moipong.toml
 
-.PHONY: all tables sizing cosim test signoff check demo converge clean
+.PHONY: all tables sizing cosim layout test signoff check demo converge clean
 
-all: tables sizing cosim
+all: tables sizing cosim layout
 
 # ----------------------------------------------------------------------------
 # Build from source
@@ -25,6 +26,14 @@ sizing: tables
 
 include mk/sequencer.mk
 
+# The drawn core, from the kit's device generator and the layout scripts,
+# and its picture for the datasheet.
+layout: build/gds/core.gds
+
+build/gds/core.gds: $(wildcard layout/*.py)
+	$(PYTHON) layout/core.py
+	$(PYTHON) layout/plot_core.py
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -32,29 +41,31 @@ include mk/sequencer.mk
 test: tables cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables cosim
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs whole, even after one has failed.
+signoff: tables cosim layout
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# The test command: every test, then the whole sign-off run. The pending
-# list is printed so that every open row shows in the log.
-check: tables sizing cosim
+# The test command: every test, then the whole sign-off run of each
+# configuration. The pending list is printed so that every open row shows
+# in the log.
+check: tables sizing cosim layout
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Design runs
 # ----------------------------------------------------------------------------
 
 # The amplifier at tt with a small plot of its output.
-demo: tables cosim
+demo: tables cosim layout
 	$(SIGNOFF) sim $(CONFIG) pingpong --corner tt
 	$(PYTHON) benches/plot_pingpong.py build/signoff/moipong.sim.pingpong/spec/pingpong/tt doc/pingpong_tt.png
 
 # Micro-volt figures rerun at a tenth of the tolerance, one sample a corner.
-converge: tables cosim
+converge: tables cosim layout
 	$(PYTHON) benches/converge.py
 
 # ----------------------------------------------------------------------------
@@ -66,11 +77,11 @@ converge: tables cosim
 
 # Shortest benches at the 40 crossings of process, supply, temperature and
 # passives, through a configuration generated under build/crossings.
-crossings: tables cosim
+crossings: tables cosim layout
 	$(PYTHON) benches/crossings.py
 
 # Fixed-seed mismatch samples, 200 of offset at tt and 24 of droop at ff_hot.
-montecarlo: tables cosim
+montecarlo: tables cosim layout
 	$(PYTHON) benches/montecarlo.py
 
 clean:

@@ -57,12 +57,12 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.vcmc) v(xdut.cp) v(xdut.cn) v(az1) v(az2)
 save v(xdut.xcore.yp1) v(xdut.xcore.yn1) v(xdut.xcore.yp2) v(xdut.xcore.yn2)
-save v(xdut.ibias1) v(xdut.ibias2)
+save v(vdd) v(xdut.ibias1) v(xdut.ibias2)
 tran 20n $&tstop uic
-* Each bias current is read as the voltage of its diode node, since a
-* device probe finds no device in the extracted core.
-let bias_a1 = v(xdut.ibias1)
-let bias_a2 = v(xdut.ibias2)
+* Each bias current is read as the gate drive of its diode, since a device
+* probe finds no device in the extracted core.
+let bias_a1 = v(vdd) - v(xdut.ibias1)
+let bias_a2 = v(vdd) - v(xdut.ibias2)
 let vcmc = v(xdut.vcmc)
 let cm_out = (v(outp) + v(outn)) / 2
 let cm_core = (v(xdut.cp) + v(xdut.cn)) / 2

@@ -10,6 +10,12 @@ import numpy as np
 
 BAND       = 0.01
 SETTLED    = ["bias_a1", "bias_a2", "vcmc", "cm_out", "cm_core", "cm_a1", "cm_a2"]
+
+# Each bias current is read as its diode's gate drive, where 1 % of the
+# current is about 0.5 mV at a gm/ID of 20. A band of 1 % of the voltage
+# would pass currents 10 % off.
+BIAS_BAND_V = 0.5e-3
+ABSOLUTE    = {"bias_a1": BIAS_BAND_V, "bias_a2": BIAS_BAND_V}
 THRESHOLD  = 0.9
 TAIL       = 0.9
 GUARD      = 0.2e-6
@@ -24,12 +30,16 @@ def read(path):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
-def settle_time(time, values, band=BAND):
-    """Last time the trace lies outside the band around its final value."""
+def settle_time(time, values, band=BAND, absolute=None):
+    """Last time the trace lies outside the band around its final value.
+
+    The band is a share of the final value, or a fixed width where given.
+    """
     final = values[-1]
-    outside = np.nonzero(np.abs(values - final) > band * abs(final))[0]
-    if final == 0:
+    if absolute is None and final == 0:
         raise ValueError("final value is zero, so a relative band means nothing")
+    width = absolute if absolute is not None else band * abs(final)
+    outside = np.nonzero(np.abs(values - final) > width)[0]
     if not len(outside):
         return time[0]
     settled = time[outside[-1] + 1]
@@ -55,7 +65,8 @@ def figures(table):
     time = table["time"]
     switching = first_fall(time, table["v(az2)"])
     before = time < switching - GUARD
-    found = {f"settle_{name}_us": settle_time(time[before], table[name][before]) * 1e6 for name in SETTLED}
+    found = {f"settle_{name}_us": settle_time(time[before], table[name][before], absolute=ABSOLUTE.get(name)) * 1e6
+             for name in SETTLED}
     found["settle_us"] = max(found.values())
     found["first_hold_a2_us"] = switching * 1e6
     found["first_hold_a1_us"] = first_fall(time, table["v(az1)"]) * 1e6

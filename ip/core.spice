@@ -54,15 +54,4 @@ xchn2_4  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
 xchn2_5  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
 xchn2_6  hn2  vss  sky130_fd_pr__cap_mim_m3_1  w=28.7  l=28.7
 
-* ----------------------------------------------------------------------------
-* estimated wire loads
-* ----------------------------------------------------------------------------
-* The layout will drop these once the core is extracted.
-cwire_cp    cp     vss  60f     $ both halves to the output stage
-cwire_cn    cn     vss  60f
-cwire_sp    sum_p  vss  40f     $ four main gates and S_sh
-cwire_sn    sum_n  vss  40f
-cwire_gn1   gn1    vss  15f
-cwire_gn2   gn2    vss  15f
-
 .ends core

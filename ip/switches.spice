@@ -169,21 +169,4 @@ xfb_p2_n_dummy_b       hp2       az2_bar   hp2       vss  sky130_fd_pr__nfet_01v
 xfb_p2_p_dummy_a       yn2       az2_true  yn2       vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  as=0.1218  ad=0.1218  ps=1.42    pd=1.42
 xfb_p2_p_dummy_b       hp2       az2_true  hp2       vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  as=0.1218  ad=0.1218  ps=1.42    pd=1.42
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* The on nets run from S_in at the inputs to S_out at the output stage.
-cwire_on1_true   on1_true  vss  10f  $ across the half, about 100 um
-cwire_on1_bar    on1_bar   vss  10f
-cwire_sh1_true   sh1_true  vss  5f   $ about 50 um
-cwire_sh1_bar    sh1_bar   vss  5f
-cwire_az1_true   az1_true  vss  5f   $ about 50 um
-cwire_az1_bar    az1_bar   vss  5f
-cwire_on2_true   on2_true  vss  10f  $ across the half, about 100 um
-cwire_on2_bar    on2_bar   vss  10f
-cwire_sh2_true   sh2_true  vss  5f   $ about 50 um
-cwire_sh2_bar    sh2_bar   vss  5f
-cwire_az2_true   az2_true  vss  5f   $ about 50 um
-cwire_az2_bar    az2_bar   vss  5f
-
 .ends switches

@@ -122,18 +122,4 @@ xdiode_ncascode         vcn             vcn      vss             vss  sky130_fd_
 
 xcm                     vdd vss yp yn vcmc ibias vcn fold_p fold_n cm_folded
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* input gates run through the shared common-centroid array, about 200 um
-cwire_gp                gp              vss      20f
-cwire_gn                gn              vss      20f
-
-* hold nodes and outputs run to the switch network, about 150 um
-cwire_hp                hp              vss      15f
-cwire_hn                hn              vss      15f
-cwire_yp                yp              vss      15f
-cwire_yn                yn              vss      15f
-
 .ends transconductor

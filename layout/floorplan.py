@@ -32,7 +32,7 @@ RAILS = {
 # the core's top cell, because under a layout fault only labelled nets keep
 # their names.
 PROBED = ["gn1", "gn2", "hp1", "hn1", "hp2", "hn2", "yp1", "yn1", "yp2", "yn2",
-          "xa1/xcm/control", "xa2/xcm/control"]
+          "xa1/xcm/control", "xa2/xcm/control", "xa1/fold_p", "xa1/fold_n", "xa2/fold_p", "xa2/fold_n"]
 
 # Core ports and the block that brings each out.
 PORTS = {

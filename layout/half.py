@@ -252,7 +252,13 @@ class Half:
     def probes(self):
         """Probed inner nets of A1's half, named as the schematic's."""
         control = self.nmos.track("gate", "control")
-        return [("xa1/xcm/control", MET2, min(control.taps), control.y)]
+        found = [("xa1/xcm/control", MET2, min(control.taps), control.y)]
+
+        # the loops bench finds the steering sinks by their folding nodes
+        for net in ("fold_p", "fold_n"):
+            track = self.nmos.track("strip", net)
+            found.append((f"xa1/{net}", MET2, min(track.taps), track.y))
+        return found
 
 
 # ----------------------------------------------------------------------------

@@ -222,3 +222,11 @@ def test_crossover_rejects_positive_feedback():
     frequency = np.logspace(0, 9, 901)
     with pytest.raises(whole.BenchError):
         whole.crossover(frequency, single_pole(frequency) * np.exp(1j * math.pi / 2 * 1.5))
+
+
+def test_settle_time_fixed_band():
+    time = np.linspace(0, 50e-6, 5001)
+    values = 0.8 - 0.1 * np.exp(-time / 2e-6)
+    # 0.5 mV of 0.8 V is reached later than 1 % of it
+    assert startup_post.settle_time(time, values, absolute=0.5e-3) == pytest.approx(2e-6 * math.log(200), rel=0.01)
+    assert startup_post.settle_time(time, values) == pytest.approx(2e-6 * math.log(0.1 / 0.008), rel=0.01)
