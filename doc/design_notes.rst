@@ -96,3 +96,76 @@ The start-up run lasted 100 us, and the third boundary at 95 us kicked the
 transconductor outputs inside the last tenth of the run, where the final
 values are taken. The bias and CM loops are now judged up to the first
 boundary, and the first hold of each half is reported apart.
+
+1.11 Held nodes lifted by gmin in the static benches
+----------------------------------------------------
+
+The static benches (loops and noise) hold the online half's hold nodes at
+the level that its auto-zero leaves, through a clamp resistor. With a clamp
+of 1 Tohm, ngspice's gmin of 1e-12 S on each junction was as strong as the
+clamp, and A1's held nodes sat 0.2 V to 0.35 V above their auto-zero level
+at every corner (0.808 V against 0.523 V at sf, 1.71 V, -20 C). A1's
+auxiliary tail then lost its headroom, and the first crossings run showed a
+saturation margin of -10.6 mV there. The clamp is now 1 Gohm, which holds
+the nodes within 3 mV of the level found with gmin at 1e-15 S. The
+saturation rows of the earlier sign-off (25.4 mV at ss_cold) were this
+artefact on A1's auxiliary tail.
+
+1.12 Hold step from the az port wire
+------------------------------------
+
+On the first extraction of the drawn core, each half's hold pair stepped by
+about +23 uV when its S_fb opened, against 0 uV on the schematic, and the
+core's hold_step row missed on 3 of 8 samples at tt. Bisecting the
+extraction's coupling capacitors showed the cause in the az port net alone.
+Its input riser to the az driver ran 5 um from the yp riser of the crossing
+pin and 11 um from the yn riser, inside Magic's 8 um side halo on one side
+only, so az1 coupled 0.338 fF into yp1 and 0.118 fF into yn1 (az1_bar 0.527
+fF against 0.241 fF). The az edge arrives before S_fb opens, so its charge
+reaches the hold capacitors through the closed switch and is then trapped.
+The az driver of each half now sits beyond the yn pin, where both y risers
+see it alike, and the sh driver moved out of the halo of S_in's gn riser
+for the same reason. Without mismatch the step fell from +23.3 uV to
++0.12 uV (signoff sim signoff/core.toml core_hold, tt, samples 0). The
+systematic step had also shown as a gain error of 0.31 % at tt in the
+pingpong run, because the first window of A1 missed the offset that the
+later windows carried. After the change the gain error at tt is 0.047 %.
+
+2. The drawn core
+=================
+
+The core is drawn by layout/core.py from two blocks. The transconductor
+block (layout/transconductors.py, layout/half.py, layout/input_array.py) lies
+below y = 0 and the switch block (layout/switch_block.py, layout/switches.py,
+layout/hold_array.py) above y = 6 um. Every net between them crosses on one
+straight met2 run at the x that layout/floorplan.py fixes for it. A2 is the
+mirror image of A1 about x = 0 in both blocks. Each distinct device comes
+from the kit's generator through layout/devices.py, and every wire is a
+straight run on one row's net track or a vertical riser between tracks.
+
+The matching of the drawing is listed below.
+
+=========================  ====================================================================
+Part                       Drawing
+=========================  ====================================================================
+Main input devices         40 fingers of 10.15 um in one row, A1p A2n A2p A1n A1n A2p A2n A1p
+                           five times, a dummy at each end, one n-well with its tap ring
+Auxiliary pairs            beside the main array, mirrored about the centre line
+Hold capacitors            8 x 6 grid of 28.7 um units, the 24 active units in its middle
+                           6 x 4, with a ring of dummy units; all four nodes on one centroid
+S_fb of each half          mirror images with equal diffusion on both hold nodes, vss shields
+                           above and below the hold tracks
+Control lines              on met2 channels above and below the switch rows, joined to the
+                           switches by met3 risers; no control wire runs beside a hold or
+                           summing node
+=========================  ====================================================================
+
+The core's own row in signoff/core.toml is hold_step, the larger step of
+the two hold pairs across each half's first hold, with the whole amplifier
+and the sequencer around the extracted core. It is the layout's share of
+the residual offset. The offset budget allows 5 uV at the input for the
+charge that S_fb leaves, which is 25 uV at the hold pair at the 1/5 ratio
+of the auxiliary to the main pair, and every one of 8 mismatch samples at
+each corner must stay within it. Without mismatch the figure measures only
+what the drawing adds, because the schematic's two hold nodes of a half are
+identical.

@@ -71,3 +71,43 @@ C4    Static benches solve the operating point with the online    Held for the p
       half's hold nodes floating.                                 auto-zero state first and hold the online half's    aux_a2_ua, 3.15 uA to 3.34 uA over the corners
                                                                   nodes there through 1 Tohm.                         against 3.33 uA nominal
 ====  ==========================================================  ==================================================  =====================================================
+
+3. Findings on the first circuit and on the layout plan
+=======================================================
+
+The landed first circuit was read as a designer reads it and run from a
+clean clone, and the plan of the layout, model, tester and logic was read
+by one reviewer who had the specification, the plan and the netlists. The
+findings are listed below. L4, L5, L6 and L8 belong to the model, the
+tester procedure and the sequencer benches, which are not built yet, so
+their last column says so.
+
+====  ==========================================================  ==========  ==================================================  =====================================================
+No.   Failing case                                                Severity    Fix                                                 Covered by
+====  ==========================================================  ==========  ==================================================  =====================================================
+L1    Device probes and subcircuit edits name devices that the    serious     Benches that read or cut inside the core find its   every whole-circuit row run on the extracted core
+      extraction renumbers and flattens, so an ngspice error                  devices in the netlist they are given by model      by signoff run signoff/moipong.toml in CI; the
+      voids every loop and noise figure on the drawn core.                    and terminal nets and move gate terminals onto      loops, noise and startup benches at tt on the
+                                                                              probe nets; plain decks read net voltages only;     extraction; tests/test_netlist.py; the layout
+                                                                              every probed net is labelled in the core's top      fault fault_layout of signoff/core.toml, caught
+                                                                              cell.                                               by LVS
+L2    Hold units of 35.2 um are clipped by the kit's generator    serious     Six 28.7 um cap_mim_m3_1 units per hold node        LVS of the core in signoff/core.toml (24 units
+      to 30 um, so LVS sees 27 % less capacitance.                            (10.0 pF) in the schematic and the layout.          merged into four nodes of 4942 um2 each)
+L3    Estimated wire loads inside the core's schematic are ideal  serious     The core's cwire lines are removed; the             LVS of the core in signoff/core.toml
+      capacitors, which fail LVS.                                             extraction supplies its loads.
+L4    An asynchronous reset could clear the phase while the tap   serious     Plan text corrected; the built sequencer moves      not covered yet: the cocotb reset sweep is not
+      line moves and leave runt pulses.                           (plan)      the phase only with the line settled.               built (signoff/pending)
+L5    The model's residual-offset term was five times low.        serious     V_res = V_os,raw / (1 + A_aux) + injection term.    not covered yet: the model is not built
+                                                                                                                                  (signoff/pending)
+L6    Ripple and sampled noise were placed at f_clk/2.            minor       Ripple at f_clk; sampled noise held for T/2.        not covered yet: the model is not built
+                                                                                                                                  (signoff/pending)
+L7    Five whole units per group cannot share one centroid in     minor       Each unit drawn as two 10.15 um fingers, 40 in      layout/input_array.py places A1p A2n A2p A1n A1n
+      one row.                                                                one row.                                            A2p A2n A1p five times with end dummies; LVS of
+                                                                                                                                  the core merges the fingers
+L8    The CPU line of pingpong, startup, model and tester was     minor       Budgeted at 40 CPU minutes; the tester steps both   not covered yet: the tester bench is not built
+      too low.                                                                signs in one held window.                           (signoff/pending)
+L9    make demo stopped in a fresh clone, because nothing         serious     requirements.txt serves both README commands, and   .ci/run runs make demo and make check
+      installed matplotlib.                                                   .ci/run installs it and runs both.
+L10   The crossings run that closes the corners had not been      serious     make crossings runs each block's shortest bench at  doc/crossings.rst, written by make crossings
+      run.                                                                    all 40 crossings outside CI.
+====  ==========================================================  ==========  ==================================================  =====================================================

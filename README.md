@@ -40,7 +40,7 @@ The blocks and their files are listed in the table below.
 | transconductor | ip/transconductor.spice | lvt main and auxiliary pairs, folded cascode |
 | cm_folded | ip/cm_folded.spice | differential-pair CM loop of each transconductor |
 | switches | ip/switches.spice | 12 transmission gates, half-size dummies, local drivers |
-| core | ip/core.spice | A1, A2, switches and four 10 pF hold capacitors |
+| core | ip/core.spice | A1, A2, switches and four hold capacitors of six 1.67 pF units |
 | output_stage | ip/output_stage.spice | Miller stage with weak-inversion NMOS input |
 | cm_output | ip/cm_output.spice | resistor-averaging output CM loop against the summing nodes |
 | bias | ip/bias.spice | currents and vcmc from the 10 uA reference |
@@ -48,69 +48,124 @@ The blocks and their files are listed in the table below.
 | moipong | ip/moipong.spice | top cell |
 | sequencer | rtl/sequencer.sv | phases, six-tap delay line, four modes |
 
+The core is drawn. layout/core.py joins the transconductor block
+(layout/transconductors.py, layout/half.py, layout/input_array.py) and the
+switch block (layout/switch_block.py, layout/switches.py,
+layout/hold_array.py) and writes build/gds/core.gds, with every device from
+the kit's generator through layout/devices.py. Its matching is described
+in section 2 of the design notes, and doc/core_layout.png, written by
+layout/plot_core.py in `make layout`, shows it.
+
 ## 2. Results
 
-Every figure below comes from the schematic with transistors, junction areas
-and estimated wire loads, with the sequencer acting through Icarus
-co-simulation. Each is the worst over the corners that its row names, and
-all come from one whole `signoff run signoff/moipong.toml` by .ci/run in a
-clean clone on 2026-12-22 (spec/table.md of that run).
+Every figure below comes from transistors with junction areas, with the
+sequencer acting through Icarus co-simulation, and is the worst over the
+corners that its row names. Two runs on 2026-12-23 made them. The
+extracted column comes from `make signoff` at commit a30d9b2, where the
+core is simulated from its Magic extraction (capacitance only) and the
+other blocks from their schematics with estimated wire loads (spec/table.md
+of build/signoff/moipong). The schematic column comes from `signoff sim
+signoff/moipong.toml pingpong offset droop loops noise startup --schematic`
+at the same commit, where the core's schematic carries no wire loads since
+its layout supplies them (build/schematic/spec/table.md). The sign-off
+judges the extracted figures. The datasheet is not written yet.
 
-| Row | Figure | Limit | Worst corner | Source |
+| Row | Extracted core | Schematic | Limit | Worst corner (extracted) |
 |---|---|---|---|---|
-| function_tt | 20.00 V/V | 19 to 21 | tt | schematic |
-| function | 19.88 to 20.13 V/V | 19 to 21 | ff_hot, ss_hot | schematic |
-| gain_error | 0.050 % | at most 0.5 | ff_hot | schematic |
-| supply_current | 175 uA | at most 400 | tt | schematic |
-| offset_a1 | 16.5 uV (3 sigma, 16 samples) | -60 to 60 | ff_hot | schematic |
-| offset_a2 | 17.1 uV (3 sigma, 16 samples) | -60 to 60 | ff_hot | schematic |
-| droop | 1.38 uV (worst of 8 samples) | at most 50 | ff_hot | schematic |
-| unity_gain_frequency | 2.73 MHz | at least 2 | ss_hot | schematic |
-| noise (estimate from .noise) | 26.7 nV/rtHz | at most 30 | ff_hot | schematic |
-| feedback_noise (estimate from .noise) | 31.1 nV/rtHz | none | ss_hot | schematic |
-| stability_differential | 86.7 deg | at least 60 | ss_cold | schematic |
-| stability_output_cm | 105.6 deg | at least 45 | tt | schematic |
-| stability_transconductor_cm | 79.8 deg | at least 45 | ff_hot | schematic |
-| stability_autozero | 88.0 deg | at least 45 | ff_hot | schematic |
-| startup | 10.8 us | at most 50 | ff_hot | schematic |
+| function_tt | 20.00 V/V | 20.00 V/V | 19 to 21 | tt |
+| function | 19.88 to 20.13 V/V | 19.88 to 20.14 V/V | 19 to 21 | ff_hot, ss_hot |
+| gain_error | 0.063 % | 0.057 % | at most 0.5 | ss_cold |
+| supply_current | 175 uA | 175 uA | at most 400 | tt |
+| offset_a1 | 14.3 uV (3 sigma, 16 samples) | 18.9 uV | -60 to 60 | ff_hot |
+| offset_a2 | 12.3 uV (3 sigma, 16 samples) | 18.6 uV | -60 to 60 | ff_hot |
+| droop | 1.24 uV (worst of 8 samples) | 1.39 uV | at most 50 | ff_hot |
+| unity_gain_frequency | 2.69 MHz | 2.74 MHz | at least 2 | ss_hot |
+| noise (estimate from .noise) | 26.7 nV/rtHz | 26.7 nV/rtHz | at most 30 | ff_hot |
+| feedback_noise (estimate from .noise) | 31.1 nV/rtHz | 31.1 nV/rtHz | none | ss_hot |
+| stability_differential | 86.5 deg | 86.9 deg | at least 60 | ff_hot |
+| stability_output_cm | 105.3 deg | 105.3 deg | at least 45 | tt |
+| stability_transconductor_cm | 80.1 deg | 79.7 deg | at least 45 | ff_hot |
+| stability_autozero | 87.8 deg | 88.0 deg | at least 45 | ff_hot |
+| startup | 11.0 us | 10.8 us | at most 50 | ss_cold |
 
 The project adds rows of its own for the ends of the input common-mode
 range (0.40 V and 0.70 V) and for the saturation margin of every device
-outside the switches. Their results from the same run are given below.
+outside the switches. Their results from the same two runs are given below.
 
-| Row | Figure | Limit | Worst corner | Source |
+| Row | Extracted core | Schematic | Limit | Worst corner (extracted) |
 |---|---|---|---|---|
-| input_range_gain | 0.056 % | at most 0.5 | ss_cold, 0.40 V | schematic |
-| input_range_offset_a1 | 14.1 uV (3 sigma, 16 samples) | -60 to 60 | ss_cold, 0.40 V | schematic |
-| input_range_offset_a2 | 15.2 uV (3 sigma, 16 samples) | -60 to 60 | ss_cold, 0.40 V | schematic |
-| input_range_saturation | 25.3 mV | at least 0 | ss_cold, 0.40 V | schematic |
-| input_range_stability | 86.7 deg | at least 60 | ss_cold, 0.40 V | schematic |
-| saturation | 25.4 mV | at least 0 | ss_cold | schematic |
+| input_range_gain | 0.069 % | 0.061 % | at most 0.5 | ss_cold, 0.40 V |
+| input_range_offset_a1 | 11.5 uV (3 sigma, 16 samples) | 14.5 uV | -60 to 60 | ss_cold, 0.70 V |
+| input_range_offset_a2 | 9.2 uV (3 sigma, 16 samples) | 10.9 uV | -60 to 60 | ss_cold, 0.70 V |
+| input_range_saturation | 44.9 mV | 44.9 mV | at least 0 | ss_cold, 0.70 V |
+| input_range_stability | 86.5 deg | 86.9 deg | at least 60 | ss_cold, 0.40 V |
+| saturation | 44.9 mV | 44.9 mV | at least 0 | ss_cold |
+
+The saturation margins of the run of 2026-12-22 (25.4 mV) were an artefact
+of the static benches, which let gmin lift A1's held nodes (the design notes,
+note 1.11). The drawn core has a configuration of its own, signoff/core.toml,
+whose results from the same `make signoff` run are given below.
+
+| Check or row | Result | Limit |
+|---|---|---|
+| DRC, KLayout's sky130A deck and Magic's full rules | 0 errors | 0 |
+| LVS against ip/core.spice | match, 306 devices and 15 ports | match |
+| hold_step, hold-pair step across each half's first hold | 5.7 uV (worst of 8 samples, tt) | at most 25 |
+| area | 178,720 um2 | none |
 
 The loops bench also prints the on-resistance of the closed input switch
 and feedback switch, the first-stage gain with its auto-zero loads (av1_db)
-and the auxiliary pair currents. At ss_cold and 0.50 V they are 155 ohm,
-2.9 kohm, 81 dB and 3.15 uA (signoff sim loops at each corner). The startup
-bench reports the first hold of A2 at 62 us and of A1 at 79 us after the
-start of the supply ramp, apart from the startup row (signoff sim startup,
-tt and ff_hot alike).
+and the auxiliary pair currents. At ss_cold and 0.50 V on the extracted
+core they are 155 ohm, 2.9 kohm, 80.8 dB and 3.25 uA for each half (loops
+run of the same `make signoff`). The startup bench reports the first hold
+of A2 at 62 us and of A1 at 79 us after the start of the supply ramp,
+apart from the startup row, at every corner of the same run.
 
 The rows of the model, the tester procedure, the sequencer's cocotb bench,
 its reset bench and its flow are not built yet. They stand in
-signoff/pending with the other parts not built yet, so the whole run ends
-SIGNOFF OPEN, which is not a sign-off.
+signoff/pending with the other parts not built yet, so the run of
+signoff/moipong.toml ends SIGNOFF OPEN, which is not a sign-off. The run of
+signoff/core.toml ended SIGNOFF PASS.
+
+### 2.1 Mismatch and crossings
+
+`make montecarlo` ran 200 fixed-seed mismatch samples of the offset bench
+at tt and 24 of the droop bench at ff_hot on 2026-12-23, on the schematic
+with ip/ as of commit 1e06b3c (before the core was drawn, with its wire
+loads). Its results, written by the target to doc/montecarlo.rst, are
+given below. doc/offset_histogram.png shows the offsets of both halves.
+
+| Figure | Corner | Samples | Mean | Sigma | Mean magnitude + 3 sigma | Worst sample |
+|---|---|---|---|---|---|---|
+| vos_a1_uv | tt | 200 | -0.46 uV | 3.77 uV | 11.77 uV | -20.05 uV |
+| vos_a2_uv | tt | 200 | 0.07 uV | 3.46 uV | 10.44 uV | 13.39 uV |
+| droop_uv | ff_hot | 24 | 0.82 uV | 0.53 uV | 2.42 uV | 2.17 uV |
+
+`make crossings` ran the loops, pingpong and startup benches at all 40
+crossings of process (tt, ss, ff, sf, fs), supply (1.71 V and 1.89 V),
+temperature (-20 C and 85 C) and passives (low and high) on 2026-12-23, on
+the schematic with ip/ as of commit 1e06b3c, and wrote doc/crossings.rst.
+No crossing missed a limit. The least margins were a saturation margin of
+1.2 mV on A1's folding sinks at ff, 1.89 V, -20 C with high passives, and a
+gain error of 0.24 % at sf, 1.71 V, -20 C with high passives. Neither run
+has been repeated on the extracted core.
 
 ## 3. Commands
 
 The amplifier runs at tt and writes a small plot of its output
 (doc/pingpong_tt.png) with the first command. The second builds everything
-from source, passes the tests, prints signoff/pending and runs the whole
-sign-off.
+from source (the gm/ID tables, the sequencer's co-simulation image and the
+core's layout), passes the tests, prints signoff/pending and runs the whole
+sign-off of signoff/core.toml and signoff/moipong.toml.
 
 ```
 make demo
 make check
 ```
+
+`make layout` writes build/gds/core.gds and doc/core_layout.png alone.
+`make crossings` and `make montecarlo` run outside CI and write
+doc/crossings.rst and doc/montecarlo.rst (section 2.1).
 
 `make converge` reruns the micro-volt benches with reltol and vntol at a
 tenth of the sign-off's, two samples a corner, and fails if a figure moves
@@ -129,27 +184,31 @@ online signal of the sequencer below it.
 The project needs `signoff`, the sign-off command of this machine. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure is on the pending list. The other tools are ngspice 45
-with its XSPICE d_cosim model and the ivlng library, Icarus Verilog 13, the
-sky130A kit under PDK_ROOT, GNU make and Python 3 with numpy, scipy and
-pytest. .ci/run installs what is missing and runs `make check`.
+with its XSPICE d_cosim model and the ivlng library, Icarus Verilog 13,
+Magic with the kit's device generator, netgen and KLayout (which signoff
+runs for DRC, LVS and extraction), the sky130A kit under PDK_ROOT, GNU make
+and Python 3 with the packages of requirements.txt (numpy, scipy, pytest,
+matplotlib and gdstk). .ci/run installs the Python packages and make, runs
+`make demo` and then `make check`.
 
 ## 5. CPU time
 
-Each bench's CPU time at tt, for one run of the deck or script, is given
-below. Each was taken as the user time of `signoff sim signoff/moipong.toml
-BENCH --corner tt` on 2026-12-22. The sign-off runs every corner and sample
-of a bench in parallel.
+Each bench's CPU time at tt on the extracted core is given below. Each was
+taken on 2026-12-23 as the user time of `signoff sim CONFIG BENCH --corner
+tt` at commit a30d9b2, divided by the runs that the call made (with
+--corner tt, the input-range rows add runs at 0.40 V and 0.70 V). The
+sign-off runs every corner and sample of a bench in parallel.
 
 | Bench | CPU time of one run | Runs in the whole sign-off |
 |---|---|---|
-| pingpong | 24 s | 4 corners, and 4 more for the input range |
-| offset | 29 s (a 36 us transient) | 16 samples at 4 corners, and 32 for the input range |
-| droop | 200 s (1 ms hold, nothing switching) | 8 samples at ff_hot |
-| loops | 10 s | 4 corners, and 8 more for the input range |
-| noise | 4 s | 4 corners |
-| startup | 19 s | 4 corners |
+| pingpong | 36 s | 4 corners, and 4 more for the input range |
+| offset | 19 s (a 36 us transient) | 16 samples at 4 corners, and 32 for the input range |
+| droop | 101 s on the schematic (1 ms hold, nothing switching), from the make montecarlo run | 8 samples at ff_hot |
+| loops | 15 s | 4 corners, and 8 more for the input range |
+| noise | 7 s | 4 corners |
+| startup | 32 s | 4 corners |
+| core_hold | 16 s | 8 samples at 4 corners |
 
-The offset figure is the user time of 16 parallel samples divided by 16.
-The droop figure likewise divides 8 samples. The whole of .ci/run took
-14 min 40 s on 8 cores and 89 minutes of CPU time in its final run on
-2026-12-22.
+The offset figure is the user time of 16 samples divided by 16, and the
+core_hold figure divides 8. The `make signoff` run of both configurations
+at commit a30d9b2 took 7 min 50 s on 8 cores and 56 minutes of CPU time.
