@@ -169,11 +169,12 @@ doc/crossings.rst and doc/montecarlo.rst (section 2.1).
 
 `make converge` reruns the micro-volt benches with reltol and vntol at a
 tenth of the sign-off's, two samples a corner, and fails if a figure moves
-by more than 1 uV or a run fails. Its run on 2026-12-22 compared 16 offset
-figures at the four corners and 2 droop figures at ff_hot, and the largest
-difference was below 0.001 uV. abstol is kept at the sign-off's value,
-because with a tenth of it two runs (offset at tt and 0.70 V, droop at
-ff_hot) stopped with a time step too small at the first boundary.
+by more than 1 uV or a run fails. Its run on 2026-12-23 at commit e3614e3,
+on the extracted core, compared 16 offset figures at the four corners and
+2 droop figures at ff_hot, and the largest difference was 0.002 uV.
+abstol is kept at the sign-off's value, because in a run of 2026-12-22 on
+the schematic with a tenth of it, two runs (offset at tt and 0.70 V, droop
+at ff_hot) stopped with a time step too small at the first boundary.
 
 doc/pingpong_tt.png, written by `make demo`, shows the output of the
 pingpong bench at tt for a 1 mV step that reverses at 72 us, with the
