@@ -9,6 +9,8 @@ from pathlib import Path
 
 import gdstk
 
+import metal
+
 ROOT   = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build/gds/devices"
 
@@ -97,3 +99,21 @@ def cells(specs):
 def library_cells(cell):
     """The cell and every cell below it, for adding to a library."""
     return [cell] + list(cell.dependencies(True))
+
+
+# ----------------------------------------------------------------------------
+# Stand-alone checks
+# ----------------------------------------------------------------------------
+
+def write_check(cell, labels, name, top=None):
+    """build/gds/NAME.gds: the cell under a top cell that carries the labels."""
+    wrapper = gdstk.Cell(top or f"{name}_top")
+    wrapper.add(gdstk.Reference(cell))
+    for text, layer, x, y in labels:
+        metal.label(wrapper, text, layer, x, y)
+    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    library.add(*library_cells(wrapper))
+    path = ROOT / f"build/gds/{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    return path

@@ -20,7 +20,6 @@ import tracks       # noqa: E402
 from metal import MET1, MET2, NSDM, PSDM, rect  # noqa: E402
 from tracks import LVTN  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -284,4 +283,4 @@ def build():
 
 
 if __name__ == "__main__":
-    print(input_array.write(*build(), "half"))
+    print(devices.write_check(*build(), "half"))

@@ -209,17 +209,8 @@ def build(joiner_bottom=-4.0):
 
 def main():
     cell, joiners = build()
-    top = gdstk.Cell("hold_array")
-    top.add(gdstk.Reference(cell))
-    for node, x in joiners.items():
-        metal.label(top, node, MET3, x, -3.0)
-    metal.label(top, "vss", MET3, 0.0, 1.0)
-    library = gdstk.Library("hold_array")
-    library.add(top, *devices.library_cells(cell))
-    path = devices.ROOT / "build/gds/hold_array.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-    print(f"wrote {path}")
+    labels = [(node, MET3, x, -3.0) for node, x in joiners.items()] + [("vss", MET3, 0.0, 1.0)]
+    print(f"wrote {devices.write_check(cell, labels, 'hold_array', top='hold_array')}")
     for node, (x, y, count) in centroids().items():
         print(f"{node:4s} units {count}  centroid column {x:.2f} row {y:.2f}")
 

@@ -12,12 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import devices    # noqa: E402
 import floorplan  # noqa: E402
-import metal      # noqa: E402
 import tracks     # noqa: E402
 from metal import MET2, PSDM, rect  # noqa: E402
 from tracks import LVTN  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # ----------------------------------------------------------------------------
 # Placement, um
@@ -175,19 +173,5 @@ def build():
     return cell, labels
 
 
-def write(cell, labels, name):
-    top = gdstk.Cell(f"{name}_top")
-    top.add(gdstk.Reference(cell))
-    for text, layer, x, y in labels:
-        metal.label(top, text, layer, x, y)
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    for each in devices.library_cells(top):
-        library.add(each)
-    path = ROOT / f"build/gds/{name}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-    return path
-
-
 if __name__ == "__main__":
-    print(write(*build(), "input_array"))
+    print(devices.write_check(*build(), "input_array"))

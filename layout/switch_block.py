@@ -55,20 +55,12 @@ def build():
 
 def main():
     cell, labels = build()
-    top = gdstk.Cell("switch_block_labelled")
-    top.add(gdstk.Reference(cell))
-    for text, layer, x, y in labels:
-        metal.label(top, text, layer, x, y)
     for net, boxes in floorplan.pins("above").items():
         if net in ("vdd", "vss"):
             continue
         x0, y0, x1, y1 = boxes[0]
-        metal.label(top, net, MET2, (x0 + x1) / 2, (y0 + y1) / 2)
-    library = gdstk.Library("switch_block")
-    library.add(top, *devices.library_cells(cell))
-    path = devices.ROOT / "build/gds/switch_block.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+        labels.append((net, MET2, (x0 + x1) / 2, (y0 + y1) / 2))
+    path = devices.write_check(cell, labels, "switch_block", top="switch_block_labelled")
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"wrote {path}: {x1 - x0:.1f} x {y1 - y0:.1f} um, x {x0:.1f} to {x1:.1f}, y {y0:.1f} to {y1:.1f}")
 

@@ -442,17 +442,7 @@ def build(joiners=None):
 # ----------------------------------------------------------------------------
 
 def main():
-    cell, labels = build()
-    top = gdstk.Cell("switches")
-    top.add(gdstk.Reference(cell))
-    for text, layer, x, y in labels:
-        metal.label(top, text, layer, x, y)
-    library = gdstk.Library("switches")
-    library.add(top, *devices.library_cells(cell))
-    path = devices.ROOT / "build/gds/switches.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-    print(f"wrote {path}")
+    print(f"wrote {devices.write_check(*build(), 'switches', top='switches')}")
 
 
 if __name__ == "__main__":

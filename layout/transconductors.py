@@ -12,6 +12,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import devices      # noqa: E402
 import floorplan    # noqa: E402
 import half         # noqa: E402
 import input_array  # noqa: E402
@@ -71,6 +72,6 @@ if __name__ == "__main__":
     cell, labels = build()
     pins = [(net, MET2, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
             for net, boxes in floorplan.pins("below").items() for box in boxes]
-    path = input_array.write(cell, labels + [pin for pin in pins if pin not in labels], "transconductors")
+    path = devices.write_check(cell, labels + [pin for pin in pins if pin not in labels], "transconductors")
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{path}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {time.perf_counter() - start:.1f} s")
