@@ -129,7 +129,8 @@ for the same reason. Without mismatch the step fell from +23.3 uV to
 +0.12 uV (signoff sim signoff/core.toml core_hold, tt, samples 0). The
 systematic step had also shown as a gain error of 0.31 % at tt in the
 pingpong run, because the first window of A1 missed the offset that the
-later windows carried. After the change the gain error at tt is 0.047 %.
+later windows carried. After the change the gain error at tt is 0.047 %
+(signoff sim signoff/moipong.toml pingpong --corner tt at commit dfafcf8).
 
 2. The drawn core
 =================

@@ -62,14 +62,16 @@ C1    Error figures with only an upper limit let a negative       Held for the p
                                                                   signoff/pending until they are built.
 C2    The datasheet range of 0.40 V to 0.70 V input common mode   Held for the plan. S_in and S_sh are sized for      project rows input_range_gain (pingpong at ss_cold
       is never simulated.                                         0.70 V and the tails are plain long-L sources.      and ff_hot), input_range_offset_a1 and _a2 (16
-                                                                  At ss_cold and 0.70 V the loops bench gives         samples at ss_cold), input_range_saturation and
-                                                                  410 ohm for S_in and 25.6 mV of smallest            input_range_stability (loops at every corner), all
-                                                                  saturation margin.                                  at 0.40 V and 0.70 V
+                                                                  At ss_cold and 0.70 V the loops bench of the        samples at ss_cold), input_range_saturation and
+                                                                  make signoff run at commit a30d9b2 gives 410 ohm    input_range_stability (loops at every corner), all
+                                                                  for S_in and 44.9 mV of smallest saturation         at 0.40 V and 0.70 V
+                                                                  margin on the extracted core.
 C3    Plain PMOS sensing pairs leave both CM loops without        Held for the plan. Both CM sensing pairs are        project row saturation (loops bench, every device
       headroom.                                                   pfet_01v8_lvt.                                      outside the switches, every corner)
 C4    Static benches solve the operating point with the online    Held for the plan. The static benches solve the     benches/whole.py; loops bench prints aux_a1_ua and
-      half's hold nodes floating.                                 auto-zero state first and hold the online half's    aux_a2_ua, 3.15 uA to 3.34 uA over the corners
-                                                                  nodes there through 1 Tohm.                         against 3.33 uA nominal
+      half's hold nodes floating.                                 auto-zero state first and hold the online half's    aux_a2_ua, 3.25 uA to 3.34 uA over the corners
+                                                                  nodes there through 1 Gohm, since 1 Tohm was no     against 3.33 uA nominal, both halves within
+                                                                  stiffer than gmin (design note 1.11).               0.1 nA (make signoff at commit a30d9b2)
 ====  ==========================================================  ==================================================  =====================================================
 
 3. Findings on the first circuit and on the layout plan
