@@ -24,7 +24,7 @@ build/sizing/.done: sizing/gmid.py
 sizing: tables
 	$(PYTHON) sizing/check.py
 
-include mk/sequencer.mk
+include $(sort $(wildcard mk/*.mk))
 
 # The drawn core, from the kit's device generator and the layout scripts,
 # and its picture for the datasheet.
