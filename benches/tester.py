@@ -1,0 +1,328 @@
+# ============================================================================
+# tester.py  tester read-back of 1 mV injected into one half
+# ============================================================================
+# The injection sits in series with one half's online input only, between
+# sum_n and that half's S_in, so the other half never sees it and the
+# half's own auto-zero (S_sh to sum_p) cannot null it. The core is copied
+# flat from $SIGNOFF_NETLIST, schematic or extraction, and the S_in devices
+# are found by model and channel nets.
+
+import math
+import re
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tester"))
+import netlist  # noqa: E402
+import procedure  # noqa: E402
+import whole  # noqa: E402
+
+SCHEMATIC = ROOT / "ip/core.spice"
+COSIM     = ROOT / "benches/sequencer_cosim.spice"
+IMAGE     = ROOT / "build/cosim/sequencer_cosim.vvp"
+
+# ----------------------------------------------------------------------------
+# Schedule
+# ----------------------------------------------------------------------------
+# The clock runs at 30 kHz. Reset and the change from mode 01 to mode 10 are
+# clocked by bursts of edges 0.25 us apart, as a tester may do, because the
+# two synchroniser stages and the boundary would otherwise take up to three
+# half-periods each.
+
+THALF    = 0.5 / 30e3
+BURST    = 0.25e-6
+RELEASE  = 0.2e-6
+FIRST    = 0.5e-6
+EDGE     = 5e-9
+LATENCY  = 0.1e-6          # tap line settled after a boundary
+RAMP     = 0.1e-6          # injection step
+INTERVAL = 50e-9           # tester digitiser, 20 MS/s
+CAPTURE  = procedure.SETTLE + procedure.AVERAGE
+STEP     = 1e-3
+
+# Each capture with the levels of the two injections, in the offset bench's
+# sign, so +1 mV reads as +1 mV. While one half is read, the other's source
+# first steps alone (the cross-read, which must leave the read at its
+# baseline) and then stays at +1 mV through the signed reads, so a leak
+# into the read half shows in its error. A2 takes its signs in the other
+# order, and the procedure reads the k-th capture of each window together,
+# so a procedure that swaps the halves reads each sign as the other.
+CAPTURES = [
+    ("a1_baseline", "01", 0.0,   0.0),
+    ("a1_cross",    "01", 0.0,   STEP),
+    ("a1_plus",     "01", STEP,  STEP),
+    ("a1_minus",    "01", -STEP, STEP),
+    ("a2_baseline", "10", 0.0,   0.0),
+    ("a2_cross",    "10", STEP,  0.0),
+    ("a2_minus",    "10", STEP,  -STEP),
+    ("a2_plus",     "10", STEP,  STEP),
+]
+STEPS = ["baseline", "cross", "plus", "minus"]
+
+
+class Schedule:
+    """Clock edges, mode change and the start of every capture."""
+
+    def __init__(self):
+        # reset burst, first boundary (A2 online), then A1 online after its
+        # own auto-zero, which mode 01 holds
+        edges = [FIRST + k * BURST for k in range(4)]
+        self.held_a1 = edges[-1] + THALF
+        edges.append(self.held_a1)
+        a1_start = self.held_a1 + LATENCY
+        self.mode_change = a1_start + 4 * CAPTURE
+        edges += self.running(self.held_a1, self.mode_change - BURST)
+
+        # Two rising edges carry mode 10 through the synchroniser, and the
+        # next edge of either sense is the boundary that puts A2 online.
+        level, rising = len(edges) % 2, 0
+        time = self.mode_change
+        while True:
+            time += BURST
+            edges.append(time)
+            level ^= 1
+            if rising == 2:
+                break
+            rising += level
+        self.held_a2 = time
+        a2_start = self.held_a2 + LATENCY
+        self.stop = a2_start + 4 * CAPTURE
+        edges += self.running(self.held_a2, self.stop)
+        self.edges = edges
+        self.starts = [a1_start + k * CAPTURE for k in range(4)] + [a2_start + k * CAPTURE for k in range(4)]
+
+    @staticmethod
+    def running(start, end):
+        count = int((end - start) / THALF)
+        return [start + k * THALF for k in range(1, count + 1) if start + k * THALF < end]
+
+    def clock(self, vdd):
+        knots, level = [(0.0, 0.0)], 0.0
+        for time in self.edges:
+            knots += [(time, level), (time + EDGE, vdd - level)]
+            level = vdd - level
+        return pwl(knots)
+
+    def injection(self, column):
+        knots, level = [(0.0, 0.0)], 0.0
+        for start, entry in zip(self.starts, CAPTURES):
+            if entry[column] != level:
+                knots += [(start, level), (start + RAMP, entry[column])]
+                level = entry[column]
+        return pwl(knots)
+
+
+def pwl(knots):
+    pairs = [f"{time:.9g} {value:.9g}" for time, value in knots]
+    lines = [" ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+# ----------------------------------------------------------------------------
+# Netlist edit
+# ----------------------------------------------------------------------------
+
+def input_switches(flat, reference, half):
+    """S_in of one half: the NMOS and PMOS whose channel runs from gnK to sum_n."""
+    found = []
+    for model in ("nfet_01v8", "pfet_01v8"):
+        found += flat.find(f"S_in{half} {model} devices", model, None, [{f"gn{half}"}, {"sum_n"}], 1, reference)
+    return found
+
+
+def move_inputs(flat, reference, half):
+    """Put the sum_n ends of one half's S_in devices on sum_n_injK."""
+    net = f"sum_n_inj{half}"
+    if any(net in part.nodes for part in flat.elements):
+        raise netlist.NetlistError(f"{flat.name} already has a net {net}")
+    for device in input_switches(flat, reference, half):
+        ends = [index for index in (0, 2) if device.nodes[index] == "sum_n"]
+        if len(ends) != 1:
+            raise netlist.NetlistError(f"{device.name} has {len(ends)} channel ends on sum_n")
+        device.nodes[ends[0]] = net
+    return net
+
+
+def injected_core(cells, sources):
+    """A flat copy of core with a source from sum_n to each half's S_in.
+
+    sources maps each half to the source's value text. The source's value
+    is V(sum_n) - V(sum_n_injK), which reads back with the same sign.
+    """
+    reference = netlist.flatten(netlist.read_file(SCHEMATIC), "core")
+    core = netlist.flatten(cells, "core")
+    lines = ["* injection in series with each half's online input"]
+    for half, value in sorted(sources.items()):
+        net = move_inputs(core, reference, half)
+        lines.append(f"vinj{half} sum_n {net} {value}")
+    return core.text("core_tester", lines)
+
+
+def tester_top():
+    top = whole.subcircuit((ROOT / "ip/moipong.spice").read_text(), "moipong")
+    rules = [(r"(?im)^\.subckt\s+moipong\b", ".subckt moipong_tester"),
+             (r"(?im)^\.ends\s+moipong\b", ".ends moipong_tester"),
+             (r"(?im)^(xcore\s.*\s)core\s*$", r"\1core_tester")]
+    for pattern, replacement in rules:
+        top, count = re.subn(pattern, replacement, top)
+        if count != 1:
+            raise whole.BenchError(f"moipong.spice: the line for {pattern!r} not found once")
+    return top
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def sequencer(folder):
+    """The co-simulation subcircuit, its image copied into the run folder.
+
+    ngspice lowers the case of the image's path, so the image is named
+    relative to the run folder rather than by the project's root.
+    """
+    if not IMAGE.is_file():
+        raise whole.BenchError(f"{IMAGE.relative_to(ROOT)} missing, made by make cosim")
+    shutil.copyfile(IMAGE, Path(folder) / "sequencer_cosim.vvp")
+    text, count = re.subn(r"\$ROOT/build/cosim/sequencer_cosim\.vvp", "./sequencer_cosim.vvp", COSIM.read_text())
+    if count != 1:
+        raise whole.BenchError("sequencer_cosim.spice: the image path not found once")
+    return text
+
+
+def deck(env, schedule):
+    vdd = float(env["SIGNOFF_VDD"])
+    cells = netlist.read_file(env["SIGNOFF_NETLIST"])
+    core = injected_core(cells, {1: schedule.injection(2), 2: schedule.injection(3)})
+    mode0 = pwl([(0, vdd), (schedule.mode_change, vdd), (schedule.mode_change + EDGE, 0)])
+    mode1 = pwl([(0, 0), (schedule.mode_change, 0), (schedule.mode_change + EDGE, vdd)])
+    # d_cosim runs through one analysis only, so the tran is the only one.
+    return f"""moipong tester read-back in the held modes
+.param vcm = 0.5
+{Path(env['SIGNOFF_HEADER']).read_text()}
+.include {env['SIGNOFF_NETLIST']}
+{core}
+{tester_top()}
+{sequencer(env['SIGNOFF_DIR'])}
+
+* supplies, reference and inputs at the common mode
+vss    vss   0      0
+vdd    vdd   vss    {vdd}
+vrefs  refs  vss    {vdd}
+iref   refs  iref   10u
+vsrc   src   vss    {{vcm}}
+rsp    src   inp    1k
+rsn    src   inn    1k
+
+* clock, reset and mode, mode 01 from the start and 10 later
+vclk   clks  vss    {schedule.clock(vdd)}
+rclk   clks  clk    50
+vrst   rsts  vss    pwl(0 0 {RELEASE:.9g} 0 {RELEASE + EDGE:.9g} {vdd})
+rrst   rsts  rst_n  50
+vmode0 modes0 vss   {mode0}
+rmode0 modes0 mode0 50
+vmode1 modes1 vss   {mode1}
+rmode1 modes1 mode1 50
+
+xseq   vdd vss clk rst_n mode0 mode1 on1 sh1 az1 on2 sh2 az2 online  sequencer_cosim vhigh={vdd}
+
+* amplifier and loads
+xdut   vdd vss inp inn outp outn iref on1 sh1 az1 on2 sh2 az2  moipong_tester
+clp    outp  vss    5p
+cln    outn  vss    5p
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(online)
+tran 10n {schedule.stop:.9g}
+let vod = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata tester_wave.txt vod v(online)
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Captures and figures
+# ----------------------------------------------------------------------------
+
+def read_wave(path):
+    if not path.is_file():
+        raise whole.BenchError(f"{path.name}: no waveform written")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 100:
+        raise whole.BenchError(f"{path.name}: expected time, vod and online columns")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def cut(time, vod, start, mode):
+    """One capture as the tester's digitiser takes it."""
+    count = int(round(CAPTURE / INTERVAL))
+    grid = start + INTERVAL * np.arange(count)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise whole.BenchError(f"capture at {start * 1e6:.2f} us lies outside the transient")
+    return procedure.Capture(mode, INTERVAL, tuple(float(value) for value in np.interp(grid, time, vod)))
+
+
+def figures(reads):
+    """Reads, read-back errors and cross-reads, in uV and percent."""
+    found = {}
+    for half in ("a1", "a2"):
+        for step in STEPS:
+            found[f"{half}_{step}_uv"] = reads[f"{half}_{step}"] * 1e6
+    errors = []
+    for half, other in (("a1", "a2"), ("a2", "a1")):
+        baseline = reads[f"{half}_baseline"]
+        for step, injected in (("plus", STEP), ("minus", -STEP)):
+            error = ((reads[f"{half}_{step}"] - baseline) - injected) / abs(injected) * 100
+            found[f"error_{half}_{step}_pct"] = error
+            errors.append(abs(error))
+        found[f"leak_{other}_into_{half}_pct"] = (reads[f"{half}_cross"] - baseline) / STEP * 100
+    found["error_pct"] = max(errors)
+    return found
+
+
+def measure(env):
+    folder = Path(env["SIGNOFF_DIR"])
+    schedule = Schedule()
+    whole.run(env, deck(env, schedule), "tester")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"note: ngspice took {used.ru_utime + used.ru_stime:.1f} s of CPU for {schedule.stop * 1e6:.1f} us")
+
+    time, vod, online = read_wave(folder / "tester_wave.txt")
+    captures = {}
+    for (name, mode, _, _), start in zip(CAPTURES, schedule.starts):
+        capture = cut(time, vod, start, mode)
+        procedure.write_capture(folder / f"capture_{name}.txt", capture)
+        captures[name] = procedure.read_capture(folder / f"capture_{name}.txt")
+        window = (time >= start) & (time <= start + CAPTURE)
+        print(f"online_{name} = {float(np.mean(online[window])):.4g}")
+
+    reads = {}
+    for first, second in zip(CAPTURES[:4], CAPTURES[4:]):
+        offsets = procedure.residual_offsets([captures[first[0]], captures[second[0]]])
+        reads[first[0]], reads[second[0]] = offsets["A1"], offsets["A2"]
+    return figures(reads)
+
+
+def main():
+    try:
+        found = measure(whole.environment())
+        for name, value in found.items():
+            if not math.isfinite(value):
+                raise whole.BenchError(f"{name} is not a number")
+            print(f"{name} = {value:.6g}")
+    except (whole.BenchError, netlist.NetlistError, procedure.CaptureError, OSError, ValueError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
