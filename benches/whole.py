@@ -132,8 +132,9 @@ def probed_top():
     return top.replace(".ends moipong_probed", "\n".join(probes) + "\n.ends moipong_probed")
 
 
-def deck(env, analyses, core, vcm=0.5, state=ONLINE_A1):
-    """The whole static bench: sources, probed circuit, loads and clamps."""
+def deck(env, analyses, core, vcm=0.5, state=ONLINE_A1, extra=""):
+    """The whole static bench: sources, probed circuit, loads and clamps,
+    and any extra element lines of the caller after them."""
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     vdd = float(env["SIGNOFF_VDD"])
     phases = "\n".join(f"v{name:4s} {name:4s} vss {vdd * level:g}" for name, level in state.items())
@@ -161,6 +162,7 @@ clp    outp  vss  {LOAD_F:g}
 cln    outn  vss  {LOAD_F:g}
 * Hold nodes are pulled through 1 Gohm to the level that auto-zero leaves.
 {clamps}
+{extra}
 
 .control
 set num_threads=1
@@ -177,6 +179,22 @@ def settle_holds(vdd):
     hold = "\n".join(f"let level_{node} = v(xdut.xcore.{node})\nalter vclamp_{node} dc = $&level_{node}" for node in ("hp1", "hn1"))
     first = "\n".join(f"let level_{node} = v(xdut.xcore.{node})\nalter vclamp_{node} dc = $&level_{node}" for node in ("hp2", "hn2"))
     return f"""* A2's clamps from the measured state, then A1 auto-zeroed, then back
+op
+{first}
+{swap}
+op
+{hold}
+{back}
+op"""
+
+
+def settle_holds_a2(vdd):
+    """The mirror of settle_holds, for a deck whose measured state is A2 online."""
+    swap = "\n".join(f"alter v{name} dc = {vdd * level:g}" for name, level in ONLINE_A1.items())
+    back = "\n".join(f"alter v{name} dc = {vdd * level:g}" for name, level in ONLINE_A2.items())
+    hold = "\n".join(f"let level_{node} = v(xdut.xcore.{node})\nalter vclamp_{node} dc = $&level_{node}" for node in ("hp2", "hn2"))
+    first = "\n".join(f"let level_{node} = v(xdut.xcore.{node})\nalter vclamp_{node} dc = $&level_{node}" for node in ("hp1", "hn1"))
+    return f"""* A1's clamps from the measured state, then A2 auto-zeroed, then back
 op
 {first}
 {swap}

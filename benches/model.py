@@ -1,0 +1,406 @@
+# ============================================================================
+# model.py  model parameters from block runs, against the closed loop
+# ============================================================================
+# Two static decks, one a half online. Each settles the hold clamps, reads
+# the online half's devices, steps the closed loop by +1 mV and -1 mV, opens
+# the differential loop at the output for its DC gain, drives each held node
+# with an AC current for its capacitance, sweeps the closed loop, runs .noise
+# of the online path and of the other half's hold pair, and ends on a short
+# transient in which the auto-zeroing half's az opens.
+#
+# Cost at tt on the extracted core, one thread: about 25 s of CPU a deck, 50 s
+# for the bench, most of it in the two .noise sweeps with every device's
+# contribution kept; the model itself takes well under a second.
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import loops  # noqa: E402
+import moipong  # noqa: E402
+import netlist  # noqa: E402
+import noise  # noqa: E402
+import whole  # noqa: E402
+
+F_CLK      = 30e3
+STEP       = 1e-3             # closed-loop input, each sign
+TEST_F     = 100e3            # hold-capacitance drive
+EDGE_AT    = 100e-9           # az edge in the transient
+EDGE       = 2e-9
+PHASE_OHM  = 1e3              # the sequencer's output resistance
+TRAN_STOP  = 600e-9
+TRAN_RELTOL = 1e-7
+NOISE_LOW  = 0.1              # online .noise sweep
+NOISE_HIGH = 10e6
+HOLD_LOW   = 1e3              # hold-pair .noise sweep
+HOLD_HIGH  = 1e9
+BAND       = (0.5, 100.0)
+FIT_HIGH   = 100e3            # flicker fit, up to here
+
+# Noise of a hold pair below half the clock changes little between its
+# sample and the end of the hold that uses it, so it is left to the online
+# half's flicker term and the variance is taken from here up.
+SAMPLED_FROM = F_CLK / 2
+
+HALVES = {1: {"state": whole.ONLINE_A1, "settle": whole.settle_holds, "other": 2},
+          2: {"state": whole.ONLINE_A2, "settle": whole.settle_holds_a2, "other": 1}}
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# Main and auxiliary devices of each half, found by model and nets as
+# netlist.Flat.find takes them. Both p-side main gates sit on sum_p, so the
+# p side is told apart by its folding node.
+
+def readings():
+    found = {}
+    for half in (1, 2):
+        found[f"main_p{half}"] = [(f"main p devices of A{half}", "pfet_01v8_lvt", {"sum_p"}, [{f"xa{half}_fold_n"}], 5)]
+        found[f"main_n{half}"] = [(f"main n devices of A{half}", "pfet_01v8_lvt", {f"gn{half}"}, [{f"xa{half}_fold_p"}], 5)]
+        found[f"aux_p{half}"]  = [(f"auxiliary p device of A{half}", "pfet_01v8_lvt", {f"hp{half}"}, (), 1)]
+        found[f"aux_n{half}"]  = [(f"auxiliary n device of A{half}", "pfet_01v8_lvt", {f"hn{half}"}, (), 1)]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def extra_lines():
+    """AC current drives of the hold nodes, silent until one is altered."""
+    return "\n".join(f"ihold_{node} 0 xdut.xcore.{node} dc 0 ac 0" for node in whole.HOLD_NODES)
+
+
+def with_edge(text, half, vdd):
+    """The az source of one half through the sequencer's 1 kohm, with a
+    falling edge at EDGE_AT in transient and no change at DC."""
+    pattern = rf"(?m)^vaz{half}\s+az{half}\s+vss\s+(\S+)$"
+    lines = (f"vaz{half} az{half}_level vss \\1\n"
+             f"vaz{half}_edge az{half}_drive az{half}_level pwl(0 0 {EDGE_AT:g} 0 {EDGE_AT + EDGE:g} {-vdd:g})\n"
+             f"raz{half} az{half}_drive az{half} {PHASE_OHM:g}")
+    text, count = re.subn(pattern, lines, text)
+    if count != 1:
+        raise whole.BenchError(f"the az{half} source line not found once in the deck")
+    return text
+
+
+def echo(tag, expression):
+    return f'echo "model {tag} $&{expression}"'
+
+
+def analyses(vdd, half, probed):
+    online, other = half, HALVES[half]["other"]
+    lines = ["set numdgt=12", HALVES[half]["settle"](vdd)]
+
+    # devices of the online half
+    for group in ("main_p", "main_n", "aux_p", "aux_n"):
+        for part in probed.found[f"{group}{half}"]:
+            lines.append(echo(f"gm {group} {part.name}", f"@{whole.device('xdut.xcore', part)}[gm]"))
+
+    # Each clamp carries its node's junction leakage and ngspice's gmin
+    # across each junction, alike on both nodes of a pair, so only the
+    # difference is used.
+    for node in (f"hp{online}", f"hn{online}"):
+        lines.append(f"let leak_{node} = (v(clamp_{node}) - v(xdut.xcore.{node})) / {whole.CLAMP_OHM:g}")
+    lines.append(f"let leak_pair = leak_hp{online} - leak_hn{online}")
+    lines.append(echo("leak pair", "leak_pair"))
+    lines.append(f"let held = v(xdut.xcore.hp{online}) - v(xdut.xcore.hn{online})")
+    lines.append(echo("held", "held"))
+
+    # closed loop at both signs
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        lines += [f"alter vdiff dc = {sign * STEP:g}", "op",
+                  "let od = v(outp) - v(outn)", "let vid = v(srcp) - v(cm)",
+                  "let fbp = v(outn) - v(xdut.sum_p)", "let ap = v(xdut.sum_p) - v(srcp)",
+                  "let fbn = v(outp) - v(xdut.sum_n)", "let an = v(xdut.sum_n) - v(cm)"]
+        lines += [echo(f"{vector}_{name}", vector) for vector in ("od", "vid", "fbp", "ap", "fbn", "an")]
+    lines.append("alter vdiff dc = 0")
+
+    # open-loop gain, loop opened at the output as loops.py does
+    lines += loops.drive(loops.LOOPS["diff"], "probes")
+    lines += ["ac lin 1 1 1",
+              "let a_open = mag(v(outp) - v(outn)) / mag(v(xdut.sum_p) - v(xdut.sum_n))",
+              "let a_first = mag(v(xdut.cp) - v(xdut.cn)) / mag(v(xdut.sum_p) - v(xdut.sum_n))",
+              echo("a_open", "a_open"), echo("a_first", "a_first")]
+    lines += [f"alter @v.{source}[acmag] = 0" for source in loops.all_sources("probes")]
+
+    # hold capacitance of each held node, its S_fb open
+    for node in (f"hp{online}", f"hn{online}"):
+        lines += [f"alter @ihold_{node}[acmag] = 1", f"ac lin 1 {TEST_F:g} {TEST_F:g}",
+                  f"let c_{node} = imag(1 / v(xdut.xcore.{node})) / (2 * pi * {TEST_F:g})",
+                  echo(f"c_hold {node}", f"c_{node}"), f"alter @ihold_{node}[acmag] = 0"]
+
+    # closed-loop sweep
+    lines += ["alter @vdiff[acmag] = 1", "ac dec 10 1 100meg",
+              "let closed = mag(v(outp) - v(outn))", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata closed_a{half}.txt closed"]
+
+    # .noise, default solver, because KLU breaks it
+    lines += [f"noise v(outp,outn) vdiff dec 10 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
+              "setplot previous",
+              f"wrdata noise_online_a{half}.txt all",
+              f"noise v(xdut.xcore.hp{other},xdut.xcore.hn{other}) vdiff dec 10 {HOLD_LOW:g} {HOLD_HIGH:g} 1",
+              "setplot previous",
+              f"wrdata noise_hold_a{other}.txt all",
+              "alter @vdiff[acmag] = 0"]
+
+    # az of the other half opens
+    lines += [f"save v(xdut.xcore.hp{other}) v(xdut.xcore.hn{other})", f"option reltol={TRAN_RELTOL:g}",
+              f"tran 0.2n {TRAN_STOP:g}",
+              "let last = length(time) - 1",
+              f"let step_p = v(xdut.xcore.hp{other})[last] - v(xdut.xcore.hp{other})[0]",
+              f"let step_n = v(xdut.xcore.hn{other})[last] - v(xdut.xcore.hn{other})[0]",
+              echo(f"step hp{other}", "step_p"), echo(f"step hn{other}", "step_n")]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Log and file readers
+# ----------------------------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def echoed(log, key):
+    """All values echoed under one key, in order; a garbled value fails."""
+    values = []
+    for line in log.splitlines():
+        if line.startswith(f"model {key} ") or line == f"model {key}":
+            word = line[len(f"model {key}"):].split()
+            if len(word) != 1 or not re.fullmatch(NUMBER, word[0]):
+                raise whole.BenchError(f"unparsed value in '{line}'")
+            values.append(float(word[0]))
+    return values
+
+
+def one(log, key):
+    values = echoed(log, key)
+    if len(values) != 1:
+        raise whole.BenchError(f"{len(values)} values for '{key}' in the log, not one")
+    return values[0]
+
+
+def device_sum(log, group, count):
+    """Sum of the values echoed for a group's devices, one line a device."""
+    values = []
+    for line in log.splitlines():
+        match = re.match(rf"^model gm {group} (\S+) (.*)$", line)
+        if match:
+            if not re.fullmatch(NUMBER, match[2].strip()):
+                raise whole.BenchError(f"unparsed value in '{line}'")
+            values.append(float(match[2]))
+    if len(values) != count or count == 0:
+        raise whole.BenchError(f"gm {group}: {len(values)} values in the log where {count} devices were read")
+    return sum(values)
+
+
+def read_table(path):
+    """wrdata with vector names: a header line, then rows of equal length."""
+    path = Path(path)
+    if not path.exists():
+        raise whole.BenchError(f"{path.name}: not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or any(len(row) != len(lines[0]) for row in lines[1:]):
+        raise whole.BenchError(f"{path.name}: expected a header and rows of equal length")
+    try:
+        data = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise whole.BenchError(f"{path.name}: {error}") from None
+    return {name: data[:, k] for k, name in enumerate(lines[0])}
+
+
+def device_totals(table):
+    """Each device's density against frequency, its components left out."""
+    single = {name: float(values[0]) for name, values in table.items()}
+    found = {}
+    for device in noise.totals(single):
+        column = f"onoise.{device}" if f"onoise.{device}" in table else f"onoise_{device}"
+        found[device] = table[column]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Arithmetic
+# ----------------------------------------------------------------------------
+
+def closed_loop(values):
+    """Gain, measured ratio Rf / (Rin + Rs) and signed gain error in percent,
+    from the two levels as the pingpong bench takes them."""
+    step = values["vid_plus"] - values["vid_minus"]
+    if abs(step) < 1e-6:
+        raise whole.BenchError(f"input step of {step:g} V is too small to measure a gain")
+    ratio_p = (values["fbp_plus"] - values["fbp_minus"]) / (values["ap_plus"] - values["ap_minus"])
+    ratio_n = (values["fbn_plus"] - values["fbn_minus"]) / (values["an_plus"] - values["an_minus"])
+    ratio = (ratio_p + ratio_n) / 2
+    gain = (values["od_plus"] - values["od_minus"]) / step
+    return gain, ratio, (gain / ratio - 1) * 100
+
+
+def white_and_corner(frequency, density, high=FIT_HIGH):
+    """Fit of S = S_w (1 + f_c / f) to a density in V^2/Hz, by least squares
+    on the relative error, up to high."""
+    keep = (frequency <= high) & (density > 0)
+    if keep.sum() < 4:
+        raise whole.BenchError("too few noise points below the fit's upper end")
+    f, s = frequency[keep], density[keep]
+    terms = np.column_stack([1 / s, 1 / (f * s)])
+    (white, flicker), *_ = np.linalg.lstsq(terms, np.ones_like(s), rcond=None)
+    if not white > 0:
+        raise whole.BenchError(f"noise fit gives a white density of {white:g}")
+    return white, max(flicker, 0.0) / white
+
+
+def band_rms(frequency, density, low, high):
+    """rms of a density in V^2/Hz over low to high, log-linear interpolation."""
+    if frequency[0] > low or frequency[-1] < high:
+        raise whole.BenchError(f"sweep {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not cover {low:g} to {high:g}")
+    grid = np.logspace(math.log10(low), math.log10(high), 400)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-40))))
+    return math.sqrt(np.trapezoid(values, grid))
+
+
+def online_noise(table):
+    """Input-referred densities of the amplifier and of the feedback
+    resistors against frequency, V^2/Hz, as noise.py splits them."""
+    for needed in ("onoise_spectrum", "inoise_spectrum"):
+        if needed not in table:
+            raise whole.BenchError(f"no {needed} in the noise plot")
+    devices = device_totals(table)
+    gain = table["onoise_spectrum"] / table["inoise_spectrum"]
+    amplifier = sum(values ** 2 for name, values in devices.items() if noise.INSIDE.match(name) and not noise.FEEDBACK.match(name))
+    feedback = sum(values ** 2 for name, values in devices.items() if noise.FEEDBACK.match(name))
+    if np.isscalar(amplifier) or np.isscalar(feedback):
+        raise whole.BenchError("no noise from the feedback network or from the amplifier")
+    return amplifier / gain ** 2, feedback / gain ** 2
+
+
+def hold_variance(table, low):
+    """Variance of a hold pair from the devices of the amplifier, the bench's
+    clamps left out, from low to the sweep's end."""
+    devices = device_totals(table)
+    inside = sum(values ** 2 for name, values in devices.items() if noise.INSIDE.match(name))
+    if np.isscalar(inside):
+        raise whole.BenchError("no device noise on the hold pair")
+    frequency = table["frequency"]
+    return band_rms(frequency, inside, low, frequency[-1]) ** 2
+
+
+def transient_step(text, half):
+    """The step of each hold node, from the echoed lines."""
+    return one(text, f"step hp{half}"), one(text, f"step hn{half}")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def measure(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = Path(env["SIGNOFF_DIR"])
+    cells = netlist.read_file(env["SIGNOFF_NETLIST"])
+    found = readings()
+    counts = {}
+
+    logs = {}
+    for half in (1, 2):
+        probed = whole.probed_core(cells, found)
+        counts[half] = {group: len(probed.found[f"{group}{half}"]) for group in ("main_p", "main_n", "aux_p", "aux_n")}
+        text = whole.deck(env, analyses(vdd, half, probed), probed, state=HALVES[half]["state"], extra=extra_lines())
+        text = with_edge(text, HALVES[half]["other"], vdd)
+        logs[half] = whole.run(env, text, f"model_a{half}")
+
+    # block parameters of each half
+    figures, parameters, closed, densities = {}, {}, {}, {}
+    capacitance = {node: one(logs[int(node[-1])], f"c_hold {node}") for node in whole.HOLD_NODES}
+    for half in (1, 2):
+        log, other_log = logs[half], logs[HALVES[half]["other"]]
+        gm_main = (device_sum(log, "main_p", counts[half]["main_p"]) + device_sum(log, "main_n", counts[half]["main_n"])) / 2
+        gm_aux = (device_sum(log, "aux_p", counts[half]["aux_p"]) + device_sum(log, "aux_n", counts[half]["aux_n"])) / 2
+        c_p, c_n = capacitance[f"hp{half}"], capacitance[f"hn{half}"]
+        step_p, step_n = transient_step(other_log, half)
+        leak = one(log, "leak pair")
+        online = read_table(folder / f"noise_online_a{half}.txt")
+        amplifier, feedback = online_noise(online)
+        white, corner = white_and_corner(online["frequency"], amplifier)
+        sigma = math.sqrt(hold_variance(read_table(folder / f"noise_hold_a{half}.txt"), SAMPLED_FROM))
+        values = {key: one(log, key) for key in ("od_plus", "od_minus", "vid_plus", "vid_minus", "fbp_plus", "fbp_minus",
+                                                 "ap_plus", "ap_minus", "fbn_plus", "fbn_minus", "an_plus", "an_minus")}
+        closed[half] = closed_loop(values)
+        densities[half] = (online["frequency"], amplifier, feedback)
+        parameters[half] = moipong.half_from({
+            "a0": one(log, "a_open"), "gm_main": gm_main, "gm_aux": gm_aux, "av1": one(log, "a_first"),
+            "c_hold": (c_p + c_n) / 2, "dq_inj": c_p * step_p - c_n * step_n, "di_leak": leak,
+            "white": white, "flicker_corner": corner, "sigma_hold": sigma})
+        figures[f"raw_a{half}_uv"] = one(log, "held") * moipong.ratio(parameters[half]) * 1e6
+    shared = moipong.shared_from({"g0": (closed[1][1] + closed[2][1]) / 2, "f_clk": F_CLK})
+
+    # model against transistors
+    model_errors, transistor_errors = [], []
+    for half in (1, 2):
+        p = parameters[half]
+        gain, ratio, error = closed[half]
+        model_error = moipong.gain_error_pct(ratio, p.a0)
+        model_errors.append(model_error)
+        transistor_errors.append(error)
+        figures |= {
+            f"gain_error_model_a{half}_pct":       model_error,
+            f"gain_error_transistors_a{half}_pct": error,
+            f"gain_a{half}_vv":                    gain,
+            f"ratio_a{half}_vv":                   ratio,
+            f"a0_a{half}_db":                      20 * math.log10(p.a0),
+            f"av1_a{half}_db":                     20 * math.log10(p.av1),
+            f"gm_main_a{half}_us":                 p.gm_main * 1e6,
+            f"gm_aux_a{half}_us":                  p.gm_aux * 1e6,
+            f"c_hold_a{half}_pf":                  p.c_hold * 1e12,
+            f"dq_a{half}_fc":                      p.dq_inj * 1e15,
+            f"leak_a{half}_fa":                    p.di_leak * 1e15,
+            f"injection_offset_a{half}_uv":        moipong.injection_offset(p) * 1e6,
+            f"residual_offset_a{half}_uv":         moipong.residual_offset(p, figures[f"raw_a{half}_uv"] * 1e-6) * 1e6,
+            f"droop_1ms_a{half}_uv":               moipong.droop(p, 1e-3) * 1e6,
+            f"white_a{half}_nv":                   math.sqrt(p.white) * 1e9,
+            f"flicker_corner_a{half}_hz":          p.flicker_corner,
+            f"sigma_hold_a{half}_uv":              p.sigma_hold * 1e6,
+            f"sampled_sigma_a{half}_uv":           moipong.sampled_sigma(p) * 1e6,
+        }
+    halves = [parameters[1], parameters[2]]
+    figures["gain_error_delta_pp"] = moipong.worst_delta_pp(model_errors, transistor_errors)
+    figures["noise_lf_uv"] = moipong.integrated_noise(halves, shared.f_clk, *BAND) * 1e6
+    frequency, _, feedback = densities[1]
+    figures["noise_lf_feedback_uv"] = band_rms(frequency, feedback, *BAND) * 1e6
+    figures["sampled_density_nv"] = math.sqrt(np.mean([moipong.sampled_density(0.0, moipong.sampled_sigma(p), shared.f_clk)
+                                                       for p in halves])) * 1e9
+    figures["ripple_pp_uv"] = moipong.ripple_amplitude(figures["residual_offset_a1_uv"], figures["residual_offset_a2_uv"])
+    figures["g0_vv"] = shared.g0
+
+    write_plots(folder, densities, halves, shared)
+    print("noise figures are estimates from .noise in the static states; ripple_pp_uv leaves out the hand-over kick")
+    return figures
+
+
+def write_plots(folder, densities, halves, shared):
+    closed = [read_table(folder / f"closed_a{half}.txt") for half in (1, 2)]
+    if len(closed[0]["frequency"]) != len(closed[1]["frequency"]):
+        raise whole.BenchError("the two closed-loop sweeps differ in length")
+    rows = np.column_stack([closed[0]["frequency"], closed[0]["closed"], closed[1]["closed"]])
+    np.savetxt(folder / "closed_loop_ac.txt", rows, fmt="%.6e",
+               header="frequency_hz gain_a1_vv gain_a2_vv, static closed loop, transistors")
+    frequency = densities[1][0]
+    model = moipong.density(frequency, halves, shared.f_clk)
+    rows = np.column_stack([frequency, np.sqrt(densities[1][1]), np.sqrt(densities[2][1]), np.sqrt(model)])
+    np.savetxt(folder / "noise_density.txt", rows, fmt="%.6e",
+               header="frequency_hz transistors_a1_v_rthz transistors_a2_v_rthz model_total_v_rthz, input-referred, amplifier without feedback resistors")
+
+
+if __name__ == "__main__":
+    try:
+        whole.report(measure(whole.environment()))
+    except (whole.BenchError, netlist.NetlistError, moipong.ModelError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

@@ -1,0 +1,222 @@
+# ============================================================================
+# moipong.py  behavioural model of the ping-pong auto-zeroed stage
+# ============================================================================
+
+import dataclasses
+import math
+
+import numpy as np
+from scipy import integrate
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+# Every voltage is differential. Noise densities are one-sided and referred
+# to the amplifier's differential input. sigma_hold is the rms of the
+# differential hold-pair voltage that one auto-zero leaves, as sampled on
+# C_H, before the auxiliary pair refers it to the input.
+
+# name: (lowest, highest) of an accepted value
+HALF_RANGES = {
+    "a0":             (1.0,     1e9),
+    "gm_main":        (1e-9,    1.0),
+    "gm_aux":         (1e-10,   1.0),
+    "av1":            (1.0,     1e9),
+    "c_hold":         (1e-15,   1e-9),
+    "dq_inj":         (-1e-12,  1e-12),
+    "di_leak":        (-1e-6,   1e-6),
+    "white":          (1e-22,   1e-12),
+    "flicker_corner": (0.0,     1e9),
+    "sigma_hold":     (0.0,     1.0),
+}
+
+SHARED_RANGES = {
+    "g0":    (0.1,  1e4),
+    "f_clk": (1.0,  1e9),
+}
+
+
+def _check(owner, values, ranges):
+    for name, (lowest, highest) in ranges.items():
+        value = values.get(name)
+        if value is None:
+            raise ModelError(f"{owner}: parameter {name} missing")
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise ModelError(f"{owner}: parameter {name} is {value!r}, not a number")
+        if not math.isfinite(value):
+            raise ModelError(f"{owner}: parameter {name} is {value}")
+        if not lowest <= value <= highest:
+            raise ModelError(f"{owner}: parameter {name} = {value:g} outside {lowest:g} to {highest:g}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Half:
+    """One transconductor with its hold pair."""
+    a0:             float   # open-loop DC gain of the amplifier with this half online, V/V
+    gm_main:        float   # main pair, one side, S
+    gm_aux:         float   # auxiliary pair, one side, S
+    av1:            float   # first-stage gain, V/V
+    c_hold:         float   # one hold node, F
+    dq_inj:         float   # charge the two S_fb leave, p side minus n side, C
+    di_leak:        float   # leakage out of the pair, p side minus n side, A
+    white:          float   # white density of the half online, V^2/Hz
+    flicker_corner: float   # Hz
+    sigma_hold:     float   # sampled hold-pair noise, V rms
+
+    def __post_init__(self):
+        _check("half", dataclasses.asdict(self), HALF_RANGES)
+
+
+@dataclasses.dataclass(frozen=True)
+class Shared:
+    g0:    float   # Rf / (Rin + Rs), measured
+    f_clk: float   # phase clock, Hz
+
+    def __post_init__(self):
+        _check("shared", dataclasses.asdict(self), SHARED_RANGES)
+
+
+def half_from(values):
+    """A Half from a mapping, refusing absent or unknown names."""
+    unknown = set(values) - set(HALF_RANGES)
+    if unknown:
+        raise ModelError(f"half: unknown parameters {', '.join(sorted(unknown))}")
+    _check("half", values, HALF_RANGES)
+    return Half(**{name: float(values[name]) for name in HALF_RANGES})
+
+
+def shared_from(values):
+    unknown = set(values) - set(SHARED_RANGES)
+    if unknown:
+        raise ModelError(f"shared: unknown parameters {', '.join(sorted(unknown))}")
+    _check("shared", values, SHARED_RANGES)
+    return Shared(**{name: float(values[name]) for name in SHARED_RANGES})
+
+
+# ----------------------------------------------------------------------------
+# Closed-loop gain
+# ----------------------------------------------------------------------------
+
+def closed_loop_gain(g0, a0):
+    """G = G0 / (1 + (1 + G0) / A0)"""
+    return g0 / (1 + (1 + g0) / a0)
+
+
+def gain_error_pct(g0, a0):
+    """Signed, negative when the gain falls short of G0."""
+    return (closed_loop_gain(g0, a0) / g0 - 1) * 100
+
+
+def worst_delta_pp(model_errors, transistor_errors):
+    """The difference, model minus transistors, of largest magnitude, with its sign."""
+    if len(model_errors) != len(transistor_errors) or not model_errors:
+        raise ModelError("gain errors of model and transistors do not pair up")
+    deltas = [m - t for m, t in zip(model_errors, transistor_errors)]
+    if not all(map(math.isfinite, deltas)):
+        raise ModelError("a gain error is not a number")
+    return max(deltas, key=abs)
+
+
+# ----------------------------------------------------------------------------
+# Offset and droop
+# ----------------------------------------------------------------------------
+
+def ratio(half):
+    return half.gm_aux / half.gm_main
+
+
+def aux_gain(half):
+    """A_aux = (gm_aux / gm_main) A_v1"""
+    return ratio(half) * half.av1
+
+
+def residual_offset(half, v_raw):
+    """V_res = V_os,raw / (1 + A_aux) + (dQ_inj / C_H)(gm_aux / gm_main)"""
+    return v_raw / (1 + aux_gain(half)) + injection_offset(half)
+
+
+def injection_offset(half):
+    return half.dq_inj / half.c_hold * ratio(half)
+
+
+def droop_rate(half):
+    """dV/dt = dI_leak / C_H (gm_aux / gm_main), input-referred, V/s"""
+    return half.di_leak / half.c_hold * ratio(half)
+
+
+def droop(half, time=1e-3):
+    return droop_rate(half) * time
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+# The halves alternate every half-period, so the online offset is a
+# staircase of independent samples, each held for T/2.
+
+def sampled_sigma(half):
+    """Sampled auto-zero noise referred to the input, V rms."""
+    return half.sigma_hold * ratio(half)
+
+
+def sampled_density(frequency, sigma, f_clk):
+    """Hold of T/2 with variance sigma^2: S(f) = sigma^2 / f_clk sinc^2(f T/2)"""
+    hold = 0.5 / f_clk
+    return sigma ** 2 / f_clk * np.sinc(np.asarray(frequency) * hold) ** 2
+
+
+def flicker_shaping(frequency, f_clk):
+    """|1 - exp(-s T_hold)|^2 with T_hold = T/2"""
+    hold = 0.5 / f_clk
+    return np.abs(1 - np.exp(-2j * np.pi * np.asarray(frequency) * hold)) ** 2
+
+
+def online_density(frequency, half, f_clk):
+    """White noise plus flicker shaped by the auto-zero."""
+    frequency = np.asarray(frequency, dtype=float)
+    flicker = half.white * half.flicker_corner / frequency
+    return half.white + flicker * flicker_shaping(frequency, f_clk)
+
+
+def density(frequency, halves, f_clk):
+    """Total input-referred density, V^2/Hz, averaged over the two halves."""
+    return np.mean([online_density(frequency, half, f_clk) + sampled_density(frequency, sampled_sigma(half), f_clk)
+                    for half in halves], axis=0)
+
+
+def integrated_noise(halves, f_clk, low=0.5, high=100.0):
+    """rms over low to high, V"""
+    variance, _ = integrate.quad(lambda f: float(density(f, halves, f_clk)), low, high, limit=200)
+    return math.sqrt(variance)
+
+
+def noise_against_clock(halves, clocks, low=0.5, high=100.0):
+    return np.array([integrated_noise(halves, f_clk, low, high) for f_clk in clocks])
+
+
+# ----------------------------------------------------------------------------
+# Ripple at the clock
+# ----------------------------------------------------------------------------
+
+def ripple(time, v_first, v_second, f_clk, kick=0.0):
+    """Input-referred offset against time, the first half online in the first
+    half-period and the second in the next. The kick widens each step."""
+    online_second = np.mod(np.asarray(time) * f_clk, 1.0) >= 0.5
+    direction = 1.0 if v_second >= v_first else -1.0
+    swing = direction * ripple_amplitude(v_first, v_second, kick) / 2
+    return (v_first + v_second) / 2 + np.where(online_second, swing, -swing)
+
+
+def ripple_amplitude(v_first, v_second, kick=0.0):
+    """Peak-to-peak of the square wave at f_clk"""
+    return abs(v_second - v_first) + abs(kick)
+
+
+def ripple_fundamental(v_first, v_second, kick=0.0):
+    """Amplitude of the f_clk line of a square wave"""
+    return 2 / math.pi * ripple_amplitude(v_first, v_second, kick)

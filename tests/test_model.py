@@ -1,0 +1,273 @@
+# ============================================================================
+# test_model.py  model equations and model bench readers, known answers
+# ============================================================================
+
+import dataclasses
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import moipong  # noqa: E402
+import whole  # noqa: E402
+
+# benches/model.py shares its name with the model folder, so it is loaded
+# under a name of its own
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+F_CLK = 30e3
+
+NOMINAL = {
+    "a0":             5e5,
+    "gm_main":        130e-6,
+    "gm_aux":         26e-6,
+    "av1":            10 ** (66 / 20),
+    "c_hold":         10e-12,
+    "dq_inj":         0.0,
+    "di_leak":        0.0,
+    "white":          (25e-9) ** 2,
+    "flicker_corner": 3e3,
+    "sigma_hold":     80e-6,
+}
+
+
+def half(**changes):
+    return moipong.half_from(NOMINAL | changes)
+
+
+# ----------------------------------------------------------------------------
+# Residual offset and droop
+# ----------------------------------------------------------------------------
+
+def test_residual_offset_of_raw_offset():
+    # 2.4 mV raw, 1/5 and 66 dB: A_aux = 399, so 6.0 uV, not 1.2 uV
+    found = moipong.residual_offset(half(gm_aux=26e-6, gm_main=130e-6), 2.4e-3)
+    assert found == pytest.approx(6.0e-6, rel=0.03)
+
+
+def test_injection_term_and_its_sign():
+    # 10 fC on 10 pF is 1 mV on the pair, 200 uV at the input
+    positive = half(dq_inj=10e-15)
+    negative = half(dq_inj=-10e-15)
+    assert moipong.injection_offset(positive) == pytest.approx(200e-6, rel=1e-6)
+    assert moipong.residual_offset(negative, 0.0) == pytest.approx(-200e-6, rel=1e-6)
+
+
+def test_droop_over_one_millisecond():
+    # 0.5 pA on 10 pF is 50 mV/s on the pair, 10 uV at the input over 1 ms
+    assert moipong.droop(half(di_leak=0.5e-12), 1e-3) == pytest.approx(10e-6, rel=1e-6)
+    assert moipong.droop(half(di_leak=-0.5e-12), 1e-3) == pytest.approx(-10e-6, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Sampled noise and ripple
+# ----------------------------------------------------------------------------
+
+def staircase(sigma, holds, points, seed=7):
+    rng = np.random.default_rng(seed)
+    return np.repeat(rng.normal(0.0, sigma, holds), points)
+
+
+def test_sampled_noise_density_of_a_staircase():
+    sigma, points = 10e-6, 8
+    rate = 2 * F_CLK * points
+    frequency, density = signal.welch(staircase(sigma, 40000, points), fs=rate, nperseg=8192)
+    low = (frequency > 0) & (frequency < F_CLK / 20)
+    measured = np.mean(density[low])
+    stated = np.mean(moipong.sampled_density(frequency[low], sigma, F_CLK))
+    # the stated density is sigma^2 / f_clk at low frequency
+    assert stated == pytest.approx(sigma ** 2 / F_CLK, rel=0.02)
+    assert measured == pytest.approx(stated, rel=0.15)
+
+
+def test_sampled_noise_shape_at_the_hold_rate():
+    sigma, points = 10e-6, 8
+    rate = 2 * F_CLK * points
+    frequency, density = signal.welch(staircase(sigma, 40000, points), fs=rate, nperseg=8192)
+    near = np.abs(frequency - F_CLK) < F_CLK / 20
+    # sinc^2 at f_clk with a hold of T/2 is (2/pi)^2
+    assert np.mean(density[near]) == pytest.approx(sigma ** 2 / F_CLK * (2 / math.pi) ** 2, rel=0.2)
+
+
+def test_ripple_fundamental_is_the_clock():
+    rate, periods = 64 * F_CLK, 200
+    time = np.arange(periods * 64) / rate
+    wave = moipong.ripple(time, 3e-6, -1e-6, F_CLK)
+    spectrum = np.abs(np.fft.rfft(wave - wave.mean())) * 2 / len(wave)
+    frequency = np.fft.rfftfreq(len(wave), 1 / rate)
+    assert frequency[np.argmax(spectrum)] == pytest.approx(F_CLK, rel=1e-6)
+    assert spectrum.max() == pytest.approx(moipong.ripple_fundamental(3e-6, -1e-6), rel=0.01)
+    assert moipong.ripple_amplitude(3e-6, -1e-6) == pytest.approx(4e-6)
+
+
+def test_ripple_kick_widens_the_step():
+    assert moipong.ripple_amplitude(1e-6, 2e-6, kick=3e-6) == pytest.approx(4e-6)
+    assert moipong.ripple_amplitude(2e-6, 1e-6, kick=-3e-6) == pytest.approx(4e-6)
+
+
+def test_flicker_suppressed_at_low_frequency():
+    shaped = moipong.online_density([1.0], half(), F_CLK)[0]
+    assert shaped == pytest.approx(NOMINAL["white"], rel=0.01)
+    # far above the clock the shaping averages 2
+    far = np.linspace(1e6, 1e6 + 4 * F_CLK, 4001)
+    assert np.mean(moipong.flicker_shaping(far, F_CLK)) == pytest.approx(2.0, rel=0.01)
+
+
+def test_integrated_noise_of_the_sampled_term():
+    quiet = half(white=1e-22, flicker_corner=0.0, sigma_hold=80e-6)
+    sigma_in = 80e-6 * 26 / 130
+    expected = math.sqrt(sigma_in ** 2 / F_CLK * 99.5)
+    assert moipong.integrated_noise([quiet, quiet], F_CLK) == pytest.approx(expected, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Gain error
+# ----------------------------------------------------------------------------
+
+def test_gain_error_sign():
+    # G0 = 20, A0 = 1000: G = 20 / 1.021
+    assert moipong.gain_error_pct(20.0, 1000.0) == pytest.approx((1 / 1.021 - 1) * 100, rel=1e-9)
+    assert moipong.gain_error_pct(20.0, 1000.0) < 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_delta_picks_largest_magnitude_with_sign(order):
+    model = [-0.10, -0.35][::order]
+    transistors = [0.05, -0.05][::order]
+    assert moipong.worst_delta_pp(model, transistors) == pytest.approx(-0.30)
+    assert moipong.worst_delta_pp(transistors, model) == pytest.approx(0.30)
+
+
+def test_worst_delta_refuses_unpaired_values():
+    with pytest.raises(moipong.ModelError):
+        moipong.worst_delta_pp([0.1], [0.1, 0.2])
+    with pytest.raises(moipong.ModelError):
+        moipong.worst_delta_pp([float("nan")], [0.1])
+
+
+# ----------------------------------------------------------------------------
+# Refused parameters
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("changes", [
+    {"c_hold": -10e-12}, {"c_hold": float("nan")}, {"a0": float("inf")},
+    {"gm_main": "130u"}, {"av1": True}, {"white": 0.0}])
+def test_garbled_parameter_refused(changes):
+    with pytest.raises(moipong.ModelError):
+        half(**changes)
+
+
+def test_missing_and_unknown_parameters_refused():
+    values = dict(NOMINAL)
+    del values["c_hold"]
+    with pytest.raises(moipong.ModelError):
+        moipong.half_from(values)
+    with pytest.raises(moipong.ModelError):
+        moipong.half_from(NOMINAL | {"c_hld": 1e-11})
+    with pytest.raises(moipong.ModelError):
+        moipong.shared_from({"g0": 20.0})
+
+
+def test_direct_construction_checked():
+    with pytest.raises(moipong.ModelError):
+        dataclasses.replace(half(), c_hold=float("nan"))
+
+
+# ----------------------------------------------------------------------------
+# Bench readers and arithmetic
+# ----------------------------------------------------------------------------
+
+LOG = """model gm main_p x1 1.3e-05
+model gm main_p x2 1.3e-05
+model a_open 531873
+model c_hold hp1 1.06683E-11
+"""
+
+
+def test_log_values_read():
+    assert bench.one(LOG, "a_open") == 531873
+    assert bench.one(LOG, "c_hold hp1") == pytest.approx(1.06683e-11)
+    assert bench.device_sum(LOG, "main_p", 2) == pytest.approx(2.6e-5)
+
+
+@pytest.mark.parametrize("log, key", [
+    (LOG, "a_first"),                                    # missing
+    ("model a_open 5.3e+x\n", "a_open"),                  # garbled
+    ("model a_open $&a_open\n", "a_open"),                # not expanded
+    ("model a_open 1\nmodel a_open 2\n", "a_open"),       # twice
+])
+def test_log_reader_refuses(log, key):
+    with pytest.raises(whole.BenchError):
+        bench.one(log, key)
+
+
+def test_device_count_checked():
+    with pytest.raises(whole.BenchError):
+        bench.device_sum(LOG, "main_p", 5)
+    with pytest.raises(whole.BenchError):
+        bench.device_sum("model gm main_p x1 nan(\n", "main_p", 1)
+
+
+def test_table_reader_refuses(tmp_path):
+    with pytest.raises(whole.BenchError):
+        bench.read_table(tmp_path / "absent.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("frequency a\n1 2\n10 3 4\n100 5\n")
+    with pytest.raises(whole.BenchError):
+        bench.read_table(short)
+    text = tmp_path / "text.txt"
+    text.write_text("frequency a\n1 2\n10 x\n100 5\n")
+    with pytest.raises(whole.BenchError):
+        bench.read_table(text)
+
+
+def closed_values(gain, ratio, offset=0.0):
+    values = {}
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        vid = sign * 1e-3
+        arm = vid / (1 + ratio)        # the source's share of each arm
+        values |= {f"vid_{name}": vid, f"od_{name}": gain * vid + offset,
+                   f"ap_{name}": -arm / 2, f"fbp_{name}": -ratio * arm / 2,
+                   f"an_{name}": arm / 2, f"fbn_{name}": ratio * arm / 2}
+    return values
+
+
+def test_closed_loop_gain_error_known():
+    gain, ratio, error = bench.closed_loop(closed_values(19.9, 20.0, offset=3e-4))
+    assert gain == pytest.approx(19.9)
+    assert ratio == pytest.approx(20.0)
+    assert error == pytest.approx(-0.5)
+    _, _, above = bench.closed_loop(closed_values(20.1, 20.0))
+    assert above == pytest.approx(0.5)
+
+
+def test_closed_loop_refuses_no_step():
+    values = closed_values(20.0, 20.0)
+    values["vid_minus"] = values["vid_plus"]
+    with pytest.raises(whole.BenchError):
+        bench.closed_loop(values)
+
+
+def test_noise_fit_known():
+    frequency = np.logspace(-1, 7, 81)
+    density = 4e-16 * (1 + 2500 / frequency)
+    white, corner = bench.white_and_corner(frequency, density)
+    assert white == pytest.approx(4e-16, rel=1e-3)
+    assert corner == pytest.approx(2500, rel=1e-3)
+
+
+def test_band_rms_known_and_refused():
+    frequency = np.logspace(-1, 7, 81)
+    assert bench.band_rms(frequency, np.full(81, 1e-14), 0.5, 100.0) == pytest.approx(math.sqrt(1e-14 * 99.5), rel=1e-3)
+    with pytest.raises(whole.BenchError):
+        bench.band_rms(frequency[20:], np.full(61, 1e-14), 0.5, 100.0)
