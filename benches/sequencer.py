@@ -77,6 +77,9 @@ def cocotb_bench(folder):
     if str(BENCH) not in sys.path:
         sys.path.insert(0, str(BENCH))
 
+    # Under pytest the runner turns a failing cocotb test into an exit, which
+    # would lose the count; the count is judged here instead.
+    os.environ.pop("PYTEST_CURRENT_TEST", None)
     runner = get_runner("icarus")
     try:
         runner.build(sources=SOURCES, hdl_toplevel="sequencer", build_dir=folder, always=True,

@@ -160,6 +160,8 @@ def check_modes(edges, stimulus, start, starts, positions):
 
     An edge is judged only once reset and the mode have passed both
     synchroniser stages and the line has settled from the last boundary.
+    A held half must have ended a full auto-zero since reset, and that
+    auto-zero must be its latest.
     """
     failures = []
     posedges = [time for time, rising in clock_edges(stimulus) if rising]
@@ -174,8 +176,9 @@ def check_modes(edges, stimulus, start, starts, positions):
             return chain_position(state_at(edges, start)[name] for name in SWITCHES)
         return positions[found][1]
 
-    # ends of the full auto-zeros of each half
-    full_ends = {1: [], 2: []}
+    # ends of the auto-zeros of each half, with whether each was full
+    ends = {1: [], 2: []}
+    full = {1: [], 2: []}
     closed = {1: None, 2: None}
     for time, name, value in edges:
         if name in ("az1", "az2"):
@@ -183,8 +186,8 @@ def check_modes(edges, stimulus, start, starts, positions):
             if value == 1:
                 closed[half] = time
             elif value == 0 and closed[half] is not None:
-                if time - closed[half] >= FULL_AUTO_ZERO_PS - TOLERANCE_PS:
-                    full_ends[half].append(time)
+                ends[half].append(time)
+                full[half].append(time - closed[half] >= FULL_AUTO_ZERO_PS - TOLERANCE_PS)
                 closed[half] = None
 
     inputs = sorted((time, signal, value) for time, signal, value in stimulus if signal in ("rst_n", "mode"))
@@ -212,16 +215,15 @@ def check_modes(edges, stimulus, start, starts, positions):
         online_half = {A1_ONLINE: 1, A2_ONLINE: 2}.get(position_at(time))
 
         if mode == FREEZE and moved:
-            failures.append(Failure(time, "hold", "boundary taken in hold with the clock stopped"))
+            failures.append(Failure(time, "hold", "boundary taken in mode 11"))
         elif mode == NORMAL and not moved:
             failures.append(Failure(time, "hold", "no boundary at a clock edge in normal mode"))
         elif mode in (HOLD_A1, HOLD_A2) and not moved:
             wanted = 1 if mode == HOLD_A1 else 2
-            ends = full_ends[wanted]
-            last_end = ends[bisect.bisect_left(ends, time) - 1] if bisect.bisect_left(ends, time) else None
+            last = bisect.bisect_left(ends[wanted], time) - 1
             if online_half != wanted:
                 failures.append(Failure(time, "hold", f"A{online_half} held online in mode for A{wanted}"))
-            elif last_end is None or last_end <= released:
+            elif last < 0 or ends[wanted][last] <= released or not full[wanted][last]:
                 failures.append(Failure(time, "hold", f"A{wanted} held online before a full auto-zero"))
     return failures
 
