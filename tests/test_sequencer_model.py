@@ -310,4 +310,5 @@ def test_bench_counts_the_planted_fault(tmp_path):
     found = figures(result.stdout)
     assert found["failures"] > 0
     assert found["unknown_outputs"] == 0
+    assert "FAIL [mode 01 held through a reset]" in result.stdout
     assert "A1 held online before a full auto-zero" in result.stdout

@@ -9,14 +9,14 @@ from sequencer_model import FREEZE, HALF_PS, HOLD_A1, HOLD_A2, LINE_PS, MODE_NAM
 # ----------------------------------------------------------------------------
 # Offsets
 # ----------------------------------------------------------------------------
-# Offsets from a clock edge step by 1 ns, finer than one tap (1.5 ns), from
-# the edge to past the whole line's settling (16.5 ns). The 0.1 ns start
+# Offsets from a clock edge step by 0.5 ns, a third of one tap (1.5 ns), from
+# the edge to 7 ns past the whole line's settling (16.5 ns). The 0.1 ns start
 # keeps every event off the 0.25 ns grid of the cell edges, so no input
 # ever lands in the same picosecond as a tap.
 
-STEP_PS      = 1000
-AFTER_EDGE   = [100 + STEP_PS * k for k in range(LINE_PS // STEP_PS + 8)]
-AROUND_EDGE  = [-2900, -1900, -900] + AFTER_EDGE
+STEP_PS      = 500
+AFTER_EDGE   = [100 + STEP_PS * k for k in range((LINE_PS + 7000) // STEP_PS)]
+AROUND_EDGE  = [-2900 + STEP_PS * k for k in range(6)] + AFTER_EDGE
 RUNT_RESET   = 1000
 SEARCH_EDGES = 12
 
@@ -120,7 +120,7 @@ def reset_cases(schedule):
                 schedule.edges(6)
 
     # release against the first synchroniser's rising edge
-    for offset in AROUND_EDGE[:6]:
+    for offset in AROUND_EDGE[:12]:
         schedule.case(f"reset released {offset / 1000:.1f} ns from a rising edge")
         schedule.drive(schedule.mid_phase(), "rst_n", 0)
         edge = schedule.edge_of(rising=True) + 2 * HALF_PS
@@ -155,6 +155,8 @@ def clock_stop_cases(schedule):
     """Clock stopped at each offset after an edge, high or low, then restarted.
 
     A stop at the opposite level gives a clock runt as long as the offset.
+    In the held modes the stop falls after the first boundary that follows
+    a reset, the only boundary those modes take.
     """
     for mode in (NORMAL, FREEZE):
         schedule.set_mode(mode, 4)
@@ -167,6 +169,20 @@ def clock_stop_cases(schedule):
                     schedule.run_until(edge)
                     schedule.stop_clock(edge + offset, level, 3 * HALF_PS)
                     schedule.edges(5)
+
+    for mode in (HOLD_A1, HOLD_A2):
+        for level in (0, 1):
+            for offset in AFTER_EDGE:
+                schedule.case(f"mode {MODE_NAMES[mode]} through a reset, clock stopped {'high' if level else 'low'} "
+                              f"{offset / 1000:.1f} ns after the first boundary")
+                schedule.set_mode(mode, 2)
+                schedule.drive(schedule.mid_phase(), "rst_n", 0)
+                schedule.edges(4)
+                schedule.drive(schedule.mid_phase(), "rst_n", 1)
+                edge = schedule.boundary(toward_a2=True)
+                schedule.stop_clock(edge + offset, level, 3 * HALF_PS)
+                schedule.edges(6)
+    schedule.set_mode(NORMAL, 4)
 
 
 def build_schedule():
