@@ -312,3 +312,21 @@ def test_bench_counts_the_planted_fault(tmp_path):
     assert found["unknown_outputs"] == 0
     assert "FAIL [mode 01 held through a reset]" in result.stdout
     assert "A1 held online before a full auto-zero" in result.stdout
+
+
+def test_reset_test_counts_outputs_left_unknown(tmp_path):
+    # Phase registers written as XOR keep the power-up X through reset, so
+    # all seven outputs of each of the four sequencers stay unknown.
+    folder = project_copy(tmp_path)
+    design = folder / "rtl" / "sequencer.sv"
+    text = design.read_text()
+    for edge, other in (("posedge", "phase_fall"), ("negedge", "phase_rise")):
+        register = "phase_rise" if edge == "posedge" else "phase_fall"
+        old = (f"    always_ff @({edge} clk)\n        if ({other})\n            {register} <= !phase_next;\n"
+               f"        else\n            {register} <= phase_next;")
+        assert text.count(old) == 1
+        text = text.replace(old, f"    always_ff @({edge} clk)\n        {register} <= {other} ^ phase_next;")
+    design.write_text("// Deliberate test bug: phase registers that keep an unknown power-up state.\n" + text)
+    result = run_bench(folder)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert figures(result.stdout)["unknown_outputs"] == 28

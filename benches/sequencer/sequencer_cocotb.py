@@ -32,7 +32,8 @@ def case_of(cases, time):
 @cocotb.test()
 async def sequencer_bench(dut):
     schedule = build_schedule()
-    trace = []
+    # power-up levels first, so that outputs which never move still count
+    trace = [(0, name, str(getattr(dut, name).value)) for name in OUTPUTS]
     for name in OUTPUTS:
         cocotb.start_soon(record(getattr(dut, name), name, trace))
 
