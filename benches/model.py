@@ -330,6 +330,10 @@ def measure(env):
         amplifier, feedback = online_noise(online)
         white, corner = white_and_corner(online["frequency"], amplifier)
         sigma = math.sqrt(hold_variance(read_table(folder / f"noise_hold_a{half}.txt"), SAMPLED_FROM))
+        # Each device's share is kept in these tables, some 8 MB apiece, so
+        # they go once read and noise_density.txt keeps the sums.
+        for name in (f"noise_online_a{half}.txt", f"noise_hold_a{half}.txt"):
+            (folder / name).unlink()
         values = {key: one(log, key) for key in ("od_plus", "od_minus", "vid_plus", "vid_minus", "fbp_plus", "fbp_minus",
                                                  "ap_plus", "ap_minus", "fbn_plus", "fbn_minus", "an_plus", "an_minus")}
         closed[half] = closed_loop(values)

@@ -271,3 +271,49 @@ def test_band_rms_known_and_refused():
     assert bench.band_rms(frequency, np.full(81, 1e-14), 0.5, 100.0) == pytest.approx(math.sqrt(1e-14 * 99.5), rel=1e-3)
     with pytest.raises(whole.BenchError):
         bench.band_rms(frequency[20:], np.full(61, 1e-14), 0.5, 100.0)
+
+
+# ----------------------------------------------------------------------------
+# Records arithmetic
+# ----------------------------------------------------------------------------
+
+_spec = importlib.util.spec_from_file_location("model_records", ROOT / "model/records.py")
+records = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(records)
+
+
+def test_deviation_of_a_cubic():
+    # 20 x + c x^3 over |out| <= 0.6: the best-fit line leaves a known peak
+    vin = np.linspace(-0.04, 0.04, 801)
+    cubic = 20 * vin + 2000 * vin ** 3
+    found = records.deviation(vin, cubic, 0.6)
+    keep = np.abs(cubic) <= 0.6
+    slope, offset = np.polyfit(vin[keep], cubic[keep], 1)
+    expected = np.max(np.abs(cubic[keep] - slope * vin[keep] - offset)) / 1.2 * 100
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert records.deviation(vin, 20 * vin, 0.6) < 1e-9
+
+
+def test_model_transfer_of_a_constant_gain():
+    vout = np.linspace(-0.9, 0.9, 180)
+    error = -vout / 1e4
+    vin, a_inc = records.model_transfer(vout, error, 20.0)
+    assert np.allclose(np.abs(a_inc), 1e4)
+    assert np.allclose(vout / vin, moipong.closed_loop_gain(20.0, 1e4), rtol=1e-9)
+    assert moipong.closed_loop_gain(20.0, 1e4) < 20.0
+
+
+def test_linear_span_both_ends():
+    vout = np.linspace(-1.0, 1.0, 21)
+    a_inc = np.full(21, 1e5)
+    a_inc[:3] = 1e3
+    a_inc[-2:] = 1e3
+    assert records.linear_span(vout, a_inc) == pytest.approx([-0.7, 0.8])
+    assert records.linear_span(-vout[::-1], a_inc[::-1]) == pytest.approx([-0.8, 0.7])
+
+
+def test_printed_figures_read_and_refused():
+    found = records.figures_of("gain_error_delta_pp = 0.001\nnoise_lf_uv = 0.93\n")
+    assert found["noise_lf_uv"] == pytest.approx(0.93)
+    with pytest.raises(records.RecordError):
+        records.figures_of("gain_error_delta_pp = 0.001\n")
