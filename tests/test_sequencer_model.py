@@ -2,6 +2,9 @@
 # test_sequencer_model.py  sequencer model and trace checks on known traces
 # ============================================================================
 
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -270,7 +273,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def project_copy(folder):
-    import shutil
     shutil.copytree(ROOT / "rtl", folder / "rtl")
     shutil.copytree(ROOT / "benches" / "sequencer", folder / "benches" / "sequencer",
                     ignore=shutil.ignore_patterns("__pycache__"))
@@ -280,8 +282,6 @@ def project_copy(folder):
 
 
 def run_bench(folder):
-    import os
-    import subprocess
     return subprocess.run([sys.executable, "benches/sequencer.py"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder / "run")))
 
@@ -301,7 +301,6 @@ def test_bench_fails_without_figures_on_a_compile_error(tmp_path):
 
 
 def test_bench_counts_the_planted_fault(tmp_path):
-    import subprocess
     folder = project_copy(tmp_path)
     patch = folder / "tests" / "faults" / "hold_without_auto_zero.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, check=True, capture_output=True)
