@@ -28,20 +28,20 @@ import netlist  # noqa: E402
 import noise  # noqa: E402
 import whole  # noqa: E402
 
-F_CLK      = 30e3
-STEP       = 1e-3             # closed-loop input, each sign
-TEST_F     = 100e3            # hold-capacitance drive
-EDGE_AT    = 100e-9           # az edge in the transient
-EDGE       = 2e-9
-PHASE_OHM  = 1e3              # the sequencer's output resistance
-TRAN_STOP  = 600e-9
-TRAN_RELTOL = 1e-7
-NOISE_LOW  = 0.1              # online .noise sweep
-NOISE_HIGH = 10e6
-HOLD_LOW   = 1e3              # hold-pair .noise sweep
-HOLD_HIGH  = 1e9
-BAND       = (0.5, 100.0)
-FIT_HIGH   = 100e3            # flicker fit, up to here
+F_CLK       = 30e3
+STEP        = 1e-3            # closed-loop input, each sign
+TEST_F      = 100e3           # hold-capacitance drive
+EDGE_AT     = 100e-9          # az edge in the transient
+EDGE        = 2e-9
+PHASE_OHM   = 1e3             # the sequencer's output resistance
+TRAN_STOP   = 600e-9
+TRAN_RELTOL = 1e-7            # pair step within 1 nV at 1e-6 and 1e-8
+NOISE_LOW   = 0.1             # online .noise sweep
+NOISE_HIGH  = 10e6
+HOLD_LOW    = 1e3             # hold-pair .noise sweep
+HOLD_HIGH   = 1e9
+BAND        = (0.5, 100.0)
+FIT_HIGH    = 100e3           # flicker fit, up to here
 
 # Noise of a hold pair below half the clock changes little between its
 # sample and the end of the hold that uses it, so it is left to the online
@@ -374,7 +374,10 @@ def measure(env):
             f"sampled_sigma_a{half}_uv":           moipong.sampled_sigma(p) * 1e6,
         }
     halves = [parameters[1], parameters[2]]
-    figures["gain_error_delta_pp"] = moipong.worst_delta_pp(model_errors, transistor_errors)
+    # The row holds the magnitude, because a negative figure would meet its
+    # lone max only by its sign.
+    figures["gain_error_delta_signed_pp"] = moipong.worst_delta_pp(model_errors, transistor_errors)
+    figures["gain_error_delta_pp"] = abs(figures["gain_error_delta_signed_pp"])
     figures["noise_lf_uv"] = moipong.integrated_noise(halves, shared.f_clk, *BAND) * 1e6
     frequency, _, feedback = densities[1]
     figures["noise_lf_feedback_uv"] = band_rms(frequency, feedback, *BAND) * 1e6
