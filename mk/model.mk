@@ -11,8 +11,9 @@ PYTHON ?= python3
 test-model:
 	$(PYTHON) -m pytest -q tests/test_model.py
 
-# The model bench at tt, ss_cold, ss_hot and ff_hot, two runs at a time
-model-corners: tables cosim layout
+# The model bench at tt, ss_cold, ss_hot and ff_hot, two runs at a time,
+# on the extracted core
+model-corners: layout
 	$(PYTHON) model/records.py corners
 
 # Noise from 0.5 Hz to 100 Hz against clock, tt parameters, and its plot
