@@ -1,16 +1,10 @@
 # ============================================================================
 # model.py  model parameters from block runs, against the closed loop
 # ============================================================================
-# Two static decks, one a half online. Each settles the hold clamps, reads
-# the online half's devices, steps the closed loop by +1 mV and -1 mV, opens
-# the differential loop at the output for its DC gain, drives each held node
-# with an AC current for its capacitance, sweeps the closed loop, runs .noise
-# of the online path and of the other half's hold pair, and ends on a short
-# transient in which the auto-zeroing half's az opens.
-#
-# Cost at tt on the extracted core, one thread: about 25 s of CPU a deck, 50 s
-# for the bench, most of it in the two .noise sweeps with every device's
-# contribution kept; the model itself takes well under a second.
+# Each half is measured in a static deck of its own with that half online,
+# so that its parameters come from its own operating point. A bench run costs
+# about 40 s of CPU at tt on the extracted core, most of it in the two .noise
+# sweeps that keep every device's share.
 
 import math
 import re
@@ -31,6 +25,7 @@ import whole  # noqa: E402
 F_CLK       = 30e3
 STEP        = 1e-3            # closed-loop input, each sign
 TEST_F      = 100e3           # hold-capacitance drive
+OPEN_F      = 1e-3            # open-loop gain
 EDGE_AT     = 100e-9          # az edge in the transient
 EDGE        = 2e-9
 PHASE_OHM   = 1e3             # the sequencer's output resistance
@@ -91,8 +86,19 @@ def with_edge(text, half, vdd):
     return text
 
 
-def echo(tag, expression):
-    return f'echo "model {tag} $&{expression}"'
+def balanced(text):
+    """A source on the n side too, so the input steps carry no common mode,
+    as in the pingpong bench."""
+    text, count = re.subn(r"(?m)^rsn\s+cm\s+inn\s+(\S+)$", r"vdiffn srcn cm   dc 0 ac 0\nrsn    srcn  inn  \1", text)
+    if count != 1:
+        raise whole.BenchError("the n-side source resistor not found once in the deck")
+    return text
+
+
+def reading(key, expression):
+    """A value printed under model_<key> with numdgt's 12 digits, since echo
+    keeps only 6, too few for a 1 mV step on a 0.5 V node."""
+    return f"let model_{key} = {expression}\nprint model_{key}"
 
 
 def analyses(vdd, half, probed):
@@ -102,7 +108,7 @@ def analyses(vdd, half, probed):
     # devices of the online half
     for group in ("main_p", "main_n", "aux_p", "aux_n"):
         for part in probed.found[f"{group}{half}"]:
-            lines.append(echo(f"gm {group} {part.name}", f"@{whole.device('xdut.xcore', part)}[gm]"))
+            lines.append(reading(f"gm_{group}_{part.name}", f"@{whole.device('xdut.xcore', part)}[gm]"))
 
     # Each clamp carries its node's junction leakage and ngspice's gmin
     # across each junction, alike on both nodes of a pair, so only the
@@ -110,40 +116,56 @@ def analyses(vdd, half, probed):
     for node in (f"hp{online}", f"hn{online}"):
         lines.append(f"let leak_{node} = (v(clamp_{node}) - v(xdut.xcore.{node})) / {whole.CLAMP_OHM:g}")
     lines.append(f"let leak_pair = leak_hp{online} - leak_hn{online}")
-    lines.append(echo("leak pair", "leak_pair"))
+    lines.append(reading("leak_pair", "leak_pair"))
     lines.append(f"let held = v(xdut.xcore.hp{online}) - v(xdut.xcore.hn{online})")
-    lines.append(echo("held", "held"))
+    lines.append(reading("held", "held"))
 
     # closed loop at both signs
     for sign, name in ((1, "plus"), (-1, "minus")):
-        lines += [f"alter vdiff dc = {sign * STEP:g}", "op",
-                  "let od = v(outp) - v(outn)", "let vid = v(srcp) - v(cm)",
+        lines += [f"alter vdiff dc = {sign * STEP / 2:g}", f"alter vdiffn dc = {-sign * STEP / 2:g}", "op",
+                  "let od = v(outp) - v(outn)", "let vid = v(srcp) - v(srcn)",
                   "let fbp = v(outn) - v(xdut.sum_p)", "let ap = v(xdut.sum_p) - v(srcp)",
-                  "let fbn = v(outp) - v(xdut.sum_n)", "let an = v(xdut.sum_n) - v(cm)"]
-        lines += [echo(f"{vector}_{name}", vector) for vector in ("od", "vid", "fbp", "ap", "fbn", "an")]
-    lines.append("alter vdiff dc = 0")
+                  "let fbn = v(outp) - v(xdut.sum_n)", "let an = v(xdut.sum_n) - v(srcn)"]
+        lines += [reading(f"{vector}_{name}", vector) for vector in ("od", "vid", "fbp", "ap", "fbn", "an")]
+    lines += ["alter vdiff dc = 0", "alter vdiffn dc = 0"]
 
-    # open-loop gain, loop opened at the output as loops.py does
-    lines += loops.drive(loops.LOOPS["diff"], "probes")
-    lines += ["ac lin 1 1 1",
-              "let a_open = mag(v(outp) - v(outn)) / mag(v(xdut.sum_p) - v(xdut.sum_n))",
-              "let a_first = mag(v(xdut.cp) - v(xdut.cn)) / mag(v(xdut.sum_p) - v(xdut.sum_n))",
-              echo("a_open", "a_open"), echo("a_first", "a_first")]
-    lines += [f"alter @v.{source}[acmag] = 0" for source in loops.all_sources("probes")]
+    # Open-loop gain at 1 mHz, below the dominant pole near 7 Hz. The series
+    # probe alone gives the gain with the feedback network carrying almost no
+    # current, about 17 % above the loaded gain of the closed loop at tt, so
+    # the loaded gain comes from Middlebrook's loop gain, as loops.py takes it.
+    diff = loops.LOOPS["diff"]
+    current = " + ".join(f"({-sign}) * i(v.{source})" for source, sign in diff["probes"].items())
+    injected = sum(abs(sign) * loops.amplitude(diff) for sign in diff["probes"].values())
+    lines += loops.drive(diff, "probes")
+    lines += [f"ac lin 1 {OPEN_F:g} {OPEN_F:g}",
+              "let summing = v(xdut.sum_p) - v(xdut.sum_n)",
+              "let a_open = mag(v(outp) - v(outn)) / mag(summing)",
+              "let a_first = mag(v(xdut.cp) - v(xdut.cn)) / mag(summing)",
+              f"let ratio_v = -({diff['back']}) / ({diff['forward']})",
+              reading("a_open", "a_open"), reading("a_first", "a_first"),
+              reading("ratio_v_re", "real(ratio_v)"), reading("ratio_v_im", "imag(ratio_v)")]
+    lines += loops.drive(diff, "injections")
+    lines += [f"ac lin 1 {OPEN_F:g} {OPEN_F:g}",
+              f"let probe_current = {current}",
+              f"let ratio_i = -probe_current / (probe_current + {injected:g})",
+              reading("ratio_i_re", "real(ratio_i)"), reading("ratio_i_im", "imag(ratio_i)")]
+    lines += [f"alter @{prefix}.{source}[acmag] = 0"
+              for family, prefix in (("probes", "v"), ("injections", "i")) for source in loops.all_sources(family)]
 
     # hold capacitance of each held node, its S_fb open
     for node in (f"hp{online}", f"hn{online}"):
         lines += [f"alter @ihold_{node}[acmag] = 1", f"ac lin 1 {TEST_F:g} {TEST_F:g}",
                   f"let c_{node} = imag(1 / v(xdut.xcore.{node})) / (2 * pi * {TEST_F:g})",
-                  echo(f"c_hold {node}", f"c_{node}"), f"alter @ihold_{node}[acmag] = 0"]
+                  reading(f"c_hold_{node}", f"c_{node}"), f"alter @ihold_{node}[acmag] = 0"]
 
     # closed-loop sweep
-    lines += ["alter @vdiff[acmag] = 1", "ac dec 10 1 100meg",
-              "let closed = mag(v(outp) - v(outn))", "set wr_singlescale", "set wr_vecnames",
+    lines += ["alter @vdiff[acmag] = 0.5", "alter @vdiffn[acmag] = 0.5", "alter @vdiffn[acphase] = 180",
+              "ac dec 10 1 100meg",
+              "let closed = mag(v(outp) - v(outn)) / mag(v(srcp) - v(srcn))", "set wr_singlescale", "set wr_vecnames",
               f"wrdata closed_a{half}.txt closed"]
 
     # .noise, default solver, because KLU breaks it
-    lines += [f"noise v(outp,outn) vdiff dec 10 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
+    lines += ["alter @vdiff[acmag] = 1", "alter @vdiffn[acmag] = 0",f"noise v(outp,outn) vdiff dec 10 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
               "setplot previous",
               f"wrdata noise_online_a{half}.txt all",
               f"noise v(xdut.xcore.hp{other},xdut.xcore.hn{other}) vdiff dec 10 {HOLD_LOW:g} {HOLD_HIGH:g} 1",
@@ -157,7 +179,7 @@ def analyses(vdd, half, probed):
               "let last = length(time) - 1",
               f"let step_p = v(xdut.xcore.hp{other})[last] - v(xdut.xcore.hp{other})[0]",
               f"let step_n = v(xdut.xcore.hn{other})[last] - v(xdut.xcore.hn{other})[0]",
-              echo(f"step hp{other}", "step_p"), echo(f"step hn{other}", "step_n")]
+              reading(f"step_hp{other}", "step_p"), reading(f"step_hn{other}", "step_n")]
     return "\n".join(lines)
 
 
@@ -168,30 +190,30 @@ def analyses(vdd, half, probed):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def echoed(log, key):
-    """All values echoed under one key, in order; a garbled value fails."""
+def printed(log, key):
+    """All values printed under model_<key>, in order; a garbled one fails."""
     values = []
     for line in log.splitlines():
-        if line.startswith(f"model {key} ") or line == f"model {key}":
-            word = line[len(f"model {key}"):].split()
-            if len(word) != 1 or not re.fullmatch(NUMBER, word[0]):
+        match = re.match(rf"^model_{re.escape(key)}\s*=\s*(.*)$", line)
+        if match:
+            if not re.fullmatch(NUMBER, match[1].strip()):
                 raise whole.BenchError(f"unparsed value in '{line}'")
-            values.append(float(word[0]))
+            values.append(float(match[1]))
     return values
 
 
 def one(log, key):
-    values = echoed(log, key)
+    values = printed(log, key)
     if len(values) != 1:
         raise whole.BenchError(f"{len(values)} values for '{key}' in the log, not one")
     return values[0]
 
 
 def device_sum(log, group, count):
-    """Sum of the values echoed for a group's devices, one line a device."""
+    """Sum of the values printed for a group's devices, one line a device."""
     values = []
     for line in log.splitlines():
-        match = re.match(rf"^model gm {group} (\S+) (.*)$", line)
+        match = re.match(rf"^model_gm_{group}_(\S+)\s*=\s*(.*)$", line)
         if match:
             if not re.fullmatch(NUMBER, match[2].strip()):
                 raise whole.BenchError(f"unparsed value in '{line}'")
@@ -292,9 +314,17 @@ def hold_variance(table, low):
     return band_rms(frequency, inside, low, frequency[-1]) ** 2
 
 
+def loaded_gain(loop_gain, ratio):
+    """A0 = T (1 + G0), from the loop gain at DC with the feedback factor
+    1 / (1 + G0) of the network with its source side grounded."""
+    if abs(loop_gain.imag) > 0.05 * abs(loop_gain.real) or loop_gain.real <= 0:
+        raise whole.BenchError(f"loop gain {loop_gain:.4g} at {OPEN_F:g} Hz is not a DC negative feedback")
+    return loop_gain.real * (1 + ratio)
+
+
 def transient_step(text, half):
-    """The step of each hold node, from the echoed lines."""
-    return one(text, f"step hp{half}"), one(text, f"step hn{half}")
+    """The step of each hold node, from the printed lines."""
+    return one(text, f"step_hp{half}"), one(text, f"step_hn{half}")
 
 
 # ----------------------------------------------------------------------------
@@ -313,19 +343,19 @@ def measure(env):
         probed = whole.probed_core(cells, found)
         counts[half] = {group: len(probed.found[f"{group}{half}"]) for group in ("main_p", "main_n", "aux_p", "aux_n")}
         text = whole.deck(env, analyses(vdd, half, probed), probed, state=HALVES[half]["state"], extra=extra_lines())
-        text = with_edge(text, HALVES[half]["other"], vdd)
+        text = balanced(with_edge(text, HALVES[half]["other"], vdd))
         logs[half] = whole.run(env, text, f"model_a{half}")
 
     # block parameters of each half
     figures, parameters, closed, densities = {}, {}, {}, {}
-    capacitance = {node: one(logs[int(node[-1])], f"c_hold {node}") for node in whole.HOLD_NODES}
+    capacitance = {node: one(logs[int(node[-1])], f"c_hold_{node}") for node in whole.HOLD_NODES}
     for half in (1, 2):
         log, other_log = logs[half], logs[HALVES[half]["other"]]
         gm_main = (device_sum(log, "main_p", counts[half]["main_p"]) + device_sum(log, "main_n", counts[half]["main_n"])) / 2
         gm_aux = (device_sum(log, "aux_p", counts[half]["aux_p"]) + device_sum(log, "aux_n", counts[half]["aux_n"])) / 2
         c_p, c_n = capacitance[f"hp{half}"], capacitance[f"hn{half}"]
         step_p, step_n = transient_step(other_log, half)
-        leak = one(log, "leak pair")
+        leak = one(log, "leak_pair")
         online = read_table(folder / f"noise_online_a{half}.txt")
         amplifier, feedback = online_noise(online)
         white, corner = white_and_corner(online["frequency"], amplifier)
@@ -337,9 +367,12 @@ def measure(env):
         values = {key: one(log, key) for key in ("od_plus", "od_minus", "vid_plus", "vid_minus", "fbp_plus", "fbp_minus",
                                                  "ap_plus", "ap_minus", "fbn_plus", "fbn_minus", "an_plus", "an_minus")}
         closed[half] = closed_loop(values)
+        loop_gain = whole.middlebrook(complex(one(log, "ratio_v_re"), one(log, "ratio_v_im")),
+                                      complex(one(log, "ratio_i_re"), one(log, "ratio_i_im")))
+        figures[f"a_open_a{half}_db"] = 20 * math.log10(one(log, "a_open"))
         densities[half] = (online["frequency"], amplifier, feedback)
         parameters[half] = moipong.half_from({
-            "a0": one(log, "a_open"), "gm_main": gm_main, "gm_aux": gm_aux, "av1": one(log, "a_first"),
+            "a0": loaded_gain(loop_gain, closed[half][1]), "gm_main": gm_main, "gm_aux": gm_aux, "av1": one(log, "a_first"),
             "c_hold": (c_p + c_n) / 2, "dq_inj": c_p * step_p - c_n * step_n, "di_leak": leak,
             "white": white, "flicker_corner": corner, "sigma_hold": sigma})
         figures[f"raw_a{half}_uv"] = one(log, "held") * moipong.ratio(parameters[half]) * 1e6

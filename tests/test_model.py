@@ -187,24 +187,25 @@ def test_direct_construction_checked():
 # Bench readers and arithmetic
 # ----------------------------------------------------------------------------
 
-LOG = """model gm main_p x1 1.3e-05
-model gm main_p x2 1.3e-05
-model a_open 531873
-model c_hold hp1 1.06683E-11
+LOG = """model_gm_main_p_x1 = 1.300000000000e-05
+model_gm_main_p_x2 = 1.300000000000e-05
+model_gm_main_n_x3 = 1.300000000000e-05
+model_a_open = 5.318730000000e+05
+model_c_hold_hp1 = 1.066830000000e-11
 """
 
 
 def test_log_values_read():
     assert bench.one(LOG, "a_open") == 531873
-    assert bench.one(LOG, "c_hold hp1") == pytest.approx(1.06683e-11)
+    assert bench.one(LOG, "c_hold_hp1") == pytest.approx(1.06683e-11)
     assert bench.device_sum(LOG, "main_p", 2) == pytest.approx(2.6e-5)
 
 
 @pytest.mark.parametrize("log, key", [
-    (LOG, "a_first"),                                    # missing
-    ("model a_open 5.3e+x\n", "a_open"),                  # garbled
-    ("model a_open $&a_open\n", "a_open"),                # not expanded
-    ("model a_open 1\nmodel a_open 2\n", "a_open"),       # twice
+    (LOG, "a_first"),                                     # missing
+    ("model_a_open = 5.3e+x\n", "a_open"),                # garbled
+    ("model_a_open = 5.3e5, 0.0\n", "a_open"),            # complex
+    ("model_a_open = 1\nmodel_a_open = 2\n", "a_open"),   # twice
 ])
 def test_log_reader_refuses(log, key):
     with pytest.raises(whole.BenchError):
@@ -215,7 +216,7 @@ def test_device_count_checked():
     with pytest.raises(whole.BenchError):
         bench.device_sum(LOG, "main_p", 5)
     with pytest.raises(whole.BenchError):
-        bench.device_sum("model gm main_p x1 nan(\n", "main_p", 1)
+        bench.device_sum("model_gm_main_p_x1 = nan(\n", "main_p", 1)
 
 
 def test_table_reader_refuses(tmp_path):
@@ -317,3 +318,14 @@ def test_printed_figures_read_and_refused():
     assert found["noise_lf_uv"] == pytest.approx(0.93)
     with pytest.raises(records.RecordError):
         records.figures_of("gain_error_delta_pp = 0.001\n")
+
+
+def test_loaded_gain_from_loop_gain():
+    # T = 1e4 with G0 = 20 is A0 = 2.1e5, and the model's error is then -1/T
+    a0 = bench.loaded_gain(complex(1e4, -10.0), 20.0)
+    assert a0 == pytest.approx(2.1e5)
+    assert moipong.gain_error_pct(20.0, a0) == pytest.approx(-100 / (1 + 1e4), rel=1e-6)
+    with pytest.raises(whole.BenchError):
+        bench.loaded_gain(complex(-1e4, 0.0), 20.0)
+    with pytest.raises(whole.BenchError):
+        bench.loaded_gain(complex(1e4, 5e3), 20.0)
