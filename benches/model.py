@@ -3,8 +3,7 @@
 # ============================================================================
 # Each half is measured in a static deck of its own with that half online,
 # so that its parameters come from its own operating point. A bench run costs
-# about 40 s of CPU at tt on the extracted core, most of it in the two .noise
-# sweeps that keep every device's share.
+# about 40 s of CPU at tt on the extracted core, on one thread.
 
 import math
 import re
