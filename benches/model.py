@@ -35,7 +35,7 @@ NOISE_HIGH  = 10e6
 HOLD_LOW    = 1e3             # hold-pair .noise sweep
 HOLD_HIGH   = 1e9
 BAND        = (0.5, 100.0)
-FIT_HIGH    = 100e3           # flicker fit, up to here
+FIT_HIGH    = 10e3            # flicker fit, up to here
 
 # Noise of a hold pair below half the clock changes little between its
 # sample and the end of the hold that uses it, so it is left to the online
@@ -265,17 +265,22 @@ def closed_loop(values):
 
 
 def white_and_corner(frequency, density, high=FIT_HIGH):
-    """Fit of S = S_w (1 + f_c / f) to a density in V^2/Hz, by least squares
-    on the relative error, up to high."""
-    keep = (frequency <= high) & (density > 0)
-    if keep.sum() < 4:
-        raise whole.BenchError("too few noise points below the fit's upper end")
-    f, s = frequency[keep], density[keep]
-    terms = np.column_stack([1 / s, 1 / (f * s)])
-    (white, flicker), *_ = np.linalg.lstsq(terms, np.ones_like(s), rcond=None)
-    if not white > 0:
-        raise whole.BenchError(f"noise fit gives a white density of {white:g}")
-    return white, max(flicker, 0.0) / white
+    """S = S_w (1 + f_c / f) from a density in V^2/Hz.
+
+    S_w is the floor of the density, which the input-referred noise reaches
+    between its flicker region and its rise towards the loop's crossover.
+    The kit's flicker noise does not fall exactly as 1/f, so f_c is the
+    geometric mean of (S / S_w - 1) f over the points up to high where the
+    flicker part is at least the white part.
+    """
+    if len(frequency) != len(density) or not np.all(density > 0):
+        raise whole.BenchError("noise densities missing or not positive")
+    white = float(np.min(density))
+    keep = (frequency <= high) & (density >= 2 * white)
+    if keep.sum() < 3:
+        raise whole.BenchError(f"{keep.sum()} noise points with flicker above the white floor below {high:g} Hz")
+    corner = math.exp(np.mean(np.log((density[keep] / white - 1) * frequency[keep])))
+    return white, corner
 
 
 def band_rms(frequency, density, low, high):

@@ -264,7 +264,22 @@ def test_noise_fit_known():
     density = 4e-16 * (1 + 2500 / frequency)
     white, corner = bench.white_and_corner(frequency, density)
     assert white == pytest.approx(4e-16, rel=1e-3)
-    assert corner == pytest.approx(2500, rel=1e-3)
+    assert corner == pytest.approx(2500, rel=1e-2)
+
+
+def test_noise_fit_floor_before_the_rise():
+    # the input-referred density rises again near the crossover
+    frequency = np.logspace(-1, 7, 81)
+    density = 4e-16 * (1 + 2500 / frequency + (frequency / 2e6) ** 2)
+    white, corner = bench.white_and_corner(frequency, density)
+    assert white == pytest.approx(4e-16, rel=0.05)
+    assert corner == pytest.approx(2500, rel=0.05)
+
+
+def test_noise_fit_refuses_white_only():
+    frequency = np.logspace(-1, 7, 81)
+    with pytest.raises(whole.BenchError):
+        bench.white_and_corner(frequency, np.full(81, 4e-16))
 
 
 def test_band_rms_known_and_refused():
