@@ -57,7 +57,7 @@ def _check(owner, values, ranges):
 @dataclasses.dataclass(frozen=True)
 class Half:
     """One transconductor with its hold pair."""
-    a0:             float   # open-loop DC gain of the amplifier with this half online, V/V
+    a0:             float   # loaded open-loop DC gain with this half online, V/V
     gm_main:        float   # main pair, one side, S
     gm_aux:         float   # auxiliary pair, one side, S
     av1:            float   # first-stage gain, V/V
