@@ -95,22 +95,27 @@ module sequencer (
     // Boundary decision, made at both clock edges
     // ------------------------------------------------------------------------
 
-    logic zeroed1_rise, zeroed1_fall, zeroed1;
-    logic zeroed2_rise, zeroed2_fall, zeroed2;
+    logic zeroed1_rise, zeroed1_fall, zeroed1, zeroed1_next;
+    logic zeroed2_rise, zeroed2_fall, zeroed2, zeroed2_next;
+    logic spanned_rise, spanned_fall, spanned, spanned_next;
     logic unsettled;
     logic hold;
     logic advance;
 
-    assign zeroed1   = zeroed1_rise | zeroed1_fall;
-    assign zeroed2   = zeroed2_rise | zeroed2_fall;
+    assign zeroed1   = zeroed1_rise ^ zeroed1_fall;
+    assign zeroed2   = zeroed2_rise ^ zeroed2_fall;
+    assign spanned   = spanned_rise ^ spanned_fall;
     assign unsettled = (tap[TAPS-1] != phase) || (guard != phase);
 
-    // A held half stays online only after a boundary that ended its own
-    // full auto-zero, which its flag records.
+    // An auto-zero is full when it has spanned a whole clock period, that
+    // is, when a clock edge with the line settled has passed during it
+    // without a boundary. A held half that is auto-zeroing waits for such
+    // an edge before it goes online, and stays online only while its flag
+    // records a full auto-zero.
     always_comb
         case (mode_sync)
-            HOLD_A1: hold = !phase && zeroed1;
-            HOLD_A2: hold =  phase && zeroed2;
+            HOLD_A1: hold = phase ? !spanned : zeroed1;
+            HOLD_A2: hold = phase ?  zeroed2 : !spanned;
             FREEZE:  hold = 1'b1;
             default: hold = 1'b0;
         endcase
@@ -147,14 +152,52 @@ module sequencer (
         else
             phase_fall <= phase_next;
 
-    // auto-zero flags
+    // ------------------------------------------------------------------------
+    // Whole-period record and auto-zero flags
+    // ------------------------------------------------------------------------
+    // Both change at either clock edge, so each is a parity pair like the
+    // phase. The tap line is the only time reference here, so one clock
+    // runt cannot end a held half's auto-zero early, but two in a row, each
+    // more than a line after the boundary, still can.
+
+    always_comb begin
+        spanned_next = spanned;
+        if (phase_next != phase)
+            spanned_next = 1'b0;
+        else if (!unsettled)
+            spanned_next = 1'b1;
+    end
+
+    // left without reset, as the phase, and resolved the same way
+    always_ff @(posedge clk)
+        if (spanned_fall)
+            spanned_rise <= !spanned_next;
+        else
+            spanned_rise <= spanned_next;
+
+    always_ff @(negedge clk)
+        if (spanned_rise)
+            spanned_fall <= !spanned_next;
+        else
+            spanned_fall <= spanned_next;
+
+    // A boundary that ends a half's auto-zero sets its flag to whether that
+    // auto-zero was full, so a later short one clears it.
+    always_comb begin
+        zeroed1_next = zeroed1;
+        zeroed2_next = zeroed2;
+        if (advance &&  phase) zeroed1_next = spanned;
+        if (advance && !phase) zeroed2_next = spanned;
+    end
+
+    // known from reset, so an XOR serves
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             zeroed1_rise <= 1'b0;
             zeroed2_rise <= 1'b0;
         end else begin
-            if (advance &&  phase) zeroed1_rise <= 1'b1;
-            if (advance && !phase) zeroed2_rise <= 1'b1;
+            zeroed1_rise <= zeroed1_fall ^ zeroed1_next;
+            zeroed2_rise <= zeroed2_fall ^ zeroed2_next;
         end
 
     always_ff @(negedge clk or negedge reset_sync_n)
@@ -162,8 +205,8 @@ module sequencer (
             zeroed1_fall <= 1'b0;
             zeroed2_fall <= 1'b0;
         end else begin
-            if (advance &&  phase) zeroed1_fall <= 1'b1;
-            if (advance && !phase) zeroed2_fall <= 1'b1;
+            zeroed1_fall <= zeroed1_rise ^ zeroed1_next;
+            zeroed2_fall <= zeroed2_rise ^ zeroed2_next;
         end
 
     // ------------------------------------------------------------------------

@@ -76,7 +76,11 @@ MUTANTS = {
                      "assign sh2    = !(tap[2] | tap[4]);\n    assign on2    =   tap[1] | tap[3];", "normal"),
     "no_guard": ("design", "assign unsettled = (tap[TAPS-1] != phase) || (guard != phase);",
                  "assign unsettled = (tap[TAPS-1] != phase);", "reset"),
-    "no_flag": ("design", "HOLD_A1: hold = !phase && zeroed1;", "HOLD_A1: hold = !phase;", "hold"),
+    "no_flag": ("design", "HOLD_A1: hold = phase ? !spanned : zeroed1;", "HOLD_A1: hold = !phase;", "hold"),
+    "no_wait": ("design", "HOLD_A1: hold = phase ? !spanned : zeroed1;", "HOLD_A1: hold = phase ? 1'b0 : zeroed1;",
+                "hold"),
+    "half_period_flag": ("design", "if (advance &&  phase) zeroed1_next = spanned;",
+                         "if (advance &&  phase) zeroed1_next = 1'b1;", "hold"),
     "async_phase_reset": ("design", "    always_ff @(posedge clk)\n        if (phase_fall)",
                           "    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)\n"
                           "            phase_rise <= 1'b0;\n        else if (phase_fall)", "reset"),

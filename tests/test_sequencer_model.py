@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "seq
 
 from sequencer_checks import (TraceError, check_all, check_changeovers, check_frozen,  # noqa: E402
                               check_modes, compare_with_model, normalise_trace)
-from sequencer_model import (CHAIN, FREEZE, HALF_PS, HOLD_A1, NORMAL, OUTPUTS, SWITCHES,  # noqa: E402
+from sequencer_model import (CHAIN, FREEZE, HALF_PS, HOLD_A1, HOLD_A2, NORMAL, OUTPUTS, SWITCHES,  # noqa: E402
                              SequencerModel, expected_edges)
 
 H = HALF_PS
@@ -92,9 +92,30 @@ def test_phase_waits_for_the_line():
         assert len(model.phases) == boundaries, offset
 
 
-def test_hold_a1_waits_for_its_auto_zero():
+def test_hold_a1_waits_a_whole_period_of_auto_zero():
+    # A1 auto-zeroes from 8 H and lets the settled edge at 9 H pass
     model = run_model(stimulus(mode=HOLD_A1, edges=14), mode=HOLD_A1)
-    assert model.phases == [(8 * H, 1), (9 * H, 0)]
+    assert model.phases == [(8 * H, 1), (10 * H, 0)]
+    assert model.zeroed == {1: True, 2: True}
+
+
+def test_hold_a2_after_reset_goes_online_at_once():
+    # A2 has auto-zeroed through the settled edges under reset
+    model = run_model(stimulus(mode=HOLD_A2, edges=14), mode=HOLD_A2)
+    assert model.phases == [(8 * H, 1)]
+
+
+def test_one_clock_runt_cannot_end_a_held_auto_zero():
+    # clock high from 16.6 ns after the boundary at 8 H to its fall at 12 H
+    events = [event for event in stimulus(mode=HOLD_A1, edges=14) if not (event[1] == "clk" and 8 < event[0] / H < 11)]
+    events = sorted(events + [(8 * H + 16_600, "clk", 1)], key=lambda event: event[0])
+    model = run_model(events, mode=HOLD_A1)
+    assert model.phases == [(8 * H, 1), (12 * H, 0)]
+
+
+def test_normal_half_periods_leave_no_flag():
+    model = run_model(stimulus(edges=14))
+    assert model.zeroed == {1: False, 2: False}
 
 
 def test_freeze_takes_no_boundary():
@@ -130,9 +151,10 @@ def test_model_rejects_bad_input():
 # Checks on a clean run
 # ----------------------------------------------------------------------------
 
-def test_clean_run_passes_every_check():
-    events = stimulus(edges=14)
-    model = run_model(events)
+@pytest.mark.parametrize("mode", [NORMAL, HOLD_A1, HOLD_A2, FREEZE])
+def test_clean_run_passes_every_check(mode):
+    events = stimulus(mode=mode, edges=14)
+    model = run_model(events, mode=mode)
     trace = trace_of(model.phases)
     assert check_all(trace, events, expected_edges(model.phases), START) == []
 
@@ -214,8 +236,16 @@ def test_held_half_latest_auto_zero_must_be_full():
 
 
 def test_wrong_half_held_found():
+    # the edge at 9 H may pass while A1 auto-zeroes, the one at 10 H not
     failures = held_failures([(8 * H, 1)])
-    assert any("A2 held online in mode for A1" in failure.message for failure in failures)
+    wrong = [failure.time for failure in failures if "A2 held online in mode for A1" in failure.message]
+    assert wrong and wrong[0] == 10 * H
+
+
+def test_held_half_waits_one_settled_edge_only():
+    assert held_failures([(8 * H, 1), (10 * H, 0)]) == []
+    failures = held_failures([(8 * H, 1), (11 * H, 0)])
+    assert [failure.time for failure in failures] == [10 * H]
 
 
 def test_boundary_in_freeze_found():

@@ -139,13 +139,18 @@ def reset_cases(schedule):
 
 
 def mode_cases(schedule):
-    """Each ordered pair of modes, changed at each offset around an edge."""
+    """Each ordered pair of modes, changed at each offset around an edge.
+
+    A held mode entered from normal takes up to seven edges to hold: two
+    synchroniser stages, a boundary, a whole period of auto-zero and the
+    boundary back. Each change starts once the first mode is in force.
+    """
     for first, second in permutations((NORMAL, HOLD_A1, HOLD_A2, FREEZE), 2):
         for rising in (True, False):
             for offset in AROUND_EDGE:
                 schedule.case(f"mode {MODE_NAMES[first]} to {MODE_NAMES[second]} at {offset / 1000:.1f} ns "
                               f"from a {'rising' if rising else 'falling'} edge")
-                schedule.set_mode(first, 6)
+                schedule.set_mode(first, 7)
                 edge = schedule.edge_of(rising)
                 schedule.drive(edge + offset, "mode", second)
                 schedule.edges(6)

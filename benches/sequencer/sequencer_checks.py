@@ -161,14 +161,21 @@ def check_modes(edges, stimulus, start, starts, positions):
     An edge is judged only once reset and the mode have passed both
     synchroniser stages and the line has settled from the last boundary.
     A held half must have ended a full auto-zero since reset, and that
-    auto-zero must be its latest.
+    auto-zero must be its latest. A held half that is auto-zeroing goes
+    online at the second settled edge after the boundary that began its
+    auto-zero, so the other half may stay online at the first one only.
     """
     failures = []
+    all_edges = [time for time, _ in clock_edges(stimulus)]
     posedges = [time for time, rising in clock_edges(stimulus) if rising]
     position_times = [time for time, _ in positions]
 
     def posedges_between(first, last):
         return bisect.bisect_left(posedges, last) - bisect.bisect_right(posedges, first)
+
+    def settled_edge_since(boundary, time):
+        first = bisect.bisect_right(all_edges, boundary + LINE_PS + TOLERANCE_PS)
+        return bisect.bisect_left(all_edges, time - TOLERANCE_PS) > first
 
     def position_at(time):
         found = bisect.bisect_right(position_times, time) - 1
@@ -222,7 +229,8 @@ def check_modes(edges, stimulus, start, starts, positions):
             wanted = 1 if mode == HOLD_A1 else 2
             last = bisect.bisect_left(ends[wanted], time) - 1
             if online_half != wanted:
-                failures.append(Failure(time, "hold", f"A{online_half} held online in mode for A{wanted}"))
+                if before == 0 or settled_edge_since(starts[before - 1], time):
+                    failures.append(Failure(time, "hold", f"A{online_half} held online in mode for A{wanted}"))
             elif last < 0 or ends[wanted][last] <= released or not full[wanted][last]:
                 failures.append(Failure(time, "hold", f"A{wanted} held online before a full auto-zero"))
     return failures

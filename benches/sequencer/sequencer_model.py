@@ -51,7 +51,8 @@ class SequencerModel:
     """Phase, modes and rules of the sequencer, driven by timed input events.
 
     The model starts after a long reset with a steady mode: A1 online, the
-    line settled, both synchronisers holding that mode and no half zeroed.
+    line settled, both synchronisers holding that mode, no half zeroed and
+    a settled edge already passed since the last boundary.
     """
 
     def __init__(self, mode=NORMAL, time=0):
@@ -65,6 +66,7 @@ class SequencerModel:
         self.phase       = 0
         self.last_change = None
         self.zeroed      = {1: False, 2: False}
+        self.spanned     = True
         self.time        = time
         self.phases      = []          # (time, phase) at each boundary
 
@@ -72,15 +74,17 @@ class SequencerModel:
     def settled(self, time):
         return self.last_change is None or time - self.last_change > LINE_PS
 
-    # Rule 2: a held half stays online only once it has ended a full
-    # auto-zero since reset, which its flag records.
+    # Rule 2: an auto-zero is full once a settled clock edge has passed
+    # during it without a boundary, so that it spans a whole period. A held
+    # half that is auto-zeroing waits for that edge, and a held half stays
+    # online only while its flag records that its latest auto-zero was full.
     # Rule 3: hold with the clock stopped holds every switch, and with the
     # clock running no boundary is taken.
     def holding(self):
         if self.mode_sync == HOLD_A1:
-            return self.phase == 0 and self.zeroed[1]
+            return self.zeroed[1] if self.phase == 0 else not self.spanned
         if self.mode_sync == HOLD_A2:
-            return self.phase == 1 and self.zeroed[2]
+            return self.zeroed[2] if self.phase == 1 else not self.spanned
         return self.mode_sync == FREEZE
 
     def apply(self, time, signal, value):
@@ -111,10 +115,15 @@ class SequencerModel:
             phase = 0 if settled else self.phase
         elif advance:
             phase = 1 - self.phase
-            # the half leaving auto-zero has ended one
-            self.zeroed[1 if self.phase == 1 else 2] = True
+            # the half leaving auto-zero takes the whole-period record
+            self.zeroed[1 if self.phase == 1 else 2] = self.spanned
         else:
             phase = self.phase
+
+        if phase != self.phase:
+            self.spanned = False
+        elif settled:
+            self.spanned = True
 
         if rising:
             if self.rst_n:

@@ -38,11 +38,12 @@ module sequencer_checker #(
         endcase
     endfunction
 
-    int  failures   = 0;
-    int  boundaries = 0;
-    int  toward_a2  = 0;
-    int  toward_a1  = 0;
-    int  holds      = 0;
+    int  failures    = 0;
+    int  boundaries  = 0;
+    int  toward_a2   = 0;
+    int  toward_a1   = 0;
+    int  holds       = 0;
+    int  quiet_edges = 0;
 
     // ------------------------------------------------------------------------
     // Reference of the synchronisers
@@ -108,8 +109,11 @@ module sequencer_checker #(
     realtime last_change [0:5];
     realtime az_closed [1:2];
     logic    zeroed [1:2];
+    logic    spanned [1:2];
     logic [5:0] previous = 6'b100_011;
 
+    // zeroed: the latest auto-zero since reset was full
+    // spanned: a settled clock edge passed during it without a boundary
     initial begin
         for (int b = 0; b < 6; b++)
             last_change[b] = -1.0e9;
@@ -117,6 +121,8 @@ module sequencer_checker #(
         az_closed[2] = 0.0;
         zeroed[1]    = 1'b0;
         zeroed[2]    = 1'b0;
+        spanned[1]   = 1'b0;
+        spanned[2]   = 1'b0;
     end
 
     always @(on1, sh1, az1, on2, sh2, az2) begin : order
@@ -153,12 +159,16 @@ module sequencer_checker #(
                 end
 
                 // the half whose az opens has ended its auto-zero
-                if (index == 0 && next == 1) begin
-                    if (az_full(2)) zeroed[2] = 1'b1;
+                if (index == 0 && next == 1 && reset_ref_n === 1'b1) begin
+                    zeroed[2]  = az_full(2);
+                    spanned[2] = (quiet_edges > 0);
                 end
-                if (index == 6 && next == 5) begin
-                    if (az_full(1)) zeroed[1] = 1'b1;
+                if (index == 6 && next == 5 && reset_ref_n === 1'b1) begin
+                    zeroed[1]  = az_full(1);
+                    spanned[1] = (quiet_edges > 0);
                 end
+                if (index == 0 || index == 6)
+                    quiet_edges = 0;
                 if (next == 6) begin
                     az_closed[1] = $realtime;
                     boundaries++;
@@ -188,34 +198,40 @@ module sequencer_checker #(
     // ------------------------------------------------------------------------
     // An edge at which the previous boundary is less than a tap line and its
     // guard old is a runt: it may or may not advance, and the order checks
-    // above still hold.
+    // above still hold. A held half that is auto-zeroing lets the first
+    // settled edge pass, and an online one holds when its latest auto-zero
+    // spanned such an edge.
 
     always @(rst_n)
         if (rst_n === 1'b0) begin
-            zeroed[1] = 1'b0;
-            zeroed[2] = 1'b0;
+            zeroed[1]  = 1'b0;
+            zeroed[2]  = 1'b0;
+            spanned[1] = 1'b0;
+            spanned[2] = 1'b0;
             az_closed[2] = $realtime;
         end
 
     always @(clk) begin
         last_clock = $realtime;
         fork
-            judge_edge(index, mode_ref, !reset_ref_n, $realtime - boundary_start < 3 * LINE);
+            judge_edge(index, mode_ref, !reset_ref_n, $realtime - boundary_start < 3 * LINE, quiet_edges);
         join_none
     end
 
     task automatic judge_edge(input int start_index, input logic [1:0] mode_now,
-                              input logic reset_now, input logic runt);
+                              input logic reset_now, input logic runt, input int quiet_before);
         logic expect_advance;
         #(2 * TAP + 0.1);
+        if (!runt && index == start_index)
+            quiet_edges++;
         if (armed && !runt && (start_index == 0 || start_index == 6)) begin
             if (reset_now)
                 expect_advance = (start_index == 6);
             else
                 case (mode_now)
                     2'b11:   expect_advance = 1'b0;
-                    2'b01:   expect_advance = !(start_index == 0 && zeroed[1]);
-                    2'b10:   expect_advance = !(start_index == 6 && zeroed[2]);
+                    2'b01:   expect_advance = (start_index == 0) ? !spanned[1] : (quiet_before > 0);
+                    2'b10:   expect_advance = (start_index == 6) ? !spanned[2] : (quiet_before > 0);
                     default: expect_advance = 1'b1;
                 endcase
 

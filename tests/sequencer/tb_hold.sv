@@ -27,9 +27,12 @@ module tb_hold;
 
     initial begin
         // A1 held through reset: it is online but unzeroed, so it must first
-        // auto-zero for a whole phase and come back
+        // auto-zero for a whole period, over one settled edge, and come back
         #(2.5 * HALF) rst_n = 1'b1;
-        repeat (8) @(posedge clk);
+        repeat (3) @(posedge clk);
+        #(HALF / 2);
+        expect_state(1'b1, 1, 0, "A1 auto-zeroing past a settled edge");
+        repeat (5) @(posedge clk);
         #(HALF / 2);
         expect_state(1'b0, 1, 1, "A1 held after reset");
 
@@ -39,7 +42,8 @@ module tb_hold;
         #(HALF / 2);
         expect_state(1'b1, 2, 1, "A2 held");
 
-        // back to normal, then A1 held while it is already online and zeroed
+        // back to normal, whose half-period auto-zeros leave no flag, then
+        // A1 held while it auto-zeroes: one settled edge passes first
         mode = 2'b00;
         repeat (2) @(posedge clk);
         @(negedge clk);
@@ -47,8 +51,27 @@ module tb_hold;
         mode = 2'b01;
         repeat (4) @(posedge clk);
         #(HALF / 2);
-        if (online !== 1'b0)
-            $fatal(1, "A1 not held online");
+        expect_state(1'b0, 4, 4, "A1 held again after normal");
+
+        // frozen, then A1 held: online with its flag, it holds at once
+        mode = 2'b11;
+        repeat (2) @(posedge clk);
+        #(HALF / 2);
+        mode = 2'b01;
+        repeat (4) @(posedge clk);
+        #(HALF / 2);
+        expect_state(1'b0, 4, 4, "A1 held after freeze");
+
+        // back to normal, then A1 held while it is online: without a flag,
+        // it goes through a whole period of auto-zero before it holds
+        mode = 2'b00;
+        repeat (2) @(posedge clk);
+        @(negedge clk);
+        #(HALF / 2);
+        mode = 2'b01;
+        repeat (4) @(posedge clk);
+        #(HALF / 2);
+        expect_state(1'b0, 7, 7, "A1 held online after normal");
 
         // A2 held through a reset: its auto-zero since reset counts
         mode = 2'b10;
