@@ -71,10 +71,10 @@ class Schedule:
 
     def __init__(self):
         # reset burst, first boundary (A2 online), then A1 online after its
-        # own auto-zero, which mode 01 holds
+        # own auto-zero over a whole clock period, which mode 01 holds
         edges = [FIRST + k * BURST for k in range(4)]
-        self.held_a1 = edges[-1] + THALF
-        edges.append(self.held_a1)
+        self.held_a1 = edges[-1] + 2 * THALF
+        edges += [edges[-1] + THALF, self.held_a1]
         a1_start = self.held_a1 + LATENCY
         self.mode_change = a1_start + 4 * CAPTURE
         edges += self.running(self.held_a1, self.mode_change - BURST)

@@ -200,6 +200,11 @@ def test_the_schematic_core_takes_both_sources():
 def test_captures_sit_inside_their_held_windows():
     schedule = tester.Schedule()
     starts = schedule.starts
+    # A1 auto-zeroes past one settled edge before mode 01 holds it
+    burst_end = tester.FIRST + 3 * tester.BURST
+    assert schedule.held_a1 == pytest.approx(burst_end + 2 * tester.THALF)
+    assert [time for time in schedule.edges if burst_end < time < schedule.held_a1] == \
+        [pytest.approx(burst_end + tester.THALF)]
     assert starts[0] > schedule.held_a1 and starts[3] + tester.CAPTURE <= schedule.mode_change
     assert starts[4] > schedule.held_a2 and starts[7] + tester.CAPTURE <= schedule.stop
     # two rising edges after the mode change, then the boundary
