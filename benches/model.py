@@ -415,9 +415,12 @@ def measure(env):
     # lone max only by its sign.
     figures["gain_error_delta_signed_pp"] = moipong.worst_delta_pp(model_errors, transistor_errors)
     figures["gain_error_delta_pp"] = abs(figures["gain_error_delta_signed_pp"])
-    figures["noise_lf_uv"] = moipong.integrated_noise(halves, shared.f_clk, *BAND) * 1e6
+    # The stretch row is the part's whole input noise, so the feedback
+    # resistors, which .noise gives apart, are added in power.
+    figures["noise_lf_amplifier_uv"] = moipong.integrated_noise(halves, shared.f_clk, *BAND) * 1e6
     frequency, _, feedback = densities[1]
     figures["noise_lf_feedback_uv"] = band_rms(frequency, feedback, *BAND) * 1e6
+    figures["noise_lf_uv"] = math.hypot(figures["noise_lf_amplifier_uv"], figures["noise_lf_feedback_uv"])
     figures["sampled_density_nv"] = math.sqrt(np.mean([moipong.sampled_density(0.0, moipong.sampled_sigma(p), shared.f_clk)
                                                        for p in halves])) * 1e9
     figures["ripple_pp_uv"] = moipong.ripple_amplitude(figures["residual_offset_a1_uv"], figures["residual_offset_a2_uv"])

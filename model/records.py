@@ -115,7 +115,9 @@ def clock():
     run = load("corners")
     figures = run["figures"]["tt"]
     halves = halves_of(figures)
-    noise = moipong.noise_against_clock(halves, CLOCKS, *BAND)
+    # The feedback resistors' share does not depend on the clock.
+    feedback = figures["noise_lf_feedback_uv"] * 1e-6
+    noise = np.hypot(moipong.noise_against_clock(halves, CLOCKS, *BAND), feedback)
     sampled = np.array([math.sqrt(np.mean([moipong.sampled_sigma(h) ** 2 / f_clk for h in halves]) * (BAND[1] - BAND[0]))
                         for f_clk in CLOCKS])
     save("clock", stamp() | {"clocks": CLOCKS.tolist(), "noise_uv": (noise * 1e6).tolist(), "sampled_uv": (sampled * 1e6).tolist()})
@@ -125,7 +127,7 @@ def clock():
     from matplotlib import pyplot, ticker
 
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    axes.loglog(CLOCKS / 1e3, noise * 1e6, label="model total")
+    axes.loglog(CLOCKS / 1e3, noise * 1e6, label="model total, feedback resistors included")
     axes.loglog(CLOCKS / 1e3, sampled * 1e6, "--", label="sampled term alone")
     axes.axhline(1.0, color="grey", linewidth=0.8)
     axes.axvline(30.0, color="grey", linewidth=0.8, linestyle=":")
@@ -235,15 +237,16 @@ def load(name):
 def write():
     found = {name: load(name) for name in ("corners", "clock", "linearity")}
     figures = found["corners"]["figures"]
-    widths = [9, 8, 8, 9, 8, 9, 10]
+    widths = [9, 8, 8, 8, 9, 8, 9, 10]
     rule = "   " + "  ".join("=" * width for width in widths)
 
     def row(cells):
         return "   " + "  ".join(f"{cell:<{width}s}" for cell, width in zip(cells, widths)).rstrip()
 
-    heading = "\n".join([row(["Corner", "uV rms", "uV rms", "nV/rtHz", "nV/rtHz", "Hz", "pp"]),
-                         row(["", "amplif.", "feedback", "sampled", "white", "corner", "gain delta"])])
-    rows = "\n".join(row([corner, f"{figures[corner]['noise_lf_uv']:.3f}", f"{figures[corner]['noise_lf_feedback_uv']:.3f}",
+    heading = "\n".join([row(["Corner", "uV rms", "uV rms", "uV rms", "nV/rtHz", "nV/rtHz", "Hz", "pp"]),
+                         row(["", "total", "amplif.", "feedback", "sampled", "white", "corner", "gain delta"])])
+    rows = "\n".join(row([corner, f"{figures[corner]['noise_lf_uv']:.3f}", f"{figures[corner]['noise_lf_amplifier_uv']:.3f}",
+                          f"{figures[corner]['noise_lf_feedback_uv']:.3f}",
                           f"{figures[corner]['sampled_density_nv']:.1f}", f"{figures[corner]['white_a1_nv']:.2f}",
                           f"{figures[corner]['flicker_corner_a1_hz']:.0f}", f"{figures[corner]['gain_error_delta_pp']:.2e}"])
                      for corner in CORNERS)
@@ -271,9 +274,9 @@ sampled auto-zero noise added by the model.
 The model bench ran once at each corner (``signoff sim signoff/moipong.toml
 model --corner ...``, {found['corners']['date']}, commit {found['corners']['commit']}).
 The table gives the integrated input noise from 0.5 Hz to 100 Hz of the
-amplifier without the feedback resistors (the figure of the specification's
-stretch row, noise_lf_uv) and of the feedback resistors alone, the
-low-frequency density of the sampled term, the white density and flicker
+whole part (the figure of the specification's stretch row, noise_lf_uv), of
+the amplifier without the feedback resistors and of the feedback resistors
+alone, the low-frequency density of the sampled term, the white density and flicker
 corner of A1 online, and the model's gain error against the transistors
 (gain_error_delta_pp). {missed}
 
@@ -291,7 +294,8 @@ from 3 kHz to 300 kHz ({clocks['date']}, commit {clocks['commit']}). The model
 assumes that the auto-zero loop settles within each half-period and that the
 sampled variance does not change with the clock. Neither was simulated away
 from 30 kHz. The plot is doc/model_noise_clock.png.
-The table gives the integrated noise at a few clocks.
+The table gives the integrated noise at a few clocks, the total with the
+feedback resistors and the sampled term alone.
 
    ======  ========  ========
    kHz     uV rms    uV rms
