@@ -3,8 +3,8 @@ moipong hold droop of A1 held online for 1 ms
 * ============================================================================
 * droop.sp  offset movement of a held half over 1 ms
 * ============================================================================
-* Mode 01 is set from reset. A1 is first auto-zeroed through one normal
-* cycle, then held online with A2 auto-zeroing statically, so nothing
+* Mode 01 is set from reset. A1 is first auto-zeroed for a whole clock
+* period, then held online with A2 auto-zeroing statically, so nothing
 * switches for the millisecond and the time step can grow. As in the offset
 * bench, four clock edges 0.25 us apart take the sequencer out of reset, and
 * the clock then runs at 30 kHz.
@@ -20,7 +20,7 @@ moipong hold droop of A1 held online for 1 ms
 .param thold  = 1m
 .param window = 6u
 .param noise_gain = 21
-.param tstop  = {tedge + thalf + thold + 20u}
+.param tstop  = {tedge + 2 * thalf + thold + 20u}
 
 * control-language copies
 .csparam thalf      = {thalf}

@@ -161,9 +161,9 @@ def check_modes(edges, stimulus, start, starts, positions):
     An edge is judged only once reset and the mode have passed both
     synchroniser stages and the line has settled from the last boundary.
     A held half must have ended a full auto-zero since reset, and that
-    auto-zero must be its latest. A held half that is auto-zeroing goes
-    online at the second settled edge after the boundary that began its
-    auto-zero, so the other half may stay online at the first one only.
+    auto-zero must be its latest. While a held half auto-zeroes, the other
+    half may stay online at the first settled edge after the boundary that
+    began that auto-zero, and at no later edge.
     """
     failures = []
     all_edges = [time for time, _ in clock_edges(stimulus)]
