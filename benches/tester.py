@@ -289,6 +289,17 @@ def figures(reads):
     return found
 
 
+def held(online, mode, vdd, name):
+    """The sequencer's online output must stay at the held half's level over a capture.
+
+    The read-back error alone cannot tell a capture that slipped out of its
+    held window, since both halves then read the same injection-free level.
+    """
+    wanted = {"01": 0.0, "10": vdd}[mode]
+    if not len(online) or np.max(np.abs(online - wanted)) > 0.1 * vdd:
+        raise whole.BenchError(f"capture {name} does not lie inside the held window of mode {mode}")
+
+
 def measure(env):
     folder = Path(env["SIGNOFF_DIR"])
     schedule = Schedule()
@@ -304,6 +315,7 @@ def measure(env):
         captures[name] = procedure.read_capture(folder / f"capture_{name}.txt")
         window = (time >= start) & (time <= start + CAPTURE)
         print(f"online_{name} = {float(np.mean(online[window])):.4g}")
+        held(online[window], mode, float(env["SIGNOFF_VDD"]), name)
 
     reads = {}
     for first, second in zip(CAPTURES[:4], CAPTURES[4:]):

@@ -244,3 +244,23 @@ def test_a_leak_shows_in_the_cross_read():
     found = tester.figures(reads(a2_cross=0.3e-3))
     assert found["leak_a1_into_a2_pct"] == pytest.approx(30.0)
     assert found["leak_a2_into_a1_pct"] == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Captures inside their held window
+# ----------------------------------------------------------------------------
+
+def test_capture_in_its_held_window_passes():
+    tester.held(np.zeros(50), "01", 1.8, "a1_plus")
+    tester.held(np.full(50, 1.8), "10", 1.8, "a2_plus")
+
+
+@pytest.mark.parametrize("mode, levels", [
+    ("01", np.full(50, 1.8)),
+    ("10", np.zeros(50)),
+    ("01", np.concatenate([np.zeros(40), np.full(10, 1.8)])),
+    ("10", np.array([])),
+])
+def test_capture_outside_its_held_window_fails(mode, levels):
+    with pytest.raises(tester.whole.BenchError):
+        tester.held(levels, mode, 1.8, "slipped")
