@@ -42,8 +42,8 @@ FIT_HIGH    = 10e3            # flicker fit, up to here
 # half's flicker term and the variance is taken from here up.
 SAMPLED_FROM = F_CLK / 2
 
-HALVES = {1: {"state": whole.ONLINE_A1, "settle": whole.settle_holds, "other": 2},
-          2: {"state": whole.ONLINE_A2, "settle": whole.settle_holds_a2, "other": 1}}
+HALVES = {1: {"state": whole.ONLINE_A1, "other": 2},
+          2: {"state": whole.ONLINE_A2, "other": 1}}
 
 
 # ----------------------------------------------------------------------------
@@ -102,7 +102,7 @@ def reading(key, expression):
 
 def analyses(vdd, half, probed):
     online, other = half, HALVES[half]["other"]
-    lines = ["set numdgt=12", HALVES[half]["settle"](vdd)]
+    lines = ["set numdgt=12", whole.settle_holds(vdd, half)]
 
     # devices of the online half
     for group in ("main_p", "main_n", "aux_p", "aux_n"):

@@ -172,29 +172,17 @@ set num_threads=1
 """
 
 
-def settle_holds(vdd):
-    """Control lines: solve the mirror state, and hold A1's nodes where its auto-zero left them."""
-    swap = "\n".join(f"alter v{name} dc = {vdd * level:g}" for name, level in ONLINE_A2.items())
-    back = "\n".join(f"alter v{name} dc = {vdd * level:g}" for name, level in ONLINE_A1.items())
-    hold = "\n".join(f"let level_{node} = v(xdut.xcore.{node})\nalter vclamp_{node} dc = $&level_{node}" for node in ("hp1", "hn1"))
-    first = "\n".join(f"let level_{node} = v(xdut.xcore.{node})\nalter vclamp_{node} dc = $&level_{node}" for node in ("hp2", "hn2"))
-    return f"""* A2's clamps from the measured state, then A1 auto-zeroed, then back
-op
-{first}
-{swap}
-op
-{hold}
-{back}
-op"""
-
-
-def settle_holds_a2(vdd):
-    """The mirror of settle_holds, for a deck whose measured state is A2 online."""
-    swap = "\n".join(f"alter v{name} dc = {vdd * level:g}" for name, level in ONLINE_A1.items())
-    back = "\n".join(f"alter v{name} dc = {vdd * level:g}" for name, level in ONLINE_A2.items())
-    hold = "\n".join(f"let level_{node} = v(xdut.xcore.{node})\nalter vclamp_{node} dc = $&level_{node}" for node in ("hp2", "hn2"))
-    first = "\n".join(f"let level_{node} = v(xdut.xcore.{node})\nalter vclamp_{node} dc = $&level_{node}" for node in ("hp1", "hn1"))
-    return f"""* A1's clamps from the measured state, then A2 auto-zeroed, then back
+def settle_holds(vdd, online=1):
+    """Control lines: solve the mirror state, and hold the online half's nodes where its auto-zero left them."""
+    other = 3 - online
+    states = {1: ONLINE_A1, 2: ONLINE_A2}
+    swap = "\n".join(f"alter v{name} dc = {vdd * level:g}" for name, level in states[other].items())
+    back = "\n".join(f"alter v{name} dc = {vdd * level:g}" for name, level in states[online].items())
+    hold = "\n".join(f"let level_{node} = v(xdut.xcore.{node})\nalter vclamp_{node} dc = $&level_{node}"
+                     for node in (f"hp{online}", f"hn{online}"))
+    first = "\n".join(f"let level_{node} = v(xdut.xcore.{node})\nalter vclamp_{node} dc = $&level_{node}"
+                      for node in (f"hp{other}", f"hn{other}"))
+    return f"""* A{other}'s clamps from the measured state, then A{online} auto-zeroed, then back
 op
 {first}
 {swap}

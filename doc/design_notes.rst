@@ -132,6 +132,68 @@ pingpong run, because the first window of A1 missed the offset that the
 later windows carried. After the change the gain error at tt is 0.047 %
 (signoff sim signoff/moipong.toml pingpong --corner tt at commit dfafcf8).
 
+1.13 Unloaded open-loop gain in the model
+-----------------------------------------
+
+The first model took its open-loop gain A0 from the ratio of output to
+summing-node voltage behind the series probe at the output, as the loops
+bench reads a_open_db. With the probe in place the feedback network carries
+almost no signal current, so that ratio is the unloaded gain, 114.5 dB at
+tt, where the closed loop sees 113.0 dB. The model's gain error was then
+-0.0039 % against the transistors' -0.0047 %. The model bench now takes A0
+as the Middlebrook loop gain at 1 mHz times 1 + G0, and its gain error
+agrees with the transistors' within 4e-5 pp at tt (signoff sim
+signoff/moipong.toml model --corner tt at commit b49b31e). The loops
+bench's a_open_db is still the unloaded figure.
+
+1.14 A clock runt defeated the full-auto-zero rule
+--------------------------------------------------
+
+The cocotb bench of the sequencer counted 110 failures on the first
+sequencer. In mode 01 held through a reset, the first boundary after
+release starts A1's auto-zero. A rising clock runt more than one tap line
+(16.5 ns) later found the line settled and moved the phase back, so A1's
+auto-zero ended after about 12.5 ns, its flag was set, and A1 was held
+online with that correction. The flag was set at any boundary that ended a
+half's auto-zero, and the tap line was the logic's only time reference. An
+auto-zero now counts as full only when it has spanned a whole clock period,
+which means that a settled clock edge passed during it without a boundary.
+Each boundary sets the ending half's flag to that record, so a later short
+auto-zero clears an older flag, and a held half that is still auto-zeroing
+lets one settled edge pass before it goes online. The hold after reset now
+starts one half-period later (34.6 us instead of 17.9 us in the droop
+bench at ff_hot). The bench counts 0 failures over its 2040 cases after the
+change (make signoff at commit 42f5cc8). Two
+successive runts can still defeat the rule, because the logic has no time
+reference longer than its tap line, so the datasheet asks for a clock free
+of runts while a held mode is entered.
+
+1.15 Planted fault on A1's bias mirror
+--------------------------------------
+
+The planted fault fault_circuit_model draws the four sink units that mirror
+the reference into A1's bias at half width, so every current of A1 halves.
+The sign-off run catches it on the noise row, which read 38.9 nV/rtHz at
+ff_hot against 30 nV/rtHz with A1 online (signoff run signoff/moipong.toml
+--only faults at commit 64bbc9c). The model bench at tt gave the figures
+below at commit b49b31e and on a copy of it with the patch applied, with
+the feedback resistors included in the low-frequency noise.
+The model rows themselves still pass under the fault, because the model
+follows the measured gm_main and its gain error still agrees with the
+transistors'.
+
+======================  ===========  ===========
+Model figure of A1      Without      With fault
+======================  ===========  ===========
+gm_main_a1_us           132.4        67.1
+white_a1_nv             21.7         32.8
+a0_a1_db                113.0        115.8
+av1_a1_db               77.4         80.1
+sampled_sigma_a1_uv     15.7         16.7
+noise_lf_uv             0.964        1.009
+gain_error_delta_pp     4.0e-05      6.3e-05
+======================  ===========  ===========
+
 2. The drawn core
 =================
 

@@ -21,19 +21,24 @@ R1    Plain PMOS input pairs need 1.1 V of gate drive at          serious   Inpu
 R2    Switches on nodes near 0.9 V sit in the transmission-gate   serious   Every switched node at or below 0.6 V at ss_cold,   loops bench prints ron_in_ohm and ron_fb_ohm;
       dead band and reach hundreds of kilohms.                              weak-inversion output NMOS, NMOS sized alone for    stability_autozero row
                                                                             on-resistance.
-R3    Zero-delay kit delay cells in simulation move all six       serious   Tap-cell simulation model with the fast-corner      tests/test_sequencer.py checks order and minimum gap
-      phases at once, so no bench sees the real edge order.                 minimum delay; flow keeps the cells.                on every boundary kind
-R4    Reset puts an unzeroed half online, a held mode can hold    serious   p changes only when the line has settled, a flag    tests/test_sequencer.py checks held-mode entry after
-      a raw offset, and a runt can close az on a floating output.           per half records a full auto-zero, held modes       a full auto-zero and the absence of runts
-                                                                            start only after one.
-R5    An offset injected at the amplifier input is nulled by      serious   Inject in series with one half's online input in a  tester_readback row; the tester procedure is not
-      whichever half is online, so swapped halves pass.                     copy of the core netlist.                           built yet and stands in signoff/pending
+R3    Zero-delay kit delay cells in simulation move all six       serious   Tap-cell simulation model with the fast-corner      tests/test_sequencer.py and the sequencer bench
+      phases at once, so no bench sees the real edge order.                 minimum delay; flow keeps the cells.                (sequencer_bench row) check order and minimum gap;
+                                                                                                                                the flow bench prints the smallest tap at the fast
+                                                                                                                                corner (2.05 ns against the model's 1.5 ns)
+R4    Reset puts an unzeroed half online, a held mode can hold    serious   p changes only when the line has settled, a flag    sequencer_bench row (2040 cases of reset, mode
+      a raw offset, and a runt can close az on a floating node.             per half records an auto-zero that spanned a        change and clock stop in 0.5 ns steps) and
+                                                                            whole clock period, held modes start only after     tests/test_sequencer.py; design note 1.14
+                                                                            one (design note 1.14).
+R5    An offset injected at the amplifier input is nulled by      serious   Inject in series with one half's online input in a  tester_readback row (both signs, both halves,
+      whichever half is online, so swapped halves pass.                     copy of the core netlist.                           cross-reads of the other half's injection);
+                                                                                                                                tests/test_tester.py
 R6    At a 1/10 auxiliary ratio the held correction over A_v1     serious   W*L of at least 100 um^2 per main device,           offset_a1 and offset_a2 rows; loops bench prints
       gives 56 to 160 uV of residual offset.                                gm_aux/gm_main about 1/5, A_v1 at least 66 dB.      av1_db
 R7    Droop arithmetic was off five times, and unequal hold-node  serious   10 pF per hold node, identical diffusion on both    droop row (8 samples at ff_hot); junction areas are
       diffusion makes differential leakage.                                 hold nodes, junction areas on every device.         enforced by tests/test_sizing.py
-R8    Sampled auto-zero noise on C_H, invisible to .noise, gives  serious   (gm_aux/gm_main)/C_H lowered 2.5 times; the model   low_frequency_noise row; the model is not built yet
-      1.4 uV rms from 0.5 Hz to 100 Hz.                                     carries the term.
+R8    Sampled auto-zero noise on C_H, invisible to .noise, gives  serious   (gm_aux/gm_main)/C_H lowered 2.5 times; the model   low_frequency_noise row (stretch), 0.96 uV at tt,
+      1.4 uV rms from 0.5 Hz to 100 Hz.                                     carries the term.                                   missed at ss_hot and ff_hot (1.14 uV); see the
+                                                                                                                                datasheet, section 7
 R9    CI did not fit: a switching droop run costs 23 minutes.     serious   Offset run of about 40 us from the operating        CPU time of each bench in the README
                                                                             point, static droop hold, convergence as a make
                                                                             target.
@@ -57,9 +62,9 @@ No.   Case                                                        Outcome       
 ====  ==========================================================  ==================================================  =====================================================
 C1    Error figures with only an upper limit let a negative       Held for the plan. gain_error_pct is the largest    tests/test_measurements.py feeds a gain 3 % low and
       error pass.                                                 magnitude over the whole-period gain and each       unequal halves in both orders; droop_uv is printed
-                                                                  half's gain. droop_uv is a magnitude. The model     as a magnitude beside its signed value
-                                                                  and tester figures carry the same rule in
-                                                                  signoff/pending until they are built.
+                                                                  half's gain. droop_uv is a magnitude. The model's   as a magnitude beside its signed value;
+                                                                  gain_error_delta_pp and the tester's error_pct      tests/test_model.py and tests/test_tester.py pick
+                                                                  are largest magnitudes too.                         the worst in both orders
 C2    The datasheet range of 0.40 V to 0.70 V input common mode   Held for the plan. S_in and S_sh are sized for      project rows input_range_gain (pingpong at ss_cold
       is never simulated.                                         0.70 V and the tails are plain long-L sources.      and ff_hot), input_range_offset_a1 and _a2 (16
                                                                   At ss_cold and 0.70 V the loops bench of the        samples at ss_cold), input_range_saturation and
@@ -80,9 +85,7 @@ C4    Static benches solve the operating point with the online    Held for the p
 The landed first circuit was read as a designer reads it and run from a
 clean clone, and the plan of the layout, model, tester and logic was read
 by one reviewer who had the specification, the plan and the netlists. The
-findings are listed below. L4, L5, L6 and L8 belong to the model, the
-tester procedure and the sequencer benches, which are not built yet, so
-their last column says so.
+findings are listed below.
 
 ====  ==========================================================  ==========  ==================================================  =====================================================
 No.   Failing case                                                Severity    Fix                                                 Covered by
@@ -97,17 +100,20 @@ L2    Hold units of 35.2 um are clipped by the kit's generator    serious     Si
       to 30 um, so LVS sees 27 % less capacitance.                            (10.0 pF) in the schematic and the layout.          merged into four nodes of 4942 um2 each)
 L3    Estimated wire loads inside the core's schematic are ideal  serious     The core's cwire lines are removed; the             LVS of the core in signoff/core.toml
       capacitors, which fail LVS.                                             extraction supplies its loads.
-L4    An asynchronous reset could clear the phase while the tap   serious     Plan text corrected; the built sequencer moves      not covered yet: the cocotb reset sweep is not
-      line moves and leave runt pulses.                           (plan)      the phase only with the line settled.               built (signoff/pending)
-L5    The model's residual-offset term was five times low.        serious     V_res = V_os,raw / (1 + A_aux) + injection term.    not covered yet: the model is not built
-                                                                                                                                  (signoff/pending)
-L6    Ripple and sampled noise were placed at f_clk/2.            minor       Ripple at f_clk; sampled noise held for T/2.        not covered yet: the model is not built
-                                                                                                                                  (signoff/pending)
+L4    An asynchronous reset could clear the phase while the tap   serious     Plan text corrected; the built sequencer moves      sequencer_bench row: the cocotb bench steps rst_n
+      line moves and leave runt pulses.                           (plan)      the phase only with the line settled.               across each boundary in 1 ns steps and its release
+                                                                                                                                  across a rising edge, and checks runts and gaps
+L5    The model's residual-offset term was five times low.        serious     V_res = V_os,raw / (1 + A_aux) + injection term.    test_residual_offset_of_raw_offset in
+                                                                                                                                  tests/test_model.py (2.4 mV, 1/5, 66 dB gives
+                                                                                                                                  6.0 uV and fails on a factor of 5)
+L6    Ripple and sampled noise were placed at f_clk/2.            minor       Ripple at f_clk; sampled noise held for T/2.        test_sampled_noise_density_of_a_staircase and
+                                                                                                                                  test_ripple_fundamental_is_the_clock in
+                                                                                                                                  tests/test_model.py
 L7    Five whole units per group cannot share one centroid in     minor       Each unit drawn as two 10.15 um fingers, 40 in      layout/input_array.py places A1p A2n A2p A1n A1n
       one row.                                                                one row.                                            A2p A2n A1p five times with end dummies; LVS of
                                                                                                                                   the core merges the fingers
-L8    The CPU line of pingpong, startup, model and tester was     minor       Budgeted at 40 CPU minutes; the tester steps both   not covered yet: the tester bench is not built
-      too low.                                                                signs in one held window.                           (signoff/pending)
+L8    The CPU line of pingpong, startup, model and tester was     minor       Budgeted at 40 CPU minutes; the tester steps both   the tester bench steps both signs in each held
+      too low.                                                                signs in one held window.                           window; CPU table of the README
 L9    make demo stopped in a fresh clone, because nothing         serious     requirements.txt serves both README commands, and   .ci/run runs make demo and make check
       installed matplotlib.                                                   .ci/run installs it and runs both.
 L10   The crossings run that closes the corners had not been      serious     make crossings runs each block's shortest bench at  doc/crossings.rst, written by make crossings

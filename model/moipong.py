@@ -81,21 +81,21 @@ class Shared:
         _check("shared", dataclasses.asdict(self), SHARED_RANGES)
 
 
-def half_from(values):
-    """A Half from a mapping, refusing absent or unknown names."""
-    unknown = set(values) - set(HALF_RANGES)
+def _from(kind, values, ranges, record):
+    """A parameter record from a mapping, refusing absent or unknown names."""
+    unknown = set(values) - set(ranges)
     if unknown:
-        raise ModelError(f"half: unknown parameters {', '.join(sorted(unknown))}")
-    _check("half", values, HALF_RANGES)
-    return Half(**{name: float(values[name]) for name in HALF_RANGES})
+        raise ModelError(f"{kind}: unknown parameters {', '.join(sorted(unknown))}")
+    _check(kind, values, ranges)
+    return record(**{name: float(values[name]) for name in ranges})
+
+
+def half_from(values):
+    return _from("half", values, HALF_RANGES, Half)
 
 
 def shared_from(values):
-    unknown = set(values) - set(SHARED_RANGES)
-    if unknown:
-        raise ModelError(f"shared: unknown parameters {', '.join(sorted(unknown))}")
-    _check("shared", values, SHARED_RANGES)
-    return Shared(**{name: float(values[name]) for name in SHARED_RANGES})
+    return _from("shared", values, SHARED_RANGES, Shared)
 
 
 # ----------------------------------------------------------------------------

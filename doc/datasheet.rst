@@ -1,0 +1,263 @@
+=========================================
+moipong auto-zeroed gain stage, datasheet
+=========================================
+
+1. Description
+==============
+
+moipong is a fully differential gain stage of 20 V/V for the biopotential
+front end of a wearable ECG and EEG chip on SKY130. It sits behind the
+electrode input buffer, runs from one supply of 1.71 V to 1.89 V between
+-20 C and 85 C, and holds its input offset under 60 uV without trim.
+
+Two matched folded-cascode transconductors, A1 and A2, take turns. While
+one drives the shared Miller output stage, the other has its main inputs
+shorted and nulls its own offset through an auxiliary input pair, whose
+correction is held on four 10 pF MIM capacitors (ping-pong auto-zero). At
+each change-over the incoming half joins the output before the outgoing
+half leaves, so the signal path is never broken. A sequencer in
+sky130_fd_sc_hd cells turns a 30 kHz clock into six ordered switch phases
+and holds four tester modes, in which a production tester reads the
+residual offset of each half on its own.
+
+2. Block diagram
+================
+
+The diagram below shows the signal path with A1 online and A2
+auto-zeroing. At each clock edge the halves change places.
+
+::
+
+               Rin                S_in1      +-----------+  S_out1
+    inp  ---/\/\/\---+-- sum_p ---o o---gn1--|    A1     |---o o---+
+                     |                       | aux pair  |         |   +--------------+
+                     |                       | hp1 hn1   |         +---| output stage |--+-- outp
+                     |                       +-----------+             | Miller, CM   |  |
+                     |                         hold 10 pF              +--------------+  |
+                     |             S_sh2, S_fb2  +-----------+                           |
+                     |             (auto-zero)---|    A2     |                           |
+                     |                           +-----------+                           |
+                     +-------------------- Rf = 21 x 20 kohm ----------------------------+
+    (mirror image for inn, sum_n and outn)
+
+    clk, rst_n, mode[1:0] --> sequencer --> on1 sh1 az1 on2 sh2 az2 online
+    iref 10 uA --> bias --> currents to A1, A2, output stage and CM loops, vcmc
+
+The p-side main inputs of both halves are wired to sum_p. The n-side main
+input of each half is switched between sum_n (online, S_in) and sum_p
+(auto-zero, S_sh), so one switch only is in series with the signal. The
+output common mode follows the summing-node common mode, so no DC current
+flows in Rin and Rf.
+
+3. Pins
+=======
+
+The analog cell moipong has the pins listed below.
+
+============================  =========  =============================================
+Pin                           Direction  Function
+============================  =========  =============================================
+vdd, vss                      supply     1.71 V to 1.89 V
+inp, inn                      input      amplifier inputs, through the on-chip Rin
+outp, outn                    output     differential output, 5 pF per side
+iref                          input      10 uA reference current into the bias block
+on1, sh1, az1, on2, sh2, az2  input      switch phases from the sequencer, 1.8 V logic
+============================  =========  =============================================
+
+The sequencer has the pins listed below.
+
+==================  =========  ==================================================
+Pin                 Direction  Function
+==================  =========  ==================================================
+clk                 input      30 kHz phase clock, boundaries on both edges
+rst_n               input      reset, asserted low, released through two flip-flops
+mode[1:0]           input      tester mode, synchronised by two flip-flops
+on1, sh1, az1       output     close S_in1 and S_out1, S_sh1, S_fb1
+on2, sh2, az2       output     close S_in2 and S_out2, S_sh2, S_fb2
+online              output     0 while A1 is online, 1 while A2 is
+==================  =========  ==================================================
+
+4. Operating conditions
+=======================
+
+The part is specified over the conditions below. Every figure of section 7
+holds over them at the corners that its row names.
+
+=============================  ==================  ========================================
+Quantity                       Range               Note
+=============================  ==================  ========================================
+Supply                         1.71 V to 1.89 V    one supply for analog and sequencer
+Temperature                    -20 C to 85 C
+Input common mode              0.40 V to 0.70 V    0.50 V in the specification's benches
+Output common mode             equal to the input
+Reference current              10 uA               into iref, from its own supply
+Phase clock                    30 kHz              each half online for 16.7 us
+Source resistance              1 kohm per side     part of the gain, 20 (Rin + 1 kohm) = Rf
+Load                           5 pF per output
+=============================  ==================  ========================================
+
+5. Operation and modes
+======================
+
+5.1 Switch phases
+-----------------
+
+A tapped line of kit delay cells inside the sequencer orders the six
+phases. When A2 goes online, its feedback switch opens first (the sampling
+instant of its correction), then its short opens, then it joins the
+output, and only then does A1 leave the output and start its own
+auto-zero. The same order holds with the halves exchanged. Each tap is six
+cells, at least 1.5 ns at the fast corner, and the phase register moves
+only when the whole line has settled, so no switch pulse is ever shorter
+than one tap.
+
+5.2 Modes
+---------
+
+The four modes are selected on mode[1:0] as listed below. A held mode
+takes effect only at a boundary that ends an auto-zero of the half to be
+held lasting a whole clock period, that is, one during which a clock edge
+passed without a boundary. A half that is auto-zeroing when its held mode
+is selected therefore stays off the output for one more half-period before
+it goes online and holds.
+
+=========  ================  =================================================================
+mode[1:0]  Name              Behaviour
+=========  ================  =================================================================
+00         normal            the halves change places at every clock edge
+01         A1 held online    A1 stays online after a whole-period auto-zero, A2 keeps auto-zeroing
+10         A2 held online    A2 stays online after a whole-period auto-zero, A1 keeps auto-zeroing
+11         freeze            every switch is held as it stands, with the clock stopped
+=========  ================  =================================================================
+
+After reset A1 is online and A2 auto-zeroes. The phase moves under reset
+only at a clock edge with the tap line settled. The logic has no time
+reference longer than its 16.5 ns tap line, so it tells a clock runt from a
+real edge only by that line. One runt while a held mode is entered is
+tolerated, but two successive runts can end an auto-zero early, so the
+clock must be free of runts while a held mode is entered.
+
+6. Production test
+==================
+
+The residual offset of each half is read in the two held modes with both
+inputs at the common mode. The tester sets mode 01, waits for A1 to be
+held online, and captures the differential output; it then does the same
+in mode 10 for A2. The procedure in tester/procedure.py takes the two
+captures and returns each half's offset with its sign, referred to the
+input by the noise gain of 21. A missing capture, a capture in the wrong
+mode, one that is too short, non-numeric or saturated raises an error and
+returns nothing.
+
+A capture is the differential output (outp minus outn, in volts) sampled
+at a fixed interval from the moment the held half is online and its input
+is steady. The procedure skips the first 8 us of each capture, which is
+nine time constants of the closed loop, averages the next 4 us and divides
+by 21. It needs at least 8 samples in the averaged stretch, so a digitiser
+of 2 MS/s or faster, and it refuses a capture with any sample beyond
+0.5 V, where the output leaves its linear range at 0.40 V of common mode.
+The tester may clock reset and the mode change with a burst of fast edges,
+because the synchronisers need only edges, but the held half's auto-zero
+must then run for a whole period of the 30 kHz clock before the hold.
+
+The procedure was checked by the tester bench on the transistor circuit
+with the extracted core and the sequencer in co-simulation. The bench puts
+1 mV of each sign in series with one half's online input only, behind its
+S_in switch, so the half's own auto-zero cannot remove it, and reads both
+halves in one run. The largest read-back error over both signs and both
+halves is given in section 7 (tester_readback), and the other half's read
+moves by less than 0.002 % of the injected step.
+
+7. Characteristics
+==================
+
+The tables below give the worst figure of every row over the corners that
+it names, from one whole sign-off run of both configurations (make signoff
+at commit 42f5cc8 on 2026-12-23, which ended SIGNOFF PASS for both, with
+nothing in signoff/pending). The tables are written from that run's spec
+tables by benches/datasheet_table.py. Each row
+says where its worst figure fell and where the figure came from. Figures
+of the transistor benches come from the whole amplifier with the
+sequencer acting in co-simulation, where the core is simulated from its
+Magic extraction (capacitance only) and the other blocks from their
+schematics with estimated wire loads. The sign-off command's status for
+the rows of signoff/moipong.toml reads "on the schematic" because those
+blocks are schematics, while each run's cell netlist opens with the
+extracted core. Model figures come from the behavioural model, whose
+parameters are simulated at the same corner on the same netlists. The
+sequencer's rows come from its RTL in Icarus and from the OpenROAD flow.
+Noise figures are estimates from .noise in a static state, because ngspice
+has no periodic noise analysis.
+
+.. include:: datasheet_results.rst
+
+The stretch row low_frequency_noise gates nothing. Its model figure
+includes the feedback resistors and misses 1 uV at ss_hot and ff_hot,
+where the noise sampled on the hold capacitors at each hold is largest.
+If the sampled variance scales as 1/C_H, the model needs about 36 % more
+hold capacitance to meet it at ff_hot. That change was not made or
+simulated.
+
+The sequencer's flow in the same run also gave the smallest tap of the
+delay line at the fast corner, 2.05 ns against the 1.5 ns that the
+simulation model of the tap cells assumes, and the whole line's largest
+delay at the slow corner, 79.1 ns, which is far inside the 16.7 us
+half-period. The hold slack at the fast corner is the smallest margin of
+the flow, 0.085 ns.
+
+The records too long for CI come from the model and are given in the model
+records (doc/model_records.rst), made by `make model-records`. At tt the
+noise from 0.5 Hz to 100 Hz falls from 2.9 uV at a 3 kHz clock to 0.96 uV
+at 30 kHz and 0.44 uV at 300 kHz, and the static closed loop deviates from
+a straight line by 7.7e-5 % of a 1.2 V output range. The offset histogram
+of section 8 comes from `make montecarlo`, 200 fixed-seed samples at tt on
+the schematic before the core was drawn (README, section 2.1), with a
+mean plus 3 sigma of 11.8 uV for A1 and 10.4 uV for A2.
+
+8. Typical curves
+=================
+
+The closed-loop gain below is that of the static circuit at tt with each
+half online, from the model bench's run (`make datasheet-curves`, written
+by benches/plot_datasheet.py). The gain is 26.0 dB (20 V/V) flat to about
+100 kHz.
+
+.. image:: gain_frequency.png
+   :width: 80%
+
+The input-referred noise density below comes from the same run. The solid
+curve is .noise of the static circuit with A1 online, without the
+feedback resistors. The dashed curve is the model of the running part,
+where auto-zero removes the flicker noise below the clock and the noise
+sampled on the hold capacitors at each hold adds a floor of about 90
+nV/rtHz up to 15 kHz.
+
+.. image:: noise_density.png
+   :width: 80%
+
+The histogram below gives the offsets of both halves after one auto-zero
+and hold, 200 fixed-seed mismatch samples at tt (`make montecarlo`,
+written by benches/montecarlo.py).
+
+.. image:: offset_histogram.png
+   :width: 80%
+
+The model's noise from 0.5 Hz to 100 Hz against the phase clock is shown
+below (`make model-records`, written by model/records.py). The part runs at
+30 kHz.
+
+.. image:: model_noise_clock.png
+   :width: 80%
+
+9. Layout of the core
+=====================
+
+The core holds A1, A2, the switch network and the hold capacitors. Its 40
+main input fingers lie in one common-centroid row with end dummies and a
+guard ring, the 24 hold units of 10 pF per node lie in one common-centroid
+array with a ring of dummy units, and both S_fb switches of a half are
+mirror images, so both hold nodes carry the same diffusion. Its area is
+178,720 um2. The picture below is written by layout/plot_core.py.
+
+.. image:: core_layout.png
+   :width: 100%

@@ -58,6 +58,13 @@ layout/plot_core.py in `make layout`, shows it.
 
 ## 2. Results
 
+The datasheet, doc/datasheet.rst, is the part's reference. Its section 7
+lists every row of the specification and of the project from the last
+whole sign-off run, each with the corner of its worst figure, whether it
+came from the model, the schematic or the extracted layout, and the run
+that made it. The tables below compare the extracted core with its
+schematic for the transistor rows, from two earlier runs.
+
 Every figure below comes from transistors with junction areas, with the
 sequencer acting through Icarus co-simulation, and is the worst over the
 corners that its row names. Two runs on 2026-12-23 made them. The
@@ -68,7 +75,7 @@ of build/signoff/moipong). The schematic column comes from `signoff sim
 signoff/moipong.toml pingpong offset droop loops noise startup --schematic`
 at the same commit, where the core's schematic carries no wire loads since
 its layout supplies them (build/schematic/spec/table.md). The sign-off
-judges the extracted figures. The datasheet is not written yet.
+judges the extracted figures.
 
 | Row | Extracted core | Schematic | Limit | Worst corner (extracted) |
 |---|---|---|---|---|
@@ -121,11 +128,12 @@ run of the same `make signoff`). The startup bench reports the first hold
 of A2 at 62 us and of A1 at 79 us after the start of the supply ramp,
 apart from the startup row, at every corner of the same run.
 
-The rows of the model, the tester procedure, the sequencer's cocotb bench,
-its reset bench and its flow are not built yet. They stand in
-signoff/pending with the other parts not built yet, so the run of
-signoff/moipong.toml ends SIGNOFF OPEN, which is not a sign-off. The run of
-signoff/core.toml ended SIGNOFF PASS.
+The model, the tester procedure, the sequencer's cocotb bench, its reset
+test and its flow were built after those runs. Their figures are in the
+datasheet, section 7, and the whole run that made them ended SIGNOFF PASS
+for both configurations, with nothing in signoff/pending. The model's
+low-frequency noise, a stretch row that gates nothing, misses its 1 uV at
+ss_hot and ff_hot, which the datasheet states with its figures.
 
 ### 2.1 Mismatch and crossings
 
@@ -165,7 +173,14 @@ make check
 
 `make layout` writes build/gds/core.gds and doc/core_layout.png alone.
 `make crossings` and `make montecarlo` run outside CI and write
-doc/crossings.rst and doc/montecarlo.rst (section 2.1).
+doc/crossings.rst and doc/montecarlo.rst (section 2.1). `make
+model-records` runs the model bench at the four corners and writes
+doc/model_records.rst and doc/model_noise_clock.png (noise from 0.5 Hz to
+100 Hz at each corner and against clock frequency, and the static
+linearity). `make datasheet-curves` writes the datasheet's gain and noise
+plots from a model run at tt, and `make datasheet-table RUN="..."` writes
+doc/datasheet_results.rst from the last `make signoff`. `make flow` runs
+the sequencer's OpenROAD flow alone.
 
 `make converge` reruns the micro-volt benches with reltol and vntol at a
 tenth of the sign-off's, two samples a corner, and fails if a figure moves
@@ -187,10 +202,12 @@ line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure is on the pending list. The other tools are ngspice 45
 with its XSPICE d_cosim model and the ivlng library, Icarus Verilog 13,
 Magic with the kit's device generator, netgen and KLayout (which signoff
-runs for DRC, LVS and extraction), the sky130A kit under PDK_ROOT, GNU make
-and Python 3 with the packages of requirements.txt (numpy, scipy, pytest,
-matplotlib and gdstk). .ci/run installs the Python packages and make, runs
-`make demo` and then `make check`.
+runs for DRC, LVS and extraction), OpenROAD with Yosys and the stock flow
+scripts at FLOW_HOME (platform sky130hd), the sky130A kit under PDK_ROOT,
+GNU make and Python 3 with the packages of requirements.txt (numpy, scipy,
+pytest, matplotlib, gdstk and cocotb, which runs the sequencer's bench on
+Icarus). .ci/run installs the Python packages and make, runs `make demo`
+and then `make check`.
 
 ## 5. CPU time
 
@@ -209,6 +226,15 @@ sign-off runs every corner and sample of a bench in parallel.
 | noise | 7 s | 4 corners |
 | startup | 32 s | 4 corners |
 | core_hold | 16 s | 8 samples at 4 corners |
+| model | 38 s to 45 s | 4 corners |
+| tester | 38 s (a 115 us transient, 132 us since design note 1.14) | tt only |
+| sequencer | 10 s (2040 cocotb cases and the reset test) | once |
+| flow | 105 s (82 s on 2 cores) | once |
+
+The model, tester, sequencer and flow figures come from the `signoff sim`
+runs of each bench at tt made while it was built on 2026-12-23, at the
+commits that added it (9bacf89, 0a91eb8, 9aaa045 and 8b479d2), not from
+commit a30d9b2.
 
 The offset figure is the user time of 16 samples divided by 16, and the
 core_hold figure divides 8. The `make signoff` run of both configurations
