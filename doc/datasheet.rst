@@ -194,9 +194,9 @@ has no periodic noise analysis.
 The stretch row low_frequency_noise gates nothing. Its model figure
 includes the feedback resistors and misses 1 uV at ss_hot and ff_hot,
 where the noise sampled on the hold capacitors at each hold is largest.
-If the sampled variance scales as 1/C_H, the model needs about 36 % more
-hold capacitance to meet it at ff_hot. That change was not made or
-simulated.
+On a scratch copy of the schematic, nine hold units a node instead of six
+gave 0.990 uV at ff_hot, and halving gm_aux gave 0.89 uV but missed the
+offset rows (design notes, note 1.16). Neither change was made.
 
 The sequencer's flow in the same run also gave the smallest tap of the
 delay line at the fast corner, 2.05 ns against the 1.5 ns that the

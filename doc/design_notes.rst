@@ -194,6 +194,26 @@ noise_lf_uv             0.964        1.009
 gain_error_delta_pp     4.0e-05      6.3e-05
 ======================  ===========  ===========
 
+1.16 Low-frequency noise against the stretch limit
+--------------------------------------------------
+
+The model's noise from 0.5 Hz to 100 Hz, feedback resistors included,
+misses the 1 uV stretch limit at ss_hot (1.02 uV) and ff_hot (1.14 uV) in
+make signoff at commit 42f5cc8. The noise sampled on the hold capacitors
+at each hold dominates, 108 nV/rtHz at ff_hot, and its input-referred
+variance scales as gm_aux / (gm_main C_H). Two changes were tried on
+scratch copies of the schematic at ff_hot and neither was kept.
+
+With the auxiliary tail at one unit instead of two, gm_aux halves, and the
+noise fell to 0.89 uV (signoff sim signoff/moipong.toml model --corner
+ff_hot --schematic). The offset rows then missed, with 74 uV for A1 and
+86 uV for A2 at 3 sigma of 16 samples against 60 uV (offset bench, same
+corner), because the auxiliary loop gain halves with gm_aux. With nine
+hold units a node instead of six, C_H rose to 13.3 pF at ff_hot and the
+noise fell to 0.990 uV, which meets the stretch limit by 1 %. That change
+needs a larger hold array and a new drawing of the switch block, so it was
+not made, and the stretch row stays missed.
+
 2. The drawn core
 =================
 
