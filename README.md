@@ -241,3 +241,7 @@ commit a30d9b2.
 The offset figure is the user time of 16 samples divided by 16, and the
 core_hold figure divides 8. The `make signoff` run of both configurations
 at commit a30d9b2 took 7 min 50 s on 8 cores and 56 minutes of CPU time.
+With the model, tester, sequencer and flow benches and four planted
+faults, the `make signoff` run at commit 42f5cc8 took 12 min 33 s on 8
+cores and 91 minutes of CPU time, which is within the 30 minutes that CI
+aims at.
