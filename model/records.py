@@ -53,7 +53,11 @@ class RecordError(RuntimeError):
 
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, cwd=ROOT)
+    # The records' own outputs are left out, since an earlier step of the
+    # same target rewrites them.
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":!doc/model_records.rst", ":!doc/model_noise_clock.png"],
+                           capture_output=True, text=True, cwd=ROOT)
     if done.returncode != 0:
         raise RecordError("not a git checkout")
     return done.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
