@@ -218,8 +218,8 @@ mean plus 3 sigma of 11.8 uV for A1 and 10.4 uV for A2.
 =================
 
 The closed-loop gain below is that of the static circuit at tt with each
-half online, from the model bench's run (`make datasheet-curves`, written
-by benches/plot_datasheet.py). The gain is 26.0 dB (20 V/V) flat to about
+half online, from the model bench's run at tt (`make datasheet-curves` at
+commit c616be8, written by benches/plot_datasheet.py). The gain is 26.0 dB (20 V/V) flat to about
 100 kHz.
 
 .. image:: gain_frequency.png
@@ -243,7 +243,8 @@ written by benches/montecarlo.py).
    :width: 80%
 
 The model's noise from 0.5 Hz to 100 Hz against the phase clock is shown
-below (`make model-records`, written by model/records.py). The part runs at
+below (`make model-records` at commit db254dc, written by
+model/records.py). The part runs at
 30 kHz.
 
 .. image:: model_noise_clock.png
