@@ -175,8 +175,8 @@ The tables below give the worst figure of every row over the corners that
 it names, from one whole sign-off run of both configurations (make signoff
 at commit 42f5cc8 on 2026-12-23, which ended SIGNOFF PASS for both, with
 nothing in signoff/pending). The tables are written from that run's spec
-tables by benches/datasheet_table.py. Each row
-says where its worst figure fell and where the figure came from. Figures
+tables by benches/datasheet_table.py. Each row says where its worst figure
+fell and where the figure came from. Figures
 of the transistor benches come from the whole amplifier with the
 sequencer acting in co-simulation, where the core is simulated from its
 Magic extraction (capacitance only) and the other blocks from their
@@ -206,7 +206,7 @@ half-period. The hold slack at the fast corner is the smallest margin of
 the flow, 0.085 ns.
 
 The records too long for CI come from the model and are given in the model
-records (doc/model_records.rst), made by `make model-records`. At tt the
+records, sections 1 to 3, made by `make model-records`. At tt the
 noise from 0.5 Hz to 100 Hz falls from 2.9 uV at a 3 kHz clock to 0.96 uV
 at 30 kHz and 0.44 uV at 300 kHz, and the static closed loop deviates from
 a straight line by 7.7e-5 % of a 1.2 V output range. The offset histogram
@@ -219,8 +219,8 @@ mean plus 3 sigma of 11.8 uV for A1 and 10.4 uV for A2.
 
 The closed-loop gain below is that of the static circuit at tt with each
 half online, from the model bench's run at tt (`make datasheet-curves` at
-commit c616be8, written by benches/plot_datasheet.py). The gain is 26.0 dB (20 V/V) flat to about
-100 kHz.
+commit c616be8, written by benches/plot_datasheet.py). The gain is 26.0 dB
+(20 V/V), flat to about 100 kHz.
 
 .. image:: gain_frequency.png
    :width: 80%
@@ -244,8 +244,7 @@ written by benches/montecarlo.py).
 
 The model's noise from 0.5 Hz to 100 Hz against the phase clock is shown
 below (`make model-records` at commit db254dc, written by
-model/records.py). The part runs at
-30 kHz.
+model/records.py). The part runs at 30 kHz.
 
 .. image:: model_noise_clock.png
    :width: 80%
@@ -255,10 +254,11 @@ model/records.py). The part runs at
 
 The core holds A1, A2, the switch network and the hold capacitors. Its 40
 main input fingers lie in one common-centroid row with end dummies and a
-guard ring, the 24 hold units of 10 pF per node lie in one common-centroid
-array with a ring of dummy units, and both S_fb switches of a half are
-mirror images, so both hold nodes carry the same diffusion. Its area is
-178,720 um2. The picture below is written by layout/plot_core.py.
+guard ring, the 24 hold units (six of 1.67 pF for each 10 pF node) lie in
+one common-centroid array with a ring of dummy units, and both S_fb
+switches of a half are mirror images, so both hold nodes carry the same
+diffusion. Its area is 178,718 um2 (make signoff at commit 42f5cc8). The
+picture below is written by layout/plot_core.py.
 
 .. image:: core_layout.png
    :width: 100%
