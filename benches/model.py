@@ -19,6 +19,7 @@ import loops  # noqa: E402
 import moipong  # noqa: E402
 import netlist  # noqa: E402
 import noise  # noqa: E402
+import pingpong_post  # noqa: E402
 import whole  # noqa: E402
 
 F_CLK       = 30e3
@@ -41,6 +42,9 @@ FIT_HIGH    = 10e3            # flicker fit, up to here
 # sample and the end of the hold that uses it, so it is left to the online
 # half's flicker term and the variance is taken from here up.
 SAMPLED_FROM = F_CLK / 2
+
+# closed-loop levels, named as the pingpong bench names them
+CLOSED = ("od", "id", "fp", "ap", "fn", "an")
 
 HALVES = {1: {"state": whole.ONLINE_A1, "other": 2},
           2: {"state": whole.ONLINE_A2, "other": 1}}
@@ -122,10 +126,10 @@ def analyses(vdd, half, probed):
     # closed loop at both signs
     for sign, name in ((1, "plus"), (-1, "minus")):
         lines += [f"alter vdiff dc = {sign * STEP / 2:g}", f"alter vdiffn dc = {-sign * STEP / 2:g}", "op",
-                  "let od = v(outp) - v(outn)", "let vid = v(srcp) - v(srcn)",
-                  "let fbp = v(outn) - v(xdut.sum_p)", "let ap = v(xdut.sum_p) - v(srcp)",
-                  "let fbn = v(outp) - v(xdut.sum_n)", "let an = v(xdut.sum_n) - v(srcn)"]
-        lines += [reading(f"{vector}_{name}", vector) for vector in ("od", "vid", "fbp", "ap", "fbn", "an")]
+                  "let od = v(outp) - v(outn)", "let id = v(srcp) - v(srcn)",
+                  "let fp = v(outn) - v(xdut.sum_p)", "let ap = v(xdut.sum_p) - v(srcp)",
+                  "let fn = v(outp) - v(xdut.sum_n)", "let an = v(xdut.sum_n) - v(srcn)"]
+        lines += [reading(f"{vector}_{name}", vector) for vector in CLOSED]
     lines += ["alter vdiff dc = 0", "alter vdiffn dc = 0"]
 
     # Open-loop gain at 1 mHz, below the dominant pole near 7 Hz. The series
@@ -254,12 +258,10 @@ def device_totals(table):
 def closed_loop(values):
     """Gain, measured ratio Rf / (Rin + Rs) and signed gain error in percent,
     from the two levels as the pingpong bench takes them."""
-    step = values["vid_plus"] - values["vid_minus"]
+    step = values["id_plus"] - values["id_minus"]
     if abs(step) < 1e-6:
         raise whole.BenchError(f"input step of {step:g} V is too small to measure a gain")
-    ratio_p = (values["fbp_plus"] - values["fbp_minus"]) / (values["ap_plus"] - values["ap_minus"])
-    ratio_n = (values["fbn_plus"] - values["fbn_minus"]) / (values["an_plus"] - values["an_minus"])
-    ratio = (ratio_p + ratio_n) / 2
+    ratio = pingpong_post.ratio(values)[0]
     gain = (values["od_plus"] - values["od_minus"]) / step
     return gain, ratio, (gain / ratio - 1) * 100
 
@@ -343,8 +345,8 @@ def measure(env):
     counts = {}
 
     logs = {}
+    probed = whole.probed_core(cells, found)
     for half in (1, 2):
-        probed = whole.probed_core(cells, found)
         counts[half] = {group: len(probed.found[f"{group}{half}"]) for group in ("main_p", "main_n", "aux_p", "aux_n")}
         text = whole.deck(env, analyses(vdd, half, probed), probed, state=HALVES[half]["state"], extra=extra_lines())
         text = balanced(with_edge(text, HALVES[half]["other"], vdd))
@@ -368,8 +370,7 @@ def measure(env):
         # they go once read and noise_density.txt keeps the sums.
         for name in (f"noise_online_a{half}.txt", f"noise_hold_a{half}.txt"):
             (folder / name).unlink()
-        values = {key: one(log, key) for key in ("od_plus", "od_minus", "vid_plus", "vid_minus", "fbp_plus", "fbp_minus",
-                                                 "ap_plus", "ap_minus", "fbn_plus", "fbn_minus", "an_plus", "an_minus")}
+        values = {f"{vector}_{sign}": one(log, f"{vector}_{sign}") for vector in CLOSED for sign in ("plus", "minus")}
         closed[half] = closed_loop(values)
         loop_gain = whole.middlebrook(complex(one(log, "ratio_v_re"), one(log, "ratio_v_im")),
                                       complex(one(log, "ratio_i_re"), one(log, "ratio_i_im")))

@@ -23,21 +23,26 @@ def read(log):
     return found
 
 
+def ratio(v):
+    """Rf / (Rin + Rsource) of each arm and their mean, from the steps across the arms."""
+    ratio_p = (v["fp_plus"] - v["fp_minus"]) / (v["ap_plus"] - v["ap_minus"])
+    ratio_n = (v["fn_plus"] - v["fn_minus"]) / (v["an_plus"] - v["an_minus"])
+    return (ratio_p + ratio_n) / 2, ratio_p, ratio_n
+
+
 def figures(v):
     step = v["id_plus"] - v["id_minus"]
     if abs(step) < 1e-6:
         raise ValueError(f"input step of {step:g} V is too small to measure a gain")
-    ratio_p = (v["fp_plus"] - v["fp_minus"]) / (v["ap_plus"] - v["ap_minus"])
-    ratio_n = (v["fn_plus"] - v["fn_minus"]) / (v["an_plus"] - v["an_minus"])
-    ratio = (ratio_p + ratio_n) / 2
+    ratio_mean, ratio_p, ratio_n = ratio(v)
     gains = {
         "gain_vv": (v["od_plus"] - v["od_minus"]) / step,
         "gain_half_x_vv": (v["hx_plus"] - v["hx_minus"]) / step,
         "gain_half_y_vv": (v["hy_plus"] - v["hy_minus"]) / step,
     }
-    errors = {name: abs(gain / ratio - 1) * 100 for name, gain in gains.items()}
-    return gains | {"ratio_vv": ratio, "ratio_p_vv": ratio_p, "ratio_n_vv": ratio_n,
-                    "gain_error_pct": max(errors.values()), "gain_error_signed_pct": (gains["gain_vv"] / ratio - 1) * 100}
+    errors = {name: abs(gain / ratio_mean - 1) * 100 for name, gain in gains.items()}
+    return gains | {"ratio_vv": ratio_mean, "ratio_p_vv": ratio_p, "ratio_n_vv": ratio_n,
+                    "gain_error_pct": max(errors.values()), "gain_error_signed_pct": (gains["gain_vv"] / ratio_mean - 1) * 100}
 
 
 def main():

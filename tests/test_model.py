@@ -237,9 +237,9 @@ def closed_values(gain, ratio, offset=0.0):
     for sign, name in ((1, "plus"), (-1, "minus")):
         vid = sign * 1e-3
         arm = vid / (1 + ratio)        # the source's share of each arm
-        values |= {f"vid_{name}": vid, f"od_{name}": gain * vid + offset,
-                   f"ap_{name}": -arm / 2, f"fbp_{name}": -ratio * arm / 2,
-                   f"an_{name}": arm / 2, f"fbn_{name}": ratio * arm / 2}
+        values |= {f"id_{name}": vid, f"od_{name}": gain * vid + offset,
+                   f"ap_{name}": -arm / 2, f"fp_{name}": -ratio * arm / 2,
+                   f"an_{name}": arm / 2, f"fn_{name}": ratio * arm / 2}
     return values
 
 
@@ -254,7 +254,7 @@ def test_closed_loop_gain_error_known():
 
 def test_closed_loop_refuses_no_step():
     values = closed_values(20.0, 20.0)
-    values["vid_minus"] = values["vid_plus"]
+    values["id_minus"] = values["id_plus"]
     with pytest.raises(whole.BenchError):
         bench.closed_loop(values)
 
