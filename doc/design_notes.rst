@@ -161,8 +161,9 @@ which means that a settled clock edge passed during it without a boundary.
 Each boundary sets the ending half's flag to that record, so a later short
 auto-zero clears an older flag, and a held half that is still auto-zeroing
 lets one settled edge pass before it goes online. The hold after reset now
-starts one half-period later (34.6 us instead of 17.9 us in the droop
-bench at ff_hot). The bench counts 0 failures over its 2040 cases after the
+starts one half-period later (34.6 us instead of 17.9 us in signoff sim
+signoff/moipong.toml droop --corner ff_hot --samples 0, before and after
+the change). The bench counts 0 failures over its 2040 cases after the
 change (make signoff at commit 42f5cc8). Two
 successive runts can still defeat the rule, because the logic has no time
 reference longer than its tap line, so the datasheet asks for a clock free
@@ -201,8 +202,9 @@ The model's noise from 0.5 Hz to 100 Hz, feedback resistors included,
 misses the 1 uV stretch limit at ss_hot (1.02 uV) and ff_hot (1.14 uV) in
 make signoff at commit 42f5cc8. The noise sampled on the hold capacitors
 at each hold dominates, 108 nV/rtHz at ff_hot, and its input-referred
-variance scales as gm_aux / (gm_main C_H). Two changes were tried on
-scratch copies of the schematic at ff_hot and neither was kept.
+variance scales as gm_aux / (gm_main C_H). Two changes were tried at ff_hot
+on scratch copies of commit 2b69e5e with the schematic, and neither was
+kept.
 
 With the auxiliary tail at one unit instead of two, gm_aux halves, and the
 noise fell to 0.89 uV (signoff sim signoff/moipong.toml model --corner

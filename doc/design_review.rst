@@ -24,7 +24,8 @@ R2    Switches on nodes near 0.9 V sit in the transmission-gate   serious   Ever
 R3    Zero-delay kit delay cells in simulation move all six       serious   Tap-cell simulation model with the fast-corner      tests/test_sequencer.py and the sequencer bench
       phases at once, so no bench sees the real edge order.                 minimum delay; flow keeps the cells.                (sequencer_bench row) check order and minimum gap;
                                                                                                                                 the flow bench prints the smallest tap at the fast
-                                                                                                                                corner (2.05 ns against the model's 1.5 ns)
+                                                                                                                                corner (2.05 ns against the model's 1.5 ns, make
+                                                                                                                                signoff at commit 42f5cc8)
 R4    Reset puts an unzeroed half online, a held mode can hold    serious   p changes only when the line has settled, a flag    sequencer_bench row (2040 cases of reset, mode
       a raw offset, and a runt can close az on a floating node.             per half records an auto-zero that spanned a        change and clock stop in 0.5 ns steps) and
                                                                             whole clock period, held modes start only after     tests/test_sequencer.py; design note 1.14
@@ -37,8 +38,9 @@ R6    At a 1/10 auxiliary ratio the held correction over A_v1     serious   W*L 
 R7    Droop arithmetic was off five times, and unequal hold-node  serious   10 pF per hold node, identical diffusion on both    droop row (8 samples at ff_hot); junction areas are
       diffusion makes differential leakage.                                 hold nodes, junction areas on every device.         enforced by tests/test_sizing.py
 R8    Sampled auto-zero noise on C_H, invisible to .noise, gives  serious   (gm_aux/gm_main)/C_H lowered 2.5 times; the model   low_frequency_noise row (stretch), 0.96 uV at tt,
-      1.4 uV rms from 0.5 Hz to 100 Hz.                                     carries the term.                                   missed at ss_hot and ff_hot (1.14 uV); see the
-                                                                                                                                datasheet, section 7
+      1.4 uV rms from 0.5 Hz to 100 Hz.                                     carries the term.                                   missed at ss_hot and ff_hot (1.14 uV) in make
+                                                                                                                                signoff at commit 42f5cc8; see the datasheet,
+                                                                                                                                section 7
 R9    CI did not fit: a switching droop run costs 23 minutes.     serious   Offset run of about 40 us from the operating        CPU time of each bench in the README
                                                                             point, static droop hold, convergence as a make
                                                                             target.
