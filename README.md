@@ -132,8 +132,8 @@ The model, the tester procedure, the sequencer's cocotb bench, its reset
 test and its flow were built after those runs. Their figures are in the
 datasheet, section 7. The whole run that made them, `make signoff` at
 commit 42f5cc8, ended SIGNOFF PASS for both configurations with nothing in
-signoff/pending, and the CI run of .ci/run at commit e64bb12 in a clean
-clone with an empty HOME passed in 11 min 3 s (71 CPU minutes). The model's
+signoff/pending, and the CI run of .ci/run at commit 87286a5 in a clean
+clone with an empty HOME passed in 10 min 8 s (64 CPU minutes). The model's
 low-frequency noise, a stretch row that gates nothing, misses its 1 uV at
 ss_hot and ff_hot, which the datasheet states with its figures.
 
