@@ -98,14 +98,26 @@ module sequencer (
     logic zeroed1_rise, zeroed1_fall, zeroed1, zeroed1_next;
     logic zeroed2_rise, zeroed2_fall, zeroed2, zeroed2_next;
     logic spanned_rise, spanned_fall, spanned, spanned_next;
+    logic primed1_rise, primed1_fall, primed1, primed1_next;
+    logic primed2_rise, primed2_fall, primed2, primed2_next;
     logic unsettled;
+    logic first_wait;
     logic hold;
     logic advance;
 
     assign zeroed1   = zeroed1_rise ^ zeroed1_fall;
     assign zeroed2   = zeroed2_rise ^ zeroed2_fall;
     assign spanned   = spanned_rise ^ spanned_fall;
+    assign primed1   = primed1_rise ^ primed1_fall;
+    assign primed2   = primed2_rise ^ primed2_fall;
     assign unsettled = (tap[TAPS-1] != phase) || (guard != phase);
+
+    // The first auto-zero of each half after reset starts from no
+    // correction, so in normal mode it must span a whole clock period. A
+    // half is primed once such an auto-zero has ended, and only reset
+    // clears that. In the held modes the held half waits for a whole
+    // period by its own rule.
+    assign first_wait = !spanned && (phase ? !primed1 : !primed2);
 
     // An auto-zero is full when it has spanned a whole clock period, that
     // is, when a clock edge with the line settled has passed during it
@@ -117,7 +129,7 @@ module sequencer (
             HOLD_A1: hold = phase ? !spanned : zeroed1;
             HOLD_A2: hold = phase ?  zeroed2 : !spanned;
             FREEZE:  hold = 1'b1;
-            default: hold = 1'b0;
+            default: hold = first_wait;
         endcase
 
     assign advance = reset_sync_n && !unsettled && !hold;
@@ -182,7 +194,8 @@ module sequencer (
             spanned_fall <= spanned_next;
 
     // A boundary that ends a half's auto-zero sets its flag to whether that
-    // auto-zero was full, so a later short one clears it.
+    // auto-zero was full, so a later short one clears it. The primed flags
+    // only ever rise until reset.
     always_comb begin
         zeroed1_next = zeroed1;
         zeroed2_next = zeroed2;
@@ -190,23 +203,34 @@ module sequencer (
         if (advance && !phase) zeroed2_next = spanned;
     end
 
+    assign primed1_next = primed1 || zeroed1_next;
+    assign primed2_next = primed2 || zeroed2_next;
+
     // known from reset, so an XOR serves
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             zeroed1_rise <= 1'b0;
             zeroed2_rise <= 1'b0;
+            primed1_rise <= 1'b0;
+            primed2_rise <= 1'b0;
         end else begin
             zeroed1_rise <= zeroed1_fall ^ zeroed1_next;
             zeroed2_rise <= zeroed2_fall ^ zeroed2_next;
+            primed1_rise <= primed1_fall ^ primed1_next;
+            primed2_rise <= primed2_fall ^ primed2_next;
         end
 
     always_ff @(negedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             zeroed1_fall <= 1'b0;
             zeroed2_fall <= 1'b0;
+            primed1_fall <= 1'b0;
+            primed2_fall <= 1'b0;
         end else begin
             zeroed1_fall <= zeroed1_rise ^ zeroed1_next;
             zeroed2_fall <= zeroed2_rise ^ zeroed2_next;
+            primed1_fall <= primed1_rise ^ primed1_next;
+            primed2_fall <= primed2_rise ^ primed2_next;
         end
 
     // ------------------------------------------------------------------------

@@ -81,6 +81,7 @@ MUTANTS = {
                 "hold"),
     "half_period_flag": ("design", "if (advance &&  phase) zeroed1_next = spanned;",
                          "if (advance &&  phase) zeroed1_next = 1'b1;", "hold"),
+    "no_first_wait": ("design", "default: hold = first_wait;", "default: hold = 1'b0;", "normal"),
     "async_phase_reset": ("design", "    always_ff @(posedge clk)\n        if (phase_fall)",
                           "    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)\n"
                           "            phase_rise <= 1'b0;\n        else if (phase_fall)", "reset"),

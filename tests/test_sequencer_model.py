@@ -68,8 +68,16 @@ def kinds(failures):
 
 def test_first_boundary_after_release():
     # release at 3.5 H, synchroniser edges at 5 H and 7 H, first boundary at 8 H
-    model = run_model(stimulus(edges=10))
-    assert model.phases == [(8 * H, 1), (9 * H, 0), (10 * H, 1)]
+    model = run_model(stimulus(edges=12))
+    assert model.phases == [(8 * H, 1), (10 * H, 0), (11 * H, 1), (12 * H, 0)]
+
+
+def test_first_auto_zero_of_each_half_spans_a_whole_period():
+    # A2 auto-zeroes through reset; A1's first auto-zero from 8 H lets the
+    # settled edge at 9 H pass, and later ones are half-periods
+    model = run_model(stimulus(edges=12))
+    assert model.primed == {1: True, 2: True}
+    assert [time for time, _ in model.phases][1:] == [10 * H, 11 * H, 12 * H]
 
 
 def test_switch_order_one_tap_apart():
@@ -124,18 +132,19 @@ def test_freeze_takes_no_boundary():
 
 
 def test_reset_runt_restarts_the_synchroniser():
-    # a 1 ns reset 5 ns into the boundary at 9 H: rising edges at 11 H and
-    # 13 H release it again, so the next boundary is at 14 H
-    events = stimulus(edges=16, extra=[(9 * H + 5_000, "rst_n", 0), (9 * H + 6_000, "rst_n", 1)])
+    # a 1 ns reset 5 ns into the boundary at 10 H: rising edges at 11 H and
+    # 13 H release it again, so the next boundary is at 14 H, and A1's
+    # first auto-zero after that reset spans 14 H to 16 H
+    events = stimulus(edges=18, extra=[(10 * H + 5_000, "rst_n", 0), (10 * H + 6_000, "rst_n", 1)])
     model = run_model(events)
-    assert model.phases == [(8 * H, 1), (9 * H, 0), (14 * H, 1), (15 * H, 0), (16 * H, 1)]
+    assert [(time // H, phase) for time, phase in model.phases] == [(8, 1), (10, 0), (14, 1), (16, 0), (17, 1), (18, 0)]
 
 
 def test_reset_under_a2_returns_a1_online():
-    # reset 5 ns into the boundary toward A2 at 10 H: A1 back online at 11 H
-    events = stimulus(edges=16, extra=[(10 * H + 5_000, "rst_n", 0), (10 * H + 6_000, "rst_n", 1)])
+    # reset 5 ns into the boundary toward A2 at 11 H: A1 back online at 12 H
+    events = stimulus(edges=18, extra=[(11 * H + 5_000, "rst_n", 0), (11 * H + 6_000, "rst_n", 1)])
     model = run_model(events)
-    assert model.phases == [(8 * H, 1), (9 * H, 0), (10 * H, 1), (11 * H, 0), (14 * H, 1), (15 * H, 0), (16 * H, 1)]
+    assert [(time // H, phase) for time, phase in model.phases] == [(8, 1), (10, 0), (11, 1), (12, 0), (16, 1), (18, 0)]
 
 
 def test_model_rejects_bad_input():
@@ -246,6 +255,17 @@ def test_held_half_waits_one_settled_edge_only():
     assert held_failures([(8 * H, 1), (10 * H, 0)]) == []
     failures = held_failures([(8 * H, 1), (11 * H, 0)])
     assert [failure.time for failure in failures] == [10 * H]
+
+
+def test_first_auto_zero_cut_short_found():
+    failures = held_failures([(8 * H, 1), (9 * H, 0), (10 * H, 1)], mode=NORMAL, edges=10)
+    assert [(failure.time, failure.check) for failure in failures] == [(9 * H, "first")]
+
+
+def test_first_auto_zero_waits_one_settled_edge_only():
+    assert held_failures([(8 * H, 1), (10 * H, 0), (11 * H, 1), (12 * H, 0)], mode=NORMAL, edges=12) == []
+    failures = held_failures([(8 * H, 1), (11 * H, 0), (12 * H, 1)], mode=NORMAL, edges=12)
+    assert [(failure.time, failure.check) for failure in failures] == [(10 * H, "hold")]
 
 
 def test_boundary_in_freeze_found():

@@ -160,8 +160,9 @@ def clock_stop_cases(schedule):
     """Clock stopped at each offset after an edge, high or low, then restarted.
 
     A stop at the opposite level gives a clock runt as long as the offset.
-    In the held modes the stop falls after the first boundary that follows
-    a reset, the only boundary those modes take.
+    After a reset the stop falls after the first boundary, which in normal
+    mode begins A1's first auto-zero and in the held modes is the only
+    boundary that they take.
     """
     for mode in (NORMAL, FREEZE):
         schedule.set_mode(mode, 4)
@@ -175,7 +176,7 @@ def clock_stop_cases(schedule):
                     schedule.stop_clock(edge + offset, level, 3 * HALF_PS)
                     schedule.edges(5)
 
-    for mode in (HOLD_A1, HOLD_A2):
+    for mode in (NORMAL, HOLD_A1, HOLD_A2):
         for level in (0, 1):
             for offset in AFTER_EDGE:
                 schedule.case(f"mode {MODE_NAMES[mode]} through a reset, clock stopped {'high' if level else 'low'} "

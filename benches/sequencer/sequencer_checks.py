@@ -161,7 +161,9 @@ def check_modes(edges, stimulus, start, starts, positions):
     An edge is judged only once reset and the mode have passed both
     synchroniser stages and the line has settled from the last boundary.
     A held half must have ended a full auto-zero since reset, and that
-    auto-zero must be its latest. While a held half auto-zeroes, the other
+    auto-zero must be its latest. In normal mode the first auto-zero of
+    each half after reset lets the first settled edge after its start pass
+    without a boundary, and no other edge. While a held half auto-zeroes, the other
     half may stay online at the first settled edge after the boundary that
     began that auto-zero, and at no later edge.
     """
@@ -221,9 +223,24 @@ def check_modes(edges, stimulus, start, starts, positions):
         moved = before < len(starts) and abs(starts[before] - time) <= TOLERANCE_PS
         online_half = {A1_ONLINE: 1, A2_ONLINE: 2}.get(position_at(time))
 
+        if mode == NORMAL and online_half is not None:
+            zeroing = 3 - online_half
+            # Boundaries taken under reset leave the flags cleared, so only
+            # ends after the synchroniser's release count.
+            synced = posedges[bisect.bisect_right(posedges, released) + 1] + LINE_PS + TOLERANCE_PS
+            primed = any(done for end, done in zip(ends[zeroing], full[zeroing]) if synced < end < time)
+            since = starts[before - 1] if before > 0 else None
+            waiting = not primed and since is not None and since > released \
+                and not settled_edge_since(since, time)
+        else:
+            waiting = False
+
         if mode == FREEZE and moved:
             failures.append(Failure(time, "hold", "boundary taken in mode 11"))
-        elif mode == NORMAL and not moved:
+        elif mode == NORMAL and moved and waiting:
+            failures.append(Failure(time, "first", f"first auto-zero of A{3 - online_half} after reset "
+                                                   "ended before a whole period"))
+        elif mode == NORMAL and not moved and not waiting:
             failures.append(Failure(time, "hold", "no boundary at a clock edge in normal mode"))
         elif mode in (HOLD_A1, HOLD_A2) and not moved:
             wanted = 1 if mode == HOLD_A1 else 2

@@ -66,6 +66,7 @@ class SequencerModel:
         self.phase       = 0
         self.last_change = None
         self.zeroed      = {1: False, 2: False}
+        self.primed      = {1: False, 2: False}
         self.spanned     = True
         self.time        = time
         self.phases      = []          # (time, phase) at each boundary
@@ -80,12 +81,17 @@ class SequencerModel:
     # online only while its flag records that its latest auto-zero was full.
     # Rule 3: hold with the clock stopped holds every switch, and with the
     # clock running no boundary is taken.
+    # Rule 4: in normal mode each half's first auto-zero after reset waits
+    # for that settled edge too, since it starts from no correction.
     def holding(self):
         if self.mode_sync == HOLD_A1:
             return self.zeroed[1] if self.phase == 0 else not self.spanned
         if self.mode_sync == HOLD_A2:
             return self.zeroed[2] if self.phase == 1 else not self.spanned
-        return self.mode_sync == FREEZE
+        if self.mode_sync == FREEZE:
+            return True
+        zeroing = 2 if self.phase == 0 else 1
+        return not self.spanned and not self.primed[zeroing]
 
     def apply(self, time, signal, value):
         if time < self.time:
@@ -97,6 +103,7 @@ class SequencerModel:
                 self.reset_meta = 0
                 self.reset_sync = 0
                 self.zeroed = {1: False, 2: False}
+                self.primed = {1: False, 2: False}
         elif signal == "mode":
             self.mode = value
         elif signal == "clk":
@@ -116,7 +123,9 @@ class SequencerModel:
         elif advance:
             phase = 1 - self.phase
             # the half leaving auto-zero takes the whole-period record
-            self.zeroed[1 if self.phase == 1 else 2] = self.spanned
+            leaving = 1 if self.phase == 1 else 2
+            self.zeroed[leaving] = self.spanned
+            self.primed[leaving] = self.primed[leaving] or self.spanned
         else:
             phase = self.phase
 

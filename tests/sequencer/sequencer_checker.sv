@@ -110,10 +110,12 @@ module sequencer_checker #(
     realtime az_closed [1:2];
     logic    zeroed [1:2];
     logic    spanned [1:2];
+    logic    primed [1:2];
     logic [5:0] previous = 6'b100_011;
 
     // zeroed: the latest auto-zero since reset was full
     // spanned: a settled clock edge passed during it without a boundary
+    // primed: some auto-zero of that half since reset spanned such an edge
     initial begin
         for (int b = 0; b < 6; b++)
             last_change[b] = -1.0e9;
@@ -123,6 +125,8 @@ module sequencer_checker #(
         zeroed[2]    = 1'b0;
         spanned[1]   = 1'b0;
         spanned[2]   = 1'b0;
+        primed[1]    = 1'b0;
+        primed[2]    = 1'b0;
     end
 
     always @(on1, sh1, az1, on2, sh2, az2) begin : order
@@ -162,10 +166,12 @@ module sequencer_checker #(
                 if (index == 0 && next == 1 && reset_ref_n === 1'b1) begin
                     zeroed[2]  = az_full(2);
                     spanned[2] = (quiet_edges > 0);
+                    primed[2]  = primed[2] || spanned[2];
                 end
                 if (index == 6 && next == 5 && reset_ref_n === 1'b1) begin
                     zeroed[1]  = az_full(1);
                     spanned[1] = (quiet_edges > 0);
+                    primed[1]  = primed[1] || spanned[1];
                 end
                 if (index == 0 || index == 6)
                     quiet_edges = 0;
@@ -200,7 +206,8 @@ module sequencer_checker #(
     // guard old is a runt: it may or may not advance, and the order checks
     // above still hold. A held half that is auto-zeroing lets the first
     // settled edge pass, and an online one holds when its latest auto-zero
-    // spanned such an edge.
+    // spanned such an edge. In normal mode a half's first auto-zero after
+    // reset lets the first settled edge pass too.
 
     always @(rst_n)
         if (rst_n === 1'b0) begin
@@ -208,6 +215,8 @@ module sequencer_checker #(
             zeroed[2]  = 1'b0;
             spanned[1] = 1'b0;
             spanned[2] = 1'b0;
+            primed[1]  = 1'b0;
+            primed[2]  = 1'b0;
             az_closed[2] = $realtime;
         end
 
@@ -232,7 +241,7 @@ module sequencer_checker #(
                     2'b11:   expect_advance = 1'b0;
                     2'b01:   expect_advance = (start_index == 0) ? !spanned[1] : (quiet_before > 0);
                     2'b10:   expect_advance = (start_index == 6) ? !spanned[2] : (quiet_before > 0);
-                    default: expect_advance = 1'b1;
+                    default: expect_advance = (quiet_before > 0) || primed[(start_index == 0) ? 2 : 1];
                 endcase
 
             if (expect_advance && index == start_index)
@@ -241,7 +250,7 @@ module sequencer_checker #(
                 fail($sformatf("boundary where none was due (mode %b)", mode_now));
 
             // a half held online must have finished a full auto-zero
-            if (index == start_index && !reset_now && mode_now != 2'b11) begin
+            if (index == start_index && !reset_now && mode_now != 2'b11 && mode_now != 2'b00) begin
                 holds++;
                 if (start_index == 0 && zeroed[1] !== 1'b1)
                     fail("A1 held online before a full auto-zero");
