@@ -3,15 +3,17 @@ moipong input offset of each half after one auto-zero and hold
 * ============================================================================
 * offset.sp  residual offset per half, zero input, one cycle each
 * ============================================================================
-* The run starts from the operating point with A1 online and A2 auto-zeroing.
-* A2 goes online at the first boundary and A1 at the second, each after one
-* full auto-zero. Offsets are read over the settled end of each window and
-* referred to the input by the noise gain, 1 + Rf / (Rin + 1 kohm) = 21.
+* Both halves start from no correction, as reset leaves them: each hold pair
+* starts equal, with A1 online and A2 auto-zeroing. A2 auto-zeroes for one
+* whole clock period while the sequencer is held, then five edges 0.25 us
+* apart take the sequencer out of reset, as a tester may clock the part, and
+* A2 goes online at the fifth, tsync. A1's first auto-zero spans the whole
+* period to tsync + 2 * thalf, where A1 goes online. Offsets are read over
+* the settled end of each half's window and referred to the input by the
+* noise gain, 1 + Rf / (Rin + 1 kohm) = 21.
 *
-* The reset synchroniser needs two rising clock edges after release, and the
-* first boundary comes one edge later. Those four edges run 0.25 us apart,
-* as a tester may clock the part out of reset, so the run lasts about 36 us
-* instead of three half-periods more.
+* The sequencer's whole-period record is unknown in simulation until the
+* fourth fast edge, so no boundary falls before the fifth.
 
 .include ip/moipong.spice
 .include benches/sequencer_cosim.spice
@@ -20,14 +22,15 @@ moipong input offset of each half after one auto-zero and hold
 .param vcm    = 0.5
 .param thalf  = {0.5 / 30k}
 .param tfast  = 0.25u
-.param tedge  = {0.5u + 3 * tfast}
-.param tstop  = {tedge + 2 * thalf - 0.2u}
+.param tsync  = {2 * thalf}
+.param tstop  = {tsync + 3 * thalf - 0.2u}
 .param window = 6u
+.param vhold  = 0.5
 .param noise_gain = 21
 
 * control-language copies
 .csparam thalf      = {thalf}
-.csparam tedge      = {tedge}
+.csparam tsync      = {tsync}
 .csparam tstop      = {tstop}
 .csparam window     = {window}
 .csparam noise_gain = {noise_gain}
@@ -46,14 +49,16 @@ rsn    src   inn    1k
 * ----------------------------------------------------------------------------
 * clock, reset and mode
 * ----------------------------------------------------------------------------
-* fast edges at 0.5, 0.75 and 1.0 us, first boundary at tedge, then 30 kHz
+* fast edges up to tsync, then 30 kHz
 vclk   clks  vss    pwl(0 0
-+                       {0.5u} 0  {0.5u + 5n} {vdd}
-+                       {0.5u + tfast} {vdd}  {0.5u + tfast + 5n} 0
-+                       {0.5u + 2 * tfast} 0  {0.5u + 2 * tfast + 5n} {vdd}
-+                       {tedge} {vdd}  {tedge + 5n} 0
-+                       {tedge + thalf} 0  {tedge + thalf + 5n} {vdd}
-+                       {tedge + 2 * thalf} {vdd}  {tedge + 2 * thalf + 5n} 0)
++                       {tsync - 4 * tfast} 0  {tsync - 4 * tfast + 5n} {vdd}
++                       {tsync - 3 * tfast} {vdd}  {tsync - 3 * tfast + 5n} 0
++                       {tsync - 2 * tfast} 0  {tsync - 2 * tfast + 5n} {vdd}
++                       {tsync - tfast} {vdd}  {tsync - tfast + 5n} 0
++                       {tsync} 0  {tsync + 5n} {vdd}
++                       {tsync + thalf} {vdd}  {tsync + thalf + 5n} 0
++                       {tsync + 2 * thalf} 0  {tsync + 2 * thalf + 5n} {vdd}
++                       {tsync + 3 * thalf} {vdd}  {tsync + 3 * thalf + 5n} 0)
 rclk   clks  clk    50
 vrst   rsts  vss    pwl(0 0 0.2u 0 0.205u {vdd})
 rrst   rsts  rst_n  50
@@ -68,10 +73,17 @@ xdut   vdd vss inp inn outp outn iref on1 sh1 az1 on2 sh2 az2  moipong
 clp    outp  vss    5p
 cln    outn  vss    5p
 
+* no correction on either hold pair, near a transconductor's output level
+.ic v(xdut.xcore.hp1)={vhold} v(xdut.xcore.hn1)={vhold}
++   v(xdut.xcore.hp2)={vhold} v(xdut.xcore.hn2)={vhold}
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(online)
-tran 10n $&tstop
+* The step is left to the error control, with at most 100 ns between
+* points; at tt with two samples the figures moved by 0.0003 uV against a
+* 10 ns ceiling, for 2.6 times less CPU time.
+tran 10n $&tstop 0 100n
 
 meas tran boundary_a2 when v(online)=0.9 rise=1
 meas tran boundary_a1 when v(online)=0.9 fall=1

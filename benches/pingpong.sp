@@ -10,18 +10,22 @@ moipong closed-loop gain and supply current with ping-pong running
 * ----------------------------------------------------------------------------
 * timing
 * ----------------------------------------------------------------------------
-* Clock edges fall at tedge + n * thalf. Both halves have been zeroed by
-* edge 3; +1 mV is read over edges 3 to 5 and -1 mV over edges 6 to 8.
+* Five edges 0.25 us apart take the sequencer out of reset, as a tester may
+* clock the part, and the 30 kHz clock then runs on from the last of them
+* at tsync, so edge n falls at tsync + n * thalf. A2 goes online at tsync
+* and A1 at edge 2, after its first auto-zero of a whole period. +1 mV is
+* read over edges 2 to 4 and -1 mV over edges 5 to 7.
 .param vdd    = 1.8
 .param vcm    = 0.5
 .param thalf  = {0.5 / 30k}
-.param tedge  = 3u
-.param tstep  = {tedge + 4.15 * thalf}
-.param tstop  = {tedge + 7 * thalf + 1u}
+.param tfast  = 0.25u
+.param tsync  = {0.5u + 4 * tfast}
+.param tstep  = {tsync + 4.15 * thalf}
+.param tstop  = {tsync + 7 * thalf + 1u}
 
 * control-language copies
 .csparam thalf      = {thalf}
-.csparam tedge      = {tedge}
+.csparam tsync      = {tsync}
 .csparam tstop      = {tstop}
 
 * ----------------------------------------------------------------------------
@@ -44,9 +48,17 @@ rsn    srcn  inn    1k
 * ----------------------------------------------------------------------------
 * clock, reset and mode, 5 ns edges through 50 ohm
 * ----------------------------------------------------------------------------
-vclk   clks  vss    pulse(0 {vdd} {tedge} 5n 5n {thalf - 5n} {2 * thalf})
+* The sequencer's whole-period record is unknown in simulation until the
+* fourth edge, so the first boundary falls at the fifth.
+vfast  clks  clkm   pwl(0 0
++                       {0.5u} 0  {0.5u + 5n} {vdd}
++                       {0.5u + tfast} {vdd}  {0.5u + tfast + 5n} 0
++                       {0.5u + 2 * tfast} 0  {0.5u + 2 * tfast + 5n} {vdd}
++                       {0.5u + 3 * tfast} {vdd}  {0.5u + 3 * tfast + 5n} 0
++                       {tsync} 0  {tsync + 5n} {vdd})
+vclk   clkm  vss    pulse(0 {-vdd} {tsync + thalf} 5n 5n {thalf - 5n} {2 * thalf})
 rclk   clks  clk    50
-vrst   rsts  vss    pwl(0 0 0.5u 0 0.505u {vdd})
+vrst   rsts  vss    pwl(0 0 0.2u 0 0.205u {vdd})
 rrst   rsts  rst_n  50
 vmode  mode  vss    0
 
@@ -65,12 +77,12 @@ save v(srcp) v(srcn) v(outp) v(outn) v(xdut.sum_p) v(xdut.sum_n) v(online) i(vdd
 tran 20n $&tstop
 
 * whole periods and the settled end of each half's window
-let e3 = tedge + 2 * thalf
-let e4 = tedge + 3 * thalf
-let e5 = tedge + 4 * thalf
-let e6 = tedge + 5 * thalf
-let e7 = tedge + 6 * thalf
-let e8 = tedge + 7 * thalf
+let e3 = tsync + 2 * thalf
+let e4 = tsync + 3 * thalf
+let e5 = tsync + 4 * thalf
+let e6 = tsync + 5 * thalf
+let e7 = tsync + 6 * thalf
+let e8 = tsync + 7 * thalf
 let settle = 6u
 let vod = v(outp) - v(outn)
 let vid = v(srcp) - v(srcn)

@@ -130,8 +130,17 @@ mode[1:0]  Name              Behaviour
 11         freeze            every switch is held as it stands, with the clock stopped
 =========  ================  =================================================================
 
-After reset A1 is online and A2 auto-zeroes. The phase moves under reset
-only at a clock edge with the tap line settled. The logic has no time
+After reset A1 is online and A2 auto-zeroes. In normal mode the first
+auto-zero of each half after reset starts from no correction and spans a
+whole clock period, because the sequencer holds the boundary that would
+end it until a settled clock edge has passed during it. A1 is online
+without a correction until A2's first auto-zero ends, and A2 then stays
+online for a whole period while A1 makes its own, so the output carries
+both halves' corrections from the second boundary after reset on. Every
+later auto-zero lasts one half-period. A2's first auto-zero counts the
+clock edges made while reset is asserted, so a host that clocks the part
+quickly out of reset must hold reset for a whole period first. The phase
+moves under reset only at a clock edge with the tap line settled. The logic has no time
 reference longer than its 16.5 ns tap line, so it tells a clock runt from a
 real edge only by that line. One runt while a held mode is entered is
 tolerated, but two successive runts can end an auto-zero early, so the
