@@ -4,7 +4,10 @@ moipong power-up settling of bias and common-mode loops
 * startup.sp  10 us supply ramp with the reference present
 * ============================================================================
 * The sequencer is released at the end of the ramp and runs normally, so
-* the first hold of each half is reported beside the settling time.
+* the first hold of each half is reported beside the settling time. The
+* sequencer's whole-period record is unknown in simulation until the fourth
+* clock edge, so A2 first holds at the fifth, near 79 us, and A1 a whole
+* period later, after its first auto-zero, near 112 us.
 
 .include ip/moipong.spice
 .include benches/sequencer_cosim.spice
@@ -14,7 +17,7 @@ moipong power-up settling of bias and common-mode loops
 .param thalf  = {0.5 / 30k}
 .param tramp  = 10u
 .param tedge  = 12u
-.param tstop  = 100u
+.param tstop  = 120u
 
 * control-language copies
 .csparam tstop  = {tstop}
