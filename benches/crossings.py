@@ -40,6 +40,8 @@ ROWS = [
     ("stability_autozero",          "PM AZ deg"),
     ("saturation",                  "sat margin mV"),
     ("startup",                     "settle us"),
+    ("autozero_unity",              "f_az MHz"),
+    ("handover_kick",               "kick uV"),
 ]
 BENCHES = ["pingpong", "loops", "startup"]
 

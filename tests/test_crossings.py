@@ -31,13 +31,16 @@ def test_generated_configuration_holds_each_row_at_each_crossing():
     assert len(settings["corner"]) == 40
     assert [bench["name"] for bench in settings["bench"]] == ["pingpong", "loops", "startup"]
     rows = {row["name"]: row for row in settings["spec"]}
-    assert len(rows) == 7 * 40
+    assert len(rows) == 9 * 40
     gain = rows["gain_error_fs_1v89_85c_low"]
     assert gain["max"] == 0.5 and gain["corners"] == ["fs_1v89_85c_low"] and "min" not in gain
     assert rows["stability_differential_tt_1v71_m20c_low"]["min"] == 60
     assert rows["stability_autozero_ss_1v71_m20c_high"]["min"] == 45
     assert rows["saturation_ff_1v89_85c_low"]["min"] == 30
     assert rows["startup_sf_1v71_85c_high"]["max"] == 50
+    unity = rows["autozero_unity_ff_1v89_m20c_high"]
+    assert (unity["min"], unity["max"], unity["figure"]) == (0.04, 0.06, "loops.loop_az_mhz")
+    assert rows["handover_kick_ss_1v71_85c_high"]["max"] == 10
 
 
 def test_missing_row_fails():
