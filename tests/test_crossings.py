@@ -36,7 +36,7 @@ def test_generated_configuration_holds_each_row_at_each_crossing():
     assert gain["max"] == 0.5 and gain["corners"] == ["fs_1v89_85c_low"] and "min" not in gain
     assert rows["stability_differential_tt_1v71_m20c_low"]["min"] == 60
     assert rows["stability_autozero_ss_1v71_m20c_high"]["min"] == 45
-    assert rows["saturation_ff_1v89_85c_low"]["min"] == 0
+    assert rows["saturation_ff_1v89_85c_low"]["min"] == 30
     assert rows["startup_sf_1v71_85c_high"]["max"] == 50
 
 
