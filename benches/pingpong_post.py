@@ -78,8 +78,9 @@ def read_wave(path):
     except ValueError as error:
         raise ValueError(f"{path.name}: {error}") from None
     time, vod, vid, online = (list(column) for column in zip(*data))
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise ValueError(f"{path.name}: time does not rise")
+    # ngspice repeats a time point at some breakpoints
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise ValueError(f"{path.name}: time runs backwards")
     return {"time": time, "vod": vod, "vid": vid, "online": online}
 
 

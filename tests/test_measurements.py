@@ -351,6 +351,13 @@ def test_kick_wave_file_missing_short_or_garbled(tmp_path):
     garbled.write_text(garbled.read_text().replace("e-03", "e-O3", 1))
     with pytest.raises(ValueError):
         pingpong_post.read_wave(garbled)
+    backwards = tmp_path / "backwards.txt"
+    write_wave(backwards, wave)
+    lines = backwards.read_text().splitlines()
+    lines[40], lines[41] = lines[41], lines[40]
+    backwards.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        pingpong_post.read_wave(backwards)
     # a wave cut off before the third boundary
     cut = tmp_path / "cut.txt"
     write_wave(cut, wave, rows=int((FIRST + 1.5 * HALF) / SAMPLE))
