@@ -20,9 +20,9 @@ import moipong  # noqa: E402
 import netlist  # noqa: E402
 import noise  # noqa: E402
 import pingpong_post  # noqa: E402
+import tester  # noqa: E402
 import whole  # noqa: E402
 
-F_CLK       = 30e3
 STEP        = 1e-3            # closed-loop input, each sign
 TEST_F      = 100e3           # hold-capacitance drive
 OPEN_F      = 1e-3            # open-loop gain
@@ -38,10 +38,13 @@ HOLD_HIGH   = 1e9
 BAND        = (0.5, 100.0)
 FIT_HIGH    = 10e3            # flicker fit, up to here
 
+HOLD_NUDGE  = 100e-6          # hold clamp step for the output's sensitivity
+NOISE_AT    = 100e3           # noise_total
+
 # Noise of a hold pair below half the clock changes little between its
 # sample and the end of the hold that uses it, so it is left to the online
-# half's flicker term and the variance is taken from here up.
-SAMPLED_FROM = F_CLK / 2
+# half's flicker term and the variance is taken from f_clk / 2 up, with
+# f_clk read from the switching transient's boundaries.
 
 # closed-loop levels, named as the pingpong bench names them
 CLOSED = ("od", "id", "fp", "ap", "fn", "an")
@@ -183,6 +186,16 @@ def analyses(vdd, half, probed):
               f"let step_p = v(xdut.xcore.hp{other})[last] - v(xdut.xcore.hp{other})[0]",
               f"let step_n = v(xdut.xcore.hn{other})[last] - v(xdut.xcore.hn{other})[0]",
               reading(f"step_hp{other}", "step_p"), reading(f"step_hn{other}", "step_n")]
+
+    # Output per hold-pair differential of the online half in the closed
+    # loop, its hp clamp nudged. Last, since the clamp is not put back.
+    lines.append(f"save v(outp) v(outn) v(xdut.xcore.hp{online}) v(xdut.xcore.hn{online})")
+    for state in (0, 1):
+        if state:
+            lines += [f"let nudged = @vclamp_hp{online}[dc] + {HOLD_NUDGE:g}", f"alter vclamp_hp{online} dc = $&nudged"]
+        lines += ["op", "let od = v(outp) - v(outn)",
+                  f"let held = v(xdut.xcore.hp{online}) - v(xdut.xcore.hn{online})",
+                  reading(f"sense_od_{state}", "od"), reading(f"sense_held_{state}", "held")]
     return "\n".join(lines)
 
 
@@ -309,6 +322,13 @@ def online_noise(table):
     return amplifier / gain ** 2, feedback / gain ** 2
 
 
+def density_at(frequency, density, at):
+    """A density in V^2/Hz at one frequency, log-log interpolation."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise whole.BenchError(f"sweep {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not hold {at:g} Hz")
+    return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(np.maximum(density, 1e-40)))))
+
+
 def hold_variance(table, low):
     """Variance of a hold pair from the devices of the amplifier, the bench's
     clamps left out, from low to the sweep's end."""
@@ -334,6 +354,182 @@ def transient_step(text, half):
 
 
 # ----------------------------------------------------------------------------
+# Switching transient
+# ----------------------------------------------------------------------------
+# The pingpong bench's own circuit with the sequencer acting, its input
+# changed so that each half holds both signs after both halves have been
+# zeroed: +1 mV, then -1 mV for four half-periods, then +1 mV for two. The
+# input changes halfway through a half-period, counted from the clock's first
+# edge, so that every other half-period holds a constant input. Windows are
+# read from the sequencer's online output, never from clock edges. After
+# reset each half's first auto-zero spans a whole clock period and ends at
+# one of the first two boundaries, and the summing nodes' common mode moves
+# by some 70 uV at the first boundary and settles over the half-period after
+# it, so windows start at the third boundary, or after the last long window
+# if that comes later.
+
+PINGPONG   = ROOT / "benches/pingpong.sp"
+STEPS_AT   = (10.5, 15.5)     # half-periods after the clock's first edge
+STOP_AT    = 18.0
+LONG       = 1.5              # a window this many times the shortest is a first auto-zero
+ARMS       = ("fp", "ap", "fn", "an")
+HOLDS      = {1: "h1", 2: "h2"}
+
+
+def once(pattern, replacement, text, what):
+    text, count = re.subn(pattern, lambda match: replacement, text)
+    if count != 1:
+        raise whole.BenchError(f"pingpong.sp: {what} not found once")
+    return text
+
+
+def source_line(name, node, sign):
+    """pwl of one input side, flipping at each of STEPS_AT."""
+    points, level = [("0", sign)], sign
+    for at in STEPS_AT:
+        points.append((f"{{tedge + {at:g} * thalf}}", level))
+        level = -level
+        points.append((f"{{tedge + {at:g} * thalf + 100n}}", level))
+    knots = " ".join(f"{time} {{vcm {'+' if value > 0 else '-'} 0.5m}}" for time, value in points)
+    return f"{name}    {node}  vss    pwl({knots})"
+
+
+def switching_deck(env):
+    """The pingpong circuit, the control section of this bench's own."""
+    text = PINGPONG.read_text()
+    if "\n.control" not in text:
+        raise whole.BenchError("pingpong.sp: no control section")
+    circuit = text[:text.index("\n.control")]
+    circuit = once(r"(?m)^\.include ip/moipong\.spice$",
+                   f".include {env['SIGNOFF_NETLIST']}\n.include {ROOT / 'ip/moipong.spice'}", circuit, "the amplifier's include")
+    circuit = once(r"(?m)^\.include benches/sequencer_cosim\.spice$", tester.sequencer(env["SIGNOFF_DIR"]), circuit,
+                   "the sequencer's include")
+    circuit = once(r"(?m)^vsp\s.*$", source_line("vsp", "srcp", 1), circuit, "the p-side source")
+    circuit = once(r"(?m)^vsn\s.*$", source_line("vsn", "srcn", -1), circuit, "the n-side source")
+    # The header's parameters come after the deck's own, so the corner's win.
+    return f"""{circuit}
+.param model_stop = {{tedge + {STOP_AT:g} * thalf + 1u}}
+.csparam model_stop = {{model_stop}}
+{Path(env['SIGNOFF_HEADER']).read_text()}
+
+.control
+set num_threads=1
+save v(srcp) v(srcn) v(outp) v(outn) v(xdut.sum_p) v(xdut.sum_n) v(online)
+save v(xdut.xcore.hp1) v(xdut.xcore.hn1) v(xdut.xcore.hp2) v(xdut.xcore.hn2)
+tran 20n $&model_stop
+let vod = v(outp) - v(outn)
+let vid = v(srcp) - v(srcn)
+let fp = v(outn) - v(xdut.sum_p)
+let ap = v(xdut.sum_p) - v(srcp)
+let fn = v(outp) - v(xdut.sum_n)
+let an = v(xdut.sum_n) - v(srcn)
+let h1 = v(xdut.xcore.hp1) - v(xdut.xcore.hn1)
+let h2 = v(xdut.xcore.hp2) - v(xdut.xcore.hn2)
+set wr_singlescale
+set wr_vecnames
+wrdata switching_wave.txt vod vid v(online)
+wrdata switching_arms.txt fp ap fn an h1 h2
+.endc
+.end
+"""
+
+
+def mean(time, values, start, stop):
+    """Time average over start to stop, trapezoidal."""
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 3:
+        raise whole.BenchError(f"{keep.sum()} samples from {start:.4g} s to {stop:.4g} s")
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def windows(time, online, vid):
+    """(start, stop, half, sign) of every half-period with a constant input
+    between two boundaries, from the third boundary or after the last long
+    window."""
+    edges = pingpong_post.boundaries(list(time), list(online))
+    spans = [(start, stop) for start, stop in zip(edges, edges[1:])]
+    if len(spans) < 2:
+        raise whole.BenchError(f"{len(edges)} boundaries, too few for a window")
+    shortest = min(stop - start for start, stop in spans)
+    long_ones = [k for k, (start, stop) in enumerate(spans) if stop - start > LONG * shortest]
+    middle = (np.max(online) + np.min(online)) / 2
+    found = []
+    for start, stop in spans[max([2] + [k + 1 for k in long_ones]):]:
+        keep = (time >= start) & (time <= stop)
+        if np.ptp(vid[keep]) > pingpong_post.STILL:
+            continue
+        half = 2 if mean(time, online, start, stop) > middle else 1
+        found.append((start, stop, half, 1 if np.mean(vid[keep]) > 0 else -1))
+    for half in (1, 2):
+        for sign in (1, -1):
+            if not any(w[2] == half and w[3] == sign for w in found):
+                raise whole.BenchError(f"no window of A{half} at {sign:+d} mV after both halves were zeroed")
+    return found
+
+
+def switching_levels(wave, arms):
+    """The levels that pingpong_post.figures reads, from this run's windows:
+    od, id and the arms over whole half-periods of both halves, hx (A1) and
+    hy (A2) over the settled fifth at the end of each half's windows."""
+    time = np.asarray(wave["time"])
+    vod, vid, online = (np.asarray(wave[name]) for name in ("vod", "vid", "online"))
+    found = windows(time, online, vid)
+    values = {}
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        chosen = [w for w in found if w[3] == sign]
+        for key, column in (("od", vod), ("id", vid)) + tuple((arm, arms[arm]) for arm in ARMS):
+            values[f"{key}_{name}"] = float(np.mean([mean(time, column, start, stop) for start, stop, _, _ in chosen]))
+        for half, key in ((1, "hx"), (2, "hy")):
+            values[f"{key}_{name}"] = float(np.mean([
+                mean(time, vod, stop - pingpong_post.SETTLED * (stop - start), stop)
+                for start, stop, owner, _ in chosen if owner == half]))
+    return values, found
+
+
+def settled(time, values, window):
+    start, stop = window[:2]
+    return mean(time, values, stop - pingpong_post.SETTLED * (stop - start), stop)
+
+
+def tracking(wave, arms, found):
+    """k_h of each half: its hold-pair differential against the output,
+    both over the settled end of its windows, between the two signs."""
+    time, vod = np.asarray(wave["time"]), np.asarray(wave["vod"])
+    found_k = {}
+    for half in (1, 2):
+        held, out = {}, {}
+        for sign in (1, -1):
+            chosen = [w for w in found if w[2] == half and w[3] == sign]
+            held[sign] = np.mean([settled(time, arms[HOLDS[half]], w) for w in chosen])
+            out[sign] = np.mean([settled(time, vod, w) for w in chosen])
+        if abs(out[1] - out[-1]) < 1e-4:
+            raise whole.BenchError(f"A{half}'s output moves {out[1] - out[-1]:g} V between the signs, too little")
+        found_k[half] = float((held[1] - held[-1]) / (out[1] - out[-1]))
+    return found_k
+
+
+def clock_frequency(found):
+    """f_clk from the run's boundaries: two windows a period."""
+    spans = sorted(stop - start for start, stop, _, _ in found)
+    return 1 / (2 * spans[len(spans) // 2])
+
+
+def sensitivity(log):
+    """S_h = dV_od / dV_hold of the online half, from the nudged clamp."""
+    moved = one(log, "sense_held_1") - one(log, "sense_held_0")
+    if abs(moved) < HOLD_NUDGE / 10:
+        raise whole.BenchError(f"the hold pair moved {moved:g} V for a {HOLD_NUDGE:g} V nudge of its clamp")
+    return (one(log, "sense_od_1") - one(log, "sense_od_0")) / moved
+
+
+def read_arms(path, time):
+    table = read_table(path)
+    if any(arm not in table for arm in ("time",) + ARMS + tuple(HOLDS.values())) or len(table["time"]) != len(time):
+        raise whole.BenchError(f"{Path(path).name}: not the arms of the wave's time points")
+    return table
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -343,6 +539,19 @@ def measure(env):
     cells = netlist.read_file(env["SIGNOFF_NETLIST"])
     found = readings()
     counts = {}
+
+    # switching transient first, for the clock it ran at
+    whole.run(env, switching_deck(env), "switching")
+    try:
+        wave = pingpong_post.read_wave(folder / "switching_wave.txt")
+        arms = read_arms(folder / "switching_arms.txt", wave["time"])
+        levels, windows_used = switching_levels(wave, arms)
+        switched = pingpong_post.figures(levels)
+        kick = pingpong_post.handover(wave, switched["gain_vv"])
+    except ValueError as error:
+        raise whole.BenchError(f"switching transient: {error}") from None
+    tracked = tracking(wave, arms, windows_used)
+    f_clk = clock_frequency(windows_used)
 
     logs = {}
     probed = whole.probed_core(cells, found)
@@ -365,7 +574,7 @@ def measure(env):
         online = read_table(folder / f"noise_online_a{half}.txt")
         amplifier, feedback = online_noise(online)
         white, corner = white_and_corner(online["frequency"], amplifier)
-        sigma = math.sqrt(hold_variance(read_table(folder / f"noise_hold_a{half}.txt"), SAMPLED_FROM))
+        sigma = math.sqrt(hold_variance(read_table(folder / f"noise_hold_a{half}.txt"), f_clk / 2))
         # Each device's share is kept in these tables, some 8 MB apiece, so
         # they go once read and noise_density.txt keeps the sums.
         for name in (f"noise_online_a{half}.txt", f"noise_hold_a{half}.txt"):
@@ -381,41 +590,61 @@ def measure(env):
             "c_hold": (c_p + c_n) / 2, "dq_inj": c_p * step_p - c_n * step_n, "di_leak": leak,
             "white": white, "flicker_corner": corner, "sigma_hold": sigma})
         figures[f"raw_a{half}_uv"] = one(log, "held") * moipong.ratio(parameters[half]) * 1e6
-    shared = moipong.shared_from({"g0": (closed[1][1] + closed[2][1]) / 2, "f_clk": F_CLK})
+    shared = moipong.shared_from({"g0": (closed[1][1] + closed[2][1]) / 2, "f_clk": f_clk})
 
-    # model against transistors
-    model_errors, transistor_errors = [], []
-    for half in (1, 2):
+    # Model against transistors. The transistors' gain error is each half's
+    # in the switching transient, over the settled end of its windows; the
+    # static deck that gives A0 is the old comparison, kept as a figure.
+    model_errors, transistor_errors, static_model, static_transistors = [], [], [], []
+    switching = {}
+    for half, key in ((1, "x"), (2, "y")):
         p = parameters[half]
         gain, ratio, error = closed[half]
-        model_error = moipong.gain_error_pct(ratio, p.a0)
+        switching[half] = moipong.switching_from({"sensitivity": sensitivity(logs[half]), "tracking": tracked[half]})
+        ratio_switched = switched["ratio_vv"]
+        model_error = moipong.switching_gain_error_pct(ratio_switched, p.a0, switching[half])
+        transistor_error = (switched[f"gain_half_{key}_vv"] / ratio_switched - 1) * 100
         model_errors.append(model_error)
-        transistor_errors.append(error)
+        transistor_errors.append(transistor_error)
+        static_model.append(moipong.gain_error_pct(ratio, p.a0))
+        static_transistors.append(error)
         figures |= {
-            f"gain_error_model_a{half}_pct":       model_error,
-            f"gain_error_transistors_a{half}_pct": error,
-            f"gain_a{half}_vv":                    gain,
-            f"ratio_a{half}_vv":                   ratio,
-            f"a0_a{half}_db":                      20 * math.log10(p.a0),
-            f"av1_a{half}_db":                     20 * math.log10(p.av1),
-            f"gm_main_a{half}_us":                 p.gm_main * 1e6,
-            f"gm_aux_a{half}_us":                  p.gm_aux * 1e6,
-            f"c_hold_a{half}_pf":                  p.c_hold * 1e12,
-            f"dq_a{half}_fc":                      p.dq_inj * 1e15,
-            f"leak_a{half}_fa":                    p.di_leak * 1e15,
-            f"injection_offset_a{half}_uv":        moipong.injection_offset(p) * 1e6,
-            f"residual_offset_a{half}_uv":         moipong.residual_offset(p, figures[f"raw_a{half}_uv"] * 1e-6) * 1e6,
-            f"droop_1ms_a{half}_uv":               moipong.droop(p, 1e-3) * 1e6,
-            f"white_a{half}_nv":                   math.sqrt(p.white) * 1e9,
-            f"flicker_corner_a{half}_hz":          p.flicker_corner,
-            f"sigma_hold_a{half}_uv":              p.sigma_hold * 1e6,
-            f"sampled_sigma_a{half}_uv":           moipong.sampled_sigma(p) * 1e6,
+            f"gain_error_model_a{half}_pct":        model_error,
+            f"gain_error_transistors_a{half}_pct":  transistor_error,
+            f"gain_error_tracking_a{half}_pp":      model_error - moipong.gain_error_pct(ratio_switched, p.a0),
+            f"gain_error_static_model_a{half}_pct": static_model[-1],
+            f"gain_error_static_a{half}_pct":       error,
+            f"hold_sensitivity_a{half}_vv":         switching[half].sensitivity,
+            f"hold_tracking_a{half}_ppm":           switching[half].tracking * 1e6,
+            f"gain_a{half}_vv":                     gain,
+            f"ratio_a{half}_vv":                    ratio,
+            f"a0_a{half}_db":                       20 * math.log10(p.a0),
+            f"av1_a{half}_db":                      20 * math.log10(p.av1),
+            f"gm_main_a{half}_us":                  p.gm_main * 1e6,
+            f"gm_aux_a{half}_us":                   p.gm_aux * 1e6,
+            f"c_hold_a{half}_pf":                   p.c_hold * 1e12,
+            f"dq_a{half}_fc":                       p.dq_inj * 1e15,
+            f"leak_a{half}_fa":                     p.di_leak * 1e15,
+            f"injection_offset_a{half}_uv":         moipong.injection_offset(p) * 1e6,
+            f"residual_offset_a{half}_uv":          moipong.residual_offset(p, figures[f"raw_a{half}_uv"] * 1e-6) * 1e6,
+            f"droop_1ms_a{half}_uv":                moipong.droop(p, 1e-3) * 1e6,
+            f"white_a{half}_nv":                    math.sqrt(p.white) * 1e9,
+            f"flicker_corner_a{half}_hz":           p.flicker_corner,
+            f"sigma_hold_a{half}_uv":               p.sigma_hold * 1e6,
+            f"sampled_sigma_a{half}_uv":            moipong.sampled_sigma(p) * 1e6,
         }
     halves = [parameters[1], parameters[2]]
     # The row holds the magnitude, because a negative figure would meet its
     # lone max only by its sign.
     figures["gain_error_delta_signed_pp"] = moipong.worst_delta_pp(model_errors, transistor_errors)
     figures["gain_error_delta_pp"] = abs(figures["gain_error_delta_signed_pp"])
+    figures["gain_error_delta_static_pp"] = abs(moipong.worst_delta_pp(static_model, static_transistors))
+    figures["gain_error_switching_whole_pct"] = switched["gain_error_signed_pct"]
+    figures["ratio_switching_vv"] = switched["ratio_vv"]
+    figures["switching_windows"] = len(windows_used)
+    figures["f_clk_khz"] = f_clk * 1e-3
+    figures |= {name: kick[name] for name in ("handover_kick_uv", "handover_kick_out_mv", "handover_settle_us")}
+
     # The stretch row is the part's whole input noise, so the feedback
     # resistors, which .noise gives apart, are added in power.
     figures["noise_lf_amplifier_uv"] = moipong.integrated_noise(halves, shared.f_clk, *BAND) * 1e6
@@ -424,11 +653,24 @@ def measure(env):
     figures["noise_lf_uv"] = math.hypot(figures["noise_lf_amplifier_uv"], figures["noise_lf_feedback_uv"])
     figures["sampled_density_nv"] = math.sqrt(np.mean([moipong.sampled_density(0.0, moipong.sampled_sigma(p), shared.f_clk)
                                                        for p in halves])) * 1e9
-    figures["ripple_pp_uv"] = moipong.ripple_amplitude(figures["residual_offset_a1_uv"], figures["residual_offset_a2_uv"])
+    # Each hold's sampled sigma at the input, the worse half.
+    figures["sampled_sigma_uv"] = max(moipong.sampled_sigma(p) for p in halves) * 1e6
+    # An estimate from .noise and the model: the online path's density at
+    # 100 kHz, amplifier without feedback resistors as in the noise row,
+    # with the sampled term of the same half added in power, the worse half.
+    totals = []
+    for half in (1, 2):
+        online_at = density_at(densities[half][0], densities[half][1], NOISE_AT)
+        figures[f"noise_online_a{half}_nv"] = math.sqrt(online_at) * 1e9
+        totals.append(moipong.total_density(NOISE_AT, online_at, parameters[half], shared.f_clk))
+    figures["noise_total_nv"] = math.sqrt(max(totals)) * 1e9
+    figures["ripple_pp_uv"] = moipong.ripple_amplitude(figures["residual_offset_a1_uv"], figures["residual_offset_a2_uv"],
+                                                       kick["handover_kick_uv"])
     figures["g0_vv"] = shared.g0
 
     write_plots(folder, densities, halves, shared)
-    print("noise figures are estimates from .noise in the static states; ripple_pp_uv leaves out the hand-over kick")
+    print("noise figures are estimates from .noise in the static states and the model's sampled term; "
+          "ripple_pp_uv holds the hand-over kick of the switching transient")
     return figures
 
 

@@ -40,6 +40,13 @@ SHARED_RANGES = {
     "f_clk": (1.0,  1e9),
 }
 
+# Switching terms of one half, from the ping-pong transient and the static
+# deck. Both are signed.
+SWITCHING_RANGES = {
+    "sensitivity": (-1e6,  1e6),
+    "tracking":    (-0.1,  0.1),
+}
+
 
 def _check(owner, values, ranges):
     for name, (lowest, highest) in ranges.items():
@@ -81,6 +88,16 @@ class Shared:
         _check("shared", dataclasses.asdict(self), SHARED_RANGES)
 
 
+@dataclasses.dataclass(frozen=True)
+class Switching:
+    """How the online half's held correction follows the output."""
+    sensitivity: float   # output per hold-pair differential, closed loop, V/V
+    tracking:    float   # hold-pair differential per output while online, V/V
+
+    def __post_init__(self):
+        _check("switching", dataclasses.asdict(self), SWITCHING_RANGES)
+
+
 def _from(kind, values, ranges, record):
     """A parameter record from a mapping, refusing absent or unknown names."""
     unknown = set(values) - set(ranges)
@@ -98,6 +115,10 @@ def shared_from(values):
     return _from("shared", values, SHARED_RANGES, Shared)
 
 
+def switching_from(values):
+    return _from("switching", values, SWITCHING_RANGES, Switching)
+
+
 # ----------------------------------------------------------------------------
 # Closed-loop gain
 # ----------------------------------------------------------------------------
@@ -110,6 +131,22 @@ def closed_loop_gain(g0, a0):
 def gain_error_pct(g0, a0):
     """Signed, negative when the gain falls short of G0."""
     return (closed_loop_gain(g0, a0) / g0 - 1) * 100
+
+
+# At each hand-over the fold nodes of the half going online step from its
+# hold levels to the Miller inputs, which carry the output stage's drive.
+# Capacitance across the open S_fb and the wiring carries a share of that
+# step onto the hold pair, so the held correction follows the output while
+# the half is online, and the output follows the correction in turn.
+
+def tracking_gain(gain, switching):
+    """G_sw = G / (1 - S_h k_h), S_h = dV_od / dV_hold, k_h = dV_hold / dV_od"""
+    return gain / (1 - switching.sensitivity * switching.tracking)
+
+
+def switching_gain_error_pct(g0, a0, switching):
+    """Signed gain error of a half online with ping-pong running."""
+    return (tracking_gain(closed_loop_gain(g0, a0), switching) / g0 - 1) * 100
 
 
 def worst_delta_pp(model_errors, transistor_errors):
@@ -189,6 +226,12 @@ def density(frequency, halves, f_clk):
                     for half in halves], axis=0)
 
 
+def total_density(frequency, online, half, f_clk):
+    """S = S_online + S_sampled at one frequency, V^2/Hz, with S_online the
+    density of the online path from .noise"""
+    return online + float(sampled_density(frequency, sampled_sigma(half), f_clk))
+
+
 def integrated_noise(halves, f_clk, low=0.5, high=100.0):
     """rms over low to high, V"""
     variance, _ = integrate.quad(lambda f: float(density(f, halves, f_clk)), low, high, limit=200)
@@ -213,7 +256,10 @@ def ripple(time, v_first, v_second, f_clk, kick=0.0):
 
 
 def ripple_amplitude(v_first, v_second, kick=0.0):
-    """Peak-to-peak of the square wave at f_clk"""
+    """Peak-to-peak of the square wave at f_clk, widened by the hand-over
+    kick. The kick is measured from the settled level of the half going
+    online and so already holds the step between the halves, which makes
+    the sum an upper bound."""
     return abs(v_second - v_first) + abs(kick)
 
 

@@ -344,3 +344,153 @@ def test_loaded_gain_from_loop_gain():
         bench.loaded_gain(complex(-1e4, 0.0), 20.0)
     with pytest.raises(whole.BenchError):
         bench.loaded_gain(complex(1e4, 5e3), 20.0)
+
+
+# ----------------------------------------------------------------------------
+# Switching terms
+# ----------------------------------------------------------------------------
+
+def switching(sensitivity=4.2, tracking=1e-4):
+    return moipong.switching_from({"sensitivity": sensitivity, "tracking": tracking})
+
+
+def test_tracking_gain_known():
+    # G / (1 - S_h k_h) with S_h k_h = 4.2e-4
+    assert moipong.tracking_gain(20.0, switching()) == pytest.approx(20.0 / (1 - 4.2e-4), rel=1e-12)
+
+
+@pytest.mark.parametrize("changes, term", [
+    ({}, 4.2e-4), ({"tracking": 2e-4}, 8.4e-4), ({"sensitivity": 8.4}, 8.4e-4), ({"tracking": -1e-4}, -4.2e-4)])
+def test_switching_error_each_term(changes, term):
+    # with A0 out of the way the error is S_h k_h / (1 - S_h k_h)
+    found = moipong.switching_gain_error_pct(20.0, 1e12, switching(**changes))
+    assert found == pytest.approx(term / (1 - term) * 100, rel=1e-6)
+
+
+def test_switching_error_adds_to_the_loop_gain_term():
+    static = moipong.gain_error_pct(20.0, 2.1e5)
+    found = moipong.switching_gain_error_pct(20.0, 2.1e5, switching(tracking=-1e-5))
+    assert found - static == pytest.approx(-4.2e-5 * 100, rel=0.01)
+
+
+def test_switching_parameters_refused():
+    with pytest.raises(moipong.ModelError):
+        moipong.switching_from({"sensitivity": 4.2})
+    with pytest.raises(moipong.ModelError):
+        switching(tracking=float("nan"))
+    with pytest.raises(moipong.ModelError):
+        switching(tracking=0.5)
+
+
+def test_total_density_at_100k():
+    # sigma at the input 80 uV / 5 = 16 uV, held for T/2: sinc(100k / 60k)^2
+    online = (20e-9) ** 2
+    sampled = (16e-6) ** 2 / F_CLK * np.sinc(100e3 / (2 * F_CLK)) ** 2
+    assert moipong.total_density(100e3, online, half(), F_CLK) == pytest.approx(online + sampled, rel=1e-9)
+    doubled = moipong.total_density(100e3, online, half(sigma_hold=160e-6), F_CLK)
+    assert doubled - online == pytest.approx(4 * sampled, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Switching transient readers
+# ----------------------------------------------------------------------------
+# Boundaries after a first auto-zero of a whole period, then every half-period.
+# Each window settles at G vid plus the online half's offset, and the online
+# half's hold pair follows the output by its own k.
+
+THALF = 0.5 / F_CLK
+
+
+def switching_wave(signs, gain=19.99, offsets=(2e-6, -1e-6), tracks=(-2e-6, -1e-6), step_in=()):
+    edges = [10e-6, 10e-6 + 2 * THALF] + [10e-6 + (3 + k) * THALF for k in range(len(signs))]
+    time = np.arange(0.0, edges[-1] + THALF / 2, 20e-9)
+    phase = np.searchsorted(edges, time)
+    online = np.where(phase % 2 == 1, 1.8, 0.0)
+    vid = np.full_like(time, 1e-3)
+    vod, h1, h2 = (np.zeros_like(time) for _ in range(3))
+    for k, sign in enumerate(signs):
+        start, stop = edges[k + 1], edges[k + 2]
+        inside = (time > start) & (time <= stop)
+        owner = 2 if k % 2 == 1 else 1
+        vid[inside] = sign * 1e-3
+        if k in step_in:
+            vid[inside & (time > (start + stop) / 2)] = -sign * 1e-3
+        vod[inside] = gain * (sign * 1e-3 + offsets[owner - 1])
+        (h1 if owner == 1 else h2)[inside] = tracks[owner - 1] * vod[inside] + 3e-6
+    wave = {"time": list(time), "vod": list(vod), "vid": list(vid), "online": list(online)}
+    arms = {"time": time, "fp": -vod / 2, "ap": -vid / 2 / 21, "fn": vod / 2, "an": vid / 2 / 21, "h1": h1, "h2": h2}
+    return wave, arms
+
+
+def test_switching_windows_after_the_long_auto_zero():
+    wave, arms = switching_wave([1, 1, 1, -1, -1, -1, -1, 1, 1], step_in=(2, 7))
+    time, online, vid = (np.asarray(wave[name]) for name in ("time", "online", "vid"))
+    found = bench.windows(time, online, vid)
+    # windows from the third boundary, the two with an input step left out
+    assert len(found) == 6
+    assert found[0][0] == pytest.approx(10e-6 + 3 * THALF, abs=30e-9)
+    assert [w[2] for w in found] == [2, 2, 1, 2, 1, 1]
+    assert bench.clock_frequency(found) == pytest.approx(F_CLK, rel=0.01)
+
+
+def test_switching_levels_known_gain():
+    wave, arms = switching_wave([1, 1, -1, -1, -1, -1, 1, 1])
+    values, found = bench.switching_levels(wave, arms)
+    figures = bench.pingpong_post.figures(values)
+    # each half's offset drops out between its two signs
+    assert figures["gain_half_x_vv"] == pytest.approx(19.99, rel=1e-6)
+    assert figures["gain_half_y_vv"] == pytest.approx(19.99, rel=1e-6)
+
+
+@pytest.mark.parametrize("tracks", [(-2e-6, -1e-6), (-1e-6, -2e-6)])
+def test_tracking_of_each_half_either_order(tracks):
+    wave, arms = switching_wave([1, 1, -1, -1, -1, -1, 1, 1], tracks=tracks)
+    _, found = bench.switching_levels(wave, arms)
+    found_k = bench.tracking(wave, arms, found)
+    assert found_k[1] == pytest.approx(tracks[0], rel=1e-4)
+    assert found_k[2] == pytest.approx(tracks[1], rel=1e-4)
+
+
+def test_switching_needs_both_signs_of_each_half():
+    wave, arms = switching_wave([1, 1, 1, 1])
+    with pytest.raises(whole.BenchError):
+        bench.switching_levels(wave, arms)
+
+
+def test_sensitivity_from_the_nudged_clamp():
+    log = ("model_sense_od_0 = 1.0e-4\nmodel_sense_held_0 = 2.0e-6\n"
+           "model_sense_od_1 = -3.2e-4\nmodel_sense_held_1 = 1.02e-4\n")
+    assert bench.sensitivity(log) == pytest.approx(-4.2, rel=1e-9)
+    stuck = log.replace("1.02e-4", "2.5e-6")
+    with pytest.raises(whole.BenchError):
+        bench.sensitivity(stuck)
+    with pytest.raises(whole.BenchError):
+        bench.sensitivity(log.replace("model_sense_od_1 = -3.2e-4\n", ""))
+
+
+def test_density_at_known_and_refused():
+    frequency = np.logspace(-1, 7, 81)
+    density = 4e-16 * (1 + 1e3 / frequency)
+    assert bench.density_at(frequency, density, 1e5) == pytest.approx(4e-16 * 1.01, rel=1e-6)
+    with pytest.raises(whole.BenchError):
+        bench.density_at(frequency[:50], density[:50], 1e5)
+
+
+def test_switching_deck_takes_the_pingpong_circuit(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param vdd=1.71\n")
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.71"}
+    monkeypatch.setattr(bench.tester, "IMAGE", tmp_path / "image.vvp")
+    (tmp_path / "image.vvp").write_text("")
+    text = bench.switching_deck(env)
+    assert f".include {tmp_path / 'cells.spice'}" in text
+    assert "xdut   vdd vss inp inn outp outn iref on1 sh1 az1 on2 sh2 az2  moipong" in text
+    assert text.count("{tedge + 10.5 * thalf}") == 2
+    # the corner's parameters follow the deck's own
+    assert text.index(".param vdd    = 1.8") < text.index(".param vdd=1.71")
+    broken = tmp_path / "pingpong.sp"
+    broken.write_text(bench.PINGPONG.read_text().replace("vsn    srcn", "vneg   srcn"))
+    monkeypatch.setattr(bench, "PINGPONG", broken)
+    with pytest.raises(whole.BenchError):
+        bench.switching_deck(env)
