@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import csv
 import sys
 import tomllib
 from pathlib import Path
@@ -62,6 +63,28 @@ def table(path):
     return [dict(zip(head, (cell.strip() for cell in line.strip("|").split("|")))) for line in lines[2:]]
 
 
+def values(path):
+    """The sign-off command's spec/values.csv: every figure of a row with
+    where it was taken."""
+    found = {}
+    with open(path, newline="") as stream:
+        for line in csv.DictReader(stream):
+            try:
+                found.setdefault(line["row"], []).append((float(line["value"]), line["where"]))
+            except (KeyError, TypeError, ValueError):
+                raise TableError(f"{path}: unreadable line {line}") from None
+    return found
+
+
+def greatest(figures, name):
+    """A row without a limit has no worse side for the sign-off command,
+    which shows its first figure. Every such row here is a noise figure, so
+    the greatest is its worst."""
+    if not figures.get(name):
+        raise TableError(f"no figures of row {name} in values.csv")
+    return max(figures[name])
+
+
 def rst(header, body):
     widths = [max(len(str(line[k])) for line in [header] + body) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -72,6 +95,7 @@ def rst(header, body):
 
 def results(config, path):
     known = rows(config)
+    figures = values(Path(path).with_name("values.csv"))
     body = []
     for entry in table(path):
         row = known.get(entry["Row"])
@@ -82,6 +106,9 @@ def results(config, path):
             raise TableError(f"no source named for bench {bench}")
         worst = entry["Worst"] or "not measured"
         where = entry["Where"] or "none"
+        if "min" not in row and "max" not in row:
+            value, where = greatest(figures, row["name"])
+            worst = f"{value:.5g}"
         body.append([row["name"], f"{worst} {entry['Unit']}".strip(), entry["Limit"], where,
                      SOURCES[bench], entry["Status"]])
     return rst(["Row", "Worst", "Limit", "Where", "Source", "Status"], body)
