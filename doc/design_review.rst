@@ -103,7 +103,7 @@ L2    Hold units of 35.2 um are clipped by the kit's generator    serious     Si
 L3    Estimated wire loads inside the core's schematic are ideal  serious     The core's cwire lines are removed; the             LVS of the core in signoff/core.toml
       capacitors, which fail LVS.                                             extraction supplies its loads.
 L4    An asynchronous reset could clear the phase while the tap   serious     Plan text corrected; the built sequencer moves      sequencer_bench row: the cocotb bench steps rst_n
-      line moves and leave runt pulses.                           (plan)      the phase only with the line settled.               across each boundary in 1 ns steps and its release
+      line moves and leave runt pulses.                           (plan)      the phase only with the line settled.               across each boundary in 0.5 ns steps and its release
                                                                                                                                   across a rising edge, and checks runts and gaps
 L5    The model's residual-offset term was five times low.        serious     V_res = V_os,raw / (1 + A_aux) + injection term.    test_residual_offset_of_raw_offset in
                                                                                                                                   tests/test_model.py (2.4 mV, 1/5, 66 dB gives
@@ -121,3 +121,55 @@ L9    make demo stopped in a fresh clone, because nothing         serious     re
 L10   The crossings run that closes the corners had not been      serious     make crossings runs each block's shortest bench at  doc/crossings.rst, written by make crossings
       run.                                                                    all 40 crossings outside CI.
 ====  ==========================================================  ==========  ==================================================  =====================================================
+
+4. Findings on the signed-off amplifier
+=======================================
+
+The amplifier that passed its first whole sign-off was run from a clean
+clone as a new user would, its held-out cases were rerun on the extracted
+core, and its circuits, drawn core and documents were read side by side.
+The plan of the slower auto-zero loop was then read by one reviewer who had
+only the specification and the plan. The findings are listed below. The
+rows named in the last column are the project's own rows added for these
+findings, apart from model_agreement, saturation and hold_step, which were
+already in place and now run as stated there.
+
+====  ==========================================================  ==========  ==================================================  =====================================================
+No.   Failing case                                                Severity    Fix                                                 Covered by
+====  ==========================================================  ==========  ==================================================  =====================================================
+M1    The noise row is a static .noise point, while each hold     serious     Auto-zero loop slowed to 40 kHz to 60 kHz with a    project rows sampled_sigma (at most 8 uV),
+      samples the auto-zero loop's noise onto the hold                        whole-period first auto-zero; the model bench       noise_total (at most 30 nV/rtHz) and autozero_unity,
+      capacitors. The model's own sampled term adds 15 to 18                  prints the sampled sigma per hold and the 100 kHz   at every corner
+      nV/rtHz at 100 kHz, which puts the part at 30.6 nV/rtHz at              density with the sampled term added in power; the
+      ss_hot and 32.6 nV/rtHz at ff_hot, and a single held-mode               datasheet gives the scatter of one read.
+      read scatters by about 50 uV at 3 sigma.
+M2    The model's agreement row took A0 from the same static      serious     The model bench runs its own ping-pong transient    model_agreement on the new comparison, at every
+      deck that gave the transistors' gain error, so it could                 of the pingpong bench's circuit, reads it with the  corner
+      only read near zero (2e-4 pp), while the switching circuit              pingpong bench's arithmetic and compares each
+      read 0.04 to 0.06 pp more gain error than the static loop.              half's gain error with the model, which carries
+                                                                              the hold pair's tracking of the output at
+                                                                              hand-over.
+M3    At ff, 1.89 V, -20 C with high passives every degenerated   serious     Sink gate bias from a diode with a scaled           saturation and input_range_saturation rows at five
+      folding sink sat 1.2 mV from the edge of saturation,                    res_high_po in its source; that crossing a fifth    corners, at least 30 mV
+      because the sinks' gate bias came from a diode on vss that              corner of both configurations; saturation rows
+      does not follow the poly resistors' I R.                                raised to 30 mV.
+M4    The drawn core's box was 41 % empty, and A1 and A2 were     serious     Core redrawn smaller and symmetric with the larger  core area figure; hold_step at every corner
+      not mirror images in the input array's tracks (gn 54 fF     for area    hold capacitance, in a box no larger than before,
+      against 61 fF, cross-half fold coupling 6.7 fF against 1.1              with the coordinates that checks depend on derived
+      fF); the two fold nodes, the two Miller inputs and the two              from the drawn geometry and asserted.
+      hold joiners of a half also differed.
+M5    hold_step had samples and no corners, so it ran at tt       minor       Corners listed for the row.                         hold_step at every corner
+      only, while two documents said four corners.
+M6    The PMOS dummies of each transmission gate took their       minor       Dummies ordered after their switch, or a run that   offset rows; hold_step at every corner
+      charge while the PMOS switch still conducted.                           shows no figure moves.
+M7    Every boundary kicked the output by 0.29 mV to 0.73 mV (15  serious     The pingpong bench prints the input-referred peak   project row handover_kick (at most 10 uV at the
+      uV to 36 uV at the input) and took 2.5 us to 5.4 us to      for the     of the largest kick with its settling time; the     input)
+      settle, and no row or datasheet section gave it.            product     slower auto-zero loop reduces it; the model's
+                                                                              ripple includes it.
+N1    With the auto-zero loop near 45 kHz and a clock that        serious     The first auto-zero after reset and wake-up spans   offset rows from no correction
+      shortens the period, the first auto-zero after power-up                 a whole period; the shortest whole period is at
+      starts from no correction in a 12 us window and leaves                  least 24 us; the offset bench starts both halves
+      about 84 uV at 3 sigma. A2 started from a solved operating              from no correction.
+      point, so no row saw it.
+====  ==========================================================  ==========  ==================================================  =====================================================
+
