@@ -81,7 +81,8 @@ online              output     0 while A1 is online, 1 while A2 is
 =======================
 
 The part is specified over the conditions below. Every figure of section 7
-holds over them at the corners that its row names.
+holds over supply and temperature at the corners that its row names, and
+over the input common mode as stated after the table.
 
 =============================  ==================  ========================================
 Quantity                       Range               Note
@@ -95,6 +96,15 @@ Phase clock                    30 kHz              each half online for 16.7 us
 Source resistance              1 kohm per side     part of the gain, 20 (Rin + 1 kohm) = Rf
 Load                           5 pF per output
 =============================  ==================  ========================================
+
+The input common-mode range of 0.40 V to 0.70 V rests on five rows of the
+project's own, which run at both ends of it: input_range_gain (pingpong
+bench at ss_cold and ff_hot), input_range_offset_a1 and
+input_range_offset_a2 (16 mismatch samples at ss_cold),
+input_range_saturation and input_range_stability (loops bench at every
+corner). Every other row ran at 0.50 V only, among them noise, droop,
+startup, the unity-gain frequency and the stability of the CM and
+auto-zero loops.
 
 5. Operation and modes
 ======================
@@ -110,6 +120,15 @@ auto-zero. The same order holds with the halves exchanged. Each tap is six
 cells, at least 1.5 ns at the fast corner, and the phase register moves
 only when the whole line has settled, so no switch pulse is ever shorter
 than one tap.
+
+At each boundary the output kicks while the incoming half takes over and
+the outgoing half starts its auto-zero, and the closed loop settles it. At
+tt the largest kick after both halves have been zeroed is 0.37 mV at the
+output, 18.7 uV referred to the input, and the output stays within 20 uV
+(at the input) of its settled level throughout (handover_kick_uv,
+handover_kick_out_mv and handover_settle_us of `signoff sim
+signoff/moipong.toml model --corner tt` at commit 6e48f55). The model's
+ripple at the clock includes this kick.
 
 5.2 Modes
 ---------
@@ -160,6 +179,22 @@ The tester may clock reset and the mode change with a burst of fast edges,
 because the synchronisers need only edges, but the held half's auto-zero
 must then run for a whole period of the 30 kHz clock before the hold.
 
+One read carries the white noise of the online path averaged over the
+4 us stretch, and the noise that the held half sampled onto its hold
+capacitors at its last hold, which no averaging within one hold removes.
+With e_n the white density of the online path (noise row) and sigma_s the
+sampled sigma per hold at the input (sampled_sigma, model bench), one
+held-mode read scatters by
+
+::
+
+    sigma_read = sqrt(sigma_s^2 + e_n^2 / (2 x 4 us))   rms, referred to the input
+
+At tt the model bench gives sigma_s = 15.7 uV and e_n = 22.5 nV/rtHz at
+100 kHz (sampled_sigma_uv and noise_online_a1_nv of `signoff sim
+signoff/moipong.toml model --corner tt` at commit 6e48f55), which makes
+sigma_read 17.6 uV rms.
+
 The procedure was checked by the tester bench on the transistor circuit
 with the extracted core and the sequencer in co-simulation. The bench puts
 1 mV of each sign in series with one half's online input only, behind its
@@ -177,14 +212,21 @@ at commit 42f5cc8 on 2026-12-23, which ended SIGNOFF PASS for both, with
 nothing in signoff/pending). The tables are written from that run's spec
 tables by benches/datasheet_table.py. Each row says where its worst figure
 fell and where the figure came from. Figures
-of the transistor benches come from the whole amplifier with the
-sequencer acting in co-simulation, where the core is simulated from its
-Magic extraction (capacitance only) and the other blocks from their
-schematics with estimated wire loads. The sign-off command's status for
+of the transistor benches come from the whole amplifier, where the core is
+simulated from its Magic extraction (capacitance only) and the other
+blocks from their schematics with estimated wire loads. The pingpong,
+offset, droop, startup, core_hold and tester benches are transients with
+the sequencer acting in co-simulation. The loops and noise benches are
+static decks, whose switches stand in one fixed state with the online
+half's hold nodes clamped through 1 Gohm to the levels that its auto-zero
+leaves, so no switching enters their figures. The sign-off command's status for
 the rows of signoff/moipong.toml reads "on the schematic" because those
 blocks are schematics, while each run's cell netlist opens with the
 extracted core. Model figures come from the behavioural model, whose
 parameters are simulated at the same corner on the same netlists. The
+model's gain error is held against each half's gain error in a ping-pong
+transient of the whole amplifier that the model bench runs itself, and
+never against the static deck that gives its open-loop gain. The
 sequencer's rows come from its RTL in Icarus and from the OpenROAD flow.
 Noise figures are estimates from .noise in a static state, because ngspice
 has no periodic noise analysis.
@@ -257,7 +299,9 @@ main input fingers lie in one common-centroid row with end dummies and a
 guard ring, the 24 hold units (six of 1.67 pF for each 10 pF node) lie in
 one common-centroid array with a ring of dummy units, and both S_fb
 switches of a half are mirror images, so both hold nodes carry the same
-diffusion. Its area is 178,718 um2 (make signoff at commit 42f5cc8). The
+diffusion. Its area is 178,718 um2 (make signoff at commit 42f5cc8).
+DRC and LVS of the core ran in that run. Antenna rules are not run on any
+part, and density rules are not run on the core. The
 picture below is written by layout/plot_core.py.
 
 .. image:: core_layout.png

@@ -216,6 +216,57 @@ noise fell to 0.990 uV, which meets the stretch limit by 1 %. That change
 needs a larger hold array and a new drawing of the switch block, so it was
 not made, and the stretch row stays missed.
 
+1.17 Gain error of the switching circuit against the model
+----------------------------------------------------------
+
+The model's agreement row compared the model with the static deck that
+also gave its open-loop gain, so it read near zero, while the pingpong
+bench read 0.04 to 0.06 pp more gain error than the static loop. The
+model bench now runs a ping-pong transient of its own, with the pingpong
+bench's circuit and arithmetic, and reads each half over the settled last
+fifth of its half-periods from the third boundary on. At tt that
+transient and the static deck agree closely (`signoff sim
+signoff/moipong.toml model --corner tt` at commit 6e48f55, and
+`signoff sim signoff/moipong.toml pingpong --corner tt` at commit
+0e9f521), as the table below shows.
+
+===============================  ==============  ===================  =============
+Figure at tt                     Static deck     Model's transient    Pingpong bench
+===============================  ==============  ===================  =============
+Rf / (Rin + Rs), V/V             19.9986         19.9986              20.005
+Gain of A1 online, V/V           19.9976         19.9975              19.995
+Gain error of A1, %              -0.0047         -0.0058              -0.047
+===============================  ==============  ===================  =============
+
+The pingpong bench's excess is its reading, not the switching. Its
+positive window starts a half-period before the first boundary, where A1
+has not yet been zeroed and nothing switches. There the summing nodes sit
+73 uV higher in common mode (260 uV above the sources' against 187 uV
+once switching runs, from the model's transient) and A1's output level is
+4.3 uV away from its zeroed level. The arm voltages of that stretch do not
+follow the steady state's resistor ratio, so the ratio reads 0.03 % high,
+and A1's gain takes the unzeroed level. Windows that start after the
+second long auto-zero remove both.
+
+Three mechanisms were weighed in the model's transient at tt. Settling
+within a window is not one of them. Each half's level over the last fifth
+of its window differs from that over its last 64 % by 0.02 uV at the
+output, alike at both signs. The kick at each boundary is nearly the same
+at both signs (its area moves the whole-window level by -21.1 uV at +1 mV
+and -20.4 uV at -1 mV), so it adds -0.0018 pp only to the gain taken over
+whole half-periods (-0.0075 % against -0.0058 %). The third is the hold
+pair of the half going online, which follows the output. Its fold nodes
+step from the hold levels to the Miller inputs at hand-over, and the
+capacitance across the open S_fb and the wiring carries a share of that
+step onto the hold pair. The pair's differential while online moves by
+k_h = -2.12 ppm of the output (hold_tracking_a1_ppm), and the output moves
+by S_h = 4.20 times the pair's differential (hold_sensitivity_a1_vv, the
+static deck with the hold clamp nudged by 100 uV, which is (1 + G0) times
+gm_aux / gm_main). The gain is then G / (1 - S_h k_h), which lowers it by
+0.00089 pp and brings the model to -0.00558 % against the transistors'
+-0.00576 %, a difference of 0.00018 pp. The model carries this term, and
+model_agreement is the largest difference over both halves.
+
 2. The drawn core
 =================
 

@@ -32,8 +32,11 @@ NOISE_GAIN = 21.0
 # settled to under 3 uV before the stretch starts.
 SETTLE = 8e-6
 
-# The averaged stretch. 4 us of the online path's 30 nV/rtHz white noise
-# leaves about 11 uV rms on a read, a hundredth of the 1 mV read-back.
+# The averaged stretch. 4 us of the online path's white noise e_n (at most
+# 30 nV/rtHz) leaves e_n / sqrt(2 x 4 us), up to 11 uV rms, on a read. The
+# held correction also carries the noise sampled at its last hold, sigma_s
+# at the input (the model bench's sampled_sigma), which no averaging inside
+# one hold removes, so one read scatters by sqrt(sigma_s^2 + e_n^2 / 8 us).
 AVERAGE = 4e-6
 
 # A tester digitiser slower than 2 MS/s would leave fewer than 8 points in

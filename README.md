@@ -65,9 +65,14 @@ came from the model, the schematic or the extracted layout, and the run
 that made it. The tables below compare the extracted core with its
 schematic for the transistor rows, from two earlier runs.
 
-Every figure below comes from transistors with junction areas, with the
-sequencer acting through Icarus co-simulation, and is the worst over the
-corners that its row names. Two runs on 2026-12-23 made them. The
+Every figure below comes from transistors with junction areas and is the
+worst over the corners that its row names. The pingpong, offset, droop and
+startup benches are transients with the sequencer acting through Icarus
+co-simulation. The loops and noise benches are static decks. Their
+switches stand in one fixed state with one half online, and the online
+half's hold nodes are clamped through 1 Gohm to the levels that its own
+auto-zero leaves, so no switching enters the loop, saturation and noise
+figures. Two runs on 2026-12-23 made them. The
 extracted column comes from `make signoff` at commit a30d9b2, where the
 core is simulated from its Magic extraction (capacitance only) and the
 other blocks from their schematics with estimated wire loads (spec/table.md
@@ -108,6 +113,11 @@ outside the switches. Their results from the same two runs are given below.
 | input_range_stability | 86.5 deg | 86.9 deg | at least 60 | ss_cold, 0.40 V |
 | saturation | 44.9 mV | 44.9 mV | at least 0 | ss_cold |
 
+These five input-range rows are all that the datasheet's input
+common-mode range of 0.40 V to 0.70 V rests on. Every other row ran at
+0.50 V only, among them noise, droop, startup, the unity-gain frequency and
+the stability of the CM and auto-zero loops.
+
 The saturation margins of the run of 2026-12-22 (25.4 mV) were an artefact
 of the static benches, which let gmin lift A1's held nodes (the design notes,
 note 1.11). The drawn core has a configuration of its own, signoff/core.toml,
@@ -119,6 +129,9 @@ whose results from the same `make signoff` run are given below.
 | LVS against ip/core.spice | match, 306 devices and 15 ports | match |
 | hold_step, hold-pair step across each half's first hold | 5.7 uV (worst of 8 samples, tt) | at most 25 |
 | area | 178,720 um2 | none |
+
+Antenna rules are not run on any part, and density rules are not run on
+the core, so neither check stands behind the DRC line above.
 
 The loops bench also prints the on-resistance of the closed input switch
 and feedback switch, the first-stage gain with its auto-zero loads (av1_db)
@@ -227,16 +240,18 @@ sign-off runs every corner and sample of a bench in parallel.
 | loops | 15 s | 4 corners, and 8 more for the input range |
 | noise | 7 s | 4 corners |
 | startup | 32 s | 4 corners |
-| core_hold | 16 s | 8 samples at 4 corners |
-| model | 38 s to 45 s | 4 corners |
+| core_hold | 16 s | 8 samples at tt only in that run (the row now runs at five corners) |
+| model | 257 s (two static decks and a 303 us switching transient) | every corner |
 | tester | 38 s (a 115 us transient, 132 us since design note 1.14) | tt only |
 | sequencer | 10 s (2040 cocotb cases and the reset test) | once |
 | flow | 105 s (82 s on 2 cores) | once |
 
-The model, tester, sequencer and flow figures come from the `signoff sim`
-runs of each bench at tt made while it was built on 2026-12-23, at the
-commits that added it (9bacf89, 0a91eb8, 9aaa045 and 8b479d2), not from
-commit a30d9b2.
+The tester, sequencer and flow figures come from the `signoff sim` runs
+of each bench at tt made while it was built on 2026-12-23, at the commits
+that added it (0a91eb8, 9aaa045 and 8b479d2), not from commit a30d9b2. The
+model figure comes from `signoff sim signoff/moipong.toml model --corner
+tt` at commit 6e48f55, after the bench gained its own switching transient;
+before that it took 38 s to 45 s (commit 9bacf89).
 
 The offset figure is the user time of 16 samples divided by 16, and the
 core_hold figure divides 8. The `make signoff` run of both configurations
