@@ -80,7 +80,8 @@ converge: tables cosim layout
 crossings: tables cosim layout
 	$(PYTHON) benches/crossings.py
 
-# Fixed-seed mismatch samples, 200 of offset at tt and 24 of droop at ff_hot.
+# Fixed-seed mismatch samples, 200 of offset at tt and 24 of droop at ff_hot,
+# and 200 of offset at tt at -20 C and 85 C for each sample's drift.
 montecarlo: tables cosim layout
 	$(PYTHON) benches/montecarlo.py
 

@@ -2,9 +2,11 @@
 # montecarlo.py  mismatch statistics of offset and droop, table and histogram
 # ============================================================================
 # Runs the offset bench at tt and the droop bench at ff_hot with fixed-seed
-# mismatch samples through the sign-off command, then writes the statistics
-# of each figure to doc/montecarlo.rst and a histogram of the offsets to
-# doc/offset_histogram.png. 'run' simulates, 'report' only reads the runs.
+# mismatch samples through the sign-off command, and the offset bench again
+# at tt at -20 C and 85 C with the same seeds for each sample's offset
+# drift, then writes the statistics of each figure to doc/montecarlo.rst
+# and a histogram of the offsets to doc/offset_histogram.png. 'run'
+# simulates, 'report' only reads the runs.
 
 import datetime
 import math
@@ -23,16 +25,29 @@ PLOT   = ROOT / "doc/offset_histogram.png"
 CORES  = int(os.environ.get("MONTECARLO_CORES", "4"))
 
 # Only the specification's 0.50 V of input common mode; the input-range rows
-# would add two more points to each offset sample.
+# would add two more points to each offset sample. The drift run is the
+# offset bench at tt with the temperature swept; sample n has seed n at
+# both temperatures, so each sample's two offsets share one mismatch draw.
 PLAN = {
-    "offset": {"corner": "tt", "samples": 200, "at": "vcm=0.5", "folder": "tt_vcm_0.5_sample_{n}",
+    "offset": {"corner": "tt", "samples": 200, "at": ["vcm=0.5"], "folder": "tt_vcm_0.5_sample_{n}",
                "figures": ["vos_a1_uv", "vos_a2_uv"]},
-    "droop":  {"corner": "ff_hot", "samples": 24, "at": None, "folder": "ff_hot_sample_{n}",
+    "droop":  {"corner": "ff_hot", "samples": 24, "at": [], "folder": "ff_hot_sample_{n}",
                "figures": ["droop_uv"]},
+    "drift":  {"bench": "offset", "corner": "tt", "samples": 200, "at": ["vcm=0.5", "temp=-20,85"],
+               "temps": (-20.0, 85.0), "folder": "tt_temp_{temp:.1f}_vcm_0.5_sample_{n}",
+               "figures": ["vos_a1_uv", "vos_a2_uv"]},
 }
 ABOUT = {"vos_a1_uv": "Input offset of A1 after one auto-zero and hold",
          "vos_a2_uv": "Input offset of A2 after one auto-zero and hold",
          "droop_uv":  "Input offset movement of the held half over 1 ms"}
+
+# The drift figures and the offset figure that each comes from
+DRIFT = {"drift_a1_uv_per_c": "vos_a1_uv", "drift_a2_uv_per_c": "vos_a2_uv"}
+UNITS = {name: "uV/C" for name in DRIFT}
+
+# Offset drift given in the High Temperature Precision Amplifier paper, for
+# comparison only; the specification sets no drift limit.
+PAPER_DRIFT = 0.2
 
 
 class MonteCarloError(ValueError):
@@ -68,33 +83,45 @@ def figure_values(text, names):
     return found
 
 
-def collect(bench, plan, out=OUT):
-    """Each figure's samples, in sample order, from the run logs of one bench."""
-    values = {name: [] for name in plan["figures"]}
+def collect(name, plan, out=OUT, temp=None):
+    """Each figure's samples, in sample order, from the run logs of one run,
+    at one temperature of a swept run."""
+    bench = plan.get("bench", name)
+    values = {figure: [] for figure in plan["figures"]}
     for n in range(1, plan["samples"] + 1):
-        log = out / bench / "spec" / bench / plan["folder"].format(n=n) / "run.log"
+        log = out / name / "spec" / bench / plan["folder"].format(n=n, temp=temp) / "run.log"
         if not log.exists():
             raise MonteCarloError(f"{log}: missing, so sample {n} of {plan['samples']} did not run")
         try:
             found = figure_values(log.read_text(), plan["figures"])
         except MonteCarloError as error:
             raise MonteCarloError(f"{log}: {error}") from None
-        for name, value in found.items():
-            values[name].append(value)
-    extra = out / bench / "spec" / bench / plan["folder"].format(n=plan["samples"] + 1)
+        for figure, value in found.items():
+            values[figure].append(value)
+    extra = out / name / "spec" / bench / plan["folder"].format(n=plan["samples"] + 1, temp=temp)
     if extra.exists():
         raise MonteCarloError(f"{extra} exists, so the run holds more samples than {plan['samples']}")
     return values
+
+
+def drift(plan, out=OUT):
+    """Each sample's offset change per degree, hot minus cold, in uV/C."""
+    cold, hot = plan["temps"]
+    if hot <= cold:
+        raise MonteCarloError(f"temperatures {cold:g} C and {hot:g} C are not in rising order")
+    low, high = collect("drift", plan, out, temp=cold), collect("drift", plan, out, temp=hot)
+    return {name: [(b - a) / (hot - cold) for a, b in zip(low[figure], high[figure])] for name, figure in DRIFT.items()}
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def command(bench, plan):
-    words = ["signoff", "sim", CONFIG, bench, "--corner", plan["corner"], "--samples", str(plan["samples"])]
-    words += ["--at", plan["at"]] if plan["at"] else []
-    return words + ["-j", str(CORES), "--out", f"build/montecarlo/{bench}"]
+def command(name, plan):
+    words = ["signoff", "sim", CONFIG, plan.get("bench", name), "--corner", plan["corner"], "--samples", str(plan["samples"])]
+    for setting in plan["at"]:
+        words += ["--at", setting]
+    return words + ["-j", str(CORES), "--out", f"build/montecarlo/{name}"]
 
 
 def source():
@@ -152,11 +179,14 @@ def netlists(facts):
 
 def table(results, facts):
     rows = [("Figure", "Corner", "Samples", "Mean", "Sigma", "\\|Mean\\| + 3 sigma", "Worst sample")]
-    for bench, plan in PLAN.items():
-        for name in plan["figures"]:
-            found = results[name]
-            rows.append((name, plan["corner"], str(found["count"]), f"{found['mean']:.2f} uV", f"{found['sigma']:.2f} uV",
-                         f"{found['bound']:.2f} uV", f"{found['worst']:.2f} uV"))
+    listed = [(name, plan["corner"]) for bench, plan in PLAN.items() if bench != "drift" for name in plan["figures"]]
+    cold, hot = PLAN["drift"]["temps"]
+    listed += [(name, f"{PLAN['drift']['corner']}, {cold:g} C to {hot:g} C") for name in DRIFT]
+    for name, corner in listed:
+        found = results[name]
+        unit, digits = UNITS.get(name, "uV"), 3 if name in DRIFT else 2
+        rows.append((name, corner, str(found["count"]), f"{found['mean']:.{digits}f} {unit}", f"{found['sigma']:.{digits}f} {unit}",
+                     f"{found['bound']:.{digits}f} {unit}", f"{found['worst']:.{digits}f} {unit}"))
     widths = [max(len(row[k]) for row in rows) for k in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)
     body = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
@@ -183,6 +213,10 @@ def table(results, facts):
         "",
         "The specification holds \\|mean\\| + 3 sigma of each half's offset to 60 uV and the droop of every sample to 50 uV.",
         "doc/offset_histogram.png shows the offsets of both halves.",
+        "",
+        f"Each drift sample is that sample's offset at {hot:g} C minus its offset at {cold:g} C, with the same seed, over",
+        f"{hot - cold:g} C. The specification sets no drift limit. For comparison, the High Temperature Precision Amplifier",
+        f"paper gives {PAPER_DRIFT:g} uV/C of offset drift.",
         "",
     ]
     return "\n".join(lines)
@@ -215,13 +249,16 @@ def report():
     facts = provenance()
     values = {}
     for bench, plan in PLAN.items():
-        values |= collect(bench, plan)
+        if bench != "drift":
+            values |= collect(bench, plan)
+    values |= drift(PLAN["drift"])
     results = {name: summary(found) for name, found in values.items()}
     TABLE.write_text(table(results, facts))
     histogram(values, results, PLOT)
     for name, found in results.items():
-        print(f"{name}: mean {found['mean']:.3f} uV, sigma {found['sigma']:.3f} uV, "
-              f"|mean| + 3 sigma {found['bound']:.3f} uV, worst {found['worst']:.3f} uV of {found['count']}")
+        unit = UNITS.get(name, "uV")
+        print(f"{name}: mean {found['mean']:.3f} {unit}, sigma {found['sigma']:.3f} {unit}, "
+              f"|mean| + 3 sigma {found['bound']:.3f} {unit}, worst {found['worst']:.3f} {unit} of {found['count']}")
     print(f"wrote {TABLE.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
 
 

@@ -96,3 +96,60 @@ def test_unknown_netlist_fails(tmp_path):
     (tmp_path / "source.txt").write_text("date = 2026-12-23\ncommit = abc\n")
     with pytest.raises(montecarlo.MonteCarloError):
         montecarlo.provenance(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Offset drift
+# ----------------------------------------------------------------------------
+
+DRIFT_PLAN = {"bench": "offset", "corner": "tt", "samples": 3, "at": ["vcm=0.5", "temp=-20,85"],
+              "temps": (-20.0, 85.0), "folder": "tt_temp_{temp:.1f}_vcm_0.5_sample_{n}",
+              "figures": ["vos_a1_uv", "vos_a2_uv"]}
+
+
+def write_drift(out, cold, hot, temps=(-20.0, 85.0)):
+    for temp, offsets in zip(temps, (cold, hot)):
+        for n, (a1, a2) in enumerate(offsets, 1):
+            folder = out / "drift" / "spec" / "offset" / f"tt_temp_{temp:.1f}_vcm_0.5_sample_{n}"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(f"vos_a1_uv = {a1}\nvos_a2_uv = {a2}\n")
+
+
+def test_drift_known_answer(tmp_path):
+    # 105 C between the two runs of each sample
+    write_drift(tmp_path, [(1.0, 0.0), (2.0, 5.0), (3.0, -1.0)], [(11.5, 21.0), (-19.0, 5.0), (3.0, -11.5)])
+    found = montecarlo.drift(DRIFT_PLAN, tmp_path)
+    assert found["drift_a1_uv_per_c"] == pytest.approx([0.1, -0.2, 0.0])
+    assert found["drift_a2_uv_per_c"] == pytest.approx([0.2, 0.0, -0.1])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_worst_either_order(tmp_path, order):
+    cold = [(0.0, 0.0), (0.0, 0.0), (0.0, 0.0)]
+    hot = [(10.5, 0.0), (-31.5, 0.0), (0.0, 0.0)][::order]
+    write_drift(tmp_path, cold, hot)
+    found = montecarlo.summary(montecarlo.drift(DRIFT_PLAN, tmp_path)["drift_a1_uv_per_c"])
+    assert found["worst"] == pytest.approx(-0.3)
+
+
+def test_drift_missing_temperature_fails(tmp_path):
+    write_drift(tmp_path, [(1.0, 0.0)] * 3, [(1.0, 0.0)] * 3, temps=(-20.0, 27.0))
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.drift(DRIFT_PLAN, tmp_path)
+
+
+def test_drift_garbled_or_short_fails(tmp_path):
+    write_drift(tmp_path, [(1.0, 0.0)] * 3, [(1.0, 0.0)] * 2)
+    with pytest.raises(montecarlo.MonteCarloError, match="sample 3 of 3"):
+        montecarlo.drift(DRIFT_PLAN, tmp_path)
+    log = tmp_path / "drift" / "spec" / "offset" / "tt_temp_-20.0_vcm_0.5_sample_2" / "run.log"
+    log.write_text("vos_a1_uv = 1.0\nvos_a2_uv = x\n")
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.drift(DRIFT_PLAN, tmp_path)
+
+
+def test_drift_command_sweeps_temperature():
+    words = montecarlo.command("drift", montecarlo.PLAN["drift"])
+    assert words[:4] == ["signoff", "sim", "signoff/moipong.toml", "offset"]
+    assert " ".join(words).count("--at") == 2 and "temp=-20,85" in words
+    assert words[-1] == "build/montecarlo/drift"

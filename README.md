@@ -157,6 +157,10 @@ at tt and 24 of the droop bench at ff_hot on 2026-12-23, on the schematic
 with ip/ as of commit 1e06b3c (before the core was drawn, with its wire
 loads). Its results, written by the target to doc/montecarlo.rst, are
 given below. doc/offset_histogram.png shows the offsets of both halves.
+The target now also runs the 200 offset samples at tt at -20 C and 85 C
+with the same seeds and reports each sample's offset drift in uV/C beside
+the 0.2 uV/C of the High Temperature Precision Amplifier paper. That part
+has not been run yet, so the table below has no drift rows.
 
 | Figure | Corner | Samples | Mean | Sigma | Mean magnitude + 3 sigma | Worst sample |
 |---|---|---|---|---|---|---|
