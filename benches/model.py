@@ -1,9 +1,11 @@
 # ============================================================================
-# model.py  model parameters from block runs, against the closed loop
+# model.py  model parameters from block runs, against the switching loop
 # ============================================================================
 # Each half is measured in a static deck of its own with that half online,
-# so that its parameters come from its own operating point. A bench run costs
-# about 40 s of CPU at tt on the extracted core, on one thread.
+# so that its parameters come from its own operating point. The model's gain
+# error is held against a ping-pong transient of the whole amplifier that
+# this bench runs itself. A bench run costs about 260 s of CPU at tt on the
+# extracted core, on one thread, 200 s of it the transient.
 
 import math
 import re
