@@ -5,7 +5,7 @@
 # so that its parameters come from its own operating point. The model's gain
 # error is held against a ping-pong transient of the whole amplifier that
 # this bench runs itself. A bench run costs about 260 s of CPU at tt on the
-# extracted core, on one thread, 200 s of it the transient.
+# extracted core, on one thread, most of it the transient.
 
 import math
 import re

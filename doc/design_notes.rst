@@ -267,6 +267,21 @@ gm_aux / gm_main). The gain is then G / (1 - S_h k_h), which lowers it by
 -0.00576 %, a difference of 0.00018 pp. The model carries this term, and
 model_agreement is the largest difference over both halves.
 
+The term accounts for the switching transient's excess over the static
+deck at every corner, as the table below shows for A1 (the tt run above,
+and `signoff sim signoff/moipong.toml model --corner
+ss_cold,ss_hot,ff_hot,ff_cold -j 2` at commit 8e0bce6).
+
+=======  ==================  ===============  =================
+Corner   Transient - static  Tracking term    model_agreement
+=======  ==================  ===============  =================
+tt       -0.00103 pp         -0.00089 pp      0.00018 pp
+ss_cold  -0.00075 pp         -0.00072 pp      0.00009 pp
+ss_hot   -0.00078 pp         -0.00086 pp      0.00006 pp
+ff_hot   -0.00116 pp         -0.00116 pp      0.00020 pp
+ff_cold  -0.00102 pp         -0.00072 pp      0.00035 pp
+=======  ==================  ===============  =================
+
 2. The drawn core
 =================
 
