@@ -103,11 +103,13 @@ def kick(wave, start, stop, gain, band=BAND):
     and the time until the output stays within band * gain of that level."""
     time, vod = wave["time"], wave["vod"]
     tail = stop - SETTLED * (stop - start)
-    settled = [v for t, v in zip(time, vod) if tail <= t <= stop]
+    settled = [(t, v) for t, v in zip(time, vod) if tail <= t <= stop]
     early = [(t, v) for t, v in zip(time, vod) if start <= t < tail]
-    if len(settled) < 2 or len(early) < 2:
+    if len(settled) < 2 or len(early) < 2 or settled[-1][0] <= settled[0][0]:
         raise ValueError(f"half-period from {start:.4g} s to {stop:.4g} s holds too few samples")
-    level = sum(settled) / len(settled)
+    # time average, since ngspice's steps are uneven
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(settled, settled[1:]))
+    level = area / (settled[-1][0] - settled[0][0])
     peak = max(abs(v - level) for _, v in early)
     outside = [t for t, v in zip(time, vod) if start <= t <= stop and abs(v - level) > band * abs(gain)]
     settle = (outside[-1] - start) if outside else 0.0

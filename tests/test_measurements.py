@@ -373,3 +373,14 @@ def test_pingpong_post_fails_without_wave(tmp_path, monkeypatch):
     wave, _ = kick_wave([5e-3, 0.4e-3, 0.4e-3, 0.4e-3])
     write_wave(tmp_path / "pingpong_wave.txt", wave)
     assert pingpong_post.main() == 0
+
+
+def test_kick_settled_level_is_a_time_average():
+    # the last fifth, 8 to 10 s, sits at 0 for 1 s in 100 steps, then ramps
+    # to 1 mV in one step: a time average of 0.25 mV, where the mean of the
+    # samples would be 0.01 mV
+    time = [0.0, 1.0, 2.0, 7.9] + [8.0 + k / 100 for k in range(101)] + [10.0]
+    vod = [5e-3, 0.5e-3, 0.5e-3, 0.5e-3] + [0.0] * 101 + [1e-3]
+    wave = {"time": time, "vod": vod}
+    peak, _ = pingpong_post.kick(wave, 0.0, 10.0, GAIN)
+    assert peak == pytest.approx(4.75e-3, rel=1e-9)
