@@ -123,11 +123,11 @@ than one tap.
 
 At each boundary the output kicks while the incoming half takes over and
 the outgoing half starts its auto-zero, and the closed loop settles it. At
-tt the largest kick after both halves have been zeroed is 0.37 mV at the
-output, 18.7 uV referred to the input, and the output stays within 20 uV
+tt the largest kick after both halves have been zeroed is 0.38 mV at the
+output, 18.9 uV referred to the input, and the output stays within 20 uV
 (at the input) of its settled level throughout (handover_kick_uv,
 handover_kick_out_mv and handover_settle_us of `signoff sim
-signoff/moipong.toml model --corner tt` at commit 6e48f55). The model's
+signoff/moipong.toml model --corner tt` at commit df91824). The model's
 ripple at the clock includes this kick.
 
 5.2 Modes
@@ -192,7 +192,7 @@ held-mode read scatters by
 
 At tt the model bench gives sigma_s = 15.7 uV and e_n = 22.5 nV/rtHz at
 100 kHz (sampled_sigma_uv and noise_online_a1_nv of `signoff sim
-signoff/moipong.toml model --corner tt` at commit 6e48f55), which makes
+signoff/moipong.toml model --corner tt` at commit df91824), which makes
 sigma_read 17.6 uV rms.
 
 The procedure was checked by the tester bench on the transistor circuit
