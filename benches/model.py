@@ -360,9 +360,9 @@ def transient_step(text, half):
 # ----------------------------------------------------------------------------
 # The pingpong bench's own circuit with the sequencer acting, its input
 # changed so that each half holds both signs after both halves have been
-# zeroed: +1 mV, then -1 mV for four half-periods, then +1 mV for two. The
-# input changes halfway through a half-period, counted from the clock's first
-# edge, so that every other half-period holds a constant input. Windows are
+# zeroed: +1 mV, then -1 mV for three half-periods, then +1 mV. The input
+# changes halfway through a half-period, counted from the deck's tsync, its
+# first boundary, so that every other half-period holds a constant input. Windows are
 # read from the sequencer's online output, never from clock edges. After
 # reset each half's first auto-zero spans a whole clock period and ends at
 # one of the first two boundaries, and the summing nodes' common mode moves
@@ -371,8 +371,8 @@ def transient_step(text, half):
 # if that comes later.
 
 PINGPONG   = ROOT / "benches/pingpong.sp"
-STEPS_AT   = (10.5, 15.5)     # half-periods after the clock's first edge
-STOP_AT    = 18.0
+STEPS_AT   = (5.5, 8.5)       # half-periods after tsync
+STOP_AT    = 11.0
 LONG       = 1.5              # a window this many times the shortest is a first auto-zero
 ARMS       = ("fp", "ap", "fn", "an")
 HOLDS      = {1: "h1", 2: "h2"}
@@ -389,9 +389,9 @@ def source_line(name, node, sign):
     """pwl of one input side, flipping at each of STEPS_AT."""
     points, level = [("0", sign)], sign
     for at in STEPS_AT:
-        points.append((f"{{tedge + {at:g} * thalf}}", level))
+        points.append((f"{{tsync + {at:g} * thalf}}", level))
         level = -level
-        points.append((f"{{tedge + {at:g} * thalf + 100n}}", level))
+        points.append((f"{{tsync + {at:g} * thalf + 100n}}", level))
     knots = " ".join(f"{time} {{vcm {'+' if value > 0 else '-'} 0.5m}}" for time, value in points)
     return f"{name}    {node}  vss    pwl({knots})"
 
@@ -410,7 +410,7 @@ def switching_deck(env):
     circuit = once(r"(?m)^vsn\s.*$", source_line("vsn", "srcn", -1), circuit, "the n-side source")
     # The header's parameters come after the deck's own, so the corner's win.
     return f"""{circuit}
-.param model_stop = {{tedge + {STOP_AT:g} * thalf + 1u}}
+.param model_stop = {{tsync + {STOP_AT:g} * thalf + 1u}}
 .csparam model_stop = {{model_stop}}
 {Path(env['SIGNOFF_HEADER']).read_text()}
 

@@ -486,7 +486,7 @@ def test_switching_deck_takes_the_pingpong_circuit(tmp_path, monkeypatch):
     text = bench.switching_deck(env)
     assert f".include {tmp_path / 'cells.spice'}" in text
     assert "xdut   vdd vss inp inn outp outn iref on1 sh1 az1 on2 sh2 az2  moipong" in text
-    assert text.count("{tedge + 10.5 * thalf}") == 2
+    assert text.count("{tsync + 5.5 * thalf}") == 2
     # the corner's parameters follow the deck's own
     assert text.index(".param vdd    = 1.8") < text.index(".param vdd=1.71")
     broken = tmp_path / "pingpong.sp"
