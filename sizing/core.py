@@ -14,14 +14,14 @@ NETLIST = "ip/core.spice"
 # ----------------------------------------------------------------------------
 # Budget
 # ----------------------------------------------------------------------------
-# 10 pF per hold node keeps droop under budget with 0.5 pA of differential
-# leakage, and the sampled noise (gm_aux/gm_main)/C_H inside the stretch row.
-# Each hold capacitor is six square units, an even count for the common
-# centroid. The kit's generator draws a MIM side of at most 30 um and clips a
+# 20 pF per hold node sets the auto-zero loop near 50 kHz with gm_aux about
+# 1/20 of gm_main, which keeps the noise sampled at each hold under 8 uV rms
+# and the droop under budget. Each hold capacitor is twelve square units, an
+# even count for the common centroid. The kit's generator draws a MIM side of at most 30 um and clips a
 # larger request with only a message, so the unit must come out under that.
 
-HOLD_F       = 10e-12
-UNITS        = 6
+HOLD_F       = 20e-12
+UNITS        = 12
 MIM_F_UM2    = 2e-15     # cap_mim_m3_1 area capacitance
 MIM_GROW_UM  = 0.15      # drawn-to-effective size
 MIM_MAX_UM   = 30.0      # largest side the generator draws

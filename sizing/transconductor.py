@@ -19,32 +19,39 @@ NETLIST = "ip/transconductor.spice"
 
 I_REFERENCE      = 10e-6     # A, pulled out of port ibias by the bias block
 REFERENCE_UNITS  = 6         # unit current 1.67 uA
-MAIN_UNITS       = 5         # per side, auxiliary pair takes 1
+MAIN_UNITS       = 5         # devices per side
+MAIN_TAIL_UNITS  = 11        # 5.5 units a side, the auxiliary side takes 0.5
 CASCODE_UNITS    = 1         # per side, output branch
 STEER_UNITS      = 2         # per side, folding sink units steered by the CM loop
 
 GM_ID_MAIN       = 15.0      # 1/V, gm about 130 uS per side
 L_MAIN           = 2         # um, W*L of a main device about 200 um^2
 
+# auxiliary pair, auto-zero loop near 50 kHz on about 22 pF
+L_TAIL_AUXILIARY = 8         # um, same width as a unit, about half its current
+GM_ID_AUXILIARY  = 10.0      # 1/V at half a unit, gm about 8 uS
+L_AUXILIARY      = 8
+R_AUXILIARY      = 40e3      # ohm, gm R / 2 about 0.17, tuned at five corners
+AUXILIARY_SEGMENTS = 2       # in series, drawn as one folded resistor
+
 # PMOS current sources share the reference gate
 GM_ID_SOURCE     = 10.0      # vdsat about 0.17 V, tail headroom at ss_cold
 L_SOURCE         = 4
 
 # NMOS folding sink units, each over its own degeneration resistor
-GM_ID_SINK       = 18.0      # small vdsat, so the sink keeps its gds low at ff_hot
+GM_ID_SINK       = 22.0      # weak inversion, vdsat about 70 mV at 85 C
 L_SINK           = 4
 V_DEGENERATION   = 0.12      # V across each resistor, gm*R about 2.6
 
 # cascodes
-GM_ID_NCASCODE   = 18.0      # weak inversion, small vdsat above the sink
+GM_ID_NCASCODE   = 22.0      # weak inversion, gm/gds at 0.2 V of drain voltage
 L_NCASCODE       = 4
 GM_ID_PCASCODE   = 12.0      # its vsg alone sets the top-source vds
 L_PCASCODE       = 1
 
-# vcn diode, level tuned by simulation at tt
-I_NCASCODE_BIAS  = 1.0e-6    # A
-V_FOLD           = 0.255     # V, folding node level set through vcn
-L_NCASCODE_BIAS  = 8
+# vcn diode, a cascode copy over a scaled sink resistor
+FOLD_RATIO       = 2.15      # folding node level over the sink's I R
+NCASCODE_SEGMENTS = 2
 
 # res_high_po, nominal kit model
 W_RESISTOR       = 0.35      # um
@@ -62,7 +69,7 @@ def unit_current():
 
 def sink_units():
     """Folding sink units per side: main, auxiliary and output branch."""
-    return MAIN_UNITS + 1 + CASCODE_UNITS
+    return MAIN_TAIL_UNITS / 2 + 0.5 + CASCODE_UNITS
 
 
 def source_width():
@@ -89,6 +96,14 @@ def degeneration_length():
     return resistor_length(V_DEGENERATION / unit_current())
 
 
+def auxiliary_length():
+    return resistor_length(R_AUXILIARY / AUXILIARY_SEGMENTS)
+
+
+def ncascode_bias_length():
+    return resistor_length(FOLD_RATIO * V_DEGENERATION / unit_current() / NCASCODE_SEGMENTS)
+
+
 def units(name, count, device, w, l, reason):
     """Identical devices repeated as separate instances, numbered from 1."""
     if count == 1:
@@ -100,8 +115,6 @@ def _table():
     """Rows of (instance, device, w, l, reason) for every kit device."""
     unit = unit_current()
     lvt = Table("pfet_01v8_lvt", L_MAIN)
-    ncascode = Table("nfet_01v8", L_NCASCODE)
-    ncascode_bias = Table("nfet_01v8", L_NCASCODE_BIAS)
     source = Table("pfet_01v8", L_SOURCE)
 
     w_input = lvt.width(unit, GM_ID_MAIN)
@@ -109,30 +122,29 @@ def _table():
     w_sink = sink_width()
     w_ncascode = ncascode_width()
     w_pcascode = Table("pfet_01v8", L_PCASCODE).width(CASCODE_UNITS * unit, GM_ID_PCASCODE)
-    w_copy_ncascode = source.width(I_NCASCODE_BIAS, GM_ID_SOURCE)
+    w_auxiliary = Table("pfet_01v8_lvt", L_AUXILIARY).width(unit / 2, GM_ID_AUXILIARY)
     l_resistor = degeneration_length()
 
-    # vcn diode runs in strong inversion, one V_FOLD above the cascode's vgs
-    vgs_ncascode = ncascode.at_gm_id(GM_ID_NCASCODE)["vgs"]
-    w_ncascode_bias = snap(I_NCASCODE_BIAS / ncascode_bias.at_vgs(vgs_ncascode + V_FOLD)["id_w"])
-
-    fixed = sink_units() - STEER_UNITS
+    fixed = int(sink_units()) - STEER_UNITS
     rows = []
     rows += units("xreference", REFERENCE_UNITS, "pfet_01v8", w_source, L_SOURCE, "reference diode unit")
-    rows += units("xtail", 2 * MAIN_UNITS, "pfet_01v8", w_source, L_SOURCE, "main tail unit")
-    rows += units("xtail_auxiliary", 2, "pfet_01v8", w_source, L_SOURCE, "auxiliary tail unit")
+    rows += units("xtail", MAIN_TAIL_UNITS, "pfet_01v8", w_source, L_SOURCE, "main tail unit")
+    rows += [(f"xtail_auxiliary_{side}", "pfet_01v8", w_source, L_TAIL_AUXILIARY, "half unit by length")
+             for side in "pn"]
     rows += units("xinput_p", MAIN_UNITS, "pfet_01v8_lvt", w_input, L_MAIN, "main device unit, gm/ID 15")
     rows += units("xinput_n", MAIN_UNITS, "pfet_01v8_lvt", w_input, L_MAIN, "main device unit, gm/ID 15")
-    rows += [("xauxiliary_p", "pfet_01v8_lvt", w_input, L_MAIN, "one main unit, gm ratio 1/5"),
-             ("xauxiliary_n", "pfet_01v8_lvt", w_input, L_MAIN, "one main unit, gm ratio 1/5")]
+    rows += [(f"xauxiliary_{side}", "pfet_01v8_lvt", w_auxiliary, L_AUXILIARY, "gm/ID 10 at half a unit")
+             for side in "pn"]
+    rows += units("xdegeneration_auxiliary", AUXILIARY_SEGMENTS, "res_high_po", W_RESISTOR, auxiliary_length(),
+                  "R_AUXILIARY in segments")
     for side in "pn":
         for index in range(1, fixed + 1):
             rows += [(f"xsink_{side}_{index}", "nfet_01v8", w_sink, L_SINK, "fixed sink unit, gm/ID 22"),
                      (f"xdegeneration_{side}_{index}", "res_high_po", W_RESISTOR, l_resistor,
                       "V_DEGENERATION at one unit")]
     rows += [
-        ("xcascode_np",           "nfet_01v8",   w_ncascode,      L_NCASCODE,      "NMOS cascode, gm/ID 18"),
-        ("xcascode_nn",           "nfet_01v8",   w_ncascode,      L_NCASCODE,      "NMOS cascode, gm/ID 18"),
+        ("xcascode_np",           "nfet_01v8",   w_ncascode,      L_NCASCODE,      "NMOS cascode, gm/ID 22"),
+        ("xcascode_nn",           "nfet_01v8",   w_ncascode,      L_NCASCODE,      "NMOS cascode, gm/ID 22"),
     ]
     rows += units("xsource_p", CASCODE_UNITS, "pfet_01v8", w_source, L_SOURCE, "top source unit")
     rows += units("xsource_n", CASCODE_UNITS, "pfet_01v8", w_source, L_SOURCE, "top source unit")
@@ -143,9 +155,11 @@ def _table():
         ("xreplica_cascode",      "nfet_01v8",   ncascode_width(unit), L_NCASCODE, "cascode density at one unit"),
         ("xreplica_sink",         "nfet_01v8",   w_sink,          L_SINK,          "copy of sink unit"),
         ("xdegeneration_replica", "res_high_po", W_RESISTOR,      l_resistor,      "copy of sink unit"),
-        ("xcopy_ncascode",        "pfet_01v8",   w_copy_ncascode, L_SOURCE,        "feeds vcn diode"),
-        ("xdiode_ncascode",       "nfet_01v8",   w_ncascode_bias, L_NCASCODE_BIAS, "vgs one V_FOLD above cascode"),
+        ("xcopy_ncascode",        "pfet_01v8",   w_source,        L_SOURCE,        "feeds vcn diode, one unit"),
+        ("xdiode_ncascode",       "nfet_01v8",   w_ncascode,      L_NCASCODE,      "cascode density"),
     ]
+    rows += units("xdegeneration_ncascode", NCASCODE_SEGMENTS, "res_high_po", W_RESISTOR, ncascode_bias_length(),
+                  "FOLD_RATIO times the sink's I R")
     return rows
 
 
