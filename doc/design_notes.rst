@@ -30,8 +30,13 @@ gate voltage. The mirror now runs at a gm/ID of 22 with L = 1 um.
 1.3 Low non-dominant pole of the output stage
 ---------------------------------------------
 
-With L = 1 um in the output stage's load devices the non-dominant pole sat
-too low for the differential phase margin. The loads now use L = 0.5 um.
+The non-dominant pole of the output stage sat too low for the differential
+phase margin in the first block runs. The netlist's drive devices use
+L = 0.5 um, which keeps their gate capacitance on cp and cn small, and its
+load devices use L = 1 um. An earlier text of this note gave L = 0.5 um for
+the loads, which the netlist does not have. With these lengths the
+differential phase margin is 84.5 to 86.0 degrees at the five corners
+(note 1.18).
 
 1.4 Noisy folding sinks
 -----------------------
@@ -215,6 +220,116 @@ hold units a node instead of six, C_H rose to 13.3 pF at ff_hot and the
 noise fell to 0.990 uV, which meets the stretch limit by 1 %. That change
 needs a larger hold array and a new drawing of the switch block, so it was
 not made, and the stretch row stays missed.
+
+1.17 First-stage gain limited by the NMOS side at 85 C
+-------------------------------------------------------
+
+The auto-zero loop of section 10 of the plan needs A_v1 gm_aux / gm_main of
+at least 250, which at a gm ratio near 1/20 asks for about 74 dB of A_v1 at
+every corner. The first drawn core had 66.3 dB at ss_hot and 65.4 dB at
+ff_hot, against 77.3 dB at tt (signoff sim signoff/moipong.toml loops
+--corner CORNER --schematic at commit 9f7ca23). An operating point of the
+same deck at ff_hot showed where the output resistance went. The PMOS side
+(top source under its L = 1 um cascode) gave about 13 Gohm, the NMOS side
+about 15 Mohm. At 85 C the output common mode vcmc falls to 0.44 V to
+0.47 V, and 0.11 V to 0.135 V of it sits on the sink resistors, so each NMOS
+cascode kept 0.17 V of drain voltage and each folding sink 0.16 V. Both ran
+in moderate inversion (w = 7.35 um, vdsat 0.11 V), where gds still falls
+steeply with drain voltage. The cascode's gm/gds was 38 and the folding node
+saw 2.8 uS, so resizing the PMOS cascodes could not help.
+
+Single-device sweeps at 1.67 uA and 85 C showed gm/gds of the cascode at
+0.2 V rising from 68 at w = 7.35 um to 111 at w = 29.4 um (deeper weak
+inversion, vdsat 70 mV), while a longer L changed it by under 2 %. The sinks,
+their replica, the CM loop's diodes and steering sinks, and the cascodes with
+their replica are now 28.95 um wide (gm/ID 22 in the tables), and the CM
+loop's control cascode 57.9 um. With vcn tracking the sink resistors (note
+1.19) A_v1 is 77.8 dB at ss_hot and 76.0 dB at ff_hot (note 1.18). No device
+was added for the gain.
+
+1.18 Auto-zero loop inside 40 kHz to 60 kHz
+-------------------------------------------
+
+The loop's unity-gain frequency is f_az = gm_aux,eff / (2 pi C), with C the
+hold capacitance of about 20 pF plus the auxiliary gate and wiring, about
+22.6 pF at tt. Its spread over the corners must stay under 1.36 to 1, so that
+a hold capacitance anywhere from 19 pF to 21 pF still lands inside the
+window. res_high_po and cap_mim_m3_1 are high together at the slow corners
+and low together at the fast ones, so a heavily degenerated pair, whose
+gm_aux,eff follows 2 / R, spreads as 1 / (R C). Every trial below ran the
+loops bench at tt, ss_hot, ff_hot, ff_cold and ss_cold with --schematic and
+--at vcm=0.5, on scratch copies of the working tree with 12 hold units a node
+and 29.4 um sinks and cascodes, and only the change named.
+
+The trials are listed below, f_az in kHz.
+
+=====================================================  ====  ======  ======  =======  =======  ======
+Auxiliary pair                                         tt    ss_hot  ff_hot  ff_cold  ss_cold  spread
+=====================================================  ====  ======  ======  =======  =======  ======
+w = 20.3 um, l = 2 um, one unit, 4 x 60 um (gmR/2 3)   41.4  32.4    48.5    34.3     35.4     1.50
+w = 20 um, l = 8 um, one unit, 4 x 38 um               51.3  40.4    57.4    44.1     45.4     1.42
+w = 10.5 um, l = 8 um, one unit, 4 x 31 um             52.7  41.6    57.7    46.3     47.6     1.39
+w = 10 um, l = 8 um, tail l = 8 um, 2 x 36 um          48.4  37.9    49.6    45.6     46.4     1.31
+w = 10 um, l = 8 um, tail w = 2.9 um, 2 x 36 um        54.1  42.3    56.4    50.6     51.0     1.33
+w = 10 um, l = 8 um, tail l = 8 um, 11 main units,     53.6  42.2    53.9    51.7     52.5     1.28
+2 x 22 um
+=====================================================  ====  ======  ======  =======  =======  ======
+
+Lower degeneration narrows the spread, and a gm of about 8 uS needs less
+current, because at one unit (1.67 uA) a gm/ID under 7 leaves the auxiliary
+tail too little source headroom at ss_cold (97 mV of margin at gm/ID 8). The
+half-unit tails (w = 5.85 um, l = 8 um) alone left each folding node half a
+unit short, which the CM loop made up by unbalancing its sensing pairs. The
+outputs then sat 40 mV under vcmc at ss_hot and A_v1 fell to 72.6 dB. An
+eleventh main tail unit restores 7 units into each folding node (5.5 main,
+0.5 auxiliary, 1 output branch), and was kept with the lightly degenerated
+pair (2 x 19.1 um, about 40 kohm, gm R / 2 about 0.17).
+
+The kept circuit gave the figures below (signoff sim signoff/moipong.toml
+loops --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --schematic at commit
+1c83644). The gm ratio is gm_aux / (1 + gm_aux R / 2) over the sum of the
+five main devices of one side, from the devices' operating points in the same
+deck, and the residual is 2.5 mV / (1 + A_v1 gm_aux,eff / gm_main). The
+sampled sigma is sqrt(S_in pi / 2 f_az) with S_in the online half's density at
+100 kHz (signoff sim signoff/moipong.toml noise, same corners and commit).
+
+========  =====  ======  ========  ========  ========  ========  ==========
+Corner    f_az   A_v1    gm ratio  A_v1 x    residual  sigma     saturation
+          kHz    dB                ratio     uV        uV        mV
+========  =====  ======  ========  ========  ========  ========  ==========
+tt        54.9   82.9    1/19.1    730       3.4       5.9       74.9
+ss_cold   54.0   85.6    1/19.1    997       2.5       5.0       93.0
+ss_hot    43.3   77.8    1/19.6    395       6.3       6.0       81.9
+ff_hot    54.9   76.0    1/19.3    329       7.6       7.0       52.7
+ff_cold   53.3   85.2    1/19.8    922       2.7       4.9       105.1
+========  =====  ======  ========  ========  ========  ========  ==========
+
+The saturation margins at 0.40 V and 0.70 V of input common mode were within
+0.1 mV of these in the same run. The phase margins were 84.5 to 86.0 degrees
+(differential), 93.9 to 100.6 (output CM), 73.1 to 83.0 (transconductor CM)
+and 89.1 to 89.5 (auto-zero), and ugf_mhz was 2.74 MHz at ss_hot. The noise
+at 100 kHz fell to 20.1 nV/rtHz at tt and 23.8 nV/rtHz at ff_hot from 22.5
+and 26.7, because the auxiliary pair now adds gm_aux,eff of about 7 uS a side
+where it added 27 uS.
+
+1.19 vcn from a diode on vss
+----------------------------
+
+vcn came from a strong-inversion diode on vss (w = 0.6 um, l = 8 um), so the
+folding node sat one diode level above the cascode's vgs whatever the sink
+resistors dropped. At ff_cold the fast NMOS and the high poly left every
+degenerated folding sink 1.2 mV from the edge of saturation (loops bench at
+commit 9f7ca23). Its nearly flat vgs over temperature also lifted the folding
+node by 60 mV at 85 C, where vcmc falls by 100 mV, and so took drain voltage
+from the cascode when A_v1 needed it most.
+
+vcn now comes from a copy of the cascode (28.95 um, one unit of current from
+a unit PMOS source) over two res_high_po segments of 76.7 um, 2.15 times the
+sink's resistor. The folding node then sits at 2.15 times the sink's I R at
+every corner, because the diode and the cascode have the same density and
+source level, and each sink keeps 1.15 times its I R of drain voltage. The
+smallest sink margin is 52.7 mV at ff_hot and 105.1 mV at ff_cold (loops
+bench at commit 1c83644).
 
 2. The drawn core
 =================

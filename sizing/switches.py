@@ -41,6 +41,11 @@ SWITCHES = {
 PMOS_RATIO   = 1.0
 DUMMY_RATIO  = 0.5
 
+# NMOS dummy width moved from the summing-node side (b) to the gate side (a)
+# of S_in and S_sh, whose channel charge splits unevenly when they open. Set
+# from the hand-over kick of the pingpong transient at five corners.
+DUMMY_SHIFT  = {"in": 0.27, "sh": -0.11}   # um
+
 # Drivers: three inverters a phase, each sized for an electrical effort of 4
 # on its gate and wire load, PMOS twice the NMOS. The wire loads are those of
 # the cwire capacitors in the netlist.
@@ -111,8 +116,11 @@ def sizes():
             base = f"x{name}{half}"
             found[f"{base}_n"] = {"w": size["nmos"], "l": LENGTH, "reason": reason}
             found[f"{base}_p"] = {"w": size["pmos"], "l": LENGTH, "reason": "equal to the NMOS"}
+            for side, sign in (("a", 1), ("b", -1)):
+                shift = sign * DUMMY_SHIFT.get(kind, 0.0)
+                reason = "half-size dummy" if not shift else "dummy set to the charge split"
+                found[f"{base}_n_dummy_{side}"] = {"w": round(size["nmos_dummy"] + shift, 4), "l": LENGTH, "reason": reason}
             for side in ("a", "b"):
-                found[f"{base}_n_dummy_{side}"] = {"w": size["nmos_dummy"], "l": LENGTH, "reason": "half-size dummy"}
                 found[f"{base}_p_dummy_{side}"] = {"w": size["pmos_dummy"], "l": LENGTH, "reason": "half-size dummy"}
         for phase in PHASE_GATES:
             for stage in ("a", "b", "c"):
