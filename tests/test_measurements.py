@@ -230,3 +230,157 @@ def test_settle_time_fixed_band():
     # 0.5 mV of 0.8 V is reached later than 1 % of it
     assert startup_post.settle_time(time, values, absolute=0.5e-3) == pytest.approx(2e-6 * math.log(200), rel=0.01)
     assert startup_post.settle_time(time, values) == pytest.approx(2e-6 * math.log(0.1 / 0.008), rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Hand-over kick
+# ----------------------------------------------------------------------------
+# Boundaries every 16 us from 10 us, an exponential kick of 1 us at each,
+# sampled every 10 ns. The first boundary and the one into the input step
+# carry large kicks that must be left out.
+
+HALF    = 16e-6
+FIRST   = 10e-6
+TAU     = 1e-6
+SAMPLE  = 10e-9
+GAIN    = 20.0
+
+
+def kick_wave(kicks, step_after=None, level=-20e-3, rows=None):
+    """kicks[k] at boundary k; the input steps in the half-period after
+    boundary step_after."""
+    count = len(kicks)
+    stop = FIRST + count * HALF
+    time = np.arange(0.0, stop, SAMPLE)[:rows]
+    edges = FIRST + HALF * np.arange(count) + SAMPLE / 2
+    phase = np.searchsorted(edges, time)
+    online = np.where(phase % 2 == 1, 1.8, 0.0)
+    vod = np.full_like(time, level)
+    for edge, size in zip(edges, kicks):
+        after = time > edge
+        vod[after] += size * np.exp(-(time[after] - time[after][0]) / TAU)
+    vid = np.full_like(time, -1e-3)
+    if step_after is not None:
+        vid[time > edges[step_after] + HALF / 2] = 1e-3
+    return {"time": list(time), "vod": list(vod), "vid": list(vid), "online": list(online)}, edges
+
+
+def test_kick_known_answer():
+    wave, edges = kick_wave([5e-3, 0.4e-3, 0.4e-3, 0.4e-3])
+    found = pingpong_post.handover(wave, GAIN)
+    assert found["handover_kick_uv"] == pytest.approx(20.0, rel=1e-3)
+    assert found["handover_kick_out_mv"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_kick_doubled_and_gain_halved():
+    wave, _ = kick_wave([5e-3, 0.8e-3, 0.8e-3, 0.8e-3])
+    assert pingpong_post.handover(wave, GAIN)["handover_kick_uv"] == pytest.approx(40.0, rel=1e-3)
+    wave, _ = kick_wave([5e-3, 0.4e-3, 0.4e-3, 0.4e-3])
+    assert pingpong_post.handover(wave, GAIN / 2)["handover_kick_uv"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_kick_either_sign():
+    wave, _ = kick_wave([5e-3, -0.4e-3, -0.4e-3, -0.4e-3])
+    assert pingpong_post.handover(wave, GAIN)["handover_kick_uv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_kick_settling_time():
+    # 2 mV falls to the band of 20 uV * 20 = 0.4 mV after tau ln(5)
+    wave, _ = kick_wave([5e-3, 2e-3, 2e-3, 2e-3])
+    found = pingpong_post.handover(wave, GAIN)
+    assert found["handover_settle_us"] == pytest.approx(math.log(5), abs=0.02)
+
+
+def test_kick_worst_boundary_either_order():
+    one, edges = kick_wave([5e-3, 0.3e-3, 0.9e-3, 0.3e-3])
+    two, _ = kick_wave([5e-3, 0.9e-3, 0.3e-3, 0.3e-3])
+    found_one = pingpong_post.handover(one, GAIN)
+    found_two = pingpong_post.handover(two, GAIN)
+    assert found_one["handover_kick_uv"] == pytest.approx(45.0, rel=1e-3)
+    assert found_two["handover_kick_uv"] == pytest.approx(45.0, rel=1e-3)
+    assert found_one["handover_at_us"] == pytest.approx(edges[2] * 1e6, abs=0.01)
+    assert found_two["handover_at_us"] == pytest.approx(edges[1] * 1e6, abs=0.01)
+
+
+def test_kick_into_input_step_left_out():
+    wave, _ = kick_wave([5e-3, 0.4e-3, 9e-3, 0.4e-3], step_after=2)
+    assert pingpong_post.handover(wave, GAIN)["handover_kick_uv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_kick_needs_a_boundary_of_zeroed_halves():
+    wave, _ = kick_wave([5e-3, 0.4e-3])
+    with pytest.raises(ValueError):
+        pingpong_post.handover(wave, GAIN)
+    wave, _ = kick_wave([5e-3, 0.4e-3, 0.4e-3], step_after=1)
+    with pytest.raises(ValueError):
+        pingpong_post.handover(wave, GAIN)
+
+
+def test_kick_without_boundary_refused():
+    wave, _ = kick_wave([0.4e-3, 0.4e-3, 0.4e-3])
+    wave["online"] = [0.0] * len(wave["time"])
+    with pytest.raises(ValueError):
+        pingpong_post.handover(wave, GAIN)
+
+
+def write_wave(path, wave, rows=None):
+    lines = [" time vod vid v(online)"]
+    lines += [f" {t:.10e} {v:.10e} {i:.10e} {o:.10e}"
+              for t, v, i, o in zip(wave["time"], wave["vod"], wave["vid"], wave["online"])][:rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_kick_wave_file_read(tmp_path):
+    wave, _ = kick_wave([5e-3, 0.4e-3, 0.4e-3, 0.4e-3])
+    path = tmp_path / "pingpong_wave.txt"
+    write_wave(path, wave)
+    found = pingpong_post.handover(pingpong_post.read_wave(path), GAIN)
+    assert found["handover_kick_uv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_kick_wave_file_missing_short_or_garbled(tmp_path):
+    wave, _ = kick_wave([5e-3, 0.4e-3, 0.4e-3, 0.4e-3])
+    with pytest.raises(ValueError):
+        pingpong_post.read_wave(tmp_path / "pingpong_wave.txt")
+    short = tmp_path / "short.txt"
+    write_wave(short, wave, rows=5)
+    with pytest.raises(ValueError):
+        pingpong_post.read_wave(short)
+    garbled = tmp_path / "garbled.txt"
+    write_wave(garbled, wave)
+    garbled.write_text(garbled.read_text().replace("e-03", "e-O3", 1))
+    with pytest.raises(ValueError):
+        pingpong_post.read_wave(garbled)
+    backwards = tmp_path / "backwards.txt"
+    write_wave(backwards, wave)
+    lines = backwards.read_text().splitlines()
+    lines[40], lines[41] = lines[41], lines[40]
+    backwards.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        pingpong_post.read_wave(backwards)
+    # a wave cut off before the third boundary
+    cut = tmp_path / "cut.txt"
+    write_wave(cut, wave, rows=int((FIRST + 1.5 * HALF) / SAMPLE))
+    with pytest.raises(ValueError):
+        pingpong_post.handover(pingpong_post.read_wave(cut), GAIN)
+
+
+def test_pingpong_post_fails_without_wave(tmp_path, monkeypatch):
+    values = averages()
+    (tmp_path / "run.log").write_text("\n".join(f"{name} = {value:g}" for name, value in values.items()) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pingpong_post.main() == 1
+    wave, _ = kick_wave([5e-3, 0.4e-3, 0.4e-3, 0.4e-3])
+    write_wave(tmp_path / "pingpong_wave.txt", wave)
+    assert pingpong_post.main() == 0
+
+
+def test_kick_settled_level_is_a_time_average():
+    # the last fifth, 8 to 10 s, sits at 0 for 1 s in 100 steps, then ramps
+    # to 1 mV in one step: a time average of 0.25 mV, where the mean of the
+    # samples would be 0.01 mV
+    time = [0.0, 1.0, 2.0, 7.9] + [8.0 + k / 100 for k in range(101)] + [10.0]
+    vod = [5e-3, 0.5e-3, 0.5e-3, 0.5e-3] + [0.0] * 101 + [1e-3]
+    wave = {"time": time, "vod": vod}
+    peak, _ = pingpong_post.kick(wave, 0.0, 10.0, GAIN)
+    assert peak == pytest.approx(4.75e-3, rel=1e-9)
