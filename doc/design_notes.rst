@@ -331,6 +331,78 @@ source level, and each sink keeps 1.15 times its I R of drain voltage. The
 smallest sink margin is 52.7 mV at ff_hot and 105.1 mV at ff_cold (loops
 bench at commit 1c83644).
 
+1.20 Hand-over kick from the uneven charge split of S_in and S_sh
+-----------------------------------------------------------------
+
+Without mismatch the pingpong run showed a kick of 15.4 to 22.3 uV at the
+input at every boundary (handover_kick_uv of benches/pingpong_post.py on the
+pingpong runs of signoff sim signoff/moipong.toml pingpong --corner CORNER
+--schematic --at vcm=0.5 at commit 9f7ca23, five corners), and 21.8 uV at
+tt with the new auto-zero loop of note 1.18 (commit 1c83644). A copy of the
+pingpong deck that saved the summing nodes, the gate nodes and the phases
+through one boundary at tt traced it. The phases moved in the sequencer's
+order (az2, sh2, on2, on1, sh1, az1, 1.5 ns apart). S_sh2 opening left
+sum_p 136 uV low and S_in2 closing left no net step, but S_in1 opening left
+sum_n 0.86 mV high and gn1 1.14 mV low. Its channel charge split unevenly
+between gn1 and sum_n, while each half-size dummy takes back exactly half.
+S_sh1 then joined gn1 to sum_p, so gn1's share landed on sum_p with the
+opposite sign, and the summing nodes carried about -1.0 mV of differential
+error that the loop removed over 1 us to 3 us, an output dip of 0.5 mV.
+The same happens at every boundary in both directions, and the p-side main
+gates, wired to sum_p, have no switch whose charge could balance it.
+
+The NMOS dummies of S_in and S_sh are now unequal, with the total kept, so
+each side takes back what the switch leaves on it: S_in 4.80 um on gnK and
+4.24 um on sum_n, S_sh 2.16 um on gnK and 2.36 um on sum_p. Moving 1.13 um
+of S_in dummy width from sum_n to gnK moved sum_n by -2.9 mV in the traced
+boundary, so the widths were interpolated and checked at five corners. The
+kick is now 2.0 to 8.6 uV (pingpong at commit 04a9da0, table below). Closing
+a switch is unaffected, because its dummies release their charge after the
+switch has joined the two nodes. No device, net or phase order changed.
+
+The first widths tried, 4.79 um and 4.25 um, 2.15 um and 2.37 um, stopped
+sample 12 of the offset bench at tt with ngspice's "timestep too small" at
+the first boundary, in two runs of signoff sim signoff/moipong.toml offset
+--corner tt --samples 16 --schematic at commit 04a9da0. The same deck with
+the original or with the present widths ran through, and its offsets agreed
+within 0.001 uV, so the stop was numerical. All 16 samples ran at tt with the
+present widths (note 1.22).
+
+The kick without mismatch is given below in uV at the input, from
+handover_kick_uv.
+
+========  ===========  ===========
+Corner    9f7ca23      04a9da0
+========  ===========  ===========
+tt        19.7         3.9
+ss_cold   16.0         6.6
+ss_hot    15.4         5.4
+ff_hot    22.3         2.0
+ff_cold   18.7         8.6
+========  ===========  ===========
+
+The balance depends on the capacitance on gnK and on the summing nodes, so
+the extracted core must be checked with the same run.
+
+1.21 Gate order of the PMOS dummies
+-----------------------------------
+
+The PMOS dummies of each transmission gate are driven by the true phase,
+one inverter ahead of the PMOS switch's gate on the complement, so they turn
+on while the PMOS switch still conducts. A scratch copy of commit 04a9da0
+gave them a fourth inverter after the complement (late phase), which puts
+them in the right order. At the switched nodes' 0.5 V the PMOS devices,
+with their bodies at vdd, barely conduct, and the change moved the offset
+without mismatch by under 0.001 uV (offset bench at tt, no samples, both
+halves) and the hand-over kick from 3.9 uV to 5.9 uV (pingpong at tt, vcm
+0.5). With mismatch the offset bench at tt with 4 samples gave 3 sigma
+about the mean of 18.7 uV (A1) and -5.2 uV (A2) with the present order
+(signoff sim signoff/moipong.toml offset --corner tt --samples 4 --schematic
+at commit 04a9da0), and 13.0 uV and 20.3 uV with the late phase, every
+sample between -3 uV and +10.1 uV in both. Neither figure comes near its limit
+and the right order is not better on either, so the present order, which
+needs no extra driver stage, was kept.
+
 2. The drawn core
 =================
 

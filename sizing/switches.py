@@ -44,7 +44,7 @@ DUMMY_RATIO  = 0.5
 # NMOS dummy width moved from the summing-node side (b) to the gate side (a)
 # of S_in and S_sh, whose channel charge splits unevenly when they open. Set
 # from the hand-over kick of the pingpong transient at five corners.
-DUMMY_SHIFT  = {"in": 0.27, "sh": -0.11}   # um
+DUMMY_SHIFT  = {"in": 0.28, "sh": -0.10}   # um
 
 # Drivers: three inverters a phase, each sized for an electrical effort of 4
 # on its gate and wire load, PMOS twice the NMOS. The wire loads are those of

@@ -20,7 +20,8 @@ NETLIST = "ip/transconductor.spice"
 I_REFERENCE      = 10e-6     # A, pulled out of port ibias by the bias block
 REFERENCE_UNITS  = 6         # unit current 1.67 uA
 MAIN_UNITS       = 5         # devices per side
-MAIN_TAIL_UNITS  = 11        # 5.5 units a side, the auxiliary side takes 0.5
+MAIN_TAIL_UNITS  = 11        # 5.5 units a side
+AUXILIARY_SHARE  = 0.5       # units a side, so 7 units reach each folding node
 CASCODE_UNITS    = 1         # per side, output branch
 STEER_UNITS      = 2         # per side, folding sink units steered by the CM loop
 
@@ -69,7 +70,7 @@ def unit_current():
 
 def sink_units():
     """Folding sink units per side: main, auxiliary and output branch."""
-    return MAIN_TAIL_UNITS / 2 + 0.5 + CASCODE_UNITS
+    return MAIN_TAIL_UNITS / 2 + AUXILIARY_SHARE + CASCODE_UNITS
 
 
 def source_width():
@@ -115,7 +116,6 @@ def _table():
     """Rows of (instance, device, w, l, reason) for every kit device."""
     unit = unit_current()
     lvt = Table("pfet_01v8_lvt", L_MAIN)
-    source = Table("pfet_01v8", L_SOURCE)
 
     w_input = lvt.width(unit, GM_ID_MAIN)
     w_source = source_width()
