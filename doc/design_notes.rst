@@ -261,19 +261,19 @@ loops bench at tt, ss_hot, ff_hot, ff_cold and ss_cold with --schematic and
 --at vcm=0.5, on scratch copies of the working tree with 12 hold units a node
 and 29.4 um sinks and cascodes, and only the change named.
 
-The trials are listed below, f_az in kHz.
+The trials are listed below, f_az in kHz. Sizes are W/L of the auxiliary
+devices in um, the auxiliary tail, and the degeneration segments.
 
-=====================================================  ====  ======  ======  =======  =======  ======
-Auxiliary pair                                         tt    ss_hot  ff_hot  ff_cold  ss_cold  spread
-=====================================================  ====  ======  ======  =======  =======  ======
-w = 20.3 um, l = 2 um, one unit, 4 x 60 um (gmR/2 3)   41.4  32.4    48.5    34.3     35.4     1.50
-w = 20 um, l = 8 um, one unit, 4 x 38 um               51.3  40.4    57.4    44.1     45.4     1.42
-w = 10.5 um, l = 8 um, one unit, 4 x 31 um             52.7  41.6    57.7    46.3     47.6     1.39
-w = 10 um, l = 8 um, tail l = 8 um, 2 x 36 um          48.4  37.9    49.6    45.6     46.4     1.31
-w = 10 um, l = 8 um, tail w = 2.9 um, 2 x 36 um        54.1  42.3    56.4    50.6     51.0     1.33
-w = 10 um, l = 8 um, tail l = 8 um, 11 main units,     53.6  42.2    53.9    51.7     52.5     1.28
-2 x 22 um
-=====================================================  ====  ======  ======  =======  =======  ======
+=======================================  ====  ======  ======  =======  =======  ======
+Auxiliary pair                           tt    ss_hot  ff_hot  ff_cold  ss_cold  spread
+=======================================  ====  ======  ======  =======  =======  ======
+20.3/2, one unit, 4 x 60 um              41.4  32.4    48.5    34.3     35.4     1.50
+20/8, one unit, 4 x 38 um                51.3  40.4    57.4    44.1     45.4     1.42
+10.5/8, one unit, 4 x 31 um              52.7  41.6    57.7    46.3     47.6     1.39
+10/8, tail l = 8, 2 x 36 um              48.4  37.9    49.6    45.6     46.4     1.31
+10/8, tail w = 2.9, 2 x 36 um            54.1  42.3    56.4    50.6     51.0     1.33
+10/8, tail l = 8, 11 main, 2 x 22 um     53.6  42.2    53.9    51.7     52.5     1.28
+=======================================  ====  ======  ======  =======  =======  ======
 
 Lower degeneration narrows the spread, and a gm of about 8 uS needs less
 current, because at one unit (1.67 uA) a gm/ID under 7 leaves the auxiliary
@@ -335,10 +335,11 @@ bench at commit 1c83644).
 -----------------------------------------------------------------
 
 Without mismatch the pingpong run showed a kick of 15.4 to 22.3 uV at the
-input at every boundary (handover_kick_uv of benches/pingpong_post.py on the
-pingpong runs of signoff sim signoff/moipong.toml pingpong --corner CORNER
---schematic --at vcm=0.5 at commit 9f7ca23, five corners), and 21.8 uV at
-tt with the new auto-zero loop of note 1.18 (commit 1c83644). A copy of the
+input at every boundary (handover_kick_uv, computed by the
+benches/pingpong_post.py of commit 13240ff from the waveforms of signoff sim
+signoff/moipong.toml pingpong --corner CORNER --schematic --at vcm=0.5 at
+commit 9f7ca23, five corners), and 21.8 uV at tt with the new auto-zero loop
+of note 1.18 (commit 1c83644). A copy of the
 pingpong deck that saved the summing nodes, the gate nodes and the phases
 through one boundary at tt traced it. The phases moved in the sequencer's
 order (az2, sh2, on2, on1, sh1, az1, 1.5 ns apart). S_sh2 opening left
@@ -356,7 +357,7 @@ each side takes back what the switch leaves on it: S_in 4.80 um on gnK and
 4.24 um on sum_n, S_sh 2.16 um on gnK and 2.36 um on sum_p. Moving 1.13 um
 of S_in dummy width from sum_n to gnK moved sum_n by -2.9 mV in the traced
 boundary, so the widths were interpolated and checked at five corners. The
-kick is now 2.0 to 8.6 uV (pingpong at commit 04a9da0, table below). Closing
+kick is now 2.2 to 8.9 uV (pingpong at commit f91bd60, table below). Closing
 a switch is unaffected, because its dummies release their charge after the
 switch has joined the two nodes. No device, net or phase order changed.
 
@@ -372,13 +373,13 @@ The kick without mismatch is given below in uV at the input, from
 handover_kick_uv.
 
 ========  ===========  ===========
-Corner    9f7ca23      04a9da0
+Corner    9f7ca23      f91bd60
 ========  ===========  ===========
-tt        19.7         3.9
-ss_cold   16.0         6.6
-ss_hot    15.4         5.4
-ff_hot    22.3         2.0
-ff_cold   18.7         8.6
+tt        19.7         4.2
+ss_cold   16.0         6.9
+ss_hot    15.4         5.6
+ff_hot    22.3         2.2
+ff_cold   18.7         8.9
 ========  ===========  ===========
 
 The balance depends on the capacitance on gnK and on the summing nodes, so
@@ -402,6 +403,40 @@ at commit 04a9da0), and 13.0 uV and 20.3 uV with the late phase, every
 sample between -3 uV and +10.1 uV in both. Neither figure comes near its limit
 and the right order is not better on either, so the present order, which
 needs no extra driver stage, was kept.
+
+1.22 Specification rows with the new auto-zero loop
+---------------------------------------------------
+
+The rows below were run on the schematic of the core at commit f91bd60 with
+signoff sim signoff/moipong.toml BENCH --corner CORNER --schematic, at 0.5 V
+of input common mode unless stated. Offsets are |mean| + 3 sigma of 16
+samples; the tt offsets ran at f91bd60, the other corners at 04a9da0, whose
+switch dummies differ by 0.01 um (note 1.20).
+
+==========================  =========  ========  ========  ========  ========  ========
+Row                         Limit      tt        ss_cold   ss_hot    ff_hot    ff_cold
+==========================  =========  ========  ========  ========  ========  ========
+gain_error_pct              0.5        0.006     0.087     0.010     0.010     0.007
+idd_ua                      400        172.5     163.3     171.6     176.0     173.8
+ugf_mhz                     2          3.30      3.51      2.74      2.99      3.66
+vn_100k_nv                  30         20.1      17.1      23.0      23.8      16.8
+pm_diff_deg                 60         85.3      85.7      85.5      84.5      86.0
+pm_cmout_deg                45         97.6      100.4     100.1     94.1      99.7
+pm_cmgm_deg                 45         78.1      83.0      80.7      73.1      80.7
+pm_az_deg                   45         89.3      89.4      89.4      89.1      89.5
+settle_us                   50         13.2      14.6      13.3      12.6      14.0
+offset A1, uV               60         18.8      17.4      43.6      24.4      19.5
+offset A2, uV               60         10.7      11.1      11.4      12.6      11.2
+droop_uv, 8 samples         50                                       0.65
+handover_kick_uv            10         4.2       6.9       5.6       2.2       8.9
+==========================  =========  ========  ========  ========  ========  ========
+
+A1's offset spreads more than A2's (sigma 13.6 uV against 3.8 uV at ss_hot)
+because the offset bench starts from the operating point, where A1's hold
+nodes float, and A1's only auto-zero is one half-period long. At 43 kHz that
+is 4.5 time constants, and the CM loop first has to pull the hold nodes'
+common mode down from about 0.9 V. A first auto-zero of a whole period, as
+the plan asks of the sequencer after reset, removes this term.
 
 2. The drawn core
 =================
