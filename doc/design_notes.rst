@@ -30,8 +30,13 @@ gate voltage. The mirror now runs at a gm/ID of 22 with L = 1 um.
 1.3 Low non-dominant pole of the output stage
 ---------------------------------------------
 
-With L = 1 um in the output stage's load devices the non-dominant pole sat
-too low for the differential phase margin. The loads now use L = 0.5 um.
+The non-dominant pole of the output stage sat too low for the differential
+phase margin in the first block runs. The netlist's drive devices use
+L = 0.5 um, which keeps their gate capacitance on cp and cn small, and its
+load devices use L = 1 um. An earlier text of this note gave L = 0.5 um for
+the loads, which the netlist does not have. With these lengths the
+differential phase margin is 84.5 to 86.0 degrees at the five corners
+(note 1.19).
 
 1.4 Noisy folding sinks
 -----------------------
@@ -281,6 +286,223 @@ ss_hot   -0.00078 pp         -0.00086 pp      0.00006 pp
 ff_hot   -0.00116 pp         -0.00116 pp      0.00020 pp
 ff_cold  -0.00102 pp         -0.00072 pp      0.00035 pp
 =======  ==================  ===============  =================
+
+1.18 First-stage gain limited by the NMOS side at 85 C
+-------------------------------------------------------
+
+The auto-zero loop of section 10 of the plan needs A_v1 gm_aux / gm_main of
+at least 250, which at a gm ratio near 1/20 asks for about 74 dB of A_v1 at
+every corner. The first drawn core had 66.3 dB at ss_hot and 65.4 dB at
+ff_hot, against 77.3 dB at tt (signoff sim signoff/moipong.toml loops
+--corner CORNER --schematic at commit 9f7ca23). An operating point of the
+same deck at ff_hot showed where the output resistance went. The PMOS side
+(top source under its L = 1 um cascode) gave about 13 Gohm, the NMOS side
+about 15 Mohm. At 85 C the output common mode vcmc falls to 0.44 V to
+0.47 V, and 0.11 V to 0.135 V of it sits on the sink resistors, so each NMOS
+cascode kept 0.17 V of drain voltage and each folding sink 0.16 V. Both ran
+in moderate inversion (w = 7.35 um, vdsat 0.11 V), where gds still falls
+steeply with drain voltage. The cascode's gm/gds was 38 and the folding node
+saw 2.8 uS, so resizing the PMOS cascodes could not help.
+
+Single-device sweeps at 1.67 uA and 85 C showed gm/gds of the cascode at
+0.2 V rising from 68 at w = 7.35 um to 111 at w = 29.4 um (deeper weak
+inversion, vdsat 70 mV), while a longer L changed it by under 2 %. The sinks,
+their replica, the CM loop's diodes and steering sinks, and the cascodes with
+their replica are now 28.95 um wide (gm/ID 22 in the tables), and the CM
+loop's control cascode 57.9 um. With vcn tracking the sink resistors (note
+1.20) A_v1 is 77.8 dB at ss_hot and 76.0 dB at ff_hot (note 1.19). No device
+was added for the gain.
+
+1.19 Auto-zero loop inside 40 kHz to 60 kHz
+-------------------------------------------
+
+The loop's unity-gain frequency is f_az = gm_aux,eff / (2 pi C), with C the
+hold capacitance of about 20 pF plus the auxiliary gate and wiring, about
+22.6 pF at tt. Its spread over the corners must stay under 1.36 to 1, so that
+a hold capacitance anywhere from 19 pF to 21 pF still lands inside the
+window. res_high_po and cap_mim_m3_1 are high together at the slow corners
+and low together at the fast ones, so a heavily degenerated pair, whose
+gm_aux,eff follows 2 / R, spreads as 1 / (R C). Every trial below ran the
+loops bench at tt, ss_hot, ff_hot, ff_cold and ss_cold with --schematic and
+--at vcm=0.5, on scratch copies of the working tree with 12 hold units a node
+and 29.4 um sinks and cascodes, and only the change named.
+
+The trials are listed below, f_az in kHz. Sizes are W/L of the auxiliary
+devices in um, the auxiliary tail, and the degeneration segments.
+
+=======================================  ====  ======  ======  =======  =======  ======
+Auxiliary pair                           tt    ss_hot  ff_hot  ff_cold  ss_cold  spread
+=======================================  ====  ======  ======  =======  =======  ======
+20.3/2, one unit, 4 x 60 um              41.4  32.4    48.5    34.3     35.4     1.50
+20/8, one unit, 4 x 38 um                51.3  40.4    57.4    44.1     45.4     1.42
+10.5/8, one unit, 4 x 31 um              52.7  41.6    57.7    46.3     47.6     1.39
+10/8, tail l = 8, 2 x 36 um              48.4  37.9    49.6    45.6     46.4     1.31
+10/8, tail w = 2.9, 2 x 36 um            54.1  42.3    56.4    50.6     51.0     1.33
+10/8, tail l = 8, 11 main, 2 x 22 um     53.6  42.2    53.9    51.7     52.5     1.28
+=======================================  ====  ======  ======  =======  =======  ======
+
+Lower degeneration narrows the spread, and a gm of about 8 uS needs less
+current, because at one unit (1.67 uA) a gm/ID under 7 leaves the auxiliary
+tail too little source headroom at ss_cold (97 mV of margin at gm/ID 8). The
+half-unit tails (w = 5.85 um, l = 8 um) alone left each folding node half a
+unit short, which the CM loop made up by unbalancing its sensing pairs. The
+outputs then sat 40 mV under vcmc at ss_hot and A_v1 fell to 72.6 dB. An
+eleventh main tail unit restores 7 units into each folding node (5.5 main,
+0.5 auxiliary, 1 output branch), and was kept with the lightly degenerated
+pair (2 x 19.1 um, about 40 kohm, gm R / 2 about 0.17).
+
+The kept circuit gave the figures below (signoff sim signoff/moipong.toml
+loops --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --schematic at commit
+1c83644). The gm ratio is gm_aux / (1 + gm_aux R / 2) over the sum of the
+five main devices of one side, from the devices' operating points in the same
+deck, and the residual is 2.5 mV / (1 + A_v1 gm_aux,eff / gm_main). The
+sampled sigma is sqrt(S_in pi / 2 f_az) with S_in the online half's density at
+100 kHz (signoff sim signoff/moipong.toml noise, same corners and commit).
+
+========  =====  ======  ========  ========  ========  ========  ==========
+Corner    f_az   A_v1    gm ratio  A_v1 x    residual  sigma     saturation
+          kHz    dB                ratio     uV        uV        mV
+========  =====  ======  ========  ========  ========  ========  ==========
+tt        54.9   82.9    1/19.1    730       3.4       5.9       74.9
+ss_cold   54.0   85.6    1/19.1    997       2.5       5.0       93.0
+ss_hot    43.3   77.8    1/19.6    395       6.3       6.0       81.9
+ff_hot    54.9   76.0    1/19.3    329       7.6       7.0       52.7
+ff_cold   53.3   85.2    1/19.8    922       2.7       4.9       105.1
+========  =====  ======  ========  ========  ========  ========  ==========
+
+The saturation margins at 0.40 V and 0.70 V of input common mode were within
+0.1 mV of these in the same run. The phase margins were 84.5 to 86.0 degrees
+(differential), 93.9 to 100.6 (output CM), 73.1 to 83.0 (transconductor CM)
+and 89.1 to 89.5 (auto-zero), and ugf_mhz was 2.74 MHz at ss_hot. The noise
+at 100 kHz fell to 20.1 nV/rtHz at tt and 23.8 nV/rtHz at ff_hot from 22.5
+and 26.7, because the auxiliary pair now adds gm_aux,eff of about 7 uS a side
+where it added 27 uS.
+
+1.20 vcn from a diode on vss
+----------------------------
+
+vcn came from a strong-inversion diode on vss (w = 0.6 um, l = 8 um), so the
+folding node sat one diode level above the cascode's vgs whatever the sink
+resistors dropped. At ff_cold the fast NMOS and the high poly left every
+degenerated folding sink 1.2 mV from the edge of saturation (loops bench at
+commit 9f7ca23). Its nearly flat vgs over temperature also lifted the folding
+node by 60 mV at 85 C, where vcmc falls by 100 mV, and so took drain voltage
+from the cascode when A_v1 needed it most.
+
+vcn now comes from a copy of the cascode (28.95 um, one unit of current from
+a unit PMOS source) over two res_high_po segments of 76.7 um, 2.15 times the
+sink's resistor. The folding node then sits at 2.15 times the sink's I R at
+every corner, because the diode and the cascode have the same density and
+source level, and each sink keeps 1.15 times its I R of drain voltage. The
+smallest sink margin is 52.7 mV at ff_hot and 105.1 mV at ff_cold (loops
+bench at commit 1c83644).
+
+1.21 Hand-over kick from the uneven charge split of S_in and S_sh
+-----------------------------------------------------------------
+
+Without mismatch the pingpong run showed a kick of 15.4 to 22.3 uV at the
+input at every boundary (handover_kick_uv, computed by the
+benches/pingpong_post.py of commit 13240ff from the waveforms of signoff sim
+signoff/moipong.toml pingpong --corner CORNER --schematic --at vcm=0.5 at
+commit 9f7ca23, five corners), and 21.8 uV at tt with the new auto-zero loop
+of note 1.19 (commit 1c83644). A copy of the
+pingpong deck that saved the summing nodes, the gate nodes and the phases
+through one boundary at tt traced it. The phases moved in the sequencer's
+order (az2, sh2, on2, on1, sh1, az1, 1.5 ns apart). S_sh2 opening left
+sum_p 136 uV low and S_in2 closing left no net step, but S_in1 opening left
+sum_n 0.86 mV high and gn1 1.14 mV low. Its channel charge split unevenly
+between gn1 and sum_n, while each half-size dummy takes back exactly half.
+S_sh1 then joined gn1 to sum_p, so gn1's share landed on sum_p with the
+opposite sign, and the summing nodes carried about -1.0 mV of differential
+error that the loop removed over 1 us to 3 us, an output dip of 0.5 mV.
+The same happens at every boundary in both directions, and the p-side main
+gates, wired to sum_p, have no switch whose charge could balance it.
+
+The NMOS dummies of S_in and S_sh are now unequal, with the total kept, so
+each side takes back what the switch leaves on it: S_in 4.80 um on gnK and
+4.24 um on sum_n, S_sh 2.16 um on gnK and 2.36 um on sum_p. Moving 1.13 um
+of S_in dummy width from sum_n to gnK moved sum_n by -2.9 mV in the traced
+boundary, so the widths were interpolated and checked at five corners. The
+kick is now 2.2 to 8.9 uV (pingpong at commit f91bd60, table below). Closing
+a switch is unaffected, because its dummies release their charge after the
+switch has joined the two nodes. No device, net or phase order changed.
+
+The first widths tried, 4.79 um and 4.25 um, 2.15 um and 2.37 um, stopped
+sample 12 of the offset bench at tt with ngspice's "timestep too small" at
+the first boundary, in two runs of signoff sim signoff/moipong.toml offset
+--corner tt --samples 16 --schematic at commit 04a9da0. The same deck with
+the original or with the present widths ran through, and its offsets agreed
+within 0.001 uV, so the stop was numerical. All 16 samples ran at tt with the
+present widths (note 1.23).
+
+The kick without mismatch is given below in uV at the input, from
+handover_kick_uv.
+
+========  ===========  ===========
+Corner    9f7ca23      f91bd60
+========  ===========  ===========
+tt        19.7         4.2
+ss_cold   16.0         6.9
+ss_hot    15.4         5.6
+ff_hot    22.3         2.2
+ff_cold   18.7         8.9
+========  ===========  ===========
+
+The balance depends on the capacitance on gnK and on the summing nodes, so
+the extracted core must be checked with the same run.
+
+1.22 Gate order of the PMOS dummies
+-----------------------------------
+
+The PMOS dummies of each transmission gate are driven by the true phase,
+one inverter ahead of the PMOS switch's gate on the complement, so they turn
+on while the PMOS switch still conducts. A scratch copy of commit 04a9da0
+gave them a fourth inverter after the complement (late phase), which puts
+them in the right order. At the switched nodes' 0.5 V the PMOS devices,
+with their bodies at vdd, barely conduct, and the change moved the offset
+without mismatch by under 0.001 uV (offset bench at tt, no samples, both
+halves) and the hand-over kick from 3.9 uV to 5.9 uV (pingpong at tt, vcm
+0.5). With mismatch the offset bench at tt with 4 samples gave 3 sigma
+about the mean of 18.7 uV (A1) and -5.2 uV (A2) with the present order
+(signoff sim signoff/moipong.toml offset --corner tt --samples 4 --schematic
+at commit 04a9da0), and 13.0 uV and 20.3 uV with the late phase, every
+sample between -3 uV and +10.1 uV in both. Neither figure comes near its limit
+and the right order is not better on either, so the present order, which
+needs no extra driver stage, was kept.
+
+1.23 Specification rows with the new auto-zero loop
+---------------------------------------------------
+
+The rows below were run on the schematic of the core at commit f91bd60 with
+signoff sim signoff/moipong.toml BENCH --corner CORNER --schematic, at 0.5 V
+of input common mode unless stated. Offsets are |mean| + 3 sigma of 16
+samples; the tt offsets ran at f91bd60, the other corners at 04a9da0, whose
+switch dummies differ by 0.01 um (note 1.21).
+
+==========================  =========  ========  ========  ========  ========  ========
+Row                         Limit      tt        ss_cold   ss_hot    ff_hot    ff_cold
+==========================  =========  ========  ========  ========  ========  ========
+gain_error_pct              0.5        0.006     0.087     0.010     0.010     0.007
+idd_ua                      400        172.5     163.3     171.6     176.0     173.8
+ugf_mhz                     2          3.30      3.51      2.74      2.99      3.66
+vn_100k_nv                  30         20.1      17.1      23.0      23.8      16.8
+pm_diff_deg                 60         85.3      85.7      85.5      84.5      86.0
+pm_cmout_deg                45         97.6      100.4     100.1     94.1      99.7
+pm_cmgm_deg                 45         78.1      83.0      80.7      73.1      80.7
+pm_az_deg                   45         89.3      89.4      89.4      89.1      89.5
+settle_us                   50         13.2      14.6      13.3      12.6      14.0
+offset A1, uV               60         18.8      17.4      43.6      24.4      19.5
+offset A2, uV               60         10.7      11.1      11.4      12.6      11.2
+droop_uv, 8 samples         50                                       0.65
+handover_kick_uv            10         4.2       6.9       5.6       2.2       8.9
+==========================  =========  ========  ========  ========  ========  ========
+
+A1's offset spreads more than A2's (sigma 13.6 uV against 3.8 uV at ss_hot)
+because the offset bench starts from the operating point, where A1's hold
+nodes float, and A1's only auto-zero is one half-period long. At 43 kHz that
+is 4.5 time constants, and the CM loop first has to pull the hold nodes'
+common mode down from about 0.9 V. A first auto-zero of a whole period, as
+the plan asks of the sequencer after reset, removes this term.
 
 2. The drawn core
 =================
