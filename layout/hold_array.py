@@ -1,12 +1,19 @@
 # ============================================================================
 # hold_array.py  common-centroid array of the four hold capacitors
 # ============================================================================
-# Six 28.7 um cap_mim_m3_1 units per hold node in a 6 x 4 core with a ring
-# of dummy units. Units keep the generator's orientation, so every unit has
-# its bottom-plate strip on the right. All bottom plates share one met3
-# sheet on vss. Each row of units carries two nodes of one half: one node
-# rises to the channel above, the other drops to the channel below, so every
-# channel holds at most two met4 tracks and no track crosses another node.
+# Six sites per hold node in a 6 x 4 core with a ring of dummy sites. Each
+# site stacks a cap_mim_m3_2 over a cap_mim_m3_1 of 28.7 um: the lower MIM
+# has its top plate (met4) on the hold node and its bottom plate (met3) on
+# vss, the upper one its bottom plate (met4) on the same hold node and its
+# top plate (met5) on vss. Both MIMs of a site share the met4 of the hold
+# node, so the node sees vss on both sides and no substrate of its own.
+# Units keep the generator's orientation, so every site has the lower MIM's
+# vss strip on the right. All lower bottom plates share one met3 sheet, and
+# the upper top plates of each column share one met5 strap that lands on
+# the dummies of the top and bottom rows. Each row of sites carries two
+# nodes of one half: one node rises to the channel above, the other drops
+# to the channel below, so every channel holds at most two met4 tracks and
+# no track crosses another node.
 #
 #     row 3   hn1 hp1 hn1 hp1 hn1 hp1     hp1 up, hn1 down
 #     row 2   hp2 hn2 hp2 hn2 hp2 hn2     hp2 up, hn2 down
@@ -21,6 +28,16 @@
 # half, a vss shield runs between them and drops into the dummies at both
 # ends; without it about 10 fF would couple one half's held correction into
 # the other's.
+#
+# The two MIMs' plate contacts may not overlap, and the upper cap2m may not
+# end across the lower via3 (Magic's cap2m.8), so the lower MIM takes its
+# via3 over the middle 20 % of its plate and the upper one its via4 over
+# the right 30 %. The upper MIM is narrower than the lower, because its
+# cap2m keeps 1.34 um from every met4 of another net (cap2m.11), here the
+# vss strips of its own site and of the site on its left. Met4 that
+# touches a cap2m keeps 1.2 um from other such met4 (KLayout's cap2m.2b),
+# so the tracks and shields stand that far off the plates and each other,
+# and the dummies of the bottom and top rows are bridged into one piece.
 
 import sys
 from pathlib import Path
@@ -31,24 +48,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import devices
 import metal
-from metal import MET3, MET4
+from metal import MET3, MET4, MET5
+
+CAP2M = (97, 44)
 
 # ----------------------------------------------------------------------------
 # Array plan
 # ----------------------------------------------------------------------------
 
-UNIT = ("sw_hold_unit", ("sky130_fd_pr__cap_mim_m3_1", {"w": 28.7, "l": 28.7}))
+UNITS = {
+    "sw_hold_unit":  ("sky130_fd_pr__cap_mim_m3_1", {"w": 28.7,  "l": 28.7, "ccov": "20"}),
+    "sw_hold_stack": ("sky130_fd_pr__cap_mim_m3_2", {"w": 25.65, "l": 30.0, "ccov": "-30"}),
+}
 
 PITCH_X      = 31.0     # strip to next top plate 0.43, over the wide-metal 0.4
-PITCH_Y      = 33.0     # two tracks and a shield between rows
 COLUMNS      = 8        # six active and a dummy each side
 ROWS         = 6        # four active and a dummy each side
 
+MET4_SPACE   = 0.4      # wide met4
+CAP2M_SPACE  = 1.34     # cap2m to met4 of another net
 TRACK_WIDTH  = 0.8
 TRACK_CLEAR  = 0.41     # from the strip ends and plates, wide-metal rule
 SHIELD_WIDTH = 0.6
-SHIELD_CLEAR = 0.4
+SHIELD_CLEAR = 1.2      # met4 on a cap2m to the next such met4
 STUB_WIDTH   = 2.0
+STRAP_WIDTH  = 4.0      # met5 over each column's upper top plates
 JOINER_WIDTH = 1.0
 JOINER_CLEAR = 1.72     # puts the hn1 joiner over its pin; capm to met3 1.34
 
@@ -67,15 +91,70 @@ JOINER_PITCH = 1.5
 NODES = ["hp1", "hn1", "hp2", "hn2"]
 
 
-def _boxes(cell):
-    """Met3 outline, top plate and bottom-plate strip of the generated unit."""
-    metal3 = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == MET3]
-    metal4 = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == MET4]
-    if len(metal3) != 1 or len(metal4) != 2:
-        raise RuntimeError("unexpected layers in the generated MIM unit")
-    metal4.sort(key=lambda box: box[1][0] - box[0][0], reverse=True)
-    flat = lambda box: (box[0][0], box[0][1], box[1][0], box[1][1])
-    return flat(metal3[0]), flat(metal4[0]), flat(metal4[1])
+def _layer_boxes(cell, layer):
+    return [(b[0][0], b[0][1], b[1][0], b[1][1])
+            for b in (p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer)]
+
+
+def _union(a, b):
+    return (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+
+
+class Site:
+    """Geometry of one stacked site from the generated units, in site
+    coordinates (the lower MIM's centre)."""
+
+    def __init__(self):
+        cells = devices.cells(UNITS)
+        self.lower, self.upper = cells["sw_hold_unit"], cells["sw_hold_stack"]
+        metal3 = _layer_boxes(self.lower, MET3)
+        metal4 = sorted(_layer_boxes(self.lower, MET4), key=lambda b: b[2] - b[0], reverse=True)
+        if len(metal3) != 1 or len(metal4) != 2:
+            raise RuntimeError("unexpected layers in the generated cap_mim_m3_1")
+        self.outline, lower_plate, self.strip = metal3[0], metal4[0], metal4[1]
+
+        upper4 = _layer_boxes(self.upper, MET4)
+        upper5 = sorted(_layer_boxes(self.upper, MET5), key=lambda b: b[2] - b[0], reverse=True)
+        dielectric = _layer_boxes(self.upper, CAP2M)
+        if len(upper4) != 1 or len(upper5) != 2 or len(dielectric) != 1:
+            raise RuntimeError("unexpected layers in the generated cap_mim_m3_2")
+
+        # upper MIM as far right as its met4 may go beside the strip
+        self.offset = self.strip[0] - MET4_SPACE - upper4[0][2]
+        shift = lambda b: (b[0] + self.offset, b[1], b[2] + self.offset, b[3])
+        self.upper_metal4 = shift(upper4[0])
+        self.dielectric = shift(dielectric[0])
+        self.top_plate, self.upper_strip = shift(upper5[0]), shift(upper5[1])
+        self.plate = _union(lower_plate, self.upper_metal4)
+
+        # the strip of the site on the left
+        left_strip = self.strip[2] - PITCH_X
+        if self.dielectric[0] < left_strip + CAP2M_SPACE or self.upper_metal4[0] < left_strip + MET4_SPACE:
+            raise RuntimeError("the upper MIM is too wide for the column pitch")
+
+        # near edge of a channel track from the site centre
+        self.track_edge = metal.snap(max(self.dielectric[3] + CAP2M_SPACE, self.plate[3] + SHIELD_CLEAR,
+                                         self.strip[3] + TRACK_CLEAR) + 0.005)
+        self.pitch_y = 2 * (self.track_edge + TRACK_WIDTH + SHIELD_CLEAR) + SHIELD_WIDTH
+        self.half_height = (self.outline[3] - self.outline[1]) / 2
+        self.half_width = (self.outline[2] - self.outline[0]) / 2
+
+
+_SITE = []
+
+
+def site():
+    if not _SITE:
+        _SITE.append(Site())
+    return _SITE[0]
+
+
+def x_of(column):
+    return (column - (COLUMNS - 1) / 2) * PITCH_X
+
+
+def y_of(row):
+    return site().half_height + row * site().pitch_y
 
 
 def unit_node(row, column):
@@ -100,11 +179,9 @@ def centroids():
 
 
 def site_plate(row, column):
-    """Top-plate box of an array site, in array coordinates."""
-    unit = devices.cells(dict([UNIT]))[UNIT[0]]
-    outline, plate, _ = _boxes(unit)
-    x = (column - (COLUMNS - 1) / 2) * PITCH_X
-    y = (outline[3] - outline[1]) / 2 + row * PITCH_Y
+    """Hold-node met4 box of an array site, in array coordinates."""
+    plate = site().plate
+    x, y = x_of(column), y_of(row)
     return (x + plate[0], y + plate[1], x + plate[2], y + plate[3])
 
 
@@ -118,19 +195,18 @@ def build(joiner_bottom=-4.0):
     Returns (cell, joiners): joiners maps each hold node to the x of its met3
     joiner, which runs down to y = joiner_bottom.
     """
-    unit = devices.cells(dict([UNIT]))[UNIT[0]]
-    outline, plate, strip = _boxes(unit)
-    half_width = (outline[2] - outline[0]) / 2
-    half_height = (outline[3] - outline[1]) / 2
+    geometry = site()
+    plate, strip = geometry.plate, geometry.strip
+    half_width, half_height = geometry.half_width, geometry.half_height
 
     cell = gdstk.Cell("sw_hold_array")
-    x_of = lambda column: (column - (COLUMNS - 1) / 2) * PITCH_X
-    y_of = lambda row: half_height + row * PITCH_Y
 
-    # units
+    # sites
     for row in range(ROWS):
         for column in range(COLUMNS):
-            cell.add(gdstk.Reference(unit, (x_of(column), y_of(row))))
+            x, y = x_of(column), y_of(row)
+            cell.add(gdstk.Reference(geometry.lower, (x, y)))
+            cell.add(gdstk.Reference(geometry.upper, (x + geometry.offset, y)))
 
     # shared bottom plate
     left = x_of(0) - half_width
@@ -138,12 +214,29 @@ def build(joiner_bottom=-4.0):
     top = y_of(ROWS - 1) + half_height
     metal.rect(cell, MET3, left, 0.0, right, top)
 
-    # dummies: top plate tied to the strip
+    # Dummies: the upper top plate joins its own strip, so the hold met4
+    # reaches vss through the column strap. Dummies of the bottom and top
+    # rows also tie their met4 to the lower MIM's strip and to the next
+    # site, which makes each of those rows one piece of met4 and joins the
+    # sheet to vss. A dummy on the left keeps its strip apart, which would
+    # stand 0.98 um from the hold met4 of the site on its right.
+    top_plate, upper_strip = geometry.top_plate, geometry.upper_strip
+    next_plate = PITCH_X + plate[0]
     for row in range(ROWS):
         for column in range(COLUMNS):
-            if unit_node(row, column) is None:
-                x, y = x_of(column), y_of(row)
-                metal.rect(cell, MET4, x + plate[2] - 0.5, y - 2.0, x + strip[0] + 0.2, y + 2.0)
+            if unit_node(row, column) is not None:
+                continue
+            x, y = x_of(column), y_of(row)
+            metal.rect(cell, MET5, x + top_plate[2] - 0.5, y - 3.0, x + upper_strip[0] + 0.5, y + 3.0)
+            if column > 0 or row in (0, ROWS - 1):
+                reach = next_plate + 0.5 if row in (0, ROWS - 1) and column < COLUMNS - 1 else strip[0] + 0.2
+                metal.rect(cell, MET4, x + plate[2] - 0.5, y - 2.0, x + reach, y + 2.0)
+
+    # upper top plates of a column on one vss strap
+    strap_x = (top_plate[0] + top_plate[2]) / 2
+    for column in range(COLUMNS):
+        x = x_of(column) + strap_x
+        metal.rect(cell, MET5, x - STRAP_WIDTH / 2, y_of(0), x + STRAP_WIDTH / 2, y_of(ROWS - 1))
 
     # joiner positions
     joiners = {}
@@ -164,11 +257,11 @@ def build(joiner_bottom=-4.0):
             node = unit_node(row, column)
             x = x_of(column) + plate_centre
             if node == up:
-                low = y + strip[3] + TRACK_CLEAR
+                low = y + geometry.track_edge
                 track = (row, "lower", low, low + TRACK_WIDTH)
                 metal.rect(cell, MET4, x - STUB_WIDTH / 2, y + plate[3] - 0.5, x + STUB_WIDTH / 2, track[3])
             else:
-                high = y + strip[1] - TRACK_CLEAR
+                high = y - geometry.track_edge
                 track = (row - 1, "upper", high - TRACK_WIDTH, high)
                 metal.rect(cell, MET4, x - STUB_WIDTH / 2, track[2], x + STUB_WIDTH / 2, y + plate[1] + 0.5)
             spans.setdefault((node, track), []).append(x)
@@ -178,7 +271,7 @@ def build(joiner_bottom=-4.0):
         below, above = PATTERN[channel - 1][2], PATTERN[channel][3]
         if below[-1] == above[-1]:
             continue
-        low = y_of(channel) + strip[3] + TRACK_CLEAR + TRACK_WIDTH + SHIELD_CLEAR
+        low = y_of(channel) + geometry.track_edge + TRACK_WIDTH + SHIELD_CLEAR
         metal.rect(cell, MET4, x_of(0) + plate_centre, low, x_of(COLUMNS - 1) + plate_centre, low + SHIELD_WIDTH)
         # Each end drops into the dummy on the side whose track leaves the
         # other way, so the stub crosses no track.

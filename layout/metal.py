@@ -24,11 +24,13 @@ VIA2   = (69, 44)
 MET3   = (70, 20)
 VIA3   = (70, 44)
 MET4   = (71, 20)
+VIA4   = (71, 44)
+MET5   = (72, 20)
 NSDM   = (93, 44)
 PSDM   = (94, 20)
 
-METALS = [LI, MET1, MET2, MET3, MET4]
-LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+METALS = [LI, MET1, MET2, MET3, MET4, MET5]
+LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 # cut layer, cut size, cut space, enclosure below, enclosure above
 # Enclosures are the larger of each rule's two values on every side, so a
@@ -38,6 +40,7 @@ CUTS = {
     MET1: (VIA1, 0.15, 0.17, 0.085, 0.085),
     MET2: (VIA2, 0.20, 0.20, 0.085, 0.085),
     MET3: (VIA3, 0.20, 0.20, 0.09,  0.09),
+    MET4: (VIA4, 0.80, 0.80, 0.19,  0.31),
 }
 
 GRID = 0.005
