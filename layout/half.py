@@ -4,7 +4,9 @@
 # Drawn for A1 at negative x; A2 is the same cell mirrored about x = 0. The
 # PMOS band (reference, tails, top sources, local bias and the CM sensing
 # pairs) lies under the input array, the NMOS band below it, and each
-# degenerated sink stands on its own resistor in the band under that.
+# degenerated sink stands on its own resistor in the band under that. Each
+# resistor is one folded kit resistor, and a dummy of the same fold closes
+# each end of the resistor row, so every resistor has the same neighbours.
 
 import sys
 from pathlib import Path
@@ -17,7 +19,7 @@ import devices      # noqa: E402
 import floorplan    # noqa: E402
 import input_array  # noqa: E402
 import tracks       # noqa: E402
-from metal import MET1, MET2, NSDM, PSDM, rect  # noqa: E402
+from metal import LI, MCON, MET1, MET2, NSDM, PSDM, rect  # noqa: E402
 from tracks import LVTN  # noqa: E402
 
 
@@ -41,10 +43,51 @@ KINDS = {
 }
 
 
+# Folded resistors
+# A degeneration unit is 71.3 um of res_high_po in five folds. Magic
+# extracts a snake as the folds' total less its corners, 71.36 um for five
+# folds of 15 um (trial cell through signoff's LVS), so the fold is drawn
+# that long. An odd fold count puts one contact at each end.
+
+UNIT_FOLDS  = 5
+UNIT_FOLD   = 15.0
+
+
+def resistor_spec(folds, fold):
+    return ("sky130_fd_pr__res_high_po_0p35", {"l": fold, "nx": folds, "snake": 1, "guard": 0})
+
+
+class Resistor:
+    """A generated snake resistor with its two li contacts, lower one first."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        ends = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == LI]
+        if len(ends) != 2:
+            raise RuntimeError(f"{cell.name} has {len(ends)} li contacts, not 2")
+        self.ends = sorted(((a[0] + b[0]) / 2, a[1], b[1]) for a, b in ends)
+        self.ends.sort(key=lambda end: end[1])
+        (self.left, self.bottom), (self.right, self.top) = cell.bounding_box()
+
+    def contact(self, cell, x, y, index):
+        """Mcon and met1 over one li contact of the resistor placed at (x, y);
+        returns the met1 box."""
+        ex, y0, y1 = self.ends[index]
+        ex += x
+        box = rect(cell, MET1, ex - 0.145, y + y0 + 0.05, ex + 0.145, y + y1 - 0.05)
+        cut = y + y0 + 0.11
+        while cut + 0.17 <= y + y1 - 0.11 + 1e-9:
+            rect(cell, MCON, ex - 0.085, cut, ex + 0.085, cut + 0.17)
+            cut += 0.36
+        return box
+
+
 def device_cells():
     specs = {name: (model, dict(params, guard=0, botc=0)) for name, (model, params) in KINDS.items()}
-    specs["tc_resistor"] = ("sky130_fd_pr__res_high_po_0p35", {"l": 71.3, "guard": 0})
-    found = {name: tracks.Device(cell) for name, cell in devices.cells(specs).items()}
+    specs["tc_resistor"] = resistor_spec(UNIT_FOLDS, UNIT_FOLD)
+    generated = devices.cells(specs)
+    found = {name: tracks.Device(cell) for name, cell in generated.items() if name != "tc_resistor"}
+    found["tc_resistor"] = Resistor(generated["tc_resistor"])
     found.update(input_array.device_cells())
     return found
 
@@ -116,7 +159,6 @@ NMOS_STRIPS = ["fold_p", "fold_n", "nsink", "replica", "vcn", "control", "mirror
 RIGHT_EDGE    = -3.0      # first device, clear of the centre line
 GAP           = 1.5       # between devices of a row
 LVT_GAP       = 2.5       # round the lvt group, clear of plain gates
-RING_LEFT     = -214.0    # inner edge, past the vss pin
 RING_RIGHT    = -1.41     # outer edge at x = -1, both halves' wells 2 um apart
 PMOS_TOP      = -29.5     # n-well top, 2.3 um under the array's well
 BAND_GAP      = 2.0       # n-well to the p-tap ring
@@ -164,7 +206,7 @@ class Half:
         auxiliary, self.auxiliary, _ = input_array.auxiliary_pair(parts)
         cell.add(gdstk.Reference(auxiliary))
 
-        # PMOS band
+        # both rows first, so that both rings can close on the devices
         ring_top = PMOS_TOP - tracks.WELL_OVER - tracks.RING_WIDTH
         pmos = self.pmos = tracks.Row(cell, ring_top - row_height(parts, PMOS, PMOS_GATES), PMOS_GATES, PMOS_STRIPS)
 
@@ -172,35 +214,50 @@ class Half:
             return LVT_GAP if name in (LVT[0], "cm_tail_n") else GAP
         places = pack(pmos, parts, PMOS, RIGHT_EDGE, pmos_gap)
         pmos.settle()
+
+        nmos_top = pmos.lower - tracks.RING_GAP - tracks.RING_WIDTH - tracks.WELL_OVER - BAND_GAP - tracks.RING_WIDTH
+        nmos = self.nmos = tracks.Row(cell, nmos_top - row_height(parts, NMOS, NMOS_GATES), NMOS_GATES, NMOS_STRIPS)
+        pack(nmos, parts, NMOS, RIGHT_EDGE, lambda name: GAP)
+        nmos.settle()
+        sources = [index for index, (_, _, _, strips) in enumerate(nmos.placed) if strips[0] is None]
+
+        # resistors: top contact under its sink's source strip, one dummy
+        # beyond each end of the row at the same pitch
+        resistor = parts["tc_resistor"]
+        resistor_y = nmos.lower - RESISTOR_GAP - resistor.ends[1][2]
+        places_x = [nmos.strip(index, 0)[0] - resistor.ends[1][0] for index in sources]
+        pitch = places_x[0] - places_x[1]
+        dummies = [places_x[0] + pitch, places_x[-1] - pitch]
+        left = min(min(x + device.left for device, x, *_ in row.placed) for row in (pmos, nmos))
+        left = min(left, dummies[-1] + resistor.left) - tracks.RING_GAP
+
+        # PMOS band
         tracks.cover(cell, pmos, pmos.placed, [PSDM])
         tracks.cover(cell, pmos, [pmos.placed[places[name]] for name in LVT], [LVTN])
-        self.pmos_ring = tracks.Ring(cell, RING_LEFT, pmos.lower - tracks.RING_GAP,
+        self.pmos_ring = tracks.Ring(cell, left, pmos.lower - tracks.RING_GAP,
                                      RING_RIGHT - tracks.RING_WIDTH, ring_top, "n")
         self.pmos_ring.tie(pmos.track("strip", "vdd"))
 
         # NMOS band
-        ring_top = self.pmos_ring.outer[1] - tracks.WELL_OVER - BAND_GAP - tracks.RING_WIDTH
-        nmos = self.nmos = tracks.Row(cell, ring_top - row_height(parts, NMOS, NMOS_GATES), NMOS_GATES, NMOS_STRIPS)
-        pack(nmos, parts, NMOS, RIGHT_EDGE, lambda name: GAP)
-        nmos.settle()
         tracks.cover(cell, nmos, nmos.placed, [NSDM])
-
-        # resistors under the sink sources, their far ends on one vss bar
-        resistor = parts["tc_resistor"]
-        top_contact = resistor.strips[1]
-        resistor_y = nmos.lower - RESISTOR_GAP - top_contact[2]
-        for index, (_, _, _, strips) in enumerate(nmos.placed):
-            if strips[0] is not None:
-                continue
-            x, bottom = nmos.strip(index, 0)
+        for index, x in zip(sources, places_x):
             cell.add(gdstk.Reference(resistor.cell, (x, resistor_y)))
-            rect(cell, MET1, x - tracks.STUB_WIDTH / 2, resistor_y + top_contact[1] + 0.1,
-                 x + tracks.STUB_WIDTH / 2, bottom + 0.1)
-        bottom_contact = resistor.strips[0]
-        bar_y = resistor_y + (bottom_contact[1] + bottom_contact[2]) / 2
-        rect(cell, MET1, RING_LEFT, bar_y - 0.25, RING_RIGHT - tracks.RING_WIDTH, bar_y + 0.25)
-        self.nmos_ring = tracks.Ring(cell, RING_LEFT, resistor_y + resistor.bottom - tracks.RING_GAP,
-                                     RING_RIGHT - tracks.RING_WIDTH, ring_top, "p")
+            top = resistor.contact(cell, x, resistor_y, 1)
+            strip_x, bottom = nmos.strip(index, 0)
+            rect(cell, MET1, strip_x - tracks.STUB_WIDTH / 2, top[1], strip_x + tracks.STUB_WIDTH / 2, bottom + 0.1)
+        for x in dummies:
+            cell.add(gdstk.Reference(resistor.cell, (x, resistor_y)))
+            top = resistor.contact(cell, x, resistor_y, 1)
+            rect(cell, MET1, top[0], resistor_y + resistor.ends[0][1] + 0.05, top[2], top[3])
+
+        # far ends of all resistors and both ends of the dummies on one vss bar
+        bottom_end = resistor.ends[0]
+        bar_y = resistor_y + (bottom_end[1] + bottom_end[2]) / 2
+        for x in places_x + dummies:
+            resistor.contact(cell, x, resistor_y, 0)
+        self.nmos_ring = tracks.Ring(cell, left, resistor_y + resistor.bottom - tracks.RING_GAP,
+                                     RING_RIGHT - tracks.RING_WIDTH, nmos_top, "p")
+        rect(cell, MET1, left, bar_y - 0.25, RING_RIGHT - tracks.RING_WIDTH, bar_y + 0.25)
         self.nmos_ring.tie(nmos.track("strip", "vss"))
 
         self._risers(places)
