@@ -15,6 +15,7 @@ import transconductors  # noqa: E402
 
 ROOT   = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build/gds/core.gds"
+BOX    = (432.25, 413.46)     # width and height of the first drawn core (commit 9f7ca23), um
 
 
 # ----------------------------------------------------------------------------
@@ -63,6 +64,15 @@ def main():
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(OUTPUT))
     print(f"wrote {OUTPUT.relative_to(ROOT)}")
+
+    # box of the drawn core, as the datasheet quotes it
+    (x0, y0), (x1, y1) = core.bounding_box()
+    width, height = x1 - x0, y1 - y0
+    print(f"core_width_um = {width:.2f}")
+    print(f"core_height_um = {height:.2f}")
+    print(f"core_area_um2 = {width * height:.0f}")
+    if width > BOX[0] or height > BOX[1]:
+        raise SystemExit(f"the core's box {width:.2f} x {height:.2f} um exceeds {BOX[0]} x {BOX[1]} um")
 
 
 if __name__ == "__main__":
