@@ -281,17 +281,48 @@ def build(joiner_bottom=-4.0):
             box = site_plate(row, column)
             metal.rect(cell, MET4, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, box[3] - 0.5 if row == channel else box[1] + 0.5)
 
+    # Every track of a side runs out to the outer joiner of that side, so
+    # both nodes of a half cross the other's joiner once and their tracks
+    # are equally long.
+    outer = {}
+    for node, x in joiners.items():
+        side = JOINERS[node][0]
+        edge = x - JOINER_WIDTH / 2 if side == "left" else x + JOINER_WIDTH / 2
+        outer[side] = min(outer.get(side, edge), edge) if side == "left" else max(outer.get(side, edge), edge)
     reach = {node: [] for node in NODES}
     for (node, (_, _, low, high)), xs in spans.items():
         joiner = joiners[node]
         far = max(xs) + STUB_WIDTH / 2 if joiner < 0 else min(xs) - STUB_WIDTH / 2
-        metal.rect(cell, MET4, joiner - JOINER_WIDTH / 2, low, far, high)
+        metal.rect(cell, MET4, outer[JOINERS[node][0]], low, far, high)
         metal.via(cell, MET3, joiner - JOINER_WIDTH / 2, low, joiner + JOINER_WIDTH / 2, high)
         reach[node].append(high)
 
-    # joiners
+    # joiners of a side equally long, with a vss guard beyond the outer one
+    # as far off as the sheet is from the inner one
+    tops = {}
+    for node in NODES:
+        side = JOINERS[node][0]
+        tops[side] = max(tops.get(side, 0.0), max(reach[node]))
     for node, x in joiners.items():
-        metal.rect(cell, MET3, x - JOINER_WIDTH / 2, joiner_bottom, x + JOINER_WIDTH / 2, max(reach[node]))
+        metal.rect(cell, MET3, x - JOINER_WIDTH / 2, joiner_bottom, x + JOINER_WIDTH / 2, tops[JOINERS[node][0]])
+    guard_y = y_of(ROWS - 1)
+    for side, edge in outer.items():
+        sign = -1 if side == "left" else 1
+        x = edge + sign * (JOINER_CLEAR + JOINER_WIDTH / 2)
+        if guard_y - STUB_WIDTH / 2 < tops[side] + MET4_SPACE:
+            raise RuntimeError("the guard's strap would cross a joiner")
+        metal.rect(cell, MET3, x - JOINER_WIDTH / 2, joiner_bottom, x + JOINER_WIDTH / 2, guard_y + STUB_WIDTH / 2)
+        metal.via(cell, MET3, x - JOINER_WIDTH / 2, guard_y - STUB_WIDTH / 2, x + JOINER_WIDTH / 2, guard_y + STUB_WIDTH / 2)
+        corner = site_plate(ROWS - 1, 0 if side == "left" else COLUMNS - 1)
+        inner = corner[0] + 1.0 if side == "left" else corner[2] - 1.0
+        metal.rect(cell, MET4, x, guard_y - STUB_WIDTH / 2, inner, guard_y + STUB_WIDTH / 2)
+
+    # each joiner reaches every track of its node, inside the tracks' run
+    for node, x in joiners.items():
+        side = JOINERS[node][0]
+        inside = x - JOINER_WIDTH / 2 >= outer[side] - 1e-9 if side == "left" else x + JOINER_WIDTH / 2 <= outer[side] + 1e-9
+        if tops[side] < max(reach[node]) or not inside:
+            raise RuntimeError(f"the {node} joiner misses a track")
 
     return cell, joiners
 

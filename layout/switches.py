@@ -79,12 +79,13 @@ LEVELS = {"on_true": 0, "on_bar": 1, "sh_true": 2, "sh_bar": 3, "on": 4, "sh": 4
           "az_true": 0, "az_bar": 1, "az": 4, "az_mid": 5}
 
 # signal-band level of each net
-SIGNAL_LEVELS = {"gn": 0, "sum_p": 1, "sum_n": 2, "yp": 0, "yn": 1, "hn": 3, "hp": 4}
+SIGNAL_LEVELS = {"gn": 0, "sum_p": 1, "sum_n": 2, "yp": 0, "yn": 5, "hn": 2, "hp": 3}
 
 # vss tracks under hn and over hp, so each hold node has the same neighbours
-# and neither runs beside the y tracks
-HOLD_SHIELDS  = (2, 5)
-SHIELD_SPAN   = (-146.5, -117.0)
+# and neither runs beside the y tracks; yp and yn lie mirrored outside them
+HOLD_SHIELDS  = (1, 4)
+SHIELD_OVERRUN = 3.0      # past the hold tracks' ends
+RISER_CLEAR    = 2.0      # shield feed to any other riser
 
 # switch: centre, left net, right net, phase, main width
 SWITCHES = {
@@ -324,8 +325,14 @@ class Half:
             for x0, x1, _ in spans:
                 self.rect(MET4, x0, y - SIGNAL_WIDTH / 2, x1, y + SIGNAL_WIDTH / 2)
 
-        for (x, _), ys in self.risers.items():
-            self.rect(MET3, x - RISER_WIDTH / 2, min(ys) - 0.2, x + RISER_WIDTH / 2, max(ys) + 0.2)
+        runs = sorted((x, min(ys) - 0.2, max(ys) + 0.2, net) for (x, net), ys in self.risers.items())
+        for k, (x, y0, y1, net) in enumerate(runs):
+            for other_x, other_y0, other_y1, other in runs[k + 1:]:
+                if other_x - x >= RISER_WIDTH + 0.3:
+                    break
+                if other != net and other_y0 < y1 + 0.3 and y0 < other_y1 + 0.3:
+                    raise RuntimeError(f"risers of {net} and {other} touch at x = {x}")
+            self.rect(MET3, x - RISER_WIDTH / 2, y0, x + RISER_WIDTH / 2, y1)
 
 
 # ----------------------------------------------------------------------------
@@ -361,14 +368,33 @@ def draw_half(cell, parts, half, joiners):
         drawer.via(MET2, -x, floorplan.GAP + 0.6)
         drawer.riser_to_signal(-x, net, [floorplan.GAP + 0.6])
 
+    # yp and yn tracks of equal length
+    spans = [drawer.signal[SIGNAL_LEVELS[net]][net] for net in ("yp", "yn")]
+    reach = [min(min(xs) for xs in spans), max(max(xs) for xs in spans)]
+    for xs in spans:
+        xs.extend(reach)
+
     # hold nodes continue up to the array's joiners
     for net, x in joiners.items():
         drawer.riser_to_signal(x, net, [TOP])
 
-    # hold shields, fed from the vss rail at their outer end
-    x = SHIELD_SPAN[0]
+    # hold tracks of equal length, the shorter one longer toward the centre
+    holds = [drawer.signal[SIGNAL_LEVELS[net]][net] for net in ("hp", "hn")]
+    length = max(max(xs) - min(xs) for xs in holds)
+    for xs in holds:
+        xs.append(min(xs) + length)
+
+    # Hold shields cover both hold tracks with SHIELD_OVERRUN to spare and
+    # are fed from the vss rail at their outer end, clear of every riser.
+    low = min(min(xs) for xs in holds) - SHIELD_OVERRUN
+    high = max(max(xs) for xs in holds) + SHIELD_OVERRUN
+    while any(abs(low - rx) < RISER_CLEAR for rx, _ in drawer.risers):
+        low -= 0.5
+    span = (low, high)
+    drawer.shield_span = span
+    x = span[0]
     for level in HOLD_SHIELDS:
-        drawer.signal.setdefault(level, {}).setdefault("vss", []).extend(SHIELD_SPAN)
+        drawer.signal.setdefault(level, {}).setdefault("vss", []).extend(span)
         drawer.via(MET3, x, SIGNAL[level])
     drawer.via(MET2, x, VSS_RAIL)
     drawer.via(MET1, x, VSS_RAIL)
