@@ -160,7 +160,6 @@ RIGHT_EDGE    = -3.0      # first device, clear of the centre line
 GAP           = 1.5       # between devices of a row
 LVT_GAP       = 2.5       # round the lvt group, clear of plain gates
 RING_RIGHT    = -1.41     # outer edge at x = -1, both halves' wells 2 um apart
-PMOS_TOP      = -29.5     # n-well top, 2.3 um under the array's well
 BAND_GAP      = 2.0       # n-well to the p-tap ring
 RESISTOR_GAP  = 1.5       # last NMOS track to the resistor contacts
 
@@ -207,7 +206,9 @@ class Half:
         cell.add(gdstk.Reference(auxiliary))
 
         # both rows first, so that both rings can close on the devices
-        ring_top = PMOS_TOP - tracks.WELL_OVER - tracks.RING_WIDTH
+        # n-well top under the main array's well
+        pmos_top = input_array.well_bottom(parts) - input_array.WELL_SPACE
+        ring_top = pmos_top - tracks.WELL_OVER - tracks.RING_WIDTH
         pmos = self.pmos = tracks.Row(cell, ring_top - row_height(parts, PMOS, PMOS_GATES), PMOS_GATES, PMOS_STRIPS)
 
         def pmos_gap(name):

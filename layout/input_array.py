@@ -38,9 +38,11 @@ GROUPS = {
     "A2n": ("gn2",   "fold_p2", "tail2"),
 }
 
-# sum_p runs between the two halves' gn tracks and keeps them apart
-GATE_TRACKS  = ["gn1", "sum_p", "gn2", "vdd"]
-STRIP_TRACKS = ["tail1", "tail2", "fold_n1", "fold_p1", "fold_n2", "fold_p2", "vdd"]
+# Each half's tracks form one group in the same order, and a vss track
+# runs between the groups on both sides of the row.
+GATE_TRACKS  = ["sum_p", "gn1", "vss", "gn2", "vdd"]
+STRIP_TRACKS = ["tail1", "fold_n1", "fold_p1", "vss", "tail2", "fold_n2", "fold_p2", "vdd"]
+WELL_SPACE   = 2.345     # array well to the PMOS band's well
 
 
 def device_cells():
@@ -51,6 +53,12 @@ def device_cells():
                          {"w": 10.15, "l": 2, "nf": 2, "guard": 0, "botc": 0}),
     })
     return {name: tracks.Device(cell) for name, cell in found.items()}
+
+
+def well_bottom(parts):
+    """Bottom of the main array's n-well, from its row and track count."""
+    lower = ROW_Y + parts["tc_input"].bottom - tracks.CLEARANCE - (len(STRIP_TRACKS) - 1) * tracks.TRACK_PITCH
+    return lower - tracks.RING_GAP - tracks.RING_WIDTH - tracks.WELL_OVER
 
 
 def pin(cell, net, x=None):
@@ -90,10 +98,18 @@ def main_array(parts):
     ring.tie(row.track("gate", "vdd"))
     ring.tie(row.track("strip", "vdd"))
 
+    # vss tracks joined beside the end dummies, inside the ring
+    vss_x = edge - tracks.RING_GAP / 2
+    for x in (-vss_x, vss_x):
+        tracks.riser(cell, x, [row.track("gate", "vss"), row.track("strip", "vss")])
+
     # crossing pins of the gates
     for net in ("sum_p", "gn1", "gn2"):
         x, y = pin(cell, net)
         tracks.riser(cell, x, [row.track("gate", net)], reach=y)
+    well = ring.outer[1] - tracks.WELL_OVER
+    if abs(well - well_bottom(parts)) > 1e-6:
+        raise RuntimeError("the main array's well does not end where well_bottom() says")
     return cell, row, ring
 
 
@@ -156,6 +172,8 @@ def build():
 
     labels = []
     for net in STRIP_TRACKS[:-1]:
+        if net == "vss":
+            continue
         track = array_row.track("strip", net)
         labels.append((net, MET2, min(track.taps), track.y))
     # the pair's drains join the folding nodes only in the half rows

@@ -34,7 +34,7 @@ BANDS = {"tail": "pmos", "fold_n": "nmos", "fold_p": "nmos"}
 def build():
     parts = half.device_cells()
     cell = gdstk.Cell("transconductors")
-    array, array_row, _ = input_array.main_array(parts)
+    array, array_row, array_ring = input_array.main_array(parts)
     side = half.Half(parts)
     cell.add(gdstk.Reference(array))
     cell.add(gdstk.Reference(side.cell))
@@ -46,6 +46,12 @@ def build():
         target = band.track("strip", net)
         tracks.riser(cell, x, [array_row.track("strip", net + "1"), target])
         tracks.riser(cell, -x, [array_row.track("strip", net + "2")], landings=[target.y])
+
+    # the array's vss tracks down to each half's cascode gate track
+    x = array_ring.inner[0] + tracks.RING_GAP / 2
+    target = side.pmos.track("gate", "vss")
+    tracks.riser(cell, x, [array_row.track("strip", "vss"), target])
+    tracks.riser(cell, -x, [array_row.track("strip", "vss")], landings=[target.y])
 
     # the array's well on the vdd risers of both halves
     vdd = array_row.track("strip", "vdd")
