@@ -37,7 +37,7 @@ from metal import DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PS
 # Rows and tracks (y, um)
 # ----------------------------------------------------------------------------
 
-OUTPUT_TRACKS = {"cp": 8.6, "cn": 11.0}
+OUTPUT_TRACKS = {"cp": 8.6, "cn": 11.0}     # at the switches; they swap on the way
 N_CHANNEL     = [12.5, 13.4, 14.3, 15.2, 16.1, 17.0]
 N_EDGE        = 18.6                 # diffusion bottom of every nfet
 VSS_RAIL      = 29.0
@@ -336,6 +336,62 @@ class Half:
 
 
 # ----------------------------------------------------------------------------
+# Output tracks
+# ----------------------------------------------------------------------------
+# cp leaves its switch on the far level and cn on the level next to the
+# on_true line. Where each has run as far under that line as the other
+# will, cp rises on met3 to the near level and cn drops on met2 to the far
+# one, so both see the control channel alike. Both end on the centre line,
+# cp near and cn far, where the mirror image meets them.
+
+SWAP_CLEAR = 1.6          # between the ends of the swapped tracks
+
+
+def covered(spans, x0, x1):
+    """Length of the interval x0..x1 under any of the spans."""
+    return sum(max(0.0, min(x1, b) - max(x0, a)) for a, b in spans)
+
+
+def output_tracks(drawer):
+    far, near = OUTPUT_TRACKS["cp"], OUTPUT_TRACKS["cn"]
+    start_p = min(drawer.outputs["cp"]) - 0.3
+    start_n = min(drawer.outputs["cn"]) - 0.3
+    line = [(min(xs) - 0.2, max(xs) + 0.2) for xs in drawer.channel[("n", LEVELS["on_true"])].values()]
+
+    # cn near from start_n to the drop, cp near from the rise to the centre
+    best = None
+    x = start_n + 10.0
+    while x < -10.0:
+        rise = x + SWAP_CLEAR / 2
+        gap = abs(covered(line, start_n, x - SWAP_CLEAR / 2) - covered(line, rise, 0.0))
+        if best is None or gap < best[0]:
+            best = (gap, x)
+        x += 0.05
+    middle = metal.snap(best[1])
+    drop, rise, land = middle - SWAP_CLEAR / 2, middle + SWAP_CLEAR / 2, middle + 1.5 * SWAP_CLEAR
+    drawer.output_swap = (drop, rise, land, best[0])
+
+    half = OUTPUT_WIDTH / 2
+    drawer.rect(MET4, start_p, far - half, rise + 0.2, far + half)
+    drawer.rect(MET4, rise - 0.2, near - half, 0.0, near + half)
+    drawer.rect(MET4, start_n, near - half, drop + 0.2, near + half)
+    drawer.rect(MET4, land - 0.2, far - half, 0.0, far + half)
+
+    # cp up on met3 at the rise
+    drawer.via(MET3, rise, far)
+    drawer.via(MET3, rise, near)
+    drawer.rect(MET3, rise - RISER_WIDTH / 2, far - 0.2, rise + RISER_WIDTH / 2, near + 0.2)
+
+    # cn down to met2 at the drop, along the far level under the rise, up at the landing
+    for x, y in ((drop, near), (land, far)):
+        drawer.via(MET2, x, y)
+        drawer.via(MET3, x, y)
+        drawer.rect(MET3, x - 0.2, y - 0.35, x + 0.2, y + 0.35)     # met3 area rule
+    drawer.rect(MET2, drop - RISER_WIDTH / 2, far - 0.2, drop + RISER_WIDTH / 2, near + 0.2)
+    drawer.rect(MET2, drop - 0.2, far - RISER_WIDTH / 2, land + 0.2, far + RISER_WIDTH / 2)
+
+
+# ----------------------------------------------------------------------------
 # Rails
 # ----------------------------------------------------------------------------
 
@@ -403,9 +459,7 @@ def draw_half(cell, parts, half, joiners):
     # shared nets end on the centre line, where the mirror copy meets them
     for net in ("sum_p", "sum_n"):
         drawer.signal[SIGNAL_LEVELS[net]][net].append(-0.3)
-    for net, xs in drawer.outputs.items():
-        y = OUTPUT_TRACKS[net]
-        drawer.rect(MET4, min(xs) - 0.3, y - OUTPUT_WIDTH / 2, 0.0, y + OUTPUT_WIDTH / 2)
+    output_tracks(drawer)
 
     drawer.tracks()
 
@@ -452,7 +506,7 @@ def build(joiners=None):
 
     labels = [("vdd", MET1, 0.0, VDD_RAIL), ("vss", MET1, 0.0, VSS_RAIL),
               ("sum_p", MET3, 0.0, 20.0), ("sum_n", MET4, 0.0, SIGNAL[SIGNAL_LEVELS["sum_n"]]),
-              ("cp", MET4, 0.0, OUTPUT_TRACKS["cp"]), ("cn", MET4, 0.0, OUTPUT_TRACKS["cn"])]
+              ("cp", MET4, 0.0, OUTPUT_TRACKS["cn"]), ("cn", MET4, 0.0, OUTPUT_TRACKS["cp"])]
     for half in (1, 2):
         sign = 1 if half == 1 else -1
         for net in ("gn", "hp", "hn", "yp", "yn"):
