@@ -29,26 +29,26 @@ xsense_nr               control         vcmc     tail_n          vdd  sky130_fd_
 
 * control diode on the vcmc side, cascoded like a folding sink so that its
 * drains sit at the folding level
-xcascode_control        control         vcn      mirror          vss  sky130_fd_pr__nfet_01v8     w=14.7   l=4     as=4.263    ad=4.263    ps=29.98    pd=29.98
-xdiode_control_1        mirror          control  control_1       vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xcascode_control        control         vcn      mirror          vss  sky130_fd_pr__nfet_01v8     w=57.9   l=4     as=16.791   ad=16.791   ps=116.38   pd=116.38
+xdiode_control_1        mirror          control  control_1       vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_control_1 control_1       vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xdiode_control_2        mirror          control  control_2       vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xdiode_control_2        mirror          control  control_2       vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_control_2 control_2       vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
 
 * balance diode matches the drain levels of the sensing pairs
-xdiode_balance_1        balance         balance  balance_1       vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xdiode_balance_1        balance         balance  balance_1       vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_balance_1 balance_1       vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xdiode_balance_2        balance         balance  balance_2       vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xdiode_balance_2        balance         balance  balance_2       vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_balance_2 balance_2       vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
 
 * steering sinks pull the folding nodes, so a high output level falls
-xsteer_p_1              fold_p          control  steer_p_1       vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsteer_p_1              fold_p          control  steer_p_1       vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_steer_p_1 steer_p_1       vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsteer_p_2              fold_p          control  steer_p_2       vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsteer_p_2              fold_p          control  steer_p_2       vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_steer_p_2 steer_p_2       vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsteer_n_1              fold_n          control  steer_n_1       vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsteer_n_1              fold_n          control  steer_n_1       vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_steer_n_1 steer_n_1       vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsteer_n_2              fold_n          control  steer_n_2       vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsteer_n_2              fold_n          control  steer_n_2       vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_steer_n_2 steer_n_2       vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
 
 .ends cm_folded

@@ -20,7 +20,9 @@ xreference_4            ibias           ibias    vdd             vdd  sky130_fd_
 xreference_5            ibias           ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
 xreference_6            ibias           ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
 
-* main tail 10 units, plain long-L source for headroom at ss_cold
+* main tail 11 units, plain long-L source for headroom at ss_cold
+* The eleventh unit gives each side 5.5 units, which with the half-unit
+* auxiliary tail keeps 7 units into each folding node.
 xtail_1                 tail            ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
 xtail_2                 tail            ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
 xtail_3                 tail            ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
@@ -31,10 +33,13 @@ xtail_7                 tail            ibias    vdd             vdd  sky130_fd_
 xtail_8                 tail            ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
 xtail_9                 tail            ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
 xtail_10                tail            ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
+xtail_11                tail            ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
 
-* auxiliary tail, 2 units
-xtail_auxiliary_1       tail_auxiliary  ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
-xtail_auxiliary_2       tail_auxiliary  ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
+* auxiliary tails, one half unit a side
+* L = 8 um halves the unit current, so the auxiliary devices reach gm/ID 10
+* with little degeneration and keep their source headroom at ss_cold.
+xtail_auxiliary_p       tail_auxiliary_p ibias   vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=8     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
+xtail_auxiliary_n       tail_auxiliary_n ibias   vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=8     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
 
 * ----------------------------------------------------------------------------
 * Input pairs
@@ -54,9 +59,17 @@ xinput_n_3              fold_p          gn       tail            vdd  sky130_fd_
 xinput_n_4              fold_p          gn       tail            vdd  sky130_fd_pr__pfet_01v8_lvt w=20.3   l=2     as=5.887    ad=5.887    ps=41.18    pd=41.18
 xinput_n_5              fold_p          gn       tail            vdd  sky130_fd_pr__pfet_01v8_lvt w=20.3   l=2     as=5.887    ad=5.887    ps=41.18    pd=41.18
 
-* auxiliary pair, 1 unit a side for gm_aux/gm_main = 1/5
-xauxiliary_p            fold_n          hp       tail_auxiliary  vdd  sky130_fd_pr__pfet_01v8_lvt w=20.3   l=2     as=5.887    ad=5.887    ps=41.18    pd=41.18
-xauxiliary_n            fold_p          hn       tail_auxiliary  vdd  sky130_fd_pr__pfet_01v8_lvt w=20.3   l=2     as=5.887    ad=5.887    ps=41.18    pd=41.18
+* auxiliary pair, gm/ID 10, gm_aux/gm_main about 1/20
+* The hold capacitance and gm_aux set the auto-zero loop near 50 kHz. Light
+* degeneration (gm R / 2 about 0.2) keeps f_az inside 40 kHz to 60 kHz over
+* the corners, because res_high_po and cap_mim_m3_1 move together and a
+* heavily degenerated pair would follow 1 / (R C).
+xauxiliary_p            fold_n          hp       tail_auxiliary_p vdd sky130_fd_pr__pfet_01v8_lvt w=10     l=8     as=2.9      ad=2.9      ps=20.58    pd=20.58
+xauxiliary_n            fold_p          hn       tail_auxiliary_n vdd sky130_fd_pr__pfet_01v8_lvt w=10     l=8     as=2.9      ad=2.9      ps=20.58    pd=20.58
+
+* degeneration, 2 segments in series, drawn as one folded resistor
+xdegeneration_auxiliary_1 tail_auxiliary_p auxiliary_middle vss       sky130_fd_pr__res_high_po   w=0.35   l=19.1
+xdegeneration_auxiliary_2 auxiliary_middle tail_auxiliary_n vss       sky130_fd_pr__res_high_po   w=0.35   l=19.1
 
 * ----------------------------------------------------------------------------
 * Folded cascode
@@ -67,30 +80,33 @@ xauxiliary_n            fold_p          hn       tail_auxiliary  vdd  sky130_fd_
 * far below what an undegenerated sink of the same current would add.
 
 * fixed folding sinks, 5 units a side; the CM loop steers 2 more
-xsink_p_1               fold_p          nsink    sink_p_1        vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+* Wide units sit in weak inversion, so their vdsat stays near 70 mV at 85 C
+* and the cascode above them gets the headroom. Both limit A_v1 at the hot
+* corners, where every mV of drain voltage lowers their gds.
+xsink_p_1               fold_p          nsink    sink_p_1        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_p_1       sink_p_1        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsink_p_2               fold_p          nsink    sink_p_2        vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsink_p_2               fold_p          nsink    sink_p_2        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_p_2       sink_p_2        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsink_p_3               fold_p          nsink    sink_p_3        vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsink_p_3               fold_p          nsink    sink_p_3        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_p_3       sink_p_3        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsink_p_4               fold_p          nsink    sink_p_4        vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsink_p_4               fold_p          nsink    sink_p_4        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_p_4       sink_p_4        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsink_p_5               fold_p          nsink    sink_p_5        vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsink_p_5               fold_p          nsink    sink_p_5        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_p_5       sink_p_5        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsink_n_1               fold_n          nsink    sink_n_1        vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsink_n_1               fold_n          nsink    sink_n_1        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_n_1       sink_n_1        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsink_n_2               fold_n          nsink    sink_n_2        vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsink_n_2               fold_n          nsink    sink_n_2        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_n_2       sink_n_2        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsink_n_3               fold_n          nsink    sink_n_3        vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsink_n_3               fold_n          nsink    sink_n_3        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_n_3       sink_n_3        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsink_n_4               fold_n          nsink    sink_n_4        vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsink_n_4               fold_n          nsink    sink_n_4        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_n_4       sink_n_4        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
-xsink_n_5               fold_n          nsink    sink_n_5        vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xsink_n_5               fold_n          nsink    sink_n_5        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_n_5       sink_n_5        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
 
-* NMOS cascodes, weak inversion
-xcascode_np             yp              vcn      fold_p          vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
-xcascode_nn             yn              vcn      fold_n          vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+* NMOS cascodes, deep weak inversion for gm/gds at 0.2 V of drain voltage
+xcascode_np             yp              vcn      fold_p          vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
+xcascode_nn             yn              vcn      fold_n          vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 
 * top sources, 1 unit each
 xsource_p               top_p           ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
@@ -108,13 +124,19 @@ xcascode_pn             yn              vss      top_n           vdd  sky130_fd_
 
 * sink gate from a cascoded replica of one sink unit
 xcopy_sink              nsink           ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
-xreplica_cascode        nsink           vcn      replica         vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
-xreplica_sink           replica         nsink    replica_source  vss  sky130_fd_pr__nfet_01v8     w=7.35   l=4     as=2.1315   ad=2.1315   ps=15.28    pd=15.28
+xreplica_cascode        nsink           vcn      replica         vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
+xreplica_sink           replica         nsink    replica_source  vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_replica   replica_source  vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
 
-* vcn diode in strong inversion, one folding level above the cascode vgs
-xcopy_ncascode          vcn             ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=3.5    l=4     as=1.015    ad=1.015    ps=7.58     pd=7.58
-xdiode_ncascode         vcn             vcn      vss             vss  sky130_fd_pr__nfet_01v8     w=0.6    l=8     as=0.174    ad=0.174    ps=1.78     pd=1.78
+* vcn from a copy of the cascode over a scaled sink resistor
+* The diode carries one unit at the cascode's own density, so the folding
+* node sits at the drop across its source resistor, 2.15 times the sink's
+* I R. The sinks' drain voltage then follows the poly corner and stays
+* proportional to it, where a diode on vss left 1.2 mV at ff_cold.
+xcopy_ncascode          vcn             ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
+xdiode_ncascode         vcn             vcn      vcn_source      vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
+xdegeneration_ncascode_1 vcn_source     vcn_middle vss                 sky130_fd_pr__res_high_po   w=0.35   l=76.7
+xdegeneration_ncascode_2 vcn_middle     vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=76.7
 
 * ----------------------------------------------------------------------------
 * Common-mode loop of yp and yn

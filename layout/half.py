@@ -16,10 +16,11 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import devices      # noqa: E402
+import metal        # noqa: E402
 import floorplan    # noqa: E402
 import input_array  # noqa: E402
 import tracks       # noqa: E402
-from metal import LI, MCON, MET1, MET2, NSDM, PSDM, rect  # noqa: E402
+from metal import LI, LICON, MCON, MET1, MET2, PSDM, TAP, rect  # noqa: E402
 from tracks import LVTN  # noqa: E402
 
 
@@ -30,27 +31,46 @@ from tracks import LVTN  # noqa: E402
 # multi-finger device of the same finger width, which LVS merges back.
 
 KINDS = {
-    "tc_pfet_unit_1":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85, "l": 4, "nf": 1}),
-    "tc_pfet_unit_2":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85, "l": 4, "nf": 2}),
-    "tc_pfet_unit_6":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85, "l": 4, "nf": 6}),
-    "tc_pfet_unit_10":    ("sky130_fd_pr__pfet_01v8",     {"w": 5.85, "l": 4, "nf": 10}),
-    "tc_copy_ncascode":   ("sky130_fd_pr__pfet_01v8",     {"w": 3.5,  "l": 4, "nf": 1}),
-    "tc_cascode_p":       ("sky130_fd_pr__pfet_01v8",     {"w": 2.45, "l": 1, "nf": 1}),
-    "tc_sense":           ("sky130_fd_pr__pfet_01v8_lvt", {"w": 5.5,  "l": 1, "nf": 2}),   # 11 um in two fingers
-    "tc_nfet_unit_1":     ("sky130_fd_pr__nfet_01v8",     {"w": 7.35, "l": 4, "nf": 1}),
-    "tc_nfet_unit_2":     ("sky130_fd_pr__nfet_01v8",     {"w": 7.35, "l": 4, "nf": 2}),   # 14.7 um control cascode
-    "tc_diode_ncascode":  ("sky130_fd_pr__nfet_01v8",     {"w": 0.6,  "l": 8, "nf": 1}),
+    "tc_pfet_unit_1":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 4, "nf": 1}),
+    "tc_pfet_unit_2":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 4, "nf": 2}),
+    "tc_pfet_unit_6":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 4, "nf": 6}),
+    "tc_pfet_unit_11":    ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 4, "nf": 11}),
+    "tc_pfet_half":       ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 8, "nf": 1}),   # half unit of current
+    "tc_cascode_p":       ("sky130_fd_pr__pfet_01v8",     {"w": 2.45,  "l": 1, "nf": 1}),
+    "tc_sense":           ("sky130_fd_pr__pfet_01v8_lvt", {"w": 5.5,   "l": 1, "nf": 2}),   # 11 um in two fingers
+    "tc_nfet_unit_1":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 1}),   # one tall finger
+    "tc_nfet_unit_2":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 2}),   # 57.9 um control cascode
 }
 
 
 # Folded resistors
-# A degeneration unit is 71.3 um of res_high_po in five folds. Magic
-# extracts a snake as the folds' total less its corners, 71.36 um for five
-# folds of 15 um (trial cell through signoff's LVS), so the fold is drawn
-# that long. An odd fold count puts one contact at each end.
+# Each resistor is one snake of the kit's generator. Magic extracts a snake
+# as its folds' total length less a loss at the corners that depends on the
+# fold count alone, measured in trial cells through signoff's LVS at two
+# fold lengths each. The fold is drawn long enough to make up that loss.
+# An odd fold count puts one contact at each end, an even one both at one.
 
-UNIT_FOLDS  = 5
-UNIT_FOLD   = 15.0
+CORNER_LOSS = {4: 3.77, 5: 3.64, 11: 2.86, 20: 1.69}     # um, by fold count
+
+# degeneration unit of the folding sinks, CM loads and replica
+UNIT_LENGTH        = 71.3
+UNIT_FOLDS         = 5
+
+# auxiliary pair's chain from tail_auxiliary_p to tail_auxiliary_n
+AUXILIARY_SEGMENTS = 2
+AUXILIARY_SEGMENT  = 19.1
+AUXILIARY_FOLDS    = 4
+
+# vcn diode's source resistor to vss
+VCN_SEGMENTS       = 2
+VCN_SEGMENT        = 76.7
+VCN_FOLDS          = 11
+
+
+def fold_length(total, folds):
+    if folds not in CORNER_LOSS:
+        raise ValueError(f"no measured corner loss for a snake of {folds} folds")
+    return metal.snap((total + CORNER_LOSS[folds]) / folds)
 
 
 def resistor_spec(folds, fold):
@@ -84,10 +104,15 @@ class Resistor:
 
 def device_cells():
     specs = {name: (model, dict(params, guard=0, botc=0)) for name, (model, params) in KINDS.items()}
-    specs["tc_resistor"] = resistor_spec(UNIT_FOLDS, UNIT_FOLD)
-    generated = devices.cells(specs)
-    found = {name: tracks.Device(cell) for name, cell in generated.items() if name != "tc_resistor"}
-    found["tc_resistor"] = Resistor(generated["tc_resistor"])
+    resistors = {
+        "tc_resistor":           resistor_spec(UNIT_FOLDS, fold_length(UNIT_LENGTH, UNIT_FOLDS)),
+        "tc_resistor_auxiliary": resistor_spec(AUXILIARY_FOLDS,
+                                               fold_length(AUXILIARY_SEGMENTS * AUXILIARY_SEGMENT, AUXILIARY_FOLDS)),
+        "tc_resistor_vcn":       resistor_spec(VCN_FOLDS, fold_length(VCN_SEGMENTS * VCN_SEGMENT, VCN_FOLDS)),
+    }
+    generated = devices.cells(dict(specs, **resistors))
+    found = {name: tracks.Device(cell) for name, cell in generated.items() if name not in resistors}
+    found.update({name: Resistor(generated[name]) for name in resistors})
     found.update(input_array.device_cells())
     return found
 
@@ -103,15 +128,16 @@ def unit_strips(fingers, drain):
 
 
 PMOS = [
-    ("tail",            "tc_pfet_unit_10",  "ibias", unit_strips(10, "tail")),
+    ("tail",            "tc_pfet_unit_11",  "ibias", unit_strips(11, "tail")),
     ("reference",       "tc_pfet_unit_6",   "ibias", unit_strips(6, "ibias")),
     ("copy_sink",       "tc_pfet_unit_1",   "ibias", ["vdd", "nsink"]),
-    ("copy_ncascode",   "tc_copy_ncascode", "ibias", ["vdd", "vcn"]),
+    ("copy_ncascode",   "tc_pfet_unit_1",   "ibias", ["vdd", "vcn"]),
     ("source_p",        "tc_pfet_unit_1",   "ibias", ["vdd", "top_p"]),
     ("cascode_pp",      "tc_cascode_p",     "vss",   ["yp", "top_p"]),
     ("source_n",        "tc_pfet_unit_1",   "ibias", ["vdd", "top_n"]),
     ("cascode_pn",      "tc_cascode_p",     "vss",   ["yn", "top_n"]),
-    ("tail_auxiliary",  "tc_pfet_unit_2",   "ibias", unit_strips(2, "tail_auxiliary")),
+    ("tail_auxiliary_p", "tc_pfet_half",    "ibias", ["vdd", "tail_auxiliary_p"]),
+    ("tail_auxiliary_n", "tc_pfet_half",    "ibias", ["vdd", "tail_auxiliary_n"]),
     ("cm_tail_p",       "tc_pfet_unit_2",   "ibias", unit_strips(2, "tail_p")),
     ("sense_p",         "tc_sense",         "yp",    ["tail_p", "balance", "tail_p"]),
     ("sense_pr",        "tc_sense",         "vcmc",  ["tail_p", "control", "tail_p"]),
@@ -122,7 +148,7 @@ PMOS = [
 LVT = ["sense_p", "sense_pr", "sense_nr", "sense_n"]
 
 PMOS_GATES  = ["ibias", "vss", "yp", "yn", "vcmc"]
-PMOS_STRIPS = ["vdd", "ibias", "tail", "tail_auxiliary", "top_p", "top_n", "nsink", "vcn",
+PMOS_STRIPS = ["vdd", "ibias", "tail", "tail_auxiliary_p", "tail_auxiliary_n", "top_p", "top_n", "nsink", "vcn",
                "tail_p", "tail_n", "yp", "yn", "balance", "control"]
 
 # sinks of the two folding nodes alternate, so both see the same row
@@ -145,7 +171,7 @@ NMOS = SINKS + [
     ("cascode_np",      "tc_nfet_unit_1",    "vcn",     ["fold_p", "yp"]),
     ("cascode_nn",      "tc_nfet_unit_1",    "vcn",     ["fold_n", "yn"]),
     ("cascode_control", "tc_nfet_unit_2",    "vcn",     ["mirror", "control", "mirror"]),
-    ("diode_ncascode",  "tc_diode_ncascode", "vcn",     ["vss", "vcn"]),
+    ("diode_ncascode",  "tc_nfet_unit_1",    "vcn",     [None, "vcn"]),
 ]
 
 NMOS_GATES  = ["nsink", "control", "vcn", "balance"]
@@ -162,6 +188,7 @@ LVT_GAP       = 2.5       # round the lvt group, clear of plain gates
 RING_RIGHT    = -1.41     # outer edge at x = -1, both halves' wells 2 um apart
 BAND_GAP      = 2.0       # n-well to the p-tap ring
 RESISTOR_GAP  = 1.5       # last NMOS track to the resistor contacts
+TAP_DROP      = 0.5       # substrate tap centre under the NMOS implant edge
 
 # risers between bands (x of A1); ibias rises over the reference diode
 RISERS = {
@@ -170,7 +197,43 @@ RISERS = {
     "balance": -138.0,
     "control": -141.0,
 }
-AUXILIARY_RISERS = {"tail_auxiliary": -123.0, "fold_n": -117.0, "fold_p": -116.0}
+AUXILIARY_RISERS = {"fold_n": -117.0, "fold_p": -116.0}
+AUXILIARY_GAP    = 3.0      # auxiliary resistor to the dummy beside it
+
+
+def _tap(cell, x0, y0, x1, y1):
+    """Tap with its p implant and li, and a licon every CONTACT_PITCH along it."""
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, PSDM, x0 - tracks.IMPLANT_OVER, y0 - tracks.IMPLANT_OVER, x1 + tracks.IMPLANT_OVER, y1 + tracks.IMPLANT_OVER)
+    # li over the whole length, so that it meets the ring's li at the ends
+    inset = (tracks.RING_WIDTH - 0.33) / 2
+    horizontal = x1 - x0 > y1 - y0
+    if horizontal:
+        rect(cell, LI, x0, y0 + inset, x1, y1 - inset)
+    else:
+        rect(cell, LI, x0 + inset, y0, x1 - inset, y1)
+    length = (x1 - x0) if horizontal else (y1 - y0)
+    count = max(1, int((length - 0.6) / tracks.CONTACT_PITCH))
+    start = (length - (count - 1) * tracks.CONTACT_PITCH) / 2
+    for k in range(count):
+        along = start + k * tracks.CONTACT_PITCH
+        cx = metal.snap(x0 + along if horizontal else (x0 + x1) / 2)
+        cy = metal.snap((y0 + y1) / 2 if horizontal else y0 + along)
+        rect(cell, LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+
+
+def substrate_taps(cell, row, x0, x1):
+    """A p-tap strip on li under the NMOS row from one side of the ring to
+    the other, and one up each gap between its devices. The sinks are 29 um
+    fingers, whose middle lies more than 15 um from the ring (latch-up
+    rule LU.2), so every finger gets a tap beside it."""
+    half = tracks.RING_WIDTH / 2
+    y = row.bottom_edge - TAP_DROP
+    _tap(cell, x0, y - half, x1, y + half)
+    edges = sorted((x + device.left, x + device.right) for device, x, *_ in row.placed)
+    for (_, right), (left, _) in zip(edges, edges[1:]):
+        middle = (right + left) / 2
+        _tap(cell, middle - half, y, middle + half, row.top_edge)
 
 
 def pack(row, parts, entries, right, gap_of):
@@ -218,9 +281,11 @@ class Half:
 
         nmos_top = pmos.lower - tracks.RING_GAP - tracks.RING_WIDTH - tracks.WELL_OVER - BAND_GAP - tracks.RING_WIDTH
         nmos = self.nmos = tracks.Row(cell, nmos_top - row_height(parts, NMOS, NMOS_GATES), NMOS_GATES, NMOS_STRIPS)
-        pack(nmos, parts, NMOS, RIGHT_EDGE, lambda name: GAP)
+        nmos_places = pack(nmos, parts, NMOS, RIGHT_EDGE, lambda name: GAP)
         nmos.settle()
-        sources = [index for index, (_, _, _, strips) in enumerate(nmos.placed) if strips[0] is None]
+        diode = nmos_places["diode_ncascode"]
+        sources = [index for index, (_, _, _, strips) in enumerate(nmos.placed)
+                   if strips[0] is None and index != diode]
 
         # resistors: top contact under its sink's source strip, one dummy
         # beyond each end of the row at the same pitch
@@ -229,8 +294,20 @@ class Half:
         places_x = [nmos.strip(index, 0)[0] - resistor.ends[1][0] for index in sources]
         pitch = places_x[0] - places_x[1]
         dummies = [places_x[0] + pitch, places_x[-1] - pitch]
+
+        # vcn resistor under the diode's source, the auxiliary chain upside
+        # down between it and the dummy, so that both its contacts face up
+        vcn = parts["tc_resistor_vcn"]
+        diode_x = nmos.strip(diode, 0)[0] - vcn.ends[1][0]
+        chain = parts["tc_resistor_auxiliary"]
+        chain_x = dummies[-1] + resistor.left - AUXILIARY_GAP - chain.right
+        chain_y = resistor_y + resistor.top + chain.bottom
+        if chain_x + chain.left < diode_x + vcn.right + AUXILIARY_GAP:
+            raise RuntimeError("the auxiliary chain does not fit beside the vcn resistor")
+        self.chain_ends = [(chain_x + ex, chain_y - (y0 + y1) / 2) for ex, y0, y1 in chain.ends]
+
         left = min(min(x + device.left for device, x, *_ in row.placed) for row in (pmos, nmos))
-        left = min(left, dummies[-1] + resistor.left) - tracks.RING_GAP
+        left = min(left, diode_x + vcn.left) - tracks.RING_GAP
 
         # PMOS band
         tracks.cover(cell, pmos, pmos.placed, [PSDM])
@@ -240,7 +317,7 @@ class Half:
         self.pmos_ring.tie(pmos.track("strip", "vdd"))
 
         # NMOS band
-        tracks.cover(cell, nmos, nmos.placed, [NSDM])
+        substrate_taps(cell, nmos, left, RING_RIGHT - tracks.RING_WIDTH)
         for index, x in zip(sources, places_x):
             cell.add(gdstk.Reference(resistor.cell, (x, resistor_y)))
             top = resistor.contact(cell, x, resistor_y, 1)
@@ -251,11 +328,23 @@ class Half:
             top = resistor.contact(cell, x, resistor_y, 1)
             rect(cell, MET1, top[0], resistor_y + resistor.ends[0][1] + 0.05, top[2], top[3])
 
+        cell.add(gdstk.Reference(vcn.cell, (diode_x, resistor_y)))
+        top = vcn.contact(cell, diode_x, resistor_y, 1)
+        strip_x, bottom = nmos.strip(diode, 0)
+        rect(cell, MET1, strip_x - tracks.STUB_WIDTH / 2, top[1], strip_x + tracks.STUB_WIDTH / 2, bottom + 0.1)
+        cell.add(gdstk.Reference(chain.cell, (chain_x, chain_y), x_reflection=True))
+        for x, y in self.chain_ends:
+            rect(cell, MET1, x - 0.145, y - 0.9, x + 0.145, y + 0.9)
+            metal.rect(cell, metal.MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            tracks.via1(cell, x, y)
+            tracks.via2(cell, x, y)
+
         # far ends of all resistors and both ends of the dummies on one vss bar
         bottom_end = resistor.ends[0]
         bar_y = resistor_y + (bottom_end[1] + bottom_end[2]) / 2
         for x in places_x + dummies:
             resistor.contact(cell, x, resistor_y, 0)
+        vcn.contact(cell, diode_x, resistor_y, 0)
         self.nmos_ring = tracks.Ring(cell, left, resistor_y + resistor.bottom - tracks.RING_GAP,
                                      RING_RIGHT - tracks.RING_WIDTH, nmos_top, "p")
         rect(cell, MET1, left, bar_y - 0.25, RING_RIGHT - tracks.RING_WIDTH, bar_y + 0.25)
@@ -276,9 +365,10 @@ class Half:
             tracks.riser(cell, x, [pmos.track("gate", net), pmos.track("strip", net),
                                    nmos.track("strip", net)], reach=y)
 
-        # auxiliary pair down to its tail and the folding nodes
-        x = AUXILIARY_RISERS["tail_auxiliary"]
-        tracks.riser(cell, x, [auxiliary.track("strip", "tail_auxiliary"), pmos.track("strip", "tail_auxiliary")])
+        # auxiliary pair down to its tails and the ends of its chain, the
+        # n side on the left as in the pair
+        for net, (x, y) in zip(("tail_auxiliary_n", "tail_auxiliary_p"), self.chain_ends):
+            tracks.riser(cell, x, [auxiliary.track("strip", net), pmos.track("strip", net)], reach=y)
         for net in ("fold_n", "fold_p"):
             tracks.riser(cell, AUXILIARY_RISERS[net], [auxiliary.track("strip", net), nmos.track("strip", net)])
 

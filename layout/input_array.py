@@ -28,7 +28,7 @@ PATTERN       = ["A1p", "A2n", "A2p", "A1n", "A1n", "A2p", "A2n", "A1p"]
 REPEATS       = 5
 FINGER_PITCH  = 3.00     # psdm and lvtn drawn over the whole row
 ROW_Y         = -13.0    # centre line, top ring clear of the pins
-AUXILIARY_X   = {"hn": floorplan.CROSSING["hn1"], "hp": floorplan.CROSSING["hp1"]}
+AUXILIARY_GAP = 1.5      # between the two auxiliary devices, centred between their gate pins
 
 # group: gate, drain, source
 GROUPS = {
@@ -50,7 +50,7 @@ def device_cells():
         "tc_input":     ("sky130_fd_pr__pfet_01v8_lvt",
                          {"w": 10.15, "l": 2, "nf": 1, "guard": 0, "botc": 0}),
         "tc_auxiliary": ("sky130_fd_pr__pfet_01v8_lvt",
-                         {"w": 10.15, "l": 2, "nf": 2, "guard": 0, "botc": 0}),
+                         {"w": 5.0, "l": 8, "nf": 2, "guard": 0, "botc": 0}),      # 10 um in two fingers
     })
     return {name: tracks.Device(cell) for name, cell in found.items()}
 
@@ -119,21 +119,24 @@ def main_array(parts):
 # Drawn at negative x; A2's is the same cell mirrored about x = 0.
 
 AUXILIARY_GATES  = ["hp", "hn"]
-AUXILIARY_STRIPS = ["tail_auxiliary", "fold_n", "fold_p", "vdd"]
+AUXILIARY_STRIPS = ["tail_auxiliary_p", "tail_auxiliary_n", "fold_n", "fold_p", "vdd"]
 
 
 def auxiliary_pair(parts):
     cell = gdstk.Cell("tc_auxiliary_pair")
     pair = parts["tc_auxiliary"]
     row = tracks.Row(cell, ROW_Y, AUXILIARY_GATES, AUXILIARY_STRIPS)
-    row.place(pair, AUXILIARY_X["hn"], "hn", ["tail_auxiliary", "fold_p", "tail_auxiliary"])
-    row.place(pair, AUXILIARY_X["hp"], "hp", ["tail_auxiliary", "fold_n", "tail_auxiliary"])
+    centre = (floorplan.CROSSING["hn1"] + floorplan.CROSSING["hp1"]) / 2
+    offset = (pair.width + AUXILIARY_GAP) / 2
+    places = {"hn": centre - offset, "hp": centre + offset}
+    row.place(pair, places["hn"], "hn", ["tail_auxiliary_n", "fold_p", "tail_auxiliary_n"])
+    row.place(pair, places["hp"], "hp", ["tail_auxiliary_p", "fold_n", "tail_auxiliary_p"])
     row.settle()
     tracks.cover(cell, row, row.placed, [PSDM, LVTN])
 
     # a micron more each side for the risers that leave the pair
-    left = AUXILIARY_X["hn"] + pair.left - tracks.RING_GAP - 1.0
-    right = AUXILIARY_X["hp"] + pair.right + tracks.RING_GAP + 1.0
+    left = places["hn"] + pair.left - tracks.RING_GAP - 1.0
+    right = places["hp"] + pair.right + tracks.RING_GAP + 1.0
     ring = tracks.Ring(cell, left, row.lower - tracks.RING_GAP, right, row.upper + tracks.RING_GAP, "n")
     ring.tie(row.track("strip", "vdd"))
 
@@ -177,8 +180,8 @@ def build():
         track = array_row.track("strip", net)
         labels.append((net, MET2, min(track.taps), track.y))
     # the pair's drains join the folding nodes only in the half rows
-    for net, text in (("tail_auxiliary", "tail_auxiliary"), ("fold_n", "fold_n_auxiliary"),
-                      ("fold_p", "fold_p_auxiliary")):
+    for net, text in (("tail_auxiliary_p", "tail_auxiliary_p"), ("tail_auxiliary_n", "tail_auxiliary_n"),
+                      ("fold_n", "fold_n_auxiliary"), ("fold_p", "fold_p_auxiliary")):
         track = pair_row.track("strip", net)
         x = min(track.taps)
         labels.append((f"{text}1", MET2, x, track.y))
