@@ -227,6 +227,21 @@ straight met2 run at the x that layout/floorplan.py fixes for it. A2 is the
 mirror image of A1 about x = 0 in both blocks. Each distinct device comes
 from the kit's generator through layout/devices.py, and every wire is a
 straight run on one row's net track or a vertical riser between tracks.
+The rings of each half close on its devices, and layout/core.py stops if
+the core's box grows past that of the first drawn core (432.25 um by
+413.46 um at commit 9f7ca23).
+
+Each hold site stacks a cap_mim_m3_2 of 25.65 um by 30 um (met4 bottom
+plate, met5 top plate) over a cap_mim_m3_1 of 28.7 um (met3 bottom plate,
+met4 top plate). Both MIMs of a site share the hold node's met4, and their
+other plates are on vss, so each node holds six units of each kind in the
+footprint of the first core's six. Two trial cells through signoff's
+drc and lvs checks on a scratch configuration showed that the stack passes
+both DRC decks and LVS, and how a folded resistor is written in the
+schematic. LVS merges series resistors and compares their total length, so
+one snake resistor of the kit matches a chain of N series segments as well
+as one device of the total length. The netlists keep the circuit's form,
+N segments.
 
 The matching of the drawing is listed below.
 
@@ -234,16 +249,59 @@ The matching of the drawing is listed below.
 Part                       Drawing
 =========================  ====================================================================
 Main input devices         40 fingers of 10.15 um in one row, A1p A2n A2p A1n A1n A2p A2n A1p
-                           five times, a dummy at each end, one n-well with its tap ring
-Auxiliary pairs            beside the main array, mirrored about the centre line
-Hold capacitors            8 x 6 grid of 28.7 um units, the 24 active units in its middle
-                           6 x 4, with a ring of dummy units; all four nodes on one centroid
+                           five times, a dummy at each end, one n-well with its tap ring; each
+                           half's tracks in one group of the same order, tail, fold_n, fold_p
+                           below the row, a vss track between the groups on both sides
+Auxiliary pairs            beside the main array, mirrored about the centre line, each side two
+                           5 um fingers of l = 8 um about a shared drain
+Hold capacitors            8 x 6 grid of stacked sites, the 24 active sites in its middle 6 x 4,
+                           with a ring of dummy sites; all four nodes on one centroid
+Hold joiners               both of a half equally long, each node's tracks run out to the outer
+                           joiner, a vss guard beyond it as far off as the sheet on the other side
+Degeneration resistors     each one snake of five folds under its sink's source, a dummy snake
+                           at each end of each row; the auxiliary chain (four folds) and the
+                           vcn resistor (eleven folds) in the same row
+NMOS sinks and cascodes    one 28.95 um finger each, a p-tap in every gap between fingers
 S_fb of each half          mirror images with equal diffusion on both hold nodes, vss shields
-                           above and below the hold tracks
+                           above and below the hold tracks over a span derived from them
+yp and yn                  tracks of equal length on levels mirrored about the hold group
+cp and cn                  swap levels halfway, so both run equally long beside on_true
 Control lines              on met2 channels above and below the switch rows, joined to the
                            switches by met3 risers; no control wire runs beside a hold or
                            summing node
 =========================  ====================================================================
+
+The figures of the drawn core at commit 2597506 are listed below. The box
+and area are printed by python3 layout/core.py, DRC and LVS come from
+signoff run signoff/core.toml --only drc,lvs, and the capacitances from the
+netlist of signoff extract signoff/core.toml core. The hold capacitance is
+the MIM units at the typical corner's 2 fF/um2 and 0.19 fF/um plus the
+extracted wiring of the node.
+
+================================  ==============================================
+Figure                            Value
+================================  ==============================================
+Box                               432.25 um by 401.79 um
+Area                              173,672 um2 (first drawn core 178,718 um2)
+DRC errors                        0 in KLayout's deck, 0 in Magic's full rules
+LVS                               match, 246 devices, 15 ports, 113 nets
+Hold capacitance hp1, hn1         20.205 pF, 20.205 pF
+Hold capacitance hp2, hn2         20.202 pF, 20.203 pF
+Hold wiring hp1, hn1, hp2, hn2    828.7 fF, 829.1 fF, 826.4 fF, 827.2 fF
+gn1, gn2 wiring                   58.0 fF, 62.6 fF
+yp1, yn1 wiring                   53.0 fF, 53.3 fF
+cp, cn to on1_true                0.652 fF, 0.682 fF
+hold_step at tt, 8 samples        4.81 uV at most (limit 25 uV)
+================================  ==============================================
+
+The hold_step figure comes from signoff sim signoff/core.toml core_hold
+--corner tt at commit 2597506. The input array's tracks are now in the same
+order for both halves, but A1's group lies nearer the row, so the strip
+stubs of A2 cross A1's tracks and gn2 carries 4.6 fF more than gn1. The
+array keeps its 6 x 4 active core and was not reshaped to the switch
+block's width. The mirror symmetry that makes hp and hn of a half alike
+needs four active rows, a wider array of three rows loses it, and one of
+fourteen columns leaves no room for the joiners in the box's width.
 
 The core's own row in signoff/core.toml is hold_step, the larger step of
 the two hold pairs across each half's first hold, with the whole amplifier
@@ -254,3 +312,63 @@ of the auxiliary to the main pair, and every one of 8 mismatch samples at
 each corner must stay within it. Without mismatch the figure measures only
 what the drawing adds, because the schematic's two hold nodes of a half are
 identical.
+
+Each failure met while drawing the core for the stacked hold capacitors and
+the new circuit is kept below with its cause and fix. The failing runs were
+made on working states between the commits named, and were not kept.
+
+2.1 Stacked MIM against the cap2m rules
+---------------------------------------
+
+In the first trial cell, a cap_mim_m3_2 of 28.7 um over a cap_mim_m3_1 of
+the same size failed Magic's cap2m.11 (280 marks, cap2m closer than 1.34 um
+to met4 of another net, here the lower MIM's vss strip) and cap2m.8 (35
+marks, via4 over via3). LVS matched. In the core, the upper MIM's cap2m
+edge then ran across the lower MIM's via3 array (cap2m.8, 48 marks), and
+KLayout's deck flagged every met4 that touches a cap2m within 1.2 um of
+another such met4 (cap2m.2b and cap2m.2b_a, 88 marks each), which the hold
+tracks and the dummies' strips were. The upper MIM is now 25.65 um wide and
+as far right as its met4 may go beside the strip, the lower MIM takes its
+via3 over the middle 20 % of its plate and the upper one its via4 over the
+right 30 %, tracks and shields stand 1.2 um off every plate and each other,
+the dummies of the bottom and top rows are bridged into one piece, and the
+dummies on the left keep their strips apart. Both decks then passed
+(signoff run signoff/core.toml --only drc,lvs, commit 4b2889d).
+
+2.2 Folded resistors shorter in the extraction
+----------------------------------------------
+
+Magic extracts a snake resistor as its folds' total length less a loss at
+the corners. Four folds of 71.3 um came out 281.43 um against 285.2 um in
+the schematic and four folds of 17.825 um came out 67.88 um against 71.3 um,
+so LVS failed on size. The loss depends on the fold count alone. It is
+3.77 um at four folds, 3.64 um at five, 2.86 um at eleven and 1.69 um at
+twenty, each measured in a trial cell at two fold lengths. layout/half.py draws each fold
+long enough to make up that loss, so the unit extracts as 71.36 um.
+
+2.3 Latch-up rule on the wide sinks
+-----------------------------------
+
+The new folding sinks, cascodes and CM loads are single fingers of
+28.95 um. Their middles lay more than 15 um from the ring's taps, and
+Magic's LU.2 marked 90 places. A p-tap strip under the row left the same
+90 marks, 15.1 um from both ends of each finger. A p-tap now runs up every
+gap between the NMOS fingers on li, joined by the strip under the row to
+the ring, and the single implant cover over the row gave way to each
+device's own, as the taps' p implant sits between them.
+
+2.4 Tap li short of the ring
+----------------------------
+
+The first tap strip under the NMOS row stopped its li 0.04 um short of the
+ring's li at both ends, under the 0.17 um li spacing (li.3, 4 marks in
+KLayout's deck, 40 in Magic's). The strip's li now runs the whole length
+and merges with the ring's.
+
+2.5 Met3 pads at the output swap
+--------------------------------
+
+Where cn drops to met2 and rises again at the swap of cp and cn, the met3
+between its via2 and via3 was one cut's pad, 0.144 um2 against the minimum
+area of 0.24 um2 (m3.6 in KLayout's deck, 4 marks; met3.6 in Magic's, 12).
+Each pad is now 0.4 um by 0.7 um.
