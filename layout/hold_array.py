@@ -74,7 +74,8 @@ SHIELD_CLEAR = 1.2      # met4 on a cap2m to the next such met4
 STUB_WIDTH   = 2.0
 STRAP_WIDTH  = 4.0      # met5 over each column's upper top plates
 JOINER_WIDTH = 1.0
-JOINER_CLEAR = 1.72     # puts the hn1 joiner over its pin; capm to met3 1.34
+JOINER_CLEAR = 1.72     # puts the hn1 joiner over its pin
+CAPM_MET3_SPACE = 1.34  # capm to met3 of another net
 
 # active row: (node at even column, node at odd column, node up, node down)
 PATTERN = [
@@ -267,12 +268,15 @@ def build(joiner_bottom=-4.0):
             spans.setdefault((node, track), []).append(x)
 
     # shields where the two tracks of a channel belong to different halves
+    shields = []
     for channel in range(1, ROWS - 2):
         below, above = PATTERN[channel - 1][2], PATTERN[channel][3]
         if below[-1] == above[-1]:
             continue
         low = y_of(channel) + geometry.track_edge + TRACK_WIDTH + SHIELD_CLEAR
-        metal.rect(cell, MET4, x_of(0) + plate_centre, low, x_of(COLUMNS - 1) + plate_centre, low + SHIELD_WIDTH)
+        shield = (x_of(0) + plate_centre, x_of(COLUMNS - 1) + plate_centre)
+        metal.rect(cell, MET4, shield[0], low, shield[1], low + SHIELD_WIDTH)
+        shields.append((channel, shield))
         # Each end drops into the dummy on the side whose track leaves the
         # other way, so the stub crosses no track.
         for column, side in ((0, "right"), (COLUMNS - 1, "left")):
@@ -316,6 +320,24 @@ def build(joiner_bottom=-4.0):
         corner = site_plate(ROWS - 1, 0 if side == "left" else COLUMNS - 1)
         inner = corner[0] + 1.0 if side == "left" else corner[2] - 1.0
         metal.rect(cell, MET4, x, guard_y - STUB_WIDTH / 2, inner, guard_y + STUB_WIDTH / 2)
+
+    # Where the tracks of both halves share a channel, they run side by side
+    # from the leftmost stub of the right-going track to the rightmost stub
+    # of the left-going one; the shield must cover that stretch.
+    for channel, (shield_left, shield_right) in shields:
+        stubs = {}
+        for (node, (track_channel, _, _, _)), xs in spans.items():
+            if track_channel == channel:
+                stubs.setdefault(JOINERS[node][0], []).extend(xs)
+        beside = (min(stubs["right"]) - STUB_WIDTH / 2, max(stubs["left"]) + STUB_WIDTH / 2)
+        if shield_left > beside[0] or shield_right < beside[1]:
+            raise RuntimeError(f"the shield of channel {channel} misses where its tracks run side by side")
+
+    # each joiner stands clear of the sheet by the capm to met3 rule
+    for node, x in joiners.items():
+        if min(abs(x - JOINER_WIDTH / 2 - right), abs(left - x - JOINER_WIDTH / 2)) < CAPM_MET3_SPACE \
+                or left <= x <= right:
+            raise RuntimeError(f"the {node} joiner is too close to the sheet")
 
     # each joiner reaches every track of its node, inside the tracks' run
     for node, x in joiners.items():

@@ -447,6 +447,9 @@ def draw_half(cell, parts, half, joiners):
     while any(abs(low - rx) < RISER_CLEAR for rx, _ in drawer.risers):
         low -= 0.5
     span = (low, high)
+    ends = (min(min(xs) for xs in holds) - 0.3, max(max(xs) for xs in holds) + 0.3)
+    if span[0] > ends[0] or span[1] < ends[1]:
+        raise RuntimeError("the hold shields do not cover the hold tracks")
     drawer.shield_span = span
     x = span[0]
     for level in HOLD_SHIELDS:
