@@ -291,11 +291,13 @@ Hold wiring hp1, hn1, hp2, hn2    828.7 fF, 829.1 fF, 826.4 fF, 827.2 fF
 gn1, gn2 wiring                   58.0 fF, 62.6 fF
 yp1, yn1 wiring                   53.0 fF, 53.3 fF
 cp, cn to on1_true                0.652 fF, 0.682 fF
-hold_step at tt, 8 samples        4.81 uV at most (limit 25 uV)
+hold_step, 8 samples, tt          4.81 uV at most (limit 25 uV)
+hold_step, ss_cold, ss_hot        4.72 uV, 4.88 uV
+hold_step, ff_hot, ff_cold        5.85 uV, 4.15 uV
 ================================  ==============================================
 
-The hold_step figure comes from signoff sim signoff/core.toml core_hold
---corner tt at commit 2597506. The input array's tracks are now in the same
+The hold_step figures come from signoff sim signoff/core.toml core_hold
+--corner CORNER, one corner at a time, on the drawing of commit 2597506. The input array's tracks are now in the same
 order for both halves, but A1's group lies nearer the row, so the strip
 stubs of A2 cross A1's tracks and gn2 carries 4.6 fF more than gn1. The
 array keeps its 6 x 4 active core and was not reshaped to the switch
