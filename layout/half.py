@@ -16,9 +16,9 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import devices      # noqa: E402
-import metal        # noqa: E402
 import floorplan    # noqa: E402
 import input_array  # noqa: E402
+import metal        # noqa: E402
 import tracks       # noqa: E402
 from metal import LI, LICON, MCON, MET1, MET2, PSDM, TAP, rect  # noqa: E402
 from tracks import LVTN  # noqa: E402
@@ -148,8 +148,8 @@ PMOS = [
 LVT = ["sense_p", "sense_pr", "sense_nr", "sense_n"]
 
 PMOS_GATES  = ["ibias", "vss", "yp", "yn", "vcmc"]
-PMOS_STRIPS = ["vdd", "ibias", "tail", "tail_auxiliary_p", "tail_auxiliary_n", "top_p", "top_n", "nsink", "vcn",
-               "tail_p", "tail_n", "yp", "yn", "balance", "control"]
+PMOS_STRIPS = ["vdd", "ibias", "tail", "tail_auxiliary_p", "tail_auxiliary_n", "top_p", "top_n",
+               "nsink", "vcn", "tail_p", "tail_n", "yp", "yn", "balance", "control"]
 
 # sinks of the two folding nodes alternate, so both see the same row
 SINKS = []
@@ -198,13 +198,14 @@ RISERS = {
     "control": -141.0,
 }
 AUXILIARY_RISERS = {"fold_n": -117.0, "fold_p": -116.0}
-AUXILIARY_GAP    = 3.0      # auxiliary resistor to the dummy beside it
+CHAIN_GAP        = 3.0      # auxiliary chain to the dummy beside it
 
 
 def _tap(cell, x0, y0, x1, y1):
     """Tap with its p implant and li, and a licon every CONTACT_PITCH along it."""
     rect(cell, TAP, x0, y0, x1, y1)
-    rect(cell, PSDM, x0 - tracks.IMPLANT_OVER, y0 - tracks.IMPLANT_OVER, x1 + tracks.IMPLANT_OVER, y1 + tracks.IMPLANT_OVER)
+    over = tracks.IMPLANT_OVER
+    rect(cell, PSDM, x0 - over, y0 - over, x1 + over, y1 + over)
     # li over the whole length, so that it meets the ring's li at the ends
     inset = (tracks.RING_WIDTH - 0.33) / 2
     horizontal = x1 - x0 > y1 - y0
@@ -300,9 +301,9 @@ class Half:
         vcn = parts["tc_resistor_vcn"]
         diode_x = nmos.strip(diode, 0)[0] - vcn.ends[1][0]
         chain = parts["tc_resistor_auxiliary"]
-        chain_x = dummies[-1] + resistor.left - AUXILIARY_GAP - chain.right
+        chain_x = dummies[-1] + resistor.left - CHAIN_GAP - chain.right
         chain_y = resistor_y + resistor.top + chain.bottom
-        if chain_x + chain.left < diode_x + vcn.right + AUXILIARY_GAP:
+        if chain_x + chain.left < diode_x + vcn.right + CHAIN_GAP:
             raise RuntimeError("the auxiliary chain does not fit beside the vcn resistor")
         self.chain_ends = [(chain_x + ex, chain_y - (y0 + y1) / 2) for ex, y0, y1 in chain.ends]
 

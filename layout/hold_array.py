@@ -316,7 +316,8 @@ def build(joiner_bottom=-4.0):
         if guard_y - STUB_WIDTH / 2 < tops[side] + MET4_SPACE:
             raise RuntimeError("the guard's strap would cross a joiner")
         metal.rect(cell, MET3, x - JOINER_WIDTH / 2, joiner_bottom, x + JOINER_WIDTH / 2, guard_y + STUB_WIDTH / 2)
-        metal.via(cell, MET3, x - JOINER_WIDTH / 2, guard_y - STUB_WIDTH / 2, x + JOINER_WIDTH / 2, guard_y + STUB_WIDTH / 2)
+        metal.via(cell, MET3, x - JOINER_WIDTH / 2, guard_y - STUB_WIDTH / 2,
+                  x + JOINER_WIDTH / 2, guard_y + STUB_WIDTH / 2)
         corner = site_plate(ROWS - 1, 0 if side == "left" else COLUMNS - 1)
         inner = corner[0] + 1.0 if side == "left" else corner[2] - 1.0
         metal.rect(cell, MET4, x, guard_y - STUB_WIDTH / 2, inner, guard_y + STUB_WIDTH / 2)
@@ -342,7 +343,10 @@ def build(joiner_bottom=-4.0):
     # each joiner reaches every track of its node, inside the tracks' run
     for node, x in joiners.items():
         side = JOINERS[node][0]
-        inside = x - JOINER_WIDTH / 2 >= outer[side] - 1e-9 if side == "left" else x + JOINER_WIDTH / 2 <= outer[side] + 1e-9
+        if side == "left":
+            inside = x - JOINER_WIDTH / 2 >= outer[side] - 1e-9
+        else:
+            inside = x + JOINER_WIDTH / 2 <= outer[side] + 1e-9
         if tops[side] < max(reach[node]) or not inside:
             raise RuntimeError(f"the {node} joiner misses a track")
 

@@ -37,7 +37,7 @@ from metal import DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PS
 # Rows and tracks (y, um)
 # ----------------------------------------------------------------------------
 
-OUTPUT_TRACKS = {"cp": 8.6, "cn": 11.0}     # at the switches; they swap on the way
+OUTPUT_TRACKS = {"cp": 8.6, "cn": 11.0}     # at the switches, swapped halfway
 N_CHANNEL     = [12.5, 13.4, 14.3, 15.2, 16.1, 17.0]
 N_EDGE        = 18.6                 # diffusion bottom of every nfet
 VSS_RAIL      = 29.0
@@ -82,7 +82,7 @@ LEVELS = {"on_true": 0, "on_bar": 1, "sh_true": 2, "sh_bar": 3, "on": 4, "sh": 4
 SIGNAL_LEVELS = {"gn": 0, "sum_p": 1, "sum_n": 2, "yp": 0, "yn": 5, "hn": 2, "hp": 3}
 
 # vss tracks under hn and over hp, so each hold node has the same neighbours
-# and neither runs beside the y tracks; yp and yn lie mirrored outside them
+# and neither runs beside the y tracks. yp and yn lie mirrored outside them.
 HOLD_SHIELDS  = (1, 4)
 SHIELD_OVERRUN = 3.0      # past the hold tracks' ends
 RISER_CLEAR    = 2.0      # shield feed to any other riser
