@@ -368,8 +368,18 @@ class Half:
 
         # auxiliary pair down to its tails and the ends of its chain, the
         # n side on the left as in the pair
-        for net, (x, y) in zip(("tail_auxiliary_n", "tail_auxiliary_p"), self.chain_ends):
+        pair = ("tail_auxiliary_n", "tail_auxiliary_p")
+        for net, (x, y) in zip(pair, self.chain_ends):
             tracks.riser(cell, x, [auxiliary.track("strip", net), pmos.track("strip", net)], reach=y)
+
+        # both tails' tracks equally long in each row
+        for row in (auxiliary, pmos):
+            xs = [x + device.strips[k][0] for device, x, _, strips in row.placed
+                  for k, net in enumerate(strips) if net in pair]
+            xs += [x for net in pair for x in row.track("strip", net).taps]
+            for net in pair:
+                row.track("strip", net).tap(min(xs))
+                row.track("strip", net).tap(max(xs))
         for net in ("fold_n", "fold_p"):
             tracks.riser(cell, AUXILIARY_RISERS[net], [auxiliary.track("strip", net), nmos.track("strip", net)])
 
