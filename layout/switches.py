@@ -97,6 +97,20 @@ SWITCHES = {
     "fb_n":  (-142.4, "yp",  "hn",    "az", 0.84),
 }
 
+# NMOS dummies of unequal width, left and right, where the schematic sets
+# them apart; every other dummy is half the main device
+NMOS_DUMMIES = {
+    "sh": (2.15, 2.37),
+    "in": (4.79, 4.25),
+}
+
+
+def dummy_widths(name, kind):
+    main = SWITCHES[name][4]
+    if kind == "n" and name in NMOS_DUMMIES:
+        return NMOS_DUMMIES[name]
+    return (main / 2, main / 2)
+
 # driver: first inverter column, (nfet, pfet) widths of its three inverters
 #
 # The az driver stands beyond the yn pin, farther than the extraction's
@@ -119,9 +133,9 @@ def device_name(kind, width):
 def device_specs():
     """Every distinct device of the network, for the generator."""
     widths = {"n": set(), "p": set()}
-    for _, _, _, _, main in SWITCHES.values():
+    for name, (_, _, _, _, main) in SWITCHES.items():
         for kind in "np":
-            widths[kind] |= {main, main / 2}
+            widths[kind] |= {main, *dummy_widths(name, kind)}
     for _, stages in DRIVERS.values():
         for n_width, p_width in stages:
             widths["n"].add(n_width)
@@ -232,15 +246,17 @@ class Half:
     # transmission gate
     # ------------------------------------------------------------------------
 
-    def switch(self, centre, left, right, phase, main):
-        """Main nfet and pfet with a half-size dummy of each on both sides."""
-        dummy = main / 2
+    def switch(self, name):
+        """Main nfet and pfet with a dummy of each on both sides."""
+        centre, left, right, phase, main = SWITCHES[name]
         true, bar = f"{phase}_true", f"{phase}_bar"
         columns = [centre - GATE_PITCH, centre, centre + GATE_PITCH]
+        ends = {}
         for kind, edge in (("n", N_EDGE), ("p", P_EDGE)):
             on, off = (true, bar) if kind == "n" else (bar, true)
-            frames = [self.fet(kind, dummy, columns[0]), self.fet(kind, main, columns[1]),
-                      self.fet(kind, dummy, columns[2])]
+            dummies = dummy_widths(name, kind)
+            frames = [self.fet(kind, dummies[0], columns[0]), self.fet(kind, main, columns[1]),
+                      self.fet(kind, dummies[1], columns[2])]
             for (_, pad), net in zip(frames, (off, on, off)):
                 self.gate(kind, pad, net)
 
@@ -251,23 +267,22 @@ class Half:
                       columns[2] + IMPLANT_HALF, frames[1][0][3] + 0.125)
 
             # bars over each dummy and the main strip beside it
-            low, high = (edge, edge + dummy) if kind == "n" else (edge - dummy, edge)
-            self.rect(MET1, columns[0] - STRIP_OUTER, low, centre - STRIP_INNER, high)
-            self.rect(MET1, centre + STRIP_INNER, low, columns[2] + STRIP_OUTER, high)
-            for x in (columns[0], columns[2]):
+            for x, dummy, inner, outer in ((columns[0], dummies[0], centre - STRIP_INNER, columns[0] - STRIP_OUTER),
+                                           (columns[2], dummies[1], centre + STRIP_INNER, columns[2] + STRIP_OUTER)):
+                low, high = (edge, edge + dummy) if kind == "n" else (edge - dummy, edge)
+                self.rect(MET1, outer, low, inner, high)
                 self.via(MET1, x, (low + high) / 2)
                 self.via(MET2, x, (low + high) / 2)
+                ends.setdefault(x, []).append((low + high) / 2)
 
-        bar_n = N_EDGE + dummy / 2
-        bar_p = P_EDGE - dummy / 2
         for x, net in ((columns[0], left), (columns[2], right)):
             if net in OUTPUT_TRACKS:
                 y = OUTPUT_TRACKS[net]
                 self.via(MET3, x, y)
-                self.risers.setdefault((x, net), []).extend([y, bar_n, bar_p])
+                self.risers.setdefault((x, net), []).extend([y] + ends[x])
                 self.outputs.setdefault(net, []).append(x)
             else:
-                self.riser_to_signal(x, net, [bar_n, bar_p])
+                self.riser_to_signal(x, net, ends[x])
 
     # ------------------------------------------------------------------------
     # driver
@@ -413,8 +428,8 @@ def draw_half(cell, parts, half, joiners):
     their array joiners."""
     drawer = Half(cell, parts, half)
 
-    for centre, left, right, phase, main in SWITCHES.values():
-        drawer.switch(centre, left, right, phase, main)
+    for name in SWITCHES:
+        drawer.switch(name)
     for phase, (first, stages) in DRIVERS.items():
         drawer.driver(phase, first, stages)
 
