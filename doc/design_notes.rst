@@ -253,7 +253,8 @@ Main input devices         40 fingers of 10.15 um in one row, A1p A2n A2p A1n A1
                            half's tracks in one group of the same order, tail, fold_n, fold_p
                            below the row, a vss track between the groups on both sides
 Auxiliary pairs            beside the main array, mirrored about the centre line, each side two
-                           5 um fingers of l = 8 um about a shared drain
+                           5 um fingers of l = 8 um about a shared drain; both tails' tracks
+                           equally long
 Hold capacitors            8 x 6 grid of stacked sites, the 24 active sites in its middle 6 x 4,
                            with a ring of dummy sites; all four nodes on one centroid
 Hold joiners               both of a half equally long, each node's tracks run out to the outer
@@ -262,6 +263,7 @@ Degeneration resistors     each one snake of five folds under its sink's source,
                            at each end of each row; the auxiliary chain (four folds) and the
                            vcn resistor (eleven folds) in the same row
 NMOS sinks and cascodes    one 28.95 um finger each, a p-tap in every gap between fingers
+S_in and S_sh              NMOS dummies of the unequal widths that the schematic sets
 S_fb of each half          mirror images with equal diffusion on both hold nodes, vss shields
                            above and below the hold tracks over a span derived from them
 yp and yn                  tracks of equal length on levels mirrored about the hold group
@@ -271,7 +273,7 @@ Control lines              on met2 channels above and below the switch rows, joi
                            summing node
 =========================  ====================================================================
 
-The figures of the drawn core at commit 2597506 are listed below. The box
+The figures of the drawn core at commit f711177 are listed below. The box
 and area are printed by python3 layout/core.py, DRC and LVS come from
 signoff run signoff/core.toml --only drc,lvs, and the capacitances from the
 netlist of signoff extract signoff/core.toml core. The hold capacitance is
@@ -289,6 +291,7 @@ Hold capacitance hp1, hn1         20.205 pF, 20.205 pF
 Hold capacitance hp2, hn2         20.202 pF, 20.203 pF
 Hold wiring hp1, hn1, hp2, hn2    828.7 fF, 829.1 fF, 826.4 fF, 827.2 fF
 gn1, gn2 wiring                   58.0 fF, 62.6 fF
+tail_auxiliary_p, _n wiring (A1)  24.47 fF, 24.48 fF
 yp1, yn1 wiring                   53.0 fF, 53.3 fF
 cp, cn to on1_true                0.652 fF, 0.682 fF
 hold_step, 8 samples, tt          4.81 uV at most (limit 25 uV)
@@ -297,7 +300,10 @@ hold_step, ff_hot, ff_cold        5.85 uV, 4.15 uV
 ================================  ==============================================
 
 The hold_step figures come from signoff sim signoff/core.toml core_hold
---corner CORNER, one corner at a time, on the drawing of commit 2597506. The input array's tracks are now in the same
+--corner CORNER, one corner at a time, at commit f711177. LVS drops the
+switches' dummies, whose drain and source are one net, so the unequal
+dummy widths of S_in and S_sh were read from the extracted netlist instead,
+where they match the schematic. The input array's tracks are now in the same
 order for both halves, but A1's group lies nearer the row, so the strip
 stubs of A2 cross A1's tracks and gn2 carries 4.6 fF more than gn1. The
 array keeps its 6 x 4 active core and was not reshaped to the switch
