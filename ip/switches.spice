@@ -51,16 +51,16 @@ xdrive_az1_c_p         az1_bar   az1_true  vdd       vdd  sky130_fd_pr__pfet_01v
 * S_in1, gn1 to sum_n, under 1 kohm up to 0.7 V
 xin1_n                 gn1       on1_true  sum_n     vss  sky130_fd_pr__nfet_01v8 w=9.04  l=0.15  as=2.6216  ad=2.6216  ps=18.66   pd=18.66
 xin1_p                 gn1       on1_bar   sum_n     vdd  sky130_fd_pr__pfet_01v8 w=9.04  l=0.15  as=2.6216  ad=2.6216  ps=18.66   pd=18.66
-xin1_n_dummy_a         gn1       on1_bar   gn1       vss  sky130_fd_pr__nfet_01v8 w=4.79  l=0.15  as=1.3891  ad=1.3891  ps=10.16   pd=10.16
-xin1_n_dummy_b         sum_n     on1_bar   sum_n     vss  sky130_fd_pr__nfet_01v8 w=4.25  l=0.15  as=1.2325  ad=1.2325  ps=9.08    pd=9.08
+xin1_n_dummy_a         gn1       on1_bar   gn1       vss  sky130_fd_pr__nfet_01v8 w=4.8   l=0.15  as=1.392   ad=1.392   ps=10.18   pd=10.18
+xin1_n_dummy_b         sum_n     on1_bar   sum_n     vss  sky130_fd_pr__nfet_01v8 w=4.24  l=0.15  as=1.2296  ad=1.2296  ps=9.06    pd=9.06
 xin1_p_dummy_a         gn1       on1_true  gn1       vdd  sky130_fd_pr__pfet_01v8 w=4.52  l=0.15  as=1.3108  ad=1.3108  ps=9.62    pd=9.62
 xin1_p_dummy_b         sum_n     on1_true  sum_n     vdd  sky130_fd_pr__pfet_01v8 w=4.52  l=0.15  as=1.3108  ad=1.3108  ps=9.62    pd=9.62
 
 * S_sh1, gn1 to sum_p, under 2 kohm up to 0.7 V
 xsh1_n                 gn1       sh1_true  sum_p     vss  sky130_fd_pr__nfet_01v8 w=4.52  l=0.15  as=1.3108  ad=1.3108  ps=9.62    pd=9.62
 xsh1_p                 gn1       sh1_bar   sum_p     vdd  sky130_fd_pr__pfet_01v8 w=4.52  l=0.15  as=1.3108  ad=1.3108  ps=9.62    pd=9.62
-xsh1_n_dummy_a         gn1       sh1_bar   gn1       vss  sky130_fd_pr__nfet_01v8 w=2.15  l=0.15  as=0.6235  ad=0.6235  ps=4.88    pd=4.88
-xsh1_n_dummy_b         sum_p     sh1_bar   sum_p     vss  sky130_fd_pr__nfet_01v8 w=2.37  l=0.15  as=0.6873  ad=0.6873  ps=5.32    pd=5.32
+xsh1_n_dummy_a         gn1       sh1_bar   gn1       vss  sky130_fd_pr__nfet_01v8 w=2.16  l=0.15  as=0.6264  ad=0.6264  ps=4.9     pd=4.9
+xsh1_n_dummy_b         sum_p     sh1_bar   sum_p     vss  sky130_fd_pr__nfet_01v8 w=2.36  l=0.15  as=0.6844  ad=0.6844  ps=5.3     pd=5.3
 xsh1_p_dummy_a         gn1       sh1_true  gn1       vdd  sky130_fd_pr__pfet_01v8 w=2.26  l=0.15  as=0.6554  ad=0.6554  ps=5.1     pd=5.1
 xsh1_p_dummy_b         sum_p     sh1_true  sum_p     vdd  sky130_fd_pr__pfet_01v8 w=2.26  l=0.15  as=0.6554  ad=0.6554  ps=5.1     pd=5.1
 
@@ -131,16 +131,16 @@ xdrive_az2_c_p         az2_bar   az2_true  vdd       vdd  sky130_fd_pr__pfet_01v
 * S_in2, gn2 to sum_n, under 1 kohm up to 0.7 V
 xin2_n                 gn2       on2_true  sum_n     vss  sky130_fd_pr__nfet_01v8 w=9.04  l=0.15  as=2.6216  ad=2.6216  ps=18.66   pd=18.66
 xin2_p                 gn2       on2_bar   sum_n     vdd  sky130_fd_pr__pfet_01v8 w=9.04  l=0.15  as=2.6216  ad=2.6216  ps=18.66   pd=18.66
-xin2_n_dummy_a         gn2       on2_bar   gn2       vss  sky130_fd_pr__nfet_01v8 w=4.79  l=0.15  as=1.3891  ad=1.3891  ps=10.16   pd=10.16
-xin2_n_dummy_b         sum_n     on2_bar   sum_n     vss  sky130_fd_pr__nfet_01v8 w=4.25  l=0.15  as=1.2325  ad=1.2325  ps=9.08    pd=9.08
+xin2_n_dummy_a         gn2       on2_bar   gn2       vss  sky130_fd_pr__nfet_01v8 w=4.8   l=0.15  as=1.392   ad=1.392   ps=10.18   pd=10.18
+xin2_n_dummy_b         sum_n     on2_bar   sum_n     vss  sky130_fd_pr__nfet_01v8 w=4.24  l=0.15  as=1.2296  ad=1.2296  ps=9.06    pd=9.06
 xin2_p_dummy_a         gn2       on2_true  gn2       vdd  sky130_fd_pr__pfet_01v8 w=4.52  l=0.15  as=1.3108  ad=1.3108  ps=9.62    pd=9.62
 xin2_p_dummy_b         sum_n     on2_true  sum_n     vdd  sky130_fd_pr__pfet_01v8 w=4.52  l=0.15  as=1.3108  ad=1.3108  ps=9.62    pd=9.62
 
 * S_sh2, gn2 to sum_p, under 2 kohm up to 0.7 V
 xsh2_n                 gn2       sh2_true  sum_p     vss  sky130_fd_pr__nfet_01v8 w=4.52  l=0.15  as=1.3108  ad=1.3108  ps=9.62    pd=9.62
 xsh2_p                 gn2       sh2_bar   sum_p     vdd  sky130_fd_pr__pfet_01v8 w=4.52  l=0.15  as=1.3108  ad=1.3108  ps=9.62    pd=9.62
-xsh2_n_dummy_a         gn2       sh2_bar   gn2       vss  sky130_fd_pr__nfet_01v8 w=2.15  l=0.15  as=0.6235  ad=0.6235  ps=4.88    pd=4.88
-xsh2_n_dummy_b         sum_p     sh2_bar   sum_p     vss  sky130_fd_pr__nfet_01v8 w=2.37  l=0.15  as=0.6873  ad=0.6873  ps=5.32    pd=5.32
+xsh2_n_dummy_a         gn2       sh2_bar   gn2       vss  sky130_fd_pr__nfet_01v8 w=2.16  l=0.15  as=0.6264  ad=0.6264  ps=4.9     pd=4.9
+xsh2_n_dummy_b         sum_p     sh2_bar   sum_p     vss  sky130_fd_pr__nfet_01v8 w=2.36  l=0.15  as=0.6844  ad=0.6844  ps=5.3     pd=5.3
 xsh2_p_dummy_a         gn2       sh2_true  gn2       vdd  sky130_fd_pr__pfet_01v8 w=2.26  l=0.15  as=0.6554  ad=0.6554  ps=5.1     pd=5.1
 xsh2_p_dummy_b         sum_p     sh2_true  sum_p     vdd  sky130_fd_pr__pfet_01v8 w=2.26  l=0.15  as=0.6554  ad=0.6554  ps=5.1     pd=5.1
 

@@ -100,8 +100,8 @@ SWITCHES = {
 # NMOS dummies of unequal width, left and right, where the schematic sets
 # them apart; every other dummy is half the main device
 NMOS_DUMMIES = {
-    "sh": (2.15, 2.37),
-    "in": (4.79, 4.25),
+    "sh": (2.16, 2.36),
+    "in": (4.80, 4.24),
 }
 
 
