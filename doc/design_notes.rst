@@ -273,7 +273,7 @@ Control lines              on met2 channels above and below the switch rows, joi
                            summing node
 =========================  ====================================================================
 
-The figures of the drawn core at commit f711177 are listed below. The box
+The figures of the drawn core at commit ab95332 are listed below. The box
 and area are printed by python3 layout/core.py, DRC and LVS come from
 signoff run signoff/core.toml --only drc,lvs, and the capacitances from the
 netlist of signoff extract signoff/core.toml core. The hold capacitance is
@@ -300,7 +300,7 @@ hold_step, ff_hot, ff_cold        5.85 uV, 4.15 uV
 ================================  ==============================================
 
 The hold_step figures come from signoff sim signoff/core.toml core_hold
---corner CORNER, one corner at a time, at commit f711177. LVS drops the
+--corner CORNER, one corner at a time, at commit ab95332. LVS drops the
 switches' dummies, whose drain and source are one net, so the unequal
 dummy widths of S_in and S_sh were read from the extracted netlist instead,
 where they match the schematic. The input array's tracks are now in the same
