@@ -28,7 +28,7 @@ PATTERN       = ["A1p", "A2n", "A2p", "A1n", "A1n", "A2p", "A2n", "A1p"]
 REPEATS       = 5
 FINGER_PITCH  = 3.00     # psdm and lvtn drawn over the whole row
 ROW_Y         = -13.0    # centre line, top ring clear of the pins
-AUXILIARY_X   = {"hn": floorplan.CROSSING["hn1"], "hp": floorplan.CROSSING["hp1"]}
+AUXILIARY_GAP = 1.5      # between the two auxiliary devices, centred between their gate pins
 
 # group: gate, drain, source
 GROUPS = {
@@ -38,9 +38,11 @@ GROUPS = {
     "A2n": ("gn2",   "fold_p2", "tail2"),
 }
 
-# sum_p runs between the two halves' gn tracks and keeps them apart
-GATE_TRACKS  = ["gn1", "sum_p", "gn2", "vdd"]
-STRIP_TRACKS = ["tail1", "tail2", "fold_n1", "fold_p1", "fold_n2", "fold_p2", "vdd"]
+# Each half's tracks form one group in the same order, and a vss track
+# runs between the groups on both sides of the row.
+GATE_TRACKS  = ["sum_p", "gn1", "vss", "gn2", "vdd"]
+STRIP_TRACKS = ["tail1", "fold_n1", "fold_p1", "vss", "tail2", "fold_n2", "fold_p2", "vdd"]
+WELL_SPACE   = 2.345     # array well to the PMOS band's well
 
 
 def device_cells():
@@ -48,9 +50,15 @@ def device_cells():
         "tc_input":     ("sky130_fd_pr__pfet_01v8_lvt",
                          {"w": 10.15, "l": 2, "nf": 1, "guard": 0, "botc": 0}),
         "tc_auxiliary": ("sky130_fd_pr__pfet_01v8_lvt",
-                         {"w": 10.15, "l": 2, "nf": 2, "guard": 0, "botc": 0}),
+                         {"w": 5.0, "l": 8, "nf": 2, "guard": 0, "botc": 0}),      # 10 um in two fingers
     })
     return {name: tracks.Device(cell) for name, cell in found.items()}
+
+
+def well_bottom(parts):
+    """Bottom of the main array's n-well, from its row and track count."""
+    lower = ROW_Y + parts["tc_input"].bottom - tracks.CLEARANCE - (len(STRIP_TRACKS) - 1) * tracks.TRACK_PITCH
+    return lower - tracks.RING_GAP - tracks.RING_WIDTH - tracks.WELL_OVER
 
 
 def pin(cell, net, x=None):
@@ -90,10 +98,18 @@ def main_array(parts):
     ring.tie(row.track("gate", "vdd"))
     ring.tie(row.track("strip", "vdd"))
 
+    # vss tracks joined beside the end dummies, inside the ring
+    vss_x = edge - tracks.RING_GAP / 2
+    for x in (-vss_x, vss_x):
+        tracks.riser(cell, x, [row.track("gate", "vss"), row.track("strip", "vss")])
+
     # crossing pins of the gates
     for net in ("sum_p", "gn1", "gn2"):
         x, y = pin(cell, net)
         tracks.riser(cell, x, [row.track("gate", net)], reach=y)
+    well = ring.outer[1] - tracks.WELL_OVER
+    if abs(well - well_bottom(parts)) > 1e-6:
+        raise RuntimeError("the main array's well does not end where well_bottom() says")
     return cell, row, ring
 
 
@@ -103,21 +119,24 @@ def main_array(parts):
 # Drawn at negative x; A2's is the same cell mirrored about x = 0.
 
 AUXILIARY_GATES  = ["hp", "hn"]
-AUXILIARY_STRIPS = ["tail_auxiliary", "fold_n", "fold_p", "vdd"]
+AUXILIARY_STRIPS = ["tail_auxiliary_p", "tail_auxiliary_n", "fold_n", "fold_p", "vdd"]
 
 
 def auxiliary_pair(parts):
     cell = gdstk.Cell("tc_auxiliary_pair")
     pair = parts["tc_auxiliary"]
     row = tracks.Row(cell, ROW_Y, AUXILIARY_GATES, AUXILIARY_STRIPS)
-    row.place(pair, AUXILIARY_X["hn"], "hn", ["tail_auxiliary", "fold_p", "tail_auxiliary"])
-    row.place(pair, AUXILIARY_X["hp"], "hp", ["tail_auxiliary", "fold_n", "tail_auxiliary"])
+    centre = (floorplan.CROSSING["hn1"] + floorplan.CROSSING["hp1"]) / 2
+    offset = (pair.width + AUXILIARY_GAP) / 2
+    places = {"hn": centre - offset, "hp": centre + offset}
+    row.place(pair, places["hn"], "hn", ["tail_auxiliary_n", "fold_p", "tail_auxiliary_n"])
+    row.place(pair, places["hp"], "hp", ["tail_auxiliary_p", "fold_n", "tail_auxiliary_p"])
     row.settle()
     tracks.cover(cell, row, row.placed, [PSDM, LVTN])
 
     # a micron more each side for the risers that leave the pair
-    left = AUXILIARY_X["hn"] + pair.left - tracks.RING_GAP - 1.0
-    right = AUXILIARY_X["hp"] + pair.right + tracks.RING_GAP + 1.0
+    left = places["hn"] + pair.left - tracks.RING_GAP - 1.0
+    right = places["hp"] + pair.right + tracks.RING_GAP + 1.0
     ring = tracks.Ring(cell, left, row.lower - tracks.RING_GAP, right, row.upper + tracks.RING_GAP, "n")
     ring.tie(row.track("strip", "vdd"))
 
@@ -156,11 +175,13 @@ def build():
 
     labels = []
     for net in STRIP_TRACKS[:-1]:
+        if net == "vss":
+            continue
         track = array_row.track("strip", net)
         labels.append((net, MET2, min(track.taps), track.y))
     # the pair's drains join the folding nodes only in the half rows
-    for net, text in (("tail_auxiliary", "tail_auxiliary"), ("fold_n", "fold_n_auxiliary"),
-                      ("fold_p", "fold_p_auxiliary")):
+    for net, text in (("tail_auxiliary_p", "tail_auxiliary_p"), ("tail_auxiliary_n", "tail_auxiliary_n"),
+                      ("fold_n", "fold_n_auxiliary"), ("fold_p", "fold_p_auxiliary")):
         track = pair_row.track("strip", net)
         x = min(track.taps)
         labels.append((f"{text}1", MET2, x, track.y))

@@ -37,7 +37,7 @@ from metal import DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PS
 # Rows and tracks (y, um)
 # ----------------------------------------------------------------------------
 
-OUTPUT_TRACKS = {"cp": 8.6, "cn": 11.0}
+OUTPUT_TRACKS = {"cp": 8.6, "cn": 11.0}     # at the switches, swapped halfway
 N_CHANNEL     = [12.5, 13.4, 14.3, 15.2, 16.1, 17.0]
 N_EDGE        = 18.6                 # diffusion bottom of every nfet
 VSS_RAIL      = 29.0
@@ -79,12 +79,13 @@ LEVELS = {"on_true": 0, "on_bar": 1, "sh_true": 2, "sh_bar": 3, "on": 4, "sh": 4
           "az_true": 0, "az_bar": 1, "az": 4, "az_mid": 5}
 
 # signal-band level of each net
-SIGNAL_LEVELS = {"gn": 0, "sum_p": 1, "sum_n": 2, "yp": 0, "yn": 1, "hn": 3, "hp": 4}
+SIGNAL_LEVELS = {"gn": 0, "sum_p": 1, "sum_n": 2, "yp": 0, "yn": 5, "hn": 2, "hp": 3}
 
 # vss tracks under hn and over hp, so each hold node has the same neighbours
-# and neither runs beside the y tracks
-HOLD_SHIELDS  = (2, 5)
-SHIELD_SPAN   = (-146.5, -117.0)
+# and neither runs beside the y tracks. yp and yn lie mirrored outside them.
+HOLD_SHIELDS  = (1, 4)
+SHIELD_OVERRUN = 3.0      # past the hold tracks' ends
+RISER_CLEAR    = 2.0      # shield feed to any other riser
 
 # switch: centre, left net, right net, phase, main width
 SWITCHES = {
@@ -95,6 +96,20 @@ SWITCHES = {
     "fb_p":  (-137.6, "hp",  "yn",    "az", 0.84),
     "fb_n":  (-142.4, "yp",  "hn",    "az", 0.84),
 }
+
+# NMOS dummies of unequal width, left and right, where the schematic sets
+# them apart; every other dummy is half the main device
+NMOS_DUMMIES = {
+    "sh": (2.16, 2.36),
+    "in": (4.80, 4.24),
+}
+
+
+def dummy_widths(name, kind):
+    main = SWITCHES[name][4]
+    if kind == "n" and name in NMOS_DUMMIES:
+        return NMOS_DUMMIES[name]
+    return (main / 2, main / 2)
 
 # driver: first inverter column, (nfet, pfet) widths of its three inverters
 #
@@ -118,9 +133,9 @@ def device_name(kind, width):
 def device_specs():
     """Every distinct device of the network, for the generator."""
     widths = {"n": set(), "p": set()}
-    for _, _, _, _, main in SWITCHES.values():
+    for name, (_, _, _, _, main) in SWITCHES.items():
         for kind in "np":
-            widths[kind] |= {main, main / 2}
+            widths[kind] |= {main, *dummy_widths(name, kind)}
     for _, stages in DRIVERS.values():
         for n_width, p_width in stages:
             widths["n"].add(n_width)
@@ -231,15 +246,17 @@ class Half:
     # transmission gate
     # ------------------------------------------------------------------------
 
-    def switch(self, centre, left, right, phase, main):
-        """Main nfet and pfet with a half-size dummy of each on both sides."""
-        dummy = main / 2
+    def switch(self, name):
+        """Main nfet and pfet with a dummy of each on both sides."""
+        centre, left, right, phase, main = SWITCHES[name]
         true, bar = f"{phase}_true", f"{phase}_bar"
         columns = [centre - GATE_PITCH, centre, centre + GATE_PITCH]
+        ends = {}
         for kind, edge in (("n", N_EDGE), ("p", P_EDGE)):
             on, off = (true, bar) if kind == "n" else (bar, true)
-            frames = [self.fet(kind, dummy, columns[0]), self.fet(kind, main, columns[1]),
-                      self.fet(kind, dummy, columns[2])]
+            dummies = dummy_widths(name, kind)
+            frames = [self.fet(kind, dummies[0], columns[0]), self.fet(kind, main, columns[1]),
+                      self.fet(kind, dummies[1], columns[2])]
             for (_, pad), net in zip(frames, (off, on, off)):
                 self.gate(kind, pad, net)
 
@@ -250,23 +267,22 @@ class Half:
                       columns[2] + IMPLANT_HALF, frames[1][0][3] + 0.125)
 
             # bars over each dummy and the main strip beside it
-            low, high = (edge, edge + dummy) if kind == "n" else (edge - dummy, edge)
-            self.rect(MET1, columns[0] - STRIP_OUTER, low, centre - STRIP_INNER, high)
-            self.rect(MET1, centre + STRIP_INNER, low, columns[2] + STRIP_OUTER, high)
-            for x in (columns[0], columns[2]):
+            for x, dummy, inner, outer in ((columns[0], dummies[0], centre - STRIP_INNER, columns[0] - STRIP_OUTER),
+                                           (columns[2], dummies[1], centre + STRIP_INNER, columns[2] + STRIP_OUTER)):
+                low, high = (edge, edge + dummy) if kind == "n" else (edge - dummy, edge)
+                self.rect(MET1, outer, low, inner, high)
                 self.via(MET1, x, (low + high) / 2)
                 self.via(MET2, x, (low + high) / 2)
+                ends.setdefault(x, []).append((low + high) / 2)
 
-        bar_n = N_EDGE + dummy / 2
-        bar_p = P_EDGE - dummy / 2
         for x, net in ((columns[0], left), (columns[2], right)):
             if net in OUTPUT_TRACKS:
                 y = OUTPUT_TRACKS[net]
                 self.via(MET3, x, y)
-                self.risers.setdefault((x, net), []).extend([y, bar_n, bar_p])
+                self.risers.setdefault((x, net), []).extend([y] + ends[x])
                 self.outputs.setdefault(net, []).append(x)
             else:
-                self.riser_to_signal(x, net, [bar_n, bar_p])
+                self.riser_to_signal(x, net, ends[x])
 
     # ------------------------------------------------------------------------
     # driver
@@ -324,8 +340,70 @@ class Half:
             for x0, x1, _ in spans:
                 self.rect(MET4, x0, y - SIGNAL_WIDTH / 2, x1, y + SIGNAL_WIDTH / 2)
 
-        for (x, _), ys in self.risers.items():
-            self.rect(MET3, x - RISER_WIDTH / 2, min(ys) - 0.2, x + RISER_WIDTH / 2, max(ys) + 0.2)
+        runs = sorted((x, min(ys) - 0.2, max(ys) + 0.2, net) for (x, net), ys in self.risers.items())
+        for k, (x, y0, y1, net) in enumerate(runs):
+            for other_x, other_y0, other_y1, other in runs[k + 1:]:
+                if other_x - x >= RISER_WIDTH + 0.3:
+                    break
+                if other != net and other_y0 < y1 + 0.3 and y0 < other_y1 + 0.3:
+                    raise RuntimeError(f"risers of {net} and {other} touch at x = {x}")
+            self.rect(MET3, x - RISER_WIDTH / 2, y0, x + RISER_WIDTH / 2, y1)
+
+
+# ----------------------------------------------------------------------------
+# Output tracks
+# ----------------------------------------------------------------------------
+# cp leaves its switch on the far level and cn on the level next to the
+# on_true line. Where each has run as far under that line as the other
+# will, cp rises on met3 to the near level and cn drops on met2 to the far
+# one, so both see the control channel alike. Both end on the centre line,
+# cp near and cn far, where the mirror image meets them.
+
+SWAP_CLEAR = 1.6          # between the ends of the swapped tracks
+
+
+def covered(spans, x0, x1):
+    """Length of the interval x0..x1 under any of the spans."""
+    return sum(max(0.0, min(x1, b) - max(x0, a)) for a, b in spans)
+
+
+def output_tracks(drawer):
+    far, near = OUTPUT_TRACKS["cp"], OUTPUT_TRACKS["cn"]
+    start_p = min(drawer.outputs["cp"]) - 0.3
+    start_n = min(drawer.outputs["cn"]) - 0.3
+    line = [(min(xs) - 0.2, max(xs) + 0.2) for xs in drawer.channel[("n", LEVELS["on_true"])].values()]
+
+    # cn near from start_n to the drop, cp near from the rise to the centre
+    best = None
+    x = start_n + 10.0
+    while x < -10.0:
+        rise = x + SWAP_CLEAR / 2
+        gap = abs(covered(line, start_n, x - SWAP_CLEAR / 2) - covered(line, rise, 0.0))
+        if best is None or gap < best[0]:
+            best = (gap, x)
+        x += 0.05
+    middle = metal.snap(best[1])
+    drop, rise, land = middle - SWAP_CLEAR / 2, middle + SWAP_CLEAR / 2, middle + 1.5 * SWAP_CLEAR
+    drawer.output_swap = (drop, rise, land, best[0])
+
+    half = OUTPUT_WIDTH / 2
+    drawer.rect(MET4, start_p, far - half, rise + 0.2, far + half)
+    drawer.rect(MET4, rise - 0.2, near - half, 0.0, near + half)
+    drawer.rect(MET4, start_n, near - half, drop + 0.2, near + half)
+    drawer.rect(MET4, land - 0.2, far - half, 0.0, far + half)
+
+    # cp up on met3 at the rise
+    drawer.via(MET3, rise, far)
+    drawer.via(MET3, rise, near)
+    drawer.rect(MET3, rise - RISER_WIDTH / 2, far - 0.2, rise + RISER_WIDTH / 2, near + 0.2)
+
+    # cn down to met2 at the drop, along the far level under the rise, up at the landing
+    for x, y in ((drop, near), (land, far)):
+        drawer.via(MET2, x, y)
+        drawer.via(MET3, x, y)
+        drawer.rect(MET3, x - 0.2, y - 0.35, x + 0.2, y + 0.35)     # met3 area rule
+    drawer.rect(MET2, drop - RISER_WIDTH / 2, far - 0.2, drop + RISER_WIDTH / 2, near + 0.2)
+    drawer.rect(MET2, drop - 0.2, far - RISER_WIDTH / 2, land + 0.2, far + RISER_WIDTH / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -350,8 +428,8 @@ def draw_half(cell, parts, half, joiners):
     their array joiners."""
     drawer = Half(cell, parts, half)
 
-    for centre, left, right, phase, main in SWITCHES.values():
-        drawer.switch(centre, left, right, phase, main)
+    for name in SWITCHES:
+        drawer.switch(name)
     for phase, (first, stages) in DRIVERS.items():
         drawer.driver(phase, first, stages)
 
@@ -361,14 +439,36 @@ def draw_half(cell, parts, half, joiners):
         drawer.via(MET2, -x, floorplan.GAP + 0.6)
         drawer.riser_to_signal(-x, net, [floorplan.GAP + 0.6])
 
+    # yp and yn tracks of equal length
+    spans = [drawer.signal[SIGNAL_LEVELS[net]][net] for net in ("yp", "yn")]
+    reach = [min(min(xs) for xs in spans), max(max(xs) for xs in spans)]
+    for xs in spans:
+        xs.extend(reach)
+
     # hold nodes continue up to the array's joiners
     for net, x in joiners.items():
         drawer.riser_to_signal(x, net, [TOP])
 
-    # hold shields, fed from the vss rail at their outer end
-    x = SHIELD_SPAN[0]
+    # hold tracks of equal length, the shorter one longer toward the centre
+    holds = [drawer.signal[SIGNAL_LEVELS[net]][net] for net in ("hp", "hn")]
+    length = max(max(xs) - min(xs) for xs in holds)
+    for xs in holds:
+        xs.append(min(xs) + length)
+
+    # Hold shields cover both hold tracks with SHIELD_OVERRUN to spare and
+    # are fed from the vss rail at their outer end, clear of every riser.
+    low = min(min(xs) for xs in holds) - SHIELD_OVERRUN
+    high = max(max(xs) for xs in holds) + SHIELD_OVERRUN
+    while any(abs(low - rx) < RISER_CLEAR for rx, _ in drawer.risers):
+        low -= 0.5
+    span = (low, high)
+    ends = (min(min(xs) for xs in holds) - 0.3, max(max(xs) for xs in holds) + 0.3)
+    if span[0] > ends[0] or span[1] < ends[1]:
+        raise RuntimeError("the hold shields do not cover the hold tracks")
+    drawer.shield_span = span
+    x = span[0]
     for level in HOLD_SHIELDS:
-        drawer.signal.setdefault(level, {}).setdefault("vss", []).extend(SHIELD_SPAN)
+        drawer.signal.setdefault(level, {}).setdefault("vss", []).extend(span)
         drawer.via(MET3, x, SIGNAL[level])
     drawer.via(MET2, x, VSS_RAIL)
     drawer.via(MET1, x, VSS_RAIL)
@@ -377,9 +477,7 @@ def draw_half(cell, parts, half, joiners):
     # shared nets end on the centre line, where the mirror copy meets them
     for net in ("sum_p", "sum_n"):
         drawer.signal[SIGNAL_LEVELS[net]][net].append(-0.3)
-    for net, xs in drawer.outputs.items():
-        y = OUTPUT_TRACKS[net]
-        drawer.rect(MET4, min(xs) - 0.3, y - OUTPUT_WIDTH / 2, 0.0, y + OUTPUT_WIDTH / 2)
+    output_tracks(drawer)
 
     drawer.tracks()
 
@@ -426,7 +524,7 @@ def build(joiners=None):
 
     labels = [("vdd", MET1, 0.0, VDD_RAIL), ("vss", MET1, 0.0, VSS_RAIL),
               ("sum_p", MET3, 0.0, 20.0), ("sum_n", MET4, 0.0, SIGNAL[SIGNAL_LEVELS["sum_n"]]),
-              ("cp", MET4, 0.0, OUTPUT_TRACKS["cp"]), ("cn", MET4, 0.0, OUTPUT_TRACKS["cn"])]
+              ("cp", MET4, 0.0, OUTPUT_TRACKS["cn"]), ("cn", MET4, 0.0, OUTPUT_TRACKS["cp"])]
     for half in (1, 2):
         sign = 1 if half == 1 else -1
         for net in ("gn", "hp", "hn", "yp", "yn"):
