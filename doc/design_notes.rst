@@ -383,7 +383,14 @@ ff_cold   18.7         8.9
 ========  ===========  ===========
 
 The balance depends on the capacitance on gnK and on the summing nodes, so
-the extracted core must be checked with the same run.
+the extracted core must be checked with the same run. It also moves with
+the input common mode, since the channel charge does. At 0.40 V the kick is
+4.1 uV at ss_cold and 1.1 uV at ff_hot, but at 0.70 V it is 16.3 uV at
+ss_cold and 5.8 uV at ff_hot (signoff sim signoff/moipong.toml pingpong
+--corner ss_cold,ff_hot --at vcm=0.4,0.7 --schematic at commit f91bd60), so
+the 10 uV target holds at 0.5 V at every corner and not yet over the whole
+input range. The late-phase PMOS dummies of note 1.21 gave 16.9 uV at
+ss_cold and 0.70 V, so they are not the cure there.
 
 1.21 Gate order of the PMOS dummies
 -----------------------------------
