@@ -455,7 +455,7 @@ the input common mode, since the channel charge does. At 0.40 V the kick is
 ss_cold and 5.8 uV at ff_hot (signoff sim signoff/moipong.toml pingpong
 --corner ss_cold,ff_hot --at vcm=0.4,0.7 --schematic at commit f91bd60), so
 the 10 uV target holds at 0.5 V at every corner and not yet over the whole
-input range. The late-phase PMOS dummies of note 1.21 gave 16.9 uV at
+input range. The late-phase PMOS dummies of note 1.22 gave 16.9 uV at
 ss_cold and 0.70 V, so they are not the cure there.
 
 1.22 Gate order of the PMOS dummies
@@ -510,6 +510,36 @@ nodes float, and A1's only auto-zero is one half-period long. At 43 kHz that
 is 4.5 time constants, and the CM loop first has to pull the hold nodes'
 common mode down from about 0.9 V. A first auto-zero of a whole period, as
 the plan asks of the sequencer after reset, removes this term.
+
+1.24 First auto-zero from no correction
+---------------------------------------
+
+The offset bench started from an operating point in which A2's hold pair
+already held its correction, and the sequencer let A1's first auto-zero
+after reset last one half-period. A loop of 40 kHz to 60 kHz cannot settle
+a raw offset from no correction in a half-period, and no row would have
+seen it. In normal mode the sequencer now holds the boundary that would
+end a half's first auto-zero after reset until a settled clock edge has
+passed during it, as it already did for a held half. A primed flag for
+each half records that such an auto-zero has ended, and only reset clears
+it. The cocotb bench's model and rule checks, the Icarus checker and the
+cases follow, and a mutant without the wait is caught by tb_normal. The
+offset bench now starts with each hold pair equal (an initial condition of
+0.5 V on both nodes), lets A2 auto-zero for a whole period while the
+sequencer is held, and clocks A1 through its own first auto-zero of a
+whole period before it reads A1.
+
+In simulation the sequencer's whole-period record is unknown until the
+fourth clock edge after power-up, so a bench that clocks the part out of
+reset quickly takes its first boundary at the fifth edge. The pingpong,
+core_hold and offset benches use five fast edges for that reason, and the
+startup bench's first holds fall near 79 us and 112 us. The longer offset
+run (83 us against 36 us) takes a step ceiling of 100 ns instead of 10 ns.
+At tt with two samples the offsets moved by 0.0003 uV between the two
+ceilings, and the run took 20 s of CPU time instead of 54 s (signoff sim
+signoff/moipong.toml offset --corner tt --samples 2, on the first drawn
+core, with the sequencer of commit 4f85550). The core_hold bench takes the
+same ceiling, and its steps moved by 0.0001 uV.
 
 2. The drawn core
 =================
