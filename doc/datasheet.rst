@@ -13,7 +13,7 @@ electrode input buffer, runs from one supply of 1.71 V to 1.89 V between
 Two matched folded-cascode transconductors, A1 and A2, take turns. While
 one drives the shared Miller output stage, the other has its main inputs
 shorted and nulls its own offset through an auxiliary input pair, whose
-correction is held on four 10 pF MIM capacitors (ping-pong auto-zero). At
+correction is held on four 20 pF MIM capacitors (ping-pong auto-zero). At
 each change-over the incoming half joins the output before the outgoing
 half leaves, so the signal path is never broken. A sequencer in
 sky130_fd_sc_hd cells turns a 30 kHz clock into six ordered switch phases
@@ -33,7 +33,7 @@ auto-zeroing. At each clock edge the halves change places.
                      |                       | aux pair  |         |   +--------------+
                      |                       | hp1 hn1   |         +---| output stage |--+-- outp
                      |                       +-----------+             | Miller, CM   |  |
-                     |                         hold 10 pF              +--------------+  |
+                     |                         hold 20 pF              +--------------+  |
                      |             S_sh2, S_fb2  +-----------+                           |
                      |             (auto-zero)---|    A2     |                           |
                      |                           +-----------+                           |
@@ -218,8 +218,12 @@ moves by less than 0.002 % of the injected step.
 The tables below give the worst figure of every row over the corners that
 it names, from one whole sign-off run of both configurations (make signoff
 at commit 42f5cc8 on 2026-12-23, which ended SIGNOFF PASS for both, with
-nothing in signoff/pending). The tables are written from that run's spec
-tables by benches/datasheet_table.py. Each row says where its worst figure
+nothing in signoff/pending). That run predates the slower auto-zero loop,
+the redrawn core and the fifth corner, and the tables have not been
+rewritten from a later run. The figures of the make signoff run at commit
+1f7fcfe, on the present design at five corners, are listed in section 2 of
+the README. The tables are written from a run's spec tables by
+benches/datasheet_table.py. Each row says where its worst figure
 fell and where the figure came from. Figures
 of the transistor benches come from the whole amplifier, where the core is
 simulated from its Magic extraction (capacitance only) and the other
@@ -305,11 +309,13 @@ model/records.py). The part runs at 30 kHz.
 
 The core holds A1, A2, the switch network and the hold capacitors. Its 40
 main input fingers lie in one common-centroid row with end dummies and a
-guard ring, the 24 hold units (six of 1.67 pF for each 10 pF node) lie in
-one common-centroid array with a ring of dummy units, and both S_fb
+guard ring, the 24 hold sites (each a cap_mim_m3_2 stacked over a
+cap_mim_m3_1, six for each node of about 20 pF) lie in one common-centroid
+array with a ring of dummy units, and both S_fb
 switches of a half are mirror images, so both hold nodes carry the same
-diffusion. Its area is 178,718 um2 (make signoff at commit 42f5cc8).
-DRC and LVS of the core ran in that run. Antenna rules are not run on any
+diffusion. Its area is 173,672 um2 (432.25 um by 401.79 um, printed by
+layout/core.py at commit 1f7fcfe). DRC and LVS of the core ran in the make
+signoff run at that commit. Antenna rules are not run on any
 part, and density rules are not run on the core. The
 picture below is written by layout/plot_core.py.
 

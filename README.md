@@ -20,7 +20,7 @@ At each clock edge the halves change places.
                    |             |               | aux pair  |         |   +--------------+
                    |             +---------------|  hp1 hn1  |         +---| output stage |--+-- outp
                    |                             +-----------+             |  Miller, 5 pF|  |
-                   |                                hold 10 pF             +--------------+  |
+                   |                                hold 20 pF             +--------------+  |
                    |                                                          ^   vcmfb      |
                    |              S_sh2, S_fb2   +-----------+                |              |
                    |             (auto-zero)  ---|    A2     |   cm_output  --+   res_high_po |
@@ -37,10 +37,10 @@ The blocks and their files are listed in the table below.
 
 | Block | File | Function |
 |---|---|---|
-| transconductor | ip/transconductor.spice | lvt main and auxiliary pairs, folded cascode |
+| transconductor | ip/transconductor.spice | lvt main pair, degenerated auxiliary pair at 1/19 of its gm, folded cascode |
 | cm_folded | ip/cm_folded.spice | differential-pair CM loop of each transconductor |
 | switches | ip/switches.spice | 12 transmission gates, half-size dummies, local drivers |
-| core | ip/core.spice | A1, A2, switches and four hold capacitors of six 1.67 pF units |
+| core | ip/core.spice | A1, A2, switches and four hold nodes of 20 pF, six stacked MIM sites each |
 | output_stage | ip/output_stage.spice | Miller stage with weak-inversion NMOS input |
 | cm_output | ip/cm_output.spice | resistor-averaging output CM loop against the summing nodes |
 | bias | ip/bias.spice | currents and vcmc from the 10 uA reference |
@@ -56,126 +56,94 @@ the kit's generator through layout/devices.py. Its matching is described
 in section 2 of the design notes, and doc/core_layout.png, written by
 layout/plot_core.py in `make layout`, shows it.
 
+![Drawn core](doc/core_layout.png)
+
 ## 2. Results
 
-The datasheet, doc/datasheet.rst, is the part's reference. Its section 7
-lists every row of the specification and of the project from the last
-whole sign-off run, each with the corner of its worst figure, whether it
-came from the model, the schematic or the extracted layout, and the run
-that made it. The tables below compare the extracted core with its
-schematic for the transistor rows, from two earlier runs.
+The datasheet, doc/datasheet.rst, is the part's reference. The figures below
+come from `make signoff` at commit 1f7fcfe on 2026-12-23, which ran both
+configurations at five corners: the specification's tt, ss_cold, ss_hot
+and ff_hot, and the project's ff_cold (ff, 1.89 V, -20 C, high poly and
+MIM). The core is simulated from its Magic extraction (capacitance only),
+the other blocks from their schematics with estimated wire loads, which is
+why the sign-off labels the rows "met on the schematic". Each figure is the
+worst over the corners that its row names (spec/table.md of
+build/signoff/moipong). signoff/core.toml ended SIGNOFF PASS. signoff/moipong.toml
+failed in that run on the hand-over kick alone, which now stands in
+signoff/pending, so it ends SIGNOFF OPEN.
 
-Every figure below comes from transistors with junction areas and is the
-worst over the corners that its row names. The pingpong, offset, droop and
-startup benches are transients with the sequencer acting through Icarus
-co-simulation. The loops and noise benches are static decks. Their
-switches stand in one fixed state with one half online, and the online
-half's hold nodes are clamped through 1 Gohm to the levels that its own
-auto-zero leaves, so no switching enters the loop, saturation and noise
-figures. Two runs on 2026-12-23 made them. The
-extracted column comes from `make signoff` at commit a30d9b2, where the
-core is simulated from its Magic extraction (capacitance only) and the
-other blocks from their schematics with estimated wire loads (spec/table.md
-of build/signoff/moipong). The schematic column comes from `signoff sim
-signoff/moipong.toml pingpong offset droop loops noise startup --schematic`
-at the same commit, where the core's schematic carries no wire loads since
-its layout supplies them (build/schematic/spec/table.md). The sign-off
-judges the extracted figures.
+The pingpong, offset, droop, startup, tester and model benches are
+transients with the sequencer acting through Icarus co-simulation. The
+loops and noise benches, and the static decks of the model bench, are
+static. Their switches stand in one fixed state with one half online, and
+the online half's hold nodes are clamped through 1 Gohm to the levels that
+its own auto-zero leaves, so no switching enters the loop, saturation and
+noise figures. Both offsets are taken after a first auto-zero from no
+correction (design notes, note 1.24).
 
-| Row | Extracted core | Schematic | Limit | Worst corner (extracted) |
-|---|---|---|---|---|
-| function_tt | 20.00 V/V | 20.00 V/V | 19 to 21 | tt |
-| function | 19.88 to 20.13 V/V | 19.88 to 20.14 V/V | 19 to 21 | ff_hot, ss_hot |
-| gain_error | 0.063 % | 0.057 % | at most 0.5 | ss_cold |
-| supply_current | 175 uA | 175 uA | at most 400 | tt |
-| offset_a1 | 14.3 uV (3 sigma, 16 samples) | 18.9 uV | -60 to 60 | ff_hot |
-| offset_a2 | 12.3 uV (3 sigma, 16 samples) | 18.6 uV | -60 to 60 | ff_hot |
-| droop | 1.24 uV (worst of 8 samples) | 1.39 uV | at most 50 | ff_hot |
-| unity_gain_frequency | 2.69 MHz | 2.74 MHz | at least 2 | ss_hot |
-| noise (estimate from .noise) | 26.7 nV/rtHz | 26.7 nV/rtHz | at most 30 | ff_hot |
-| feedback_noise (estimate from .noise) | 31.1 nV/rtHz | 31.1 nV/rtHz | none | ss_hot |
-| stability_differential | 86.5 deg | 86.9 deg | at least 60 | ff_hot |
-| stability_output_cm | 105.3 deg | 105.3 deg | at least 45 | tt |
-| stability_transconductor_cm | 80.1 deg | 79.7 deg | at least 45 | ff_hot |
-| stability_autozero | 87.8 deg | 88.0 deg | at least 45 | ff_hot |
-| startup | 11.0 us | 10.8 us | at most 50 | ss_cold |
+| Row | Worst figure | Limit | Worst corner |
+|---|---|---|---|
+| function_tt | 19.998 V/V | 19 to 21 | tt |
+| function | 19.88 to 20.13 V/V | 19 to 21 | ss_hot |
+| gain_error | 0.0096 % | at most 0.5 | ff_hot |
+| supply_current | 172.9 uA | at most 400 | tt |
+| offset_a1 | 16.4 uV (3 sigma, 16 samples) | -60 to 60 | ff_hot |
+| offset_a2 | 13.0 uV (3 sigma, 16 samples) | -60 to 60 | ff_hot |
+| droop | 0.52 uV (worst of 8 samples) | at most 50 | ff_hot |
+| unity_gain_frequency | 2.68 MHz | at least 2 | ss_hot |
+| noise (estimate from .noise) | 23.8 nV/rtHz | at most 30 | ff_hot |
+| feedback_noise (estimate from .noise) | 31.1 nV/rtHz | none | ss_hot |
+| stability_differential | 84.0 deg | at least 60 | ff_hot |
+| stability_output_cm | 94.3 deg | at least 45 | ff_hot |
+| stability_transconductor_cm | 73.1 deg | at least 45 | ff_hot |
+| stability_autozero | 89.1 deg | at least 45 | ff_hot |
+| startup | 15.0 us | at most 50 | ss_cold |
+| model_agreement | 5.9e-5 pp | at most 0.1 | ff_hot |
+| low_frequency_noise (stretch, model) | 0.545 uV | at most 1 | ff_hot |
+| tester_readback | 0.010 % | at most 10 | tt |
 
-The project adds rows of its own for the ends of the input common-mode
-range (0.40 V and 0.70 V) and for the saturation margin of every device
-outside the switches. Their results from the same two runs are given below.
+The project's own rows from the same run are listed below. The five
+input-range rows are all that the datasheet's input common-mode range of
+0.40 V to 0.70 V rests on. Every other row ran at 0.50 V only, among them
+noise, droop, startup, the unity-gain frequency, the hand-over kick and the
+stability of the CM and auto-zero loops.
 
-| Row | Extracted core | Schematic | Limit | Worst corner (extracted) |
-|---|---|---|---|---|
-| input_range_gain | 0.069 % | 0.061 % | at most 0.5 | ss_cold, 0.40 V |
-| input_range_offset_a1 | 11.5 uV (3 sigma, 16 samples) | 14.5 uV | -60 to 60 | ss_cold, 0.70 V |
-| input_range_offset_a2 | 9.2 uV (3 sigma, 16 samples) | 10.9 uV | -60 to 60 | ss_cold, 0.70 V |
-| input_range_saturation | 44.9 mV | 44.9 mV | at least 0 | ss_cold, 0.70 V |
-| input_range_stability | 86.5 deg | 86.9 deg | at least 60 | ss_cold, 0.40 V |
-| saturation | 44.9 mV | 44.9 mV | at least 0 | ss_cold |
+| Row | Worst figure | Limit | Worst corner |
+|---|---|---|---|
+| input_range_gain | 0.0103 % | at most 0.5 | ff_hot, 0.40 V |
+| input_range_offset_a1 | 7.2 uV (3 sigma, 16 samples) | -60 to 60 | ss_cold, 0.40 V |
+| input_range_offset_a2 | 5.8 uV (3 sigma, 16 samples) | -60 to 60 | ss_cold, 0.70 V |
+| input_range_saturation | 52.6 mV | at least 30 | ff_hot, 0.70 V |
+| input_range_stability | 84.0 deg | at least 60 | ff_hot, 0.40 V |
+| saturation | 52.6 mV | at least 30 | ff_hot |
+| autozero_unity | 42.4 kHz to 53.5 kHz | 40 to 60 kHz | ss_hot |
+| sampled_sigma (model) | 7.13 uV | at most 8 | ff_hot |
+| noise_total (estimate from .noise and the model) | 24.8 nV/rtHz | at most 30 | ff_hot |
+| handover_kick | 14.99 uV, missed (5.0 to 8.4 uV at the other corners) | at most 10 | ff_cold |
+| low_frequency_noise_bound (model) | 0.545 uV | at most 1 | ff_hot |
+| offset_a1_ff_cold | 7.8 uV (3 sigma, 16 samples) | -60 to 60 | ff_cold |
+| offset_a2_ff_cold | 6.1 uV (3 sigma, 16 samples) | -60 to 60 | ff_cold |
 
-These five input-range rows are all that the datasheet's input
-common-mode range of 0.40 V to 0.70 V rests on. Every other row ran at
-0.50 V only, among them noise, droop, startup, the unity-gain frequency and
-the stability of the CM and auto-zero loops.
-
-The saturation margins of the run of 2026-12-22 (25.4 mV) were an artefact
-of the static benches, which let gmin lift A1's held nodes (the design notes,
-note 1.11). The drawn core has a configuration of its own, signoff/core.toml,
-whose results from the same `make signoff` run are given below.
+The drawn core's own configuration, signoff/core.toml, gave the results
+below in the same run.
 
 | Check or row | Result | Limit |
 |---|---|---|
 | DRC, KLayout's sky130A deck and Magic's full rules | 0 errors | 0 |
-| LVS against ip/core.spice | match, 306 devices and 15 ports | match |
-| hold_step, hold-pair step across each half's first hold | 5.7 uV (worst of 8 samples, tt) | at most 25 |
-| area | 178,720 um2 | none |
+| LVS against ip/core.spice | match | match |
+| hold_step, hold-pair step across each half's first hold | 5.85 uV (worst of 8 samples at each of five corners, ff_hot) | at most 25 |
+| area | 432.25 um x 401.79 um, 173,672 um2 (printed by layout/core.py) | at most 178,720 um2 |
 
 Antenna rules are not run on any part, and density rules are not run on
 the core, so neither check stands behind the DRC line above.
 
-The loops bench also prints the on-resistance of the closed input switch
-and feedback switch, the first-stage gain with its auto-zero loads (av1_db)
-and the auxiliary pair currents. At ss_cold and 0.50 V on the extracted
-core they are 155 ohm, 2.9 kohm, 80.8 dB and 3.25 uA for each half (loops
-run of the same `make signoff`). The startup bench reports the first hold
-of A2 at 62 us and of A1 at 79 us after the start of the supply ramp,
-apart from the startup row, at every corner of the same run.
-
-The model, the tester procedure, the sequencer's cocotb bench, its reset
-test and its flow were built after those runs. Their figures are in the
-datasheet, section 7. The whole run that made them, `make signoff` at
-commit 42f5cc8, ended SIGNOFF PASS for both configurations with nothing in
-signoff/pending, and the CI run of .ci/run at commit 87286a5 in a clean
-clone with an empty HOME passed in 10 min 8 s (64 CPU minutes). The model's
-low-frequency noise, a stretch row that gates nothing, misses its 1 uV at
-ss_hot and ff_hot, which the datasheet states with its figures.
-
 ### 2.1 Mismatch and crossings
 
-`make montecarlo` ran 200 fixed-seed mismatch samples of the offset bench
-at tt and 24 of the droop bench at ff_hot on 2026-12-23, on the schematic
-with ip/ as of commit 1e06b3c (before the core was drawn, with its wire
-loads). Its results, written by the target to doc/montecarlo.rst, are
-given below. doc/offset_histogram.png shows the offsets of both halves.
-The target now also runs the 200 offset samples at tt at -20 C and 85 C
-with the same seeds and reports each sample's offset drift in uV/C beside
-the 0.2 uV/C of the High Temperature Precision Amplifier paper. That part
-has not been run yet, so the table below has no drift rows.
-
-| Figure | Corner | Samples | Mean | Sigma | Mean magnitude + 3 sigma | Worst sample |
-|---|---|---|---|---|---|---|
-| vos_a1_uv | tt | 200 | -0.46 uV | 3.77 uV | 11.77 uV | -20.05 uV |
-| vos_a2_uv | tt | 200 | 0.07 uV | 3.46 uV | 10.44 uV | 13.39 uV |
-| droop_uv | ff_hot | 24 | 0.82 uV | 0.53 uV | 2.42 uV | 2.17 uV |
-
-`make crossings` ran the loops, pingpong and startup benches at all 40
-crossings of process (tt, ss, ff, sf, fs), supply (1.71 V and 1.89 V),
-temperature (-20 C and 85 C) and passives (low and high) on 2026-12-23, on
-the schematic with ip/ as of commit 1e06b3c, and wrote doc/crossings.rst.
-No crossing missed a limit. The least margins were a saturation margin of
-1.2 mV on A1's folding sinks at ff, 1.89 V, -20 C with high passives, and a
-gain error of 0.24 % at sf, 1.71 V, -20 C with high passives. Neither run
-has been repeated on the extracted core.
+`make montecarlo` and `make crossings` were not rerun on the new core, so
+doc/montecarlo.rst and doc/crossings.rst still hold the runs of commit
+1e06b3c (the first circuit, schematic core). The offset drift that `make
+montecarlo` now reports from -20 C to 85 C at the same seeds has not been
+run yet.
 
 ## 3. Commands
 
@@ -230,37 +198,10 @@ and then `make check`.
 
 ## 5. CPU time
 
-Each bench's CPU time at tt on the extracted core is given below. Each was
-taken on 2026-12-23 as the user time of `signoff sim CONFIG BENCH --corner
-tt` at commit a30d9b2, divided by the runs that the call made (with
---corner tt, the input-range rows add runs at 0.40 V and 0.70 V). The
-sign-off runs every corner and sample of a bench in parallel.
-
-| Bench | CPU time of one run | Runs in the whole sign-off |
-|---|---|---|
-| pingpong | 36 s | 4 corners, and 4 more for the input range |
-| offset | 19 s (a 36 us transient) | 16 samples at 4 corners, and 32 for the input range |
-| droop | 101 s on the schematic (1 ms hold, nothing switching), from the make montecarlo run | 8 samples at ff_hot |
-| loops | 15 s | 4 corners, and 8 more for the input range |
-| noise | 7 s | 4 corners |
-| startup | 32 s | 4 corners |
-| core_hold | 16 s | 8 samples at tt only in that run (the row now runs at five corners) |
-| model | 257 s (two static decks and a 303 us switching transient) | every corner |
-| tester | 38 s (a 115 us transient, 132 us since design note 1.14) | tt only |
-| sequencer | 10 s (2040 cocotb cases and the reset test) | once |
-| flow | 105 s (82 s on 2 cores) | once |
-
-The tester, sequencer and flow figures come from the `signoff sim` runs
-of each bench at tt made while it was built on 2026-12-23, at the commits
-that added it (0a91eb8, 9aaa045 and 8b479d2), not from commit a30d9b2. The
-model figure comes from `signoff sim signoff/moipong.toml model --corner
-tt` at commit 6e48f55, after the bench gained its own switching transient;
-before that it took 38 s to 45 s (commit 9bacf89).
-
-The offset figure is the user time of 16 samples divided by 16, and the
-core_hold figure divides 8. The `make signoff` run of both configurations
-at commit a30d9b2 took 7 min 50 s on 8 cores and 56 minutes of CPU time.
-With the model, tester, sequencer and flow benches and four planted
-faults, the `make signoff` run at commit 42f5cc8 took 12 min 33 s on 8
-cores and 91 minutes of CPU time, which is within the 30 minutes that CI
-aims at.
+The `make signoff` run of both configurations at commit 1f7fcfe took
+31 min of wall time on 8 cores and 231 minutes of CPU time. That is more
+than the 20 minutes that CI aims at. Most of it is the fifth corner, the
+model bench's switching transient (about 250 s of CPU a corner) and the
+offset bench's longer run from no correction (83 us, about 20 s of CPU a
+sample with a 100 ns step ceiling). The CPU time of each bench has not been
+taken apart on the new core.
