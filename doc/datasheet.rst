@@ -123,11 +123,12 @@ than one tap.
 
 At each boundary the output kicks while the incoming half takes over and
 the outgoing half starts its auto-zero, and the closed loop settles it. At
-tt the largest kick after both halves have been zeroed is 0.38 mV at the
-output, 18.9 uV referred to the input, and the output stays within 20 uV
+tt the largest kick after both halves have been zeroed is 0.14 mV at the
+output, 6.97 uV referred to the input, and the output stays within 20 uV
 (at the input) of its settled level throughout (handover_kick_uv,
-handover_kick_out_mv and handover_settle_us of `signoff sim
-signoff/moipong.toml model --corner tt` at commit df91824). The model's
+handover_kick_out_mv and handover_settle_us of the pingpong bench in make
+signoff at commit 1f7fcfe). At ff_cold it is 14.99 uV, above the 10 uV of
+the project's row, which stands open. The model's
 ripple at the clock includes this kick.
 
 5.2 Modes
@@ -199,10 +200,9 @@ held-mode read scatters by
 
     sigma_read = sqrt(sigma_s^2 + e_n^2 / (2 x 4 us))   rms, referred to the input
 
-At tt the model bench gives sigma_s = 15.7 uV and e_n = 22.5 nV/rtHz at
-100 kHz (sampled_sigma_uv and noise_online_a1_nv of `signoff sim
-signoff/moipong.toml model --corner tt` at commit df91824), which makes
-sigma_read 17.6 uV rms.
+At tt the model bench gives sigma_s = 6.29 uV and e_n = 20.1 nV/rtHz at
+100 kHz (sampled_sigma_uv and noise_online_a1_nv of the model bench in
+make signoff at commit 1f7fcfe), which makes sigma_read 9.5 uV rms.
 
 The procedure was checked by the tester bench on the transistor circuit
 with the extracted core and the sequencer in co-simulation. The bench puts
