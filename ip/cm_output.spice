@@ -2,7 +2,7 @@
 * cm_output.spice  output common-mode loop driving the load gates
 * ============================================================================
 
-.subckt cm_output vdd vss outp outn sum_p sum_n vcmfb ibias
+.subckt cm_output vdd vss outp outn sum_p sum_n sum_cm vcmfb ibias
 
 * ----------------------------------------------------------------------------
 * Output average
@@ -12,6 +12,18 @@ xaverage_p  outp    average vss  sky130_fd_pr__res_high_po  w=0.35 l=500.81  $ 5
 xaverage_n  outn    average vss  sky130_fd_pr__res_high_po  w=0.35 l=500.81  $ 500 kohm
 xspeedup_p  average outp         sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85    $ 0.2 pF
 xspeedup_n  average outn         sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85    $ 0.2 pF
+
+* ----------------------------------------------------------------------------
+* Summing-node average
+* ----------------------------------------------------------------------------
+* The auto-zeroing half's gates rest on sum_cm through its S_sh, so it nulls
+* its offset at the common mode it meets online, which follows the input.
+* The pair loads the virtual ground with 2 Mohm across it, which adds about
+* 4 nV/rtHz in power at the input and 5% to the noise gain. Charge from the
+* S_sh switches reaches both summing nodes alike through it.
+
+xsum_average_p  sum_p   sum_cm vss  sky130_fd_pr__res_high_po  w=0.35 l=1002.58  $ 1 Mohm
+xsum_average_n  sum_n   sum_cm vss  sky130_fd_pr__res_high_po  w=0.35 l=1002.58  $ 1 Mohm
 
 * ----------------------------------------------------------------------------
 * Error amplifier

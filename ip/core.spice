@@ -5,20 +5,20 @@
 .include transconductor.spice
 .include switches.spice
 
-.subckt core vdd vss sum_p sum_n cp cn vcmc ibias1 ibias2 on1 sh1 az1 on2 sh2 az2
+.subckt core vdd vss sum_p sum_n sum_cm cp cn vcmc ibias1 ibias2 on1 sh1 az1 on2 sh2 az2
 
 * ----------------------------------------------------------------------------
 * transconductors
 * ----------------------------------------------------------------------------
-* The p-side main gates of both halves sit on sum_p, so only gnK is switched.
-xa1  vdd vss sum_p gn1 hp1 hn1 yp1 yn1 vcmc ibias1  transconductor
-xa2  vdd vss sum_p gn2 hp2 hn2 yp2 yn2 vcmc ibias2  transconductor
+* Both main gates of each half are switched, gpK to sum_p and gnK to sum_n.
+xa1  vdd vss gp1 gn1 hp1 hn1 yp1 yn1 vcmc ibias1  transconductor
+xa2  vdd vss gp2 gn2 hp2 hn2 yp2 yn2 vcmc ibias2  transconductor
 
 * ----------------------------------------------------------------------------
 * switch network
 * ----------------------------------------------------------------------------
-xsw  vdd vss sum_p sum_n cp cn gn1 yp1 yn1 hp1 hn1 gn2 yp2 yn2 hp2 hn2
-+    on1 sh1 az1 on2 sh2 az2  switches
+xsw  vdd vss sum_p sum_n sum_cm cp cn gp1 gn1 yp1 yn1 hp1 hn1
++    gp2 gn2 yp2 yn2 hp2 hn2 on1 sh1 az1 on2 sh2 az2  switches
 
 * ----------------------------------------------------------------------------
 * hold capacitors, 6 x 1.67 pF and 6 x 1.56 pF per node

@@ -9,9 +9,9 @@
 * ----------------------------------------------------------------------------
 * blocks
 * ----------------------------------------------------------------------------
-xcore  vdd vss sum_p sum_n cp cn vcmc ibias1 ibias2 on1 sh1 az1 on2 sh2 az2  core
+xcore  vdd vss sum_p sum_n sum_cm cp cn vcmc ibias1 ibias2 on1 sh1 az1 on2 sh2 az2  core
 xout   vdd vss cp cn outp outn vcmfb                                         output_stage
-xcmo   vdd vss outp outn sum_p sum_n vcmfb ibias_cmo                         cm_output
+xcmo   vdd vss outp outn sum_p sum_n sum_cm vcmfb ibias_cmo                  cm_output
 xbias  vdd vss iref ibias1 ibias2 ibias_cmo vcmc                             bias
 xfb    vss inp inn sum_p sum_n outp outn                                     feedback
 

@@ -32,6 +32,7 @@ L_MIRROR        = 1
 MIRROR_GAIN     = 2          # vcmfb diode current over one pair side
 
 R_AVERAGE       = 500e3      # ohm per side
+R_SUM_AVERAGE   = 1e6        # ohm per side, sum_cm for the auto-zeroing gates
 RES_WIDTH       = 0.35       # um
 C_SPEEDUP       = 0.2e-12    # F across each averaging resistor
 
@@ -75,6 +76,8 @@ def sizes():
         found[f"xpull{k}"] = {"w": w_mirror, "l": L_MIRROR, "reason": f"vcmfb pull-down unit {k} of {MIRROR_GAIN}"}
     for side in ("p", "n"):
         found[f"xaverage_{side}"] = dict(average, reason=f"averaging resistor {R_AVERAGE / 1e3:g} kohm")
+        found[f"xsum_average_{side}"] = {"w": RES_WIDTH, "l": resistor_length(R_SUM_AVERAGE, RES_WIDTH),
+                                         "reason": f"summing-node average {R_SUM_AVERAGE / 1e6:g} Mohm"}
         found[f"xspeedup_{side}"] = {"w": speedup, "l": speedup, "reason": f"speed-up capacitor {C_SPEEDUP * 1e12:g} pF"}
     return found
 

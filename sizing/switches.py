@@ -30,8 +30,8 @@ RON_MARGIN   = 0.7      # design to this share of each limit
 
 SWITCHES = {
     #        limit    node    reason
-    "in":  (1000.0,   0.70,  "S_in, signal path in series with sum_n"),
-    "sh":  (2000.0,   0.70,  "S_sh, auto-zero short to sum_p"),
+    "in":  (1000.0,   0.70,  "S_in, signal path in series with a summing node"),
+    "sh":  (2000.0,   0.70,  "S_sh, auto-zero tie to sum_cm"),
     "out": (5000.0,   0.60,  "S_out, folded output to the Miller node"),
     "fb":  (20000.0,  0.60,  "S_fb, auto-zero feedback onto the hold node"),
 }
@@ -40,11 +40,6 @@ SWITCHES = {
 # devices cancels. Dummies are half size on each side of each device.
 PMOS_RATIO   = 1.0
 DUMMY_RATIO  = 0.5
-
-# NMOS dummy width moved from the summing-node side (b) to the gate side (a)
-# of S_in and S_sh, whose channel charge splits unevenly when they open. Set
-# from the hand-over kick of the pingpong transient at five corners.
-DUMMY_SHIFT  = {"in": 0.28, "sh": -0.10}   # um
 
 # Drivers: three inverters a phase, each sized for an electrical effort of 4
 # on its gate and wire load, PMOS twice the NMOS. The wire loads are those of
@@ -55,7 +50,7 @@ GATE_CAP_UM  = 1.7e-15  # F per um of gate width at L = 0.15, overlap included
 WIRE_LOAD    = {"on": 10e-15, "sh": 5e-15, "az": 5e-15}   # F, each driven net
 
 # Transmission gates driven by each phase of one half.
-PHASE_GATES = {"on": ["in", "out", "out"], "sh": ["sh"], "az": ["fb", "fb"]}
+PHASE_GATES = {"on": ["in", "in", "out", "out"], "sh": ["sh", "sh"], "az": ["fb", "fb"]}
 
 
 # ----------------------------------------------------------------------------
@@ -101,7 +96,8 @@ def driver_widths(widths):
 
 
 # (switch name, kind, phase) of one half; terminals are in the netlist
-HALF_SWITCHES = [("in", "in", "on"), ("sh", "sh", "sh"), ("out_p", "out", "on"),
+HALF_SWITCHES = [("in_p", "in", "on"), ("in_n", "in", "on"), ("sh_p", "sh", "sh"),
+                 ("sh_n", "sh", "sh"), ("out_p", "out", "on"),
                  ("out_n", "out", "on"), ("fb_n", "fb", "az"), ("fb_p", "fb", "az")]
 
 
@@ -116,11 +112,8 @@ def sizes():
             base = f"x{name}{half}"
             found[f"{base}_n"] = {"w": size["nmos"], "l": LENGTH, "reason": reason}
             found[f"{base}_p"] = {"w": size["pmos"], "l": LENGTH, "reason": "equal to the NMOS"}
-            for side, sign in (("a", 1), ("b", -1)):
-                shift = sign * DUMMY_SHIFT.get(kind, 0.0)
-                reason = "half-size dummy" if not shift else "dummy set to the charge split"
-                found[f"{base}_n_dummy_{side}"] = {"w": round(size["nmos_dummy"] + shift, 4), "l": LENGTH, "reason": reason}
             for side in ("a", "b"):
+                found[f"{base}_n_dummy_{side}"] = {"w": size["nmos_dummy"], "l": LENGTH, "reason": "half-size dummy"}
                 found[f"{base}_p_dummy_{side}"] = {"w": size["pmos_dummy"], "l": LENGTH, "reason": "half-size dummy"}
         for phase in PHASE_GATES:
             for stage in ("a", "b", "c"):
