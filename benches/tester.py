@@ -2,10 +2,10 @@
 # tester.py  tester read-back of 1 mV injected into one half
 # ============================================================================
 # The injection sits in series with one half's online input only, between
-# sum_n and that half's S_in, so the other half never sees it and the
-# half's own auto-zero (S_sh to sum_p) cannot null it. The core is copied
-# flat from $SIGNOFF_NETLIST, schematic or extraction, and the S_in devices
-# are found by model and channel nets.
+# sum_n and that half's n-side S_in, so the other half never sees it and
+# the half's own auto-zero (both gates to sum_cm through S_sh) cannot null
+# it. The core is copied flat from $SIGNOFF_NETLIST, schematic or
+# extraction, and the S_in devices are found by model and channel nets.
 
 import math
 import re

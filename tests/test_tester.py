@@ -158,7 +158,8 @@ def test_only_the_named_halfs_inputs_move(half):
     before = {part.name: list(part.nodes) for part in core.elements}
     tester.move_inputs(core, reference, half)
     moved = {part.name for part in core.elements if part.nodes != before[part.name]}
-    assert moved == {f"xin{half}_n", f"xin{half}_p"}
+    # only the n-side S_in of the half, never its p-side S_in or an S_sh
+    assert moved == {f"xin_n{half}_n", f"xin_n{half}_p"}
     for part in core.elements:
         if part.name in moved:
             assert sorted(part.nodes[0:3:2]) == sorted([f"gn{half}", f"sum_n_inj{half}"])
@@ -169,7 +170,7 @@ def test_fingers_of_the_extraction_move_together():
     core = flat("small_core_fingers.spice")
     tester.move_inputs(core, flat("small_core.spice"), 1)
     moved = sorted(part.name for part in core.elements if "sum_n_inj1" in part.nodes)
-    assert moved == ["xin1_n_a", "xin1_n_b", "xin1_p_a", "xin1_p_b"]
+    assert moved == ["xin_n1_n_a", "xin_n1_n_b", "xin_n1_p_a", "xin_n1_p_b"]
 
 
 def test_inputs_that_cannot_be_found_fail():
@@ -190,7 +191,7 @@ def test_the_schematic_core_takes_both_sources():
     assert "vinj1 sum_n sum_n_inj1 dc 0" in lines and "vinj2 sum_n sum_n_inj2 dc 0" in lines
     for half in (1, 2):
         moved = [line.split()[0] for line in lines if f"sum_n_inj{half}" in line.split()[1:4:2]]
-        assert moved == [f"xsw_xin{half}_n", f"xsw_xin{half}_p"]
+        assert moved == [f"xsw_xin_n{half}_n", f"xsw_xin_n{half}_p"]
 
 
 # ----------------------------------------------------------------------------
