@@ -1,5 +1,5 @@
 # ============================================================================
-# tester.py  tester read-back of 1 mV injected into one half
+# tester.py  tester read-back of injected offset and droop
 # ============================================================================
 # The injection sits in series with one half's online input only, between
 # sum_n and that half's n-side S_in, so the other half never sees it and
@@ -64,19 +64,58 @@ CAPTURES = [
     ("a2_plus",     "10", STEP,  STEP),
 ]
 STEPS = ["baseline", "cross", "plus", "minus"]
+BACK_TO_BACK = [k * CAPTURE for k in range(4)]
+
+# ----------------------------------------------------------------------------
+# Droop captures
+# ----------------------------------------------------------------------------
+# A known current into hp1 makes A1's held correction droop at I / C_H on
+# its hold pair. 2 nA for the 100 us between the two captures moves the
+# pair by about 10 mV on its 19.4 pF, some 0.4 mV at the input and 9 mV at
+# the output. That is over a thousand times the bench's numerical floor
+# (a few uV at the output with reltol 1e-5) and small enough for the
+# auxiliary pair to stay linear. The interval is a tenth of the droop row's
+# 1 ms to keep the run short, and the procedure takes any interval from the
+# captures' start times.
+#
+# The read-back is judged against the same run's waveform. A 1 mV step of
+# A1's series source, taken before the current starts, gives the output per
+# input volt, and the straight-line slope of the output between the two
+# captures, in the simulator's own time, divided by it is the input-referred
+# droop. No constant of the procedure (noise gain, start times, mode to
+# half) enters that reference.
+
+DROOP_NODE     = "hp1"
+DROOP_CURRENT  = 2e-9
+DROOP_INTERVAL = 100e-6
+CALIBRATION    = 1e-3
+STRAIGHT       = 0.02          # largest residual of the ramp's line fit, of its span
+
+# name, mode, A1's series source, current into the hold node
+DROOP_CAPTURES = [
+    ("a1_level",       "01", 0.0,         0.0),
+    ("a1_calibration", "01", CALIBRATION, 0.0),
+    ("a1_first",       "01", CALIBRATION, DROOP_CURRENT),
+    ("a1_second",      "01", CALIBRATION, DROOP_CURRENT),
+    ("a2_first",       "10", CALIBRATION, DROOP_CURRENT),
+    ("a2_second",      "10", CALIBRATION, DROOP_CURRENT),
+]
+DROOP_A1 = [0.0, CAPTURE, 2 * CAPTURE, 2 * CAPTURE + DROOP_INTERVAL]
+DROOP_A2 = [0.0, DROOP_INTERVAL]
 
 
 class Schedule:
-    """Clock edges, mode change and the start of every capture."""
+    """Clock edges, mode change and the start of every capture, the
+    captures of each held window given from its first settled instant."""
 
-    def __init__(self):
+    def __init__(self, a1_starts=BACK_TO_BACK, a2_starts=BACK_TO_BACK):
         # reset burst, first boundary (A2 online), then A1 online after its
         # own auto-zero over a whole clock period, which mode 01 holds
         edges = [FIRST + k * BURST for k in range(4)]
         self.held_a1 = edges[-1] + 2 * THALF
         edges += [edges[-1] + THALF, self.held_a1]
         a1_start = self.held_a1 + LATENCY
-        self.mode_change = a1_start + 4 * CAPTURE
+        self.mode_change = a1_start + a1_starts[-1] + CAPTURE
         edges += self.running(self.held_a1, self.mode_change - BURST)
 
         # Two rising edges carry mode 10 through the synchroniser, and the
@@ -92,10 +131,10 @@ class Schedule:
             rising += level
         self.held_a2 = time
         a2_start = self.held_a2 + LATENCY
-        self.stop = a2_start + 4 * CAPTURE
+        self.stop = a2_start + a2_starts[-1] + CAPTURE
         edges += self.running(self.held_a2, self.stop)
         self.edges = edges
-        self.starts = [a1_start + k * CAPTURE for k in range(4)] + [a2_start + k * CAPTURE for k in range(4)]
+        self.starts = [a1_start + start for start in a1_starts] + [a2_start + start for start in a2_starts]
 
     @staticmethod
     def running(start, end):
@@ -109,9 +148,10 @@ class Schedule:
             level = vdd - level
         return pwl(knots)
 
-    def injection(self, column):
+    def injection(self, entries, column):
+        """pwl of one column of the captures, stepped at each capture's start."""
         knots, level = [(0.0, 0.0)], 0.0
-        for start, entry in zip(self.starts, CAPTURES):
+        for start, entry in zip(self.starts, entries, strict=True):
             if entry[column] != level:
                 knots += [(start, level), (start + RAMP, entry[column])]
                 level = entry[column]
@@ -149,11 +189,19 @@ def move_inputs(flat, reference, half):
     return net
 
 
-def injected_core(cells, sources):
+def hold_node(flat, node):
+    """A hold node of the flat core: a net that carries MIM capacitors."""
+    if not any(node in part.nodes and "cap_mim" in part.model for part in flat.elements):
+        raise netlist.NetlistError(f"{flat.name} has no hold node {node} with MIM capacitors on it")
+    return node
+
+
+def injected_core(cells, sources, currents=None):
     """A flat copy of core with a source from sum_n to each half's S_in.
 
     sources maps each half to the source's value text. The source's value
     is V(sum_n) - V(sum_n_injK), which reads back with the same sign.
+    currents maps a hold node to the value text of a current into it.
     """
     reference = netlist.flatten(netlist.read_file(SCHEMATIC), "core")
     core = netlist.flatten(cells, "core")
@@ -161,6 +209,8 @@ def injected_core(cells, sources):
     for half, value in sorted(sources.items()):
         net = move_inputs(core, reference, half)
         lines.append(f"vinj{half} sum_n {net} {value}")
+    for node, value in sorted((currents or {}).items()):
+        lines.append(f"ileak_{node} vss {hold_node(core, node)} {value}")
     return core.text("core_tester", lines)
 
 
@@ -195,14 +245,37 @@ def sequencer(folder):
     return text
 
 
-def deck(env, schedule):
-    vdd = float(env["SIGNOFF_VDD"])
+def offset_core(env, schedule):
     cells = netlist.read_file(env["SIGNOFF_NETLIST"])
-    core = injected_core(cells, {1: schedule.injection(2), 2: schedule.injection(3)})
+    return injected_core(cells, {1: schedule.injection(CAPTURES, 2), 2: schedule.injection(CAPTURES, 3)})
+
+
+def droop_core(env, schedule):
+    cells = netlist.read_file(env["SIGNOFF_NETLIST"])
+    return injected_core(cells, {1: schedule.injection(DROOP_CAPTURES, 2)},
+                         {DROOP_NODE: schedule.injection(DROOP_CAPTURES, 3)})
+
+
+# The offset run keeps the 10 ns step of its first version. The droop run
+# holds still between its captures, so its step may grow to 100 ns.
+RUNS = {
+    "offset": {"core": offset_core, "wave": "tester_wave.txt", "tran": "10n {stop}",
+               "save": "", "columns": ""},
+    "droop":  {"core": droop_core, "wave": "droop_wave.txt", "tran": "50n {stop} 0 100n",
+               "save": f"v(xdut.xcore.{DROOP_NODE}) v(xdut.xcore.hn1)",
+               "columns": f"v(xdut.xcore.{DROOP_NODE})-v(xdut.xcore.hn1)"},
+}
+
+
+def deck(env, schedule, run="offset"):
+    vdd = float(env["SIGNOFF_VDD"])
+    kind = RUNS[run]
+    core = kind["core"](env, schedule)
+    step = kind["tran"].format(stop=f"{schedule.stop:.9g}")
     mode0 = pwl([(0, vdd), (schedule.mode_change, vdd), (schedule.mode_change + EDGE, 0)])
     mode1 = pwl([(0, 0), (schedule.mode_change, 0), (schedule.mode_change + EDGE, vdd)])
     # d_cosim runs through one analysis only, so the tran is the only one.
-    return f"""moipong tester read-back in the held modes
+    return f"""moipong tester read-back in the held modes, {run} run
 .param vcm = 0.5
 {Path(env['SIGNOFF_HEADER']).read_text()}
 .include {env['SIGNOFF_NETLIST']}
@@ -238,12 +311,12 @@ cln    outn  vss    5p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(online)
-tran 10n {schedule.stop:.9g}
+save v(outp) v(outn) v(online) {kind['save']}
+tran {step}
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata tester_wave.txt vod v(online)
+wrdata {kind['wave']} vod v(online) {kind['columns']}
 .endc
 .end
 """
@@ -253,22 +326,23 @@ wrdata tester_wave.txt vod v(online)
 # Captures and figures
 # ----------------------------------------------------------------------------
 
-def read_wave(path):
+def read_wave(path, columns=3):
+    """time, vod, online and any further columns of a wrdata file."""
     if not path.is_file():
         raise whole.BenchError(f"{path.name}: no waveform written")
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 100:
-        raise whole.BenchError(f"{path.name}: expected time, vod and online columns")
-    return data[:, 0], data[:, 1], data[:, 2]
+    if data.ndim != 2 or data.shape[1] != columns or data.shape[0] < 100:
+        raise whole.BenchError(f"{path.name}: expected {columns} columns from time, vod and online on")
+    return tuple(data[:, k] for k in range(columns))
 
 
 def cut(time, vod, start, mode):
-    """One capture as the tester's digitiser takes it."""
+    """One capture as the tester's digitiser takes it, stamped with its start."""
     count = int(round(CAPTURE / INTERVAL))
     grid = start + INTERVAL * np.arange(count)
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise whole.BenchError(f"capture at {start * 1e6:.2f} us lies outside the transient")
-    return procedure.Capture(mode, INTERVAL, tuple(float(value) for value in np.interp(grid, time, vod)))
+    return procedure.Capture(mode, INTERVAL, tuple(float(value) for value in np.interp(grid, time, vod)), start)
 
 
 def figures(reads):
@@ -300,23 +374,98 @@ def held(online, mode, vdd, name):
         raise whole.BenchError(f"capture {name} does not lie inside the held window of mode {mode}")
 
 
-def measure(env):
-    folder = Path(env["SIGNOFF_DIR"])
-    schedule = Schedule()
-    whole.run(env, deck(env, schedule), "tester")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"note: ngspice took {used.ru_utime + used.ru_stime:.1f} s of CPU for {schedule.stop * 1e6:.1f} us")
-
-    time, vod, online = read_wave(folder / "tester_wave.txt")
+def captures_of(folder, time, vod, online, vdd, entries, starts):
+    """Each capture cut from the wave, written, read back from its file, and
+    checked to lie inside its held window."""
     captures = {}
-    for (name, mode, _, _), start in zip(CAPTURES, schedule.starts):
+    for (name, mode, *_), start in zip(entries, starts, strict=True):
         capture = cut(time, vod, start, mode)
         procedure.write_capture(folder / f"capture_{name}.txt", capture)
         captures[name] = procedure.read_capture(folder / f"capture_{name}.txt")
         window = (time >= start) & (time <= start + CAPTURE)
         print(f"online_{name} = {float(np.mean(online[window])):.4g}")
-        held(online[window], mode, float(env["SIGNOFF_VDD"]), name)
+        held(online[window], mode, vdd, name)
+    return captures
 
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+# ----------------------------------------------------------------------------
+# Droop reference
+# ----------------------------------------------------------------------------
+
+def settled_mean(time, values, start):
+    """Mean over the stretch that the procedure averages, in simulator time."""
+    keep = (time >= start + procedure.SETTLE) & (time <= start + procedure.SETTLE + procedure.AVERAGE)
+    if keep.sum() < 3:
+        raise whole.BenchError(f"{keep.sum()} wave points in the stretch from {start * 1e6:.2f} us")
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def line_slope(time, values, start, stop):
+    """Least-squares slope over start to stop on a uniform grid, and the
+    largest residual as a fraction of the line's span."""
+    grid = np.arange(start, stop, INTERVAL)
+    if len(grid) < 100 or grid[0] < time[0] or grid[-1] > time[-1]:
+        raise whole.BenchError(f"no wave to fit from {start * 1e6:.2f} us to {stop * 1e6:.2f} us")
+    sampled = np.interp(grid, time, values)
+    slope, offset = np.polyfit(grid - start, sampled, 1)
+    span = abs(slope) * (grid[-1] - grid[0])
+    residual = float(np.max(np.abs(sampled - (offset + slope * (grid - start)))))
+    return float(slope), residual / span if span > 0 else math.inf
+
+
+def droop_reference(time, vod, hold, starts):
+    """Input-referred droop rate of each half from the wave, the output per
+    input volt, and the hold pair's own slope, all in simulator time."""
+    level, calibration, a1_first, a1_second, a2_first, a2_second = starts
+    gain = (settled_mean(time, vod, calibration) - settled_mean(time, vod, level)) / CALIBRATION
+    if not 10 < gain < 40:
+        raise whole.BenchError(f"output per input volt of {gain:.4g} from the calibration step, not near 21")
+    found = {"droop_gain_vv": gain}
+    # A2 holds no injection, so its line is flat and only A1's is judged straight.
+    for half, first, second in (("a1", a1_first, a1_second), ("a2", a2_first, a2_second)):
+        slope, crooked = line_slope(time, vod, first + procedure.SETTLE, second + procedure.SETTLE + procedure.AVERAGE)
+        found[f"droop_reference_{half}_uv_per_ms"] = slope / gain * 1e3
+        if half == "a1":
+            found["droop_crooked_a1_pct"] = crooked * 100
+    hold_slope, crooked = line_slope(time, hold, a1_first + procedure.SETTLE, a1_second + procedure.SETTLE + procedure.AVERAGE)
+    for what, value in (("hold pair", crooked), ("output of A1", found["droop_crooked_a1_pct"] / 100)):
+        if value > STRAIGHT:
+            raise whole.BenchError(f"the {what} ramps {value * 100:.3g} % of its span off a straight line")
+    found["droop_hold_mv_per_ms"] = hold_slope
+    found["droop_hold_capacitance_pf"] = DROOP_CURRENT / hold_slope * 1e12
+    found["droop_referral_vv"] = found["droop_reference_a1_uv_per_ms"] * 1e-3 / hold_slope
+    return found
+
+
+def droop_figures(rates, reference):
+    """Read-back error of the injected half against the reference, and the
+    other half's read against its own, both per the injected droop."""
+    injected = reference["droop_reference_a1_uv_per_ms"]
+    found = {f"droop_{half}_uv_per_ms": rates[half.upper()] * 1e3 for half in ("a1", "a2")}
+    found["droop_error_a1_pct"] = (found["droop_a1_uv_per_ms"] - injected) / abs(injected) * 100
+    found["droop_error_a2_pct"] = (found["droop_a2_uv_per_ms"] - reference["droop_reference_a2_uv_per_ms"]) / abs(injected) * 100
+    found["droop_error_pct"] = max(abs(found["droop_error_a1_pct"]), abs(found["droop_error_a2_pct"]))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def measure_offset(env):
+    folder, vdd = Path(env["SIGNOFF_DIR"]), float(env["SIGNOFF_VDD"])
+    schedule = Schedule()
+    used = cpu_seconds()
+    whole.run(env, deck(env, schedule, "offset"), "tester")
+    print(f"note: the offset run took {cpu_seconds() - used:.1f} s of CPU for {schedule.stop * 1e6:.1f} us")
+
+    time, vod, online = read_wave(folder / "tester_wave.txt")
+    captures = captures_of(folder, time, vod, online, vdd, CAPTURES, schedule.starts)
     reads = {}
     for first, second in zip(CAPTURES[:4], CAPTURES[4:]):
         offsets = procedure.residual_offsets([captures[first[0]], captures[second[0]]])
@@ -324,9 +473,24 @@ def measure(env):
     return figures(reads)
 
 
+def measure_droop(env):
+    folder, vdd = Path(env["SIGNOFF_DIR"]), float(env["SIGNOFF_VDD"])
+    schedule = Schedule(DROOP_A1, DROOP_A2)
+    used = cpu_seconds()
+    whole.run(env, deck(env, schedule, "droop"), "droop")
+    print(f"note: the droop run took {cpu_seconds() - used:.1f} s of CPU for {schedule.stop * 1e6:.1f} us")
+
+    time, vod, online, hold = read_wave(folder / "droop_wave.txt", 4)
+    captures = captures_of(folder, time, vod, online, vdd, DROOP_CAPTURES, schedule.starts)
+    reference = droop_reference(time, vod, hold, schedule.starts)
+    rates = procedure.droop_rates([captures[name] for name in ("a1_first", "a1_second", "a2_first", "a2_second")])
+    return reference | droop_figures(rates, reference)
+
+
 def main():
     try:
-        found = measure(whole.environment())
+        env = whole.environment()
+        found = measure_offset(env) | measure_droop(env)
         for name, value in found.items():
             if not math.isfinite(value):
                 raise whole.BenchError(f"{name} is not a number")

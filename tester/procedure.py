@@ -1,5 +1,5 @@
 # ============================================================================
-# procedure.py  residual offset of each half from held-mode captures
+# procedure.py  residual offset and droop of each half from captures
 # ============================================================================
 # A capture is one record of the differential output (outp - outn, volts)
 # taken by the tester in one held mode, starting at the moment the held half
@@ -7,12 +7,15 @@
 #
 #     mode 01
 #     interval 5e-08
+#     start 0.00125
 #     0.000131
 #     0.000129
 #     ...
 #
-# with the mode as the two bits of mode[1:0], the sample interval in seconds
-# and one sample a line. Lines starting with # are comments.
+# with the mode as the two bits of mode[1:0], the sample interval in seconds,
+# the tester's time of the first sample in seconds, and one sample a line.
+# Lines starting with # are comments. An offset read needs no start time. A
+# droop read needs two captures of each held mode a known time apart.
 
 import dataclasses
 import math
@@ -60,6 +63,7 @@ class Capture:
     mode: str
     interval: float
     samples: tuple
+    start: float = None
 
 
 # ----------------------------------------------------------------------------
@@ -70,7 +74,7 @@ def read_capture(path):
     path = Path(path)
     if not path.is_file():
         raise CaptureError(f"{path}: no such capture")
-    mode, interval, samples = None, None, []
+    mode, interval, start, samples = None, None, None, []
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("#"):
@@ -80,6 +84,8 @@ def read_capture(path):
             mode = words[1]
         elif words[0] == "interval" and len(words) == 2:
             interval = number_of(words[1], path, number)
+        elif words[0] == "start" and len(words) == 2:
+            start = number_of(words[1], path, number)
         elif len(words) == 1:
             samples.append(number_of(words[0], path, number))
         else:
@@ -88,7 +94,7 @@ def read_capture(path):
         raise CaptureError(f"{path}: no mode line")
     if interval is None:
         raise CaptureError(f"{path}: no interval line")
-    return Capture(mode, interval, tuple(samples))
+    return Capture(mode, interval, tuple(samples), start)
 
 
 def number_of(word, path, number):
@@ -100,6 +106,8 @@ def number_of(word, path, number):
 
 def write_capture(path, capture):
     lines = [f"mode {capture.mode}", f"interval {capture.interval:.6g}"]
+    if capture.start is not None:
+        lines.append(f"start {capture.start:.12g}")
     lines += [f"{value:.9g}" for value in capture.samples]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -112,8 +120,9 @@ def is_number(value):
     return isinstance(value, numbers.Real) and not isinstance(value, bool)
 
 
-def half_offset(capture):
-    """The held half and its input-referred offset in volts."""
+def settled_stretch(capture):
+    """The held half, the mean output over the settled stretch, and the
+    stretch's middle in seconds after the capture's first sample."""
     if not isinstance(capture, Capture):
         raise CaptureError("no capture")
     if capture.mode not in HALVES:
@@ -142,7 +151,13 @@ def half_offset(capture):
         raise CaptureError(f"mode {capture.mode}: output reaches {worst:.3g} V, saturated beyond {SATURATION} V")
 
     stretch = samples[first:first + count]
-    return HALVES[capture.mode], sum(stretch) / count / NOISE_GAIN
+    return HALVES[capture.mode], sum(stretch) / count, (first + (count - 1) / 2) * interval
+
+
+def half_offset(capture):
+    """The held half and its input-referred offset in volts."""
+    half, level, _ = settled_stretch(capture)
+    return half, level / NOISE_GAIN
 
 
 def residual_offsets(captures):
@@ -159,16 +174,64 @@ def residual_offsets(captures):
     return found
 
 
-def main(paths):
+# ----------------------------------------------------------------------------
+# Reading a droop
+# ----------------------------------------------------------------------------
+# The held half stays online on its correction, so leakage off its hold
+# pair moves its offset at a steady rate. Each pair of captures gives the
+# change of the settled level between them, divided by the noise gain and
+# by the time between the two stretches.
+
+def start_of(capture):
+    start = capture.start if isinstance(capture, Capture) else None
+    if not is_number(start) or not math.isfinite(start) or start < 0:
+        raise CaptureError(f"mode {getattr(capture, 'mode', '?')}: start time {start!r} is not a time, "
+                           "so the interval is unknown")
+    return start
+
+
+def droop_rates(captures):
+    """Each half's input-referred droop rate in V/s, with its sign, from two
+    captures in its held mode, in the order taken."""
+    reads = {half: [] for half in HALVES.values()}
+    for capture in captures:
+        half, level, middle = settled_stretch(capture)
+        start = start_of(capture)
+        if reads[half]:
+            earlier, earlier_end = reads[half][-1][2], reads[half][-1][3]
+            if start < earlier_end:
+                raise CaptureError(f"mode {capture.mode}: capture at {start:.6g} s starts before the one at "
+                                   f"{earlier:.6g} s has ended, out of order in time")
+        reads[half].append((level, start + middle, start, start + len(capture.samples) * capture.interval))
+
+    found = {}
+    for mode, half in HALVES.items():
+        if len(reads[half]) != 2:
+            raise CaptureError(f"{len(reads[half])} captures in mode {mode} ({half} held), where a droop needs two")
+        (first, first_time, _, _), (second, second_time, _, _) = reads[half]
+        found[half] = (second - first) / NOISE_GAIN / (second_time - first_time)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(paths, droop=False):
     try:
-        offsets = residual_offsets([read_capture(path) for path in paths])
+        captures = [read_capture(path) for path in paths]
+        found = droop_rates(captures) if droop else residual_offsets(captures)
     except CaptureError as error:
         print(f"Error: {error}")
         return 1
-    for half, offset in sorted(offsets.items()):
-        print(f"offset_{half.lower()}_uv = {offset * 1e6:.4f}")
+    for half, value in sorted(found.items()):
+        if droop:
+            print(f"droop_{half.lower()}_uv_per_ms = {value * 1e3:.4f}")
+        else:
+            print(f"offset_{half.lower()}_uv = {value * 1e6:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    arguments = sys.argv[1:]
+    sys.exit(main([word for word in arguments if word != "--droop"], droop="--droop" in arguments))

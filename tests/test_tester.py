@@ -145,6 +145,108 @@ def test_the_command_line_fails_on_a_garbled_capture(capsys):
 
 
 # ----------------------------------------------------------------------------
+# Droop read-out
+# ----------------------------------------------------------------------------
+# A steady droop at the input, seen as a ramp of the output through the
+# noise gain typed in above.
+
+def ramp(mode, rate, start, level=0.0, seed=11, length=14e-6, noise=NOISE):
+    rng = np.random.default_rng(seed)
+    time = start + INTERVAL * np.arange(int(round(length / INTERVAL)))
+    wave = (level + rate * time) * GAIN + rng.normal(0.0, noise, len(time))
+    return procedure.Capture(mode, INTERVAL, tuple(float(value) for value in wave), start)
+
+
+def droop_files(*names):
+    return [procedure.read_capture(CASES / f"droop_{name}.txt") for name in names]
+
+
+def test_droop_files_read_back_on_each_half_with_its_sign():
+    found = procedure.droop_rates(droop_files("a1_first", "a1_second", "a2_first", "a2_second"))
+    assert found["A1"] == pytest.approx(1.0, rel=1e-9)
+    assert found["A2"] == pytest.approx(-2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("a1_rate, a2_rate", [(0.5, -1.5), (-1.5, 0.5), (-0.2, -0.9), (0.9, 0.2)])
+def test_droop_of_both_signs_on_the_right_half(a1_rate, a2_rate):
+    # 200 us apart, noise-free so that the rates hold to 1e-9 of the larger
+    captures = [ramp("01", a1_rate, 100e-6, 30e-6, noise=0.0), ramp("01", a1_rate, 300e-6, 30e-6, noise=0.0),
+                ramp("10", a2_rate, 400e-6, -20e-6, noise=0.0), ramp("10", a2_rate, 600e-6, -20e-6, noise=0.0)]
+    found = procedure.droop_rates(captures)
+    assert found["A1"] == pytest.approx(a1_rate, abs=1e-9)
+    assert found["A2"] == pytest.approx(a2_rate, abs=1e-9)
+
+
+def test_halves_interleaved_and_unequal_intervals():
+    # A2's pair is taken between A1's, and 1 ms against 0.25 ms
+    captures = [ramp("01", 0.4, 0.0, noise=0.0), ramp("10", -0.8, 100e-6, noise=0.0),
+                ramp("10", -0.8, 350e-6, noise=0.0), ramp("01", 0.4, 1e-3, noise=0.0)]
+    found = procedure.droop_rates(captures)
+    assert found == {"A1": pytest.approx(0.4, rel=1e-9), "A2": pytest.approx(-0.8, rel=1e-9)}
+
+
+def test_a_droop_read_from_noisy_captures():
+    # 1 mV over 1 ms at the input against 11 uV rms a read
+    captures = [ramp("01", 1.0, 0.0, seed=21), ramp("01", 1.0, 1e-3, seed=22),
+                ramp("10", -1.0, 2e-3, seed=23), ramp("10", -1.0, 3e-3, seed=24)]
+    found = procedure.droop_rates(captures)
+    assert found["A1"] == pytest.approx(1.0, rel=0.05)
+    assert found["A2"] == pytest.approx(-1.0, rel=0.05)
+
+
+def test_the_interval_is_the_tester_time_between_the_captures():
+    # a factor of 1e6 (us taken as s) or of 2 in the interval would show
+    captures = [procedure.Capture("01", 0.5e-6, (0.0,) * 24, 0.0), procedure.Capture("01", 0.5e-6, (0.021,) * 24, 1e-3),
+                procedure.Capture("10", 0.5e-6, (0.0,) * 24, 2e-3), procedure.Capture("10", 0.5e-6, (0.021,) * 24, 2.5e-3)]
+    found = procedure.droop_rates(captures)
+    assert found == {"A1": pytest.approx(1.0, rel=1e-12), "A2": pytest.approx(2.0, rel=1e-12)}
+
+
+def test_a_droop_capture_survives_its_file(tmp_path):
+    capture = ramp("10", -0.3, 123.456e-6)
+    procedure.write_capture(tmp_path / "capture.txt", capture)
+    again = procedure.read_capture(tmp_path / "capture.txt")
+    assert again.start == pytest.approx(capture.start, rel=1e-12)
+    assert again.samples == pytest.approx(capture.samples, abs=1e-9)
+
+
+@pytest.mark.parametrize("names, message", [
+    (("a1_first", "a1_second", "a2_first"),                           "1 captures in mode 10"),
+    (("a1_first", "a2_first", "a2_second"),                           "1 captures in mode 01"),
+    (("a1_first", "a1_second", "a1_second", "a2_first", "a2_second"), "out of order"),
+    (("a1_first", "a1_second", "a2_first", "no_start"),               "start time None"),
+    (("a1_first", "a1_second", "a2_first", "a2_early"),               "out of order in time"),
+    (("a1_second", "a1_first", "a2_first", "a2_second"),              "out of order in time"),
+])
+def test_a_bad_set_of_droop_files_fails(names, message):
+    with pytest.raises(procedure.CaptureError, match=message):
+        procedure.droop_rates(droop_files(*names))
+
+
+@pytest.mark.parametrize("bad, message", [
+    (procedure.Capture("01", INTERVAL, (0.0,) * 239, 300e-6),               "too short"),
+    (procedure.Capture("01", INTERVAL, (0.0,) * 299 + (0.6,), 300e-6),      "saturated"),
+    (procedure.Capture("01", INTERVAL, (0.0,) * 299 + (math.nan,), 300e-6), "is nan"),
+    (procedure.Capture("11", INTERVAL, (0.0,) * 300, 300e-6),               "not a held mode"),
+    (procedure.Capture("01", INTERVAL, (0.0,) * 300, -1.0),                 "is not a time"),
+    (procedure.Capture("01", INTERVAL, (0.0,) * 300, math.inf),             "is not a time"),
+    (None,                                                                "no capture"),
+])
+def test_a_bad_droop_capture_fails(bad, message):
+    good = [ramp("01", 0.1, 0.0), ramp("10", 0.1, 400e-6), ramp("10", 0.1, 600e-6)]
+    with pytest.raises(procedure.CaptureError, match=message):
+        procedure.droop_rates(good[:1] + [bad] + good[1:])
+
+
+def test_the_command_line_reads_a_droop(capsys):
+    paths = [str(CASES / f"droop_{name}.txt") for name in ("a1_first", "a1_second", "a2_first", "a2_second")]
+    assert procedure.main(paths, droop=True) == 0
+    out = capsys.readouterr().out
+    assert "droop_a1_uv_per_ms = 1000.0000" in out and "droop_a2_uv_per_ms = -2000.0000" in out
+    assert procedure.main(paths[:3] + [str(CASES / "droop_no_start.txt")], droop=True) == 1
+
+
+# ----------------------------------------------------------------------------
 # The bench's netlist edit
 # ----------------------------------------------------------------------------
 
