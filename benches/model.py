@@ -2,10 +2,13 @@
 # model.py  model parameters from block runs, against the switching loop
 # ============================================================================
 # Each half is measured in a static deck of its own with that half online,
-# so that its parameters come from its own operating point. The model's gain
-# error is held against a ping-pong transient of the whole amplifier that
-# this bench runs itself. A bench run costs about 260 s of CPU at tt on the
-# extracted core, on one thread, most of it the transient.
+# so that its parameters, the tracking k_h among them, come from its own
+# operating point. The model's gain error is held against a ping-pong
+# transient of the whole amplifier that this bench runs itself. That
+# transient gives the model its clock and the resistor ratio that both gain
+# errors are taken against, and no parameter of either half. A bench run
+# costs about 260 s of CPU at tt on the extracted core, on one thread, most
+# of it the transient.
 
 import math
 import re
@@ -41,6 +44,7 @@ BAND        = (0.5, 100.0)
 FIT_HIGH    = 10e3            # flicker fit, up to here
 
 HOLD_NUDGE  = 100e-6          # hold clamp step for the output's sensitivity
+TRACK_F     = 10e3            # hold-pair tracking of the online half
 NOISE_AT    = 100e3           # noise_total
 
 # Noise of a hold pair below half the clock changes little between its
@@ -59,13 +63,12 @@ HALVES = {1: {"state": whole.ONLINE_A1, "other": 2},
 # Devices
 # ----------------------------------------------------------------------------
 # Main and auxiliary devices of each half, found by model and nets as
-# netlist.Flat.find takes them. Both p-side main gates sit on sum_p, so the
-# p side is told apart by its folding node.
+# netlist.Flat.find takes them.
 
 def readings():
     found = {}
     for half in (1, 2):
-        found[f"main_p{half}"] = [(f"main p devices of A{half}", "pfet_01v8_lvt", {"sum_p"}, [{f"xa{half}_fold_n"}], 5)]
+        found[f"main_p{half}"] = [(f"main p devices of A{half}", "pfet_01v8_lvt", {f"gp{half}"}, [{f"xa{half}_fold_n"}], 5)]
         found[f"main_n{half}"] = [(f"main n devices of A{half}", "pfet_01v8_lvt", {f"gn{half}"}, [{f"xa{half}_fold_p"}], 5)]
         found[f"aux_p{half}"]  = [(f"auxiliary p device of A{half}", "pfet_01v8_lvt", {f"hp{half}"}, (), 1)]
         found[f"aux_n{half}"]  = [(f"auxiliary n device of A{half}", "pfet_01v8_lvt", {f"hn{half}"}, (), 1)]
@@ -171,6 +174,14 @@ def analyses(vdd, half, probed):
               "ac dec 10 1 100meg",
               "let closed = mag(v(outp) - v(outn)) / mag(v(srcp) - v(srcn))", "set wr_singlescale", "set wr_vecnames",
               f"wrdata closed_a{half}.txt closed"]
+
+    # Tracking k_h of the online half, its S_fb open, with the output driven
+    # through the closed loop. 10 kHz lies far above the clamps' 16 Hz pole
+    # on the hold pair and far below the loop's crossover, so the output is
+    # the settled level's and the pair takes only what couples onto it.
+    lines += [f"ac lin 1 {TRACK_F:g} {TRACK_F:g}",
+              f"let track = (v(xdut.xcore.hp{online}) - v(xdut.xcore.hn{online})) / (v(outp) - v(outn))",
+              reading("track_re", "real(track)"), reading("track_im", "imag(track)")]
 
     # .noise, default solver, because KLU breaks it
     lines += ["alter @vdiff[acmag] = 1", "alter @vdiffn[acmag] = 0",f"noise v(outp,outn) vdiff dec 10 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
@@ -493,9 +504,11 @@ def settled(time, values, window):
     return mean(time, values, stop - pingpong_post.SETTLED * (stop - start), stop)
 
 
-def tracking(wave, arms, found):
-    """k_h of each half: its hold-pair differential against the output,
-    both over the settled end of its windows, between the two signs."""
+def transient_tracking(wave, arms, found):
+    """Each half's hold-pair differential against the output in the
+    switching transient, over the settled end of its windows, between the
+    two signs. A cross-check of k_h only; the model takes k_h from the
+    static deck."""
     time, vod = np.asarray(wave["time"]), np.asarray(wave["vod"])
     found_k = {}
     for half in (1, 2):
@@ -522,6 +535,18 @@ def sensitivity(log):
     if abs(moved) < HOLD_NUDGE / 10:
         raise whole.BenchError(f"the hold pair moved {moved:g} V for a {HOLD_NUDGE:g} V nudge of its clamp")
     return (one(log, "sense_od_1") - one(log, "sense_od_0")) / moved
+
+
+def hold_tracking(log):
+    """k_h = dV_hold / dV_od of the online half, from the static deck's AC
+    run with its S_fb open. The coupling is capacitive, so the ratio is
+    real, and its imaginary part is printed beside it."""
+    return one(log, "track_re")
+
+
+def switching_terms(log):
+    """The online half's switching terms, both from its static deck."""
+    return moipong.switching_from({"sensitivity": sensitivity(log), "tracking": hold_tracking(log)})
 
 
 def read_arms(path, time):
@@ -552,7 +577,7 @@ def measure(env):
         kick = pingpong_post.handover(wave, switched["gain_vv"])
     except ValueError as error:
         raise whole.BenchError(f"switching transient: {error}") from None
-    tracked = tracking(wave, arms, windows_used)
+    tracked = transient_tracking(wave, arms, windows_used)
     f_clk = clock_frequency(windows_used)
 
     logs = {}
@@ -602,7 +627,7 @@ def measure(env):
     for half, key in ((1, "x"), (2, "y")):
         p = parameters[half]
         gain, ratio, error = closed[half]
-        switching[half] = moipong.switching_from({"sensitivity": sensitivity(logs[half]), "tracking": tracked[half]})
+        switching[half] = switching_terms(logs[half])
         ratio_switched = switched["ratio_vv"]
         model_error = moipong.switching_gain_error_pct(ratio_switched, p.a0, switching[half])
         transistor_error = (switched[f"gain_half_{key}_vv"] / ratio_switched - 1) * 100
@@ -618,6 +643,8 @@ def measure(env):
             f"gain_error_static_a{half}_pct":       error,
             f"hold_sensitivity_a{half}_vv":         switching[half].sensitivity,
             f"hold_tracking_a{half}_ppm":           switching[half].tracking * 1e6,
+            f"hold_tracking_imaginary_a{half}_ppm": one(logs[half], "track_im") * 1e6,
+            f"hold_tracking_transient_a{half}_ppm": tracked[half] * 1e6,
             f"gain_a{half}_vv":                     gain,
             f"ratio_a{half}_vv":                    ratio,
             f"a0_a{half}_db":                       20 * math.log10(p.a0),

@@ -40,8 +40,8 @@ SHARED_RANGES = {
     "f_clk": (1.0,  1e9),
 }
 
-# Switching terms of one half, from the ping-pong transient and the static
-# deck. Both are signed.
+# Switching terms of one half, both from the static deck of that half
+# online. Both are signed.
 SWITCHING_RANGES = {
     "sensitivity": (-1e6,  1e6),
     "tracking":    (-0.1,  0.1),

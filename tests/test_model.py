@@ -443,10 +443,10 @@ def test_switching_levels_known_gain():
 
 
 @pytest.mark.parametrize("tracks", [(-2e-6, -1e-6), (-1e-6, -2e-6)])
-def test_tracking_of_each_half_either_order(tracks):
+def test_transient_tracking_of_each_half_either_order(tracks):
     wave, arms = switching_wave([1, 1, -1, -1, -1, -1, 1, 1], tracks=tracks)
     _, found = bench.switching_levels(wave, arms)
-    found_k = bench.tracking(wave, arms, found)
+    found_k = bench.transient_tracking(wave, arms, found)
     assert found_k[1] == pytest.approx(tracks[0], rel=1e-4)
     assert found_k[2] == pytest.approx(tracks[1], rel=1e-4)
 
@@ -466,6 +466,45 @@ def test_sensitivity_from_the_nudged_clamp():
         bench.sensitivity(stuck)
     with pytest.raises(whole.BenchError):
         bench.sensitivity(log.replace("model_sense_od_1 = -3.2e-4\n", ""))
+
+
+# ----------------------------------------------------------------------------
+# Tracking k_h from the static deck
+# ----------------------------------------------------------------------------
+
+SENSE = ("model_sense_od_0 = 1.0e-4\nmodel_sense_held_0 = 2.0e-6\n"
+         "model_sense_od_1 = -3.2e-4\nmodel_sense_held_1 = 1.02e-4\n")
+
+
+@pytest.mark.parametrize("k_h", [-2.5e-6, 4e-8])
+def test_switching_terms_take_k_h_from_the_static_deck(k_h):
+    # hold per output, with its sign, and not the output per hold of the
+    # nudged clamp nor the imaginary part
+    log = SENSE + f"model_track_re = {k_h:.6e}\nmodel_track_im = 3.0e-9\n"
+    terms = bench.switching_terms(log)
+    assert terms.tracking == pytest.approx(k_h, rel=1e-9)
+    assert terms.sensitivity == pytest.approx(-4.2, rel=1e-9)
+
+
+def test_switching_terms_need_the_tracking_run():
+    with pytest.raises(whole.BenchError, match="track_re"):
+        bench.switching_terms(SENSE)
+    with pytest.raises(whole.BenchError, match="unparsed"):
+        bench.switching_terms(SENSE + "model_track_re = nan\n")
+
+
+@pytest.mark.parametrize("half", [1, 2])
+def test_static_deck_reads_the_online_halfs_own_hold_pair(half):
+    # the readings found on the schematic core, main p gates on gpK
+    probed = whole.probed_core(bench.netlist.read_file(ROOT / "ip/core.spice"), bench.readings())
+    assert len(probed.found[f"main_p{half}"]) == 5 and len(probed.found[f"main_n{half}"]) == 5
+    text = bench.analyses(1.8, half, probed)
+    track = f"let track = (v(xdut.xcore.hp{half}) - v(xdut.xcore.hn{half})) / (v(outp) - v(outn))"
+    assert text.count(track) == 1
+    # taken in AC at TRACK_F, after the closed-loop sweep and before the transient
+    before = text[:text.index(track)]
+    assert before.rstrip().endswith(f"ac lin 1 {bench.TRACK_F:g} {bench.TRACK_F:g}")
+    assert "wrdata closed_a" in before and "tran " not in before
 
 
 def test_density_at_known_and_refused():
