@@ -76,13 +76,13 @@ def values(path):
     return found
 
 
-def greatest(figures, name):
+def worst_figure(figures, name):
     """A row without a limit has no worse side for the sign-off command,
-    which shows its first figure. Every such row here is a noise figure, so
-    the greatest is its worst."""
+    which shows its first figure (the tt one). Its worst here is the figure
+    of largest magnitude over the corners, with its sign and its corner."""
     if not figures.get(name):
         raise TableError(f"no figures of row {name} in values.csv")
-    return max(figures[name])
+    return max(figures[name], key=lambda figure: abs(figure[0]))
 
 
 def rst(header, body):
@@ -107,7 +107,7 @@ def results(config, path):
         worst = entry["Worst"] or "not measured"
         where = entry["Where"] or "none"
         if "min" not in row and "max" not in row:
-            value, where = greatest(figures, row["name"])
+            value, where = worst_figure(figures, row["name"])
             worst = f"{value:.5g}"
         body.append([row["name"], f"{worst} {entry['Unit']}".strip(), entry["Limit"], where,
                      SOURCES[bench], entry["Status"]])

@@ -7,6 +7,10 @@
 # drift, then writes the statistics of each figure to doc/montecarlo.rst
 # and a histogram of the offsets to doc/offset_histogram.png. 'run'
 # simulates, 'report' only reads the runs.
+#
+# MONTECARLO_SAMPLES=2 makes a smoke run of every plan cut to that many
+# samples, with its runs, table and histogram under build/montecarlo_smoke
+# and never in doc/. MONTECARLO_SCHEMATIC=1 simulates the schematic core.
 
 import datetime
 import math
@@ -52,6 +56,22 @@ PAPER_DRIFT = 0.2
 
 class MonteCarloError(ValueError):
     pass
+
+
+def setup(environ=os.environ):
+    """The plan, run folder, outputs and netlist choice of this run."""
+    schematic = environ.get("MONTECARLO_SCHEMATIC", "0")
+    if schematic not in ("0", "1"):
+        raise MonteCarloError(f"MONTECARLO_SCHEMATIC={schematic}, not 0 or 1")
+    chosen = {"plan": PLAN, "out": OUT, "table": TABLE, "plot": PLOT, "schematic": schematic == "1"}
+    samples = environ.get("MONTECARLO_SAMPLES")
+    if samples is None:
+        return chosen
+    if not samples.isdigit() or int(samples) < 2:
+        raise MonteCarloError(f"MONTECARLO_SAMPLES={samples}, not a count of at least 2")
+    smoke = ROOT / "build/montecarlo_smoke"
+    return chosen | {"plan": {name: plan | {"samples": int(samples)} for name, plan in PLAN.items()}, "out": smoke,
+                     "table": smoke / "montecarlo.rst", "plot": smoke / "offset_histogram.png"}
 
 
 # ----------------------------------------------------------------------------
@@ -117,11 +137,13 @@ def drift(plan, out=OUT):
 # Runs
 # ----------------------------------------------------------------------------
 
-def command(name, plan):
+def command(name, plan, out=OUT, schematic=False):
     words = ["signoff", "sim", CONFIG, plan.get("bench", name), "--corner", plan["corner"], "--samples", str(plan["samples"])]
     for setting in plan["at"]:
         words += ["--at", setting]
-    return words + ["-j", str(CORES), "--out", f"build/montecarlo/{name}"]
+    if schematic:
+        words.append("--schematic")
+    return words + ["-j", str(CORES), "--out", str((out / name).relative_to(ROOT))]
 
 
 def source():
@@ -133,32 +155,33 @@ def source():
     return head + (" with uncommitted changes" if changed else "")
 
 
-def run():
-    OUT.mkdir(parents=True, exist_ok=True)
+def run(chosen):
+    out = chosen["out"]
+    out.mkdir(parents=True, exist_ok=True)
     started = datetime.date.today().isoformat()
     lines = [f"date = {started}", f"commit = {source()}"]
-    for bench, plan in PLAN.items():
-        words = command(bench, plan)
+    for bench, plan in chosen["plan"].items():
+        words = command(bench, plan, out, chosen["schematic"])
         print(" ".join(words), flush=True)
         done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-        (OUT / f"{bench}.log").write_text(done.stdout + done.stderr)
+        (out / f"{bench}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
-            raise MonteCarloError(f"{bench}: signoff sim exited with {done.returncode}; see build/montecarlo/{bench}.log")
+            raise MonteCarloError(f"{bench}: signoff sim exited with {done.returncode}; see {out / bench}.log")
         lines.append(f"command_{bench} = {' '.join(words)}")
-    (OUT / "source.txt").write_text("\n".join(lines) + "\n")
+    (out / "source.txt").write_text("\n".join(lines) + "\n")
 
 
-def provenance(out=OUT):
+def provenance(out=OUT, plan=PLAN):
     """Date, commit, commands and netlist of the last run."""
     path = out / "source.txt"
     if not path.exists():
         raise MonteCarloError(f"{path}: missing, so the run's date and commit are unknown")
     found = dict(line.split(" = ", 1) for line in path.read_text().splitlines() if " = " in line)
-    for bench in PLAN:
+    for bench in plan:
         log = (out / f"{bench}.log").read_text() if (out / f"{bench}.log").exists() else ""
         netlist = re.search(r"(?m)^Not a sign-off\. (.*?); runs in", log)
         if not netlist or f"command_{bench}" not in found:
-            raise MonteCarloError(f"build/montecarlo/{bench}.log or its command is missing, so its netlist is unknown")
+            raise MonteCarloError(f"{out / bench}.log or its command is missing, so its netlist is unknown")
         found[f"netlist_{bench}"] = netlist[1]
     if "date" not in found or "commit" not in found:
         raise MonteCarloError(f"{path}: no date or commit")
@@ -169,19 +192,19 @@ def provenance(out=OUT):
 # Table and histogram
 # ----------------------------------------------------------------------------
 
-def netlists(facts):
+def netlists(facts, plan=PLAN):
     """The netlist of each bench, as the sign-off command named it."""
-    named = {bench: facts[f"netlist_{bench}"][:1].lower() + facts[f"netlist_{bench}"][1:] for bench in PLAN}
+    named = {bench: facts[f"netlist_{bench}"][:1].lower() + facts[f"netlist_{bench}"][1:] for bench in plan}
     if len(set(named.values())) == 1:
         return next(iter(named.values()))
     return " and ".join(f"{text} ({bench})" for bench, text in named.items())
 
 
-def table(results, facts):
+def table(results, facts, plans=PLAN):
     rows = [("Figure", "Corner", "Samples", "Mean", "Sigma", "\\|Mean\\| + 3 sigma", "Worst sample")]
-    listed = [(name, plan["corner"]) for bench, plan in PLAN.items() if bench != "drift" for name in plan["figures"]]
-    cold, hot = PLAN["drift"]["temps"]
-    listed += [(name, f"{PLAN['drift']['corner']}, {cold:g} C to {hot:g} C") for name in DRIFT]
+    listed = [(name, plan["corner"]) for bench, plan in plans.items() if bench != "drift" for name in plan["figures"]]
+    cold, hot = plans["drift"]["temps"]
+    listed += [(name, f"{plans['drift']['corner']}, {cold:g} C to {hot:g} C") for name in DRIFT]
     for name, corner in listed:
         found = results[name]
         unit, digits = UNITS.get(name, "uV"), 3 if name in DRIFT else 2
@@ -191,7 +214,7 @@ def table(results, facts):
     rule = "  ".join("=" * width for width in widths)
     body = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     grid = [rule, body[0], rule, *body[1:], rule]
-    runs = "\n".join(f"   {facts[f'command_{bench}']}" for bench in PLAN)
+    runs = "\n".join(f"   {facts[f'command_{bench}']}" for bench in plans)
     lines = [
         ".. Generated by benches/montecarlo.py (make montecarlo). Do not edit.",
         "",
@@ -199,7 +222,7 @@ def table(results, facts):
         "======================",
         "",
         f"These figures come from fixed-seed mismatch samples run on {facts['date']}, with the circuit files of ip/ as of",
-        f"commit {facts['commit']}, on the {netlists(facts)}. The offset samples sit at 0.50 V of input",
+        f"commit {facts['commit']}, on the {netlists(facts, plans)}. The offset samples sit at 0.50 V of input",
         "common mode. `make montecarlo` runs the commands below and then writes this table.",
         "",
         "::",
@@ -245,21 +268,22 @@ def histogram(values, results, path):
     plt.close(figure)
 
 
-def report():
-    facts = provenance()
+def report(chosen):
+    plans, out = chosen["plan"], chosen["out"]
+    facts = provenance(out, plans)
     values = {}
-    for bench, plan in PLAN.items():
+    for bench, plan in plans.items():
         if bench != "drift":
-            values |= collect(bench, plan)
-    values |= drift(PLAN["drift"])
+            values |= collect(bench, plan, out)
+    values |= drift(plans["drift"], out)
     results = {name: summary(found) for name, found in values.items()}
-    TABLE.write_text(table(results, facts))
-    histogram(values, results, PLOT)
+    chosen["table"].write_text(table(results, facts, plans))
+    histogram(values, results, chosen["plot"])
     for name, found in results.items():
         unit = UNITS.get(name, "uV")
         print(f"{name}: mean {found['mean']:.3f} {unit}, sigma {found['sigma']:.3f} {unit}, "
               f"|mean| + 3 sigma {found['bound']:.3f} {unit}, worst {found['worst']:.3f} {unit} of {found['count']}")
-    print(f"wrote {TABLE.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
+    print(f"wrote {chosen['table'].relative_to(ROOT)} and {chosen['plot'].relative_to(ROOT)}")
 
 
 def main(argv):
@@ -268,10 +292,11 @@ def main(argv):
         print("usage: python3 benches/montecarlo.py [run] [report]")
         return 2
     try:
+        chosen = setup()
         if "run" in steps:
-            run()
+            run(chosen)
         if "report" in steps:
-            report()
+            report(chosen)
     except (MonteCarloError, OSError) as error:
         print(f"Error: {error}")
         return 1

@@ -36,11 +36,15 @@ def test_generated_configuration_holds_each_row_at_each_crossing():
     assert gain["max"] == 0.5 and gain["corners"] == ["fs_1v89_85c_low"] and "min" not in gain
     assert rows["stability_differential_tt_1v71_m20c_low"]["min"] == 60
     assert rows["stability_autozero_ss_1v71_m20c_high"]["min"] == 45
-    assert rows["saturation_ff_1v89_85c_low"]["min"] == 30
+    # saturation on the loops bench's own margin against 30 mV, never 0
+    saturation = rows["saturation_ff_1v89_85c_low"]
+    assert (saturation["min"], saturation["figure"]) == (30, "loops.saturation_margin_mv")
+    assert all(row["min"] == 30 for name, row in rows.items() if name.startswith("saturation_"))
     assert rows["startup_sf_1v71_85c_high"]["max"] == 50
     unity = rows["autozero_unity_ff_1v89_m20c_high"]
     assert (unity["min"], unity["max"], unity["figure"]) == (0.04, 0.06, "loops.loop_az_mhz")
-    assert rows["handover_kick_ss_1v71_85c_high"]["max"] == 10
+    kick = rows["handover_kick_ss_1v71_85c_high"]
+    assert (kick["max"], kick["figure"]) == (10, "pingpong.handover_kick_uv")
 
 
 def test_missing_row_fails():

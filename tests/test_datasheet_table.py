@@ -44,6 +44,15 @@ def test_no_limit_row_shows_its_greatest_either_order(tmp_path, order):
     assert cells(text, "noise")[1] == "26.681"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_no_limit_row_shows_its_largest_magnitude_with_sign_and_corner(tmp_path, order):
+    # the tt figure first, as the sign-off command shows it
+    figures = [(26.4, "tt")] + [(-33.5, "ss_cold"), (31.1, "ss_hot")][::order]
+    text = datasheet_table.results("signoff/moipong.toml", write(tmp_path, figures))
+    row = cells(text, "feedback_noise")
+    assert row[1] == "-33.5" and "ss_cold" in row and "tt" not in row
+
+
 def test_no_limit_row_without_figures_fails(tmp_path):
     path = write(tmp_path, [(26.4, "tt")])
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nnoise,tt,24.1,nV/rtHz,layout\n")

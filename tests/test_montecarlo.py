@@ -153,3 +153,32 @@ def test_drift_command_sweeps_temperature():
     assert words[:4] == ["signoff", "sim", "signoff/moipong.toml", "offset"]
     assert " ".join(words).count("--at") == 2 and "temp=-20,85" in words
     assert words[-1] == "build/montecarlo/drift"
+
+
+# ----------------------------------------------------------------------------
+# Smoke run
+# ----------------------------------------------------------------------------
+
+def test_smoke_run_cuts_every_plan_and_stays_out_of_the_documents():
+    chosen = montecarlo.setup({"MONTECARLO_SAMPLES": "2"})
+    assert {name: plan["samples"] for name, plan in chosen["plan"].items()} == {"offset": 2, "droop": 2, "drift": 2}
+    assert montecarlo.PLAN["offset"]["samples"] == 200
+    assert chosen["out"] == montecarlo.ROOT / "build/montecarlo_smoke"
+    for path in (chosen["table"], chosen["plot"]):
+        assert chosen["out"] in path.parents and montecarlo.ROOT / "doc" not in path.parents
+    words = montecarlo.command("drift", chosen["plan"]["drift"], chosen["out"], schematic=True)
+    assert words[words.index("--samples") + 1] == "2" and "--schematic" in words
+    assert words[-1] == "build/montecarlo_smoke/drift"
+
+
+def test_full_run_by_default():
+    chosen = montecarlo.setup({})
+    assert chosen["plan"] is montecarlo.PLAN and chosen["table"] == montecarlo.TABLE and not chosen["schematic"]
+    assert "--schematic" not in montecarlo.command("offset", chosen["plan"]["offset"])
+
+
+@pytest.mark.parametrize("environ", [{"MONTECARLO_SAMPLES": "1"}, {"MONTECARLO_SAMPLES": "two"},
+                                     {"MONTECARLO_SAMPLES": "-3"}, {"MONTECARLO_SCHEMATIC": "yes"}])
+def test_bad_smoke_settings_fail(environ):
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.setup(environ)
