@@ -44,7 +44,9 @@ BAND        = (0.5, 100.0)
 FIT_HIGH    = 10e3            # flicker fit, up to here
 
 HOLD_NUDGE  = 100e-6          # hold clamp step for the output's sensitivity
-TRACK_F     = 10e3            # hold-pair tracking of the online half
+TRACK_F     = (300.0, 1e3)    # hold-pair tracking of the online half, check and reading
+TRACK_FLAT  = 0.05            # largest change of k_h between the two
+TRACK_FLOOR = 1e-12           # a k_h below this moves no gain error
 NOISE_AT    = 100e3           # noise_total
 
 # Noise of a hold pair below half the clock changes little between its
@@ -176,12 +178,16 @@ def analyses(vdd, half, probed):
               f"wrdata closed_a{half}.txt closed"]
 
     # Tracking k_h of the online half, its S_fb open, with the output driven
-    # through the closed loop. 10 kHz lies far above the clamps' 16 Hz pole
-    # on the hold pair and far below the loop's crossover, so the output is
-    # the settled level's and the pair takes only what couples onto it.
-    lines += [f"ac lin 1 {TRACK_F:g} {TRACK_F:g}",
-              f"let track = (v(xdut.xcore.hp{online}) - v(xdut.xcore.hn{online})) / (v(outp) - v(outn))",
-              reading("track_re", "real(track)"), reading("track_im", "imag(track)")]
+    # through the closed loop. Above the clamps' 8 Hz pole on the hold pair,
+    # the pair's response per output volt is a flat real part, k_h, and a
+    # quadrature part that rises with frequency. The latter follows the
+    # summing nodes' error, which is gone once the loop has settled, so it
+    # is printed and not used. The real part at 300 Hz checks the flat
+    # stretch.
+    for name, frequency in zip(("check", "track"), TRACK_F):
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}",
+                  f"let {name} = (v(xdut.xcore.hp{online}) - v(xdut.xcore.hn{online})) / (v(outp) - v(outn))",
+                  reading(f"{name}_re", f"real({name})"), reading(f"{name}_im", f"imag({name})")]
 
     # .noise, default solver, because KLU breaks it
     lines += ["alter @vdiff[acmag] = 1", "alter @vdiffn[acmag] = 0",f"noise v(outp,outn) vdiff dec 10 {NOISE_LOW:g} {NOISE_HIGH:g} 1",
@@ -507,7 +513,8 @@ def settled(time, values, window):
 def transient_tracking(wave, arms, found):
     """Each half's hold-pair differential against the output in the
     switching transient, over the settled end of its windows, between the
-    two signs. A cross-check of k_h only; the model takes k_h from the
+    two signs. A cross-check of k_h only, since a k_h near 1e-9 moves the
+    pair by tens of pV between the signs; the model takes k_h from the
     static deck."""
     time, vod = np.asarray(wave["time"]), np.asarray(wave["vod"])
     found_k = {}
@@ -538,10 +545,13 @@ def sensitivity(log):
 
 
 def hold_tracking(log):
-    """k_h = dV_hold / dV_od of the online half, from the static deck's AC
-    run with its S_fb open. The coupling is capacitive, so the ratio is
-    real, and its imaginary part is printed beside it."""
-    return one(log, "track_re")
+    """k_h = dV_hold / dV_od of the online half, the real part of the static
+    deck's AC ratio with its S_fb open, the same at both frequencies."""
+    reading, check = one(log, "track_re"), one(log, "check_re")
+    if abs(reading - check) > TRACK_FLAT * abs(reading) + TRACK_FLOOR:
+        raise whole.BenchError(f"k_h of {check:.4g} at {TRACK_F[0]:g} Hz and {reading:.4g} at {TRACK_F[1]:g} Hz: "
+                               "no flat stretch to read it from")
+    return reading
 
 
 def switching_terms(log):
@@ -643,7 +653,7 @@ def measure(env):
             f"gain_error_static_a{half}_pct":       error,
             f"hold_sensitivity_a{half}_vv":         switching[half].sensitivity,
             f"hold_tracking_a{half}_ppm":           switching[half].tracking * 1e6,
-            f"hold_tracking_imaginary_a{half}_ppm": one(logs[half], "track_im") * 1e6,
+            f"hold_tracking_quadrature_a{half}_ppm": one(logs[half], "track_im") * 1e6,
             f"hold_tracking_transient_a{half}_ppm": tracked[half] * 1e6,
             f"gain_a{half}_vv":                     gain,
             f"ratio_a{half}_vv":                    ratio,

@@ -476,21 +476,33 @@ SENSE = ("model_sense_od_0 = 1.0e-4\nmodel_sense_held_0 = 2.0e-6\n"
          "model_sense_od_1 = -3.2e-4\nmodel_sense_held_1 = 1.02e-4\n")
 
 
+def tracking_log(k_h, check=None, quadrature=3.0e-8):
+    check = k_h if check is None else check
+    return SENSE + (f"model_check_re = {check:.6e}\nmodel_check_im = {quadrature * 0.3:.6e}\n"
+                    f"model_track_re = {k_h:.6e}\nmodel_track_im = {quadrature:.6e}\n")
+
+
 @pytest.mark.parametrize("k_h", [-2.5e-6, 4e-8])
 def test_switching_terms_take_k_h_from_the_static_deck(k_h):
     # hold per output, with its sign, and not the output per hold of the
-    # nudged clamp nor the imaginary part
-    log = SENSE + f"model_track_re = {k_h:.6e}\nmodel_track_im = 3.0e-9\n"
-    terms = bench.switching_terms(log)
+    # nudged clamp nor the quadrature part
+    terms = bench.switching_terms(tracking_log(k_h, check=k_h * 1.01))
     assert terms.tracking == pytest.approx(k_h, rel=1e-9)
     assert terms.sensitivity == pytest.approx(-4.2, rel=1e-9)
 
 
+def test_k_h_needs_a_flat_stretch():
+    with pytest.raises(whole.BenchError, match="no flat stretch"):
+        bench.switching_terms(tracking_log(-2.5e-6, check=-2.0e-6))
+    # a k_h at the floor holds whatever its relative change
+    assert bench.switching_terms(tracking_log(1e-14, check=-1e-14)).tracking == pytest.approx(1e-14)
+
+
 def test_switching_terms_need_the_tracking_run():
     with pytest.raises(whole.BenchError, match="track_re"):
-        bench.switching_terms(SENSE)
+        bench.switching_terms(SENSE + "model_check_re = 1e-9\n")
     with pytest.raises(whole.BenchError, match="unparsed"):
-        bench.switching_terms(SENSE + "model_track_re = nan\n")
+        bench.switching_terms(SENSE + "model_check_re = 1e-9\nmodel_track_re = nan\n")
 
 
 @pytest.mark.parametrize("half", [1, 2])
@@ -501,9 +513,9 @@ def test_static_deck_reads_the_online_halfs_own_hold_pair(half):
     text = bench.analyses(1.8, half, probed)
     track = f"let track = (v(xdut.xcore.hp{half}) - v(xdut.xcore.hn{half})) / (v(outp) - v(outn))"
     assert text.count(track) == 1
-    # taken in AC at TRACK_F, after the closed-loop sweep and before the transient
+    # taken in AC at 1 kHz, after the closed-loop sweep and before the transient
     before = text[:text.index(track)]
-    assert before.rstrip().endswith(f"ac lin 1 {bench.TRACK_F:g} {bench.TRACK_F:g}")
+    assert bench.TRACK_F[1] == 1e3 and before.rstrip().endswith("ac lin 1 1000 1000")
     assert "wrdata closed_a" in before and "tran " not in before
 
 
