@@ -212,6 +212,35 @@ halves in one run. The largest read-back error over both signs and both
 halves is given in section 7 (tester_readback), and the other half's read
 moves by less than 0.002 % of the injected step.
 
+The droop of each half's hold capacitors is read in the same held modes.
+The tester takes two captures in each held mode a known time apart, 1 ms
+as in the droop row, and gives each capture the tester's time of its
+first sample (a start line in the capture file). The procedure returns
+each half's droop rate referred to the input, with its sign, as the change
+of the settled level between the two captures divided by 21 and by the
+time between the two averaged stretches. It needs exactly two captures of
+each held mode, in the order taken and not overlapping, and a capture
+without a start time, too short, non-numeric or saturated raises an
+error. Both captures of one hold carry the same sampled noise, which drops
+out of the difference, so the white noise of the online path leaves
+sqrt(2) e_n / sqrt(8 us) on the change, 10 uV rms at tt with the figures
+above, which is 10 uV/ms over 1 ms. The flicker noise of the held half
+between the captures adds to it and was not estimated.
+
+The droop read-out was checked by the tester bench on the schematic core
+only, since the drawn core had not yet taken the mirror-symmetric switch
+network (tester bench at tt, commit 2da5680). The bench drives 2 nA into
+hp1 while A1 is held, which ramps the hold pair at 102.2 mV/ms (19.57 pF
+a node) and A1's input offset at 5.21 mV/ms, and the procedure reads
+5.314 mV/ms from captures 100 us apart, 1.99 % high (tester_droop_readback).
+The reference is the same run's output slope in simulator time divided by
+the output per input volt of a 1 mV step on A1's series source, 21.42 V/V,
+so the error is the procedure's nominal noise gain of 21 against the
+circuit's. A2's read in the same run is 0.08 uV/ms. The injected rate is
+a hundred times the droop row's limit, so that it stands far above the
+bench's numerical floor over the short interval that keeps the run at
+about 16 s of CPU.
+
 7. Characteristics
 ==================
 

@@ -541,6 +541,27 @@ signoff/moipong.toml offset --corner tt --samples 2, on the first drawn
 core, with the sequencer of commit 4f85550). The core_hold bench takes the
 same ceiling, and its steps moved by 0.0001 uV.
 
+1.T1 Hold-pair tracking from the judged transient
+-------------------------------------------------
+
+The model bench took each half's tracking k_h (hold-pair differential per
+output volt while online) from the same switching transient that its gain
+error is judged against, so the comparison was not independent. On the
+mirror-symmetric switch network at tt, schematic core, with no mismatch,
+that transient gave -1.49e-9 for A1 and -7.03e-8 for A2, two halves that
+are identical there. A k_h near 1e-9 moves the hold pair by tens of pV
+between the two signs, which the transient does not resolve. The model
+bench now takes k_h from each half's static deck, as the real part of the
+hold-pair differential per output volt in a closed-loop AC run at 1 kHz
+with the half's S_fb open, checked against the same reading at 300 Hz.
+Both halves read -1.032e-9 at 1 kHz and -1.032e-9 at 300 Hz. A
+quadrature part, -9.86e-9 at 1 kHz, rises in proportion to frequency and
+follows the summing nodes' error, which is gone once the loop has
+settled, so it is printed and not used. The model's gain error moved by
+under 1e-7 pp, and gain_error_delta_pp reads 4.62e-5 pp (signoff sim
+signoff/moipong.toml model --corner tt --schematic, commit 287858c). The
+transient's k_h stays printed as a cross-check.
+
 2. The drawn core
 =================
 
