@@ -557,10 +557,12 @@ with the half's S_fb open, checked against the same reading at 300 Hz.
 Both halves read -1.032e-9 at 1 kHz and -1.032e-9 at 300 Hz. A
 quadrature part, -9.86e-9 at 1 kHz, rises in proportion to frequency and
 follows the summing nodes' error, which is gone once the loop has
-settled, so it is printed and not used. The model's gain error moved by
-under 1e-7 pp, and gain_error_delta_pp reads 4.62e-5 pp (signoff sim
-signoff/moipong.toml model --corner tt --schematic, commit 287858c). The
-transient's k_h stays printed as a cross-check.
+settled, so it is printed and not used. The model's gain error of A2
+moved by 7.6e-6 pp and that of A1 by 5e-8 pp, and gain_error_delta_pp
+reads 4.62e-5 pp against 4.63e-5 pp with the transient's k_h (signoff
+sim signoff/moipong.toml model --corner tt --schematic at commit 287858c,
+and before it at commit d5b5f5c with the bench's main p devices already
+found on gpK). The transient's k_h stays printed as a cross-check.
 
 2. The drawn core
 =================
