@@ -71,12 +71,12 @@ BACK_TO_BACK = [k * CAPTURE for k in range(4)]
 # ----------------------------------------------------------------------------
 # A known current into hp1 makes A1's held correction droop at I / C_H on
 # its hold pair. 2 nA for the 100 us between the two captures moves the
-# pair by about 10 mV on its 19.4 pF, some 0.4 mV at the input and 9 mV at
-# the output. That is over a thousand times the bench's numerical floor
-# (a few uV at the output with reltol 1e-5) and small enough for the
-# auxiliary pair to stay linear. The interval is a tenth of the droop row's
-# 1 ms to keep the run short, and the procedure takes any interval from the
-# captures' start times.
+# pair by about 10 mV on its 19.5 pF, some 0.5 mV at the input and 11 mV
+# at the output. That is small enough for the auxiliary pair to stay
+# linear and stands far above the run's floor, since A2, which carries no
+# injection, reads under 0.1 uV/ms in the same run at tt. The interval is a
+# tenth of the droop row's 1 ms to keep the run short, and the procedure
+# takes any interval from the captures' start times.
 #
 # The read-back is judged against the same run's waveform. A 1 mV step of
 # A1's series source, taken before the current starts, gives the output per
