@@ -2,7 +2,10 @@
 # test_tester.py  tester procedure and the tester bench's own code
 # ============================================================================
 
+import importlib.util
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -367,3 +370,22 @@ def test_capture_in_its_held_window_passes():
 def test_capture_outside_its_held_window_fails(mode, levels):
     with pytest.raises(tester.whole.BenchError):
         tester.held(levels, mode, 1.8, "slipped")
+
+
+# ----------------------------------------------------------------------------
+# Planted fault on the droop read-out
+# ----------------------------------------------------------------------------
+
+def test_planted_interval_fault_applies_and_shows(tmp_path):
+    fault = ROOT / "tests/faults/droop_interval_unit.patch"
+    assert fault.read_text().lower().startswith("deliberate test bug")
+    (tmp_path / "tester").mkdir()
+    shutil.copyfile(ROOT / "tester/procedure.py", tmp_path / "tester/procedure.py")
+    done = subprocess.run(["patch", "-p1", "-s", "-i", str(fault)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location("procedure_fault", tmp_path / "tester/procedure.py")
+    planted = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(planted)
+    captures = [planted.read_capture(CASES / f"droop_{name}.txt") for name in ("a1_first", "a1_second", "a2_first", "a2_second")]
+    found = planted.droop_rates(captures)
+    assert found["A1"] == pytest.approx(1e-3, rel=1e-9) and found["A2"] == pytest.approx(-2e-3, rel=1e-9)
