@@ -2,7 +2,10 @@
 # test_tester.py  tester procedure and the tester bench's own code
 # ============================================================================
 
+import importlib.util
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -145,6 +148,108 @@ def test_the_command_line_fails_on_a_garbled_capture(capsys):
 
 
 # ----------------------------------------------------------------------------
+# Droop read-out
+# ----------------------------------------------------------------------------
+# A steady droop at the input, seen as a ramp of the output through the
+# noise gain typed in above.
+
+def ramp(mode, rate, start, level=0.0, seed=11, length=14e-6, noise=NOISE):
+    rng = np.random.default_rng(seed)
+    time = start + INTERVAL * np.arange(int(round(length / INTERVAL)))
+    wave = (level + rate * time) * GAIN + rng.normal(0.0, noise, len(time))
+    return procedure.Capture(mode, INTERVAL, tuple(float(value) for value in wave), start)
+
+
+def droop_files(*names):
+    return [procedure.read_capture(CASES / f"droop_{name}.txt") for name in names]
+
+
+def test_droop_files_read_back_on_each_half_with_its_sign():
+    found = procedure.droop_rates(droop_files("a1_first", "a1_second", "a2_first", "a2_second"))
+    assert found["A1"] == pytest.approx(1.0, rel=1e-9)
+    assert found["A2"] == pytest.approx(-2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("a1_rate, a2_rate", [(0.5, -1.5), (-1.5, 0.5), (-0.2, -0.9), (0.9, 0.2)])
+def test_droop_of_both_signs_on_the_right_half(a1_rate, a2_rate):
+    # 200 us apart, noise-free so that the rates hold to 1e-9 of the larger
+    captures = [ramp("01", a1_rate, 100e-6, 30e-6, noise=0.0), ramp("01", a1_rate, 300e-6, 30e-6, noise=0.0),
+                ramp("10", a2_rate, 400e-6, -20e-6, noise=0.0), ramp("10", a2_rate, 600e-6, -20e-6, noise=0.0)]
+    found = procedure.droop_rates(captures)
+    assert found["A1"] == pytest.approx(a1_rate, abs=1e-9)
+    assert found["A2"] == pytest.approx(a2_rate, abs=1e-9)
+
+
+def test_halves_interleaved_and_unequal_intervals():
+    # A2's pair is taken between A1's, and 1 ms against 0.25 ms
+    captures = [ramp("01", 0.4, 0.0, noise=0.0), ramp("10", -0.8, 100e-6, noise=0.0),
+                ramp("10", -0.8, 350e-6, noise=0.0), ramp("01", 0.4, 1e-3, noise=0.0)]
+    found = procedure.droop_rates(captures)
+    assert found == {"A1": pytest.approx(0.4, rel=1e-9), "A2": pytest.approx(-0.8, rel=1e-9)}
+
+
+def test_a_droop_read_from_noisy_captures():
+    # 1 mV over 1 ms at the input against 11 uV rms a read
+    captures = [ramp("01", 1.0, 0.0, seed=21), ramp("01", 1.0, 1e-3, seed=22),
+                ramp("10", -1.0, 2e-3, seed=23), ramp("10", -1.0, 3e-3, seed=24)]
+    found = procedure.droop_rates(captures)
+    assert found["A1"] == pytest.approx(1.0, rel=0.05)
+    assert found["A2"] == pytest.approx(-1.0, rel=0.05)
+
+
+def test_the_interval_is_the_tester_time_between_the_captures():
+    # a factor of 1e6 (us taken as s) or of 2 in the interval would show
+    captures = [procedure.Capture("01", 0.5e-6, (0.0,) * 24, 0.0), procedure.Capture("01", 0.5e-6, (0.021,) * 24, 1e-3),
+                procedure.Capture("10", 0.5e-6, (0.0,) * 24, 2e-3), procedure.Capture("10", 0.5e-6, (0.021,) * 24, 2.5e-3)]
+    found = procedure.droop_rates(captures)
+    assert found == {"A1": pytest.approx(1.0, rel=1e-12), "A2": pytest.approx(2.0, rel=1e-12)}
+
+
+def test_a_droop_capture_survives_its_file(tmp_path):
+    capture = ramp("10", -0.3, 123.456e-6)
+    procedure.write_capture(tmp_path / "capture.txt", capture)
+    again = procedure.read_capture(tmp_path / "capture.txt")
+    assert again.start == pytest.approx(capture.start, rel=1e-12)
+    assert again.samples == pytest.approx(capture.samples, abs=1e-9)
+
+
+@pytest.mark.parametrize("names, message", [
+    (("a1_first", "a1_second", "a2_first"),                           "1 captures in mode 10"),
+    (("a1_first", "a2_first", "a2_second"),                           "1 captures in mode 01"),
+    (("a1_first", "a1_second", "a1_second", "a2_first", "a2_second"), "out of order"),
+    (("a1_first", "a1_second", "a2_first", "no_start"),               "start time None"),
+    (("a1_first", "a1_second", "a2_first", "a2_early"),               "out of order in time"),
+    (("a1_second", "a1_first", "a2_first", "a2_second"),              "out of order in time"),
+])
+def test_a_bad_set_of_droop_files_fails(names, message):
+    with pytest.raises(procedure.CaptureError, match=message):
+        procedure.droop_rates(droop_files(*names))
+
+
+@pytest.mark.parametrize("bad, message", [
+    (procedure.Capture("01", INTERVAL, (0.0,) * 239, 300e-6),               "too short"),
+    (procedure.Capture("01", INTERVAL, (0.0,) * 299 + (0.6,), 300e-6),      "saturated"),
+    (procedure.Capture("01", INTERVAL, (0.0,) * 299 + (math.nan,), 300e-6), "is nan"),
+    (procedure.Capture("11", INTERVAL, (0.0,) * 300, 300e-6),               "not a held mode"),
+    (procedure.Capture("01", INTERVAL, (0.0,) * 300, -1.0),                 "is not a time"),
+    (procedure.Capture("01", INTERVAL, (0.0,) * 300, math.inf),             "is not a time"),
+    (None,                                                                "no capture"),
+])
+def test_a_bad_droop_capture_fails(bad, message):
+    good = [ramp("01", 0.1, 0.0), ramp("10", 0.1, 400e-6), ramp("10", 0.1, 600e-6)]
+    with pytest.raises(procedure.CaptureError, match=message):
+        procedure.droop_rates(good[:1] + [bad] + good[1:])
+
+
+def test_the_command_line_reads_a_droop(capsys):
+    paths = [str(CASES / f"droop_{name}.txt") for name in ("a1_first", "a1_second", "a2_first", "a2_second")]
+    assert procedure.main(paths, droop=True) == 0
+    out = capsys.readouterr().out
+    assert "droop_a1_uv_per_ms = 1000.0000" in out and "droop_a2_uv_per_ms = -2000.0000" in out
+    assert procedure.main(paths[:3] + [str(CASES / "droop_no_start.txt")], droop=True) == 1
+
+
+# ----------------------------------------------------------------------------
 # The bench's netlist edit
 # ----------------------------------------------------------------------------
 
@@ -158,7 +263,8 @@ def test_only_the_named_halfs_inputs_move(half):
     before = {part.name: list(part.nodes) for part in core.elements}
     tester.move_inputs(core, reference, half)
     moved = {part.name for part in core.elements if part.nodes != before[part.name]}
-    assert moved == {f"xin{half}_n", f"xin{half}_p"}
+    # only the n-side S_in of the half, never its p-side S_in or an S_sh
+    assert moved == {f"xin_n{half}_n", f"xin_n{half}_p"}
     for part in core.elements:
         if part.name in moved:
             assert sorted(part.nodes[0:3:2]) == sorted([f"gn{half}", f"sum_n_inj{half}"])
@@ -169,7 +275,7 @@ def test_fingers_of_the_extraction_move_together():
     core = flat("small_core_fingers.spice")
     tester.move_inputs(core, flat("small_core.spice"), 1)
     moved = sorted(part.name for part in core.elements if "sum_n_inj1" in part.nodes)
-    assert moved == ["xin1_n_a", "xin1_n_b", "xin1_p_a", "xin1_p_b"]
+    assert moved == ["xin_n1_n_a", "xin_n1_n_b", "xin_n1_p_a", "xin_n1_p_b"]
 
 
 def test_inputs_that_cannot_be_found_fail():
@@ -190,7 +296,7 @@ def test_the_schematic_core_takes_both_sources():
     assert "vinj1 sum_n sum_n_inj1 dc 0" in lines and "vinj2 sum_n sum_n_inj2 dc 0" in lines
     for half in (1, 2):
         moved = [line.split()[0] for line in lines if f"sum_n_inj{half}" in line.split()[1:4:2]]
-        assert moved == [f"xsw_xin{half}_n", f"xsw_xin{half}_p"]
+        assert moved == [f"xsw_xin_n{half}_n", f"xsw_xin_n{half}_p"]
 
 
 # ----------------------------------------------------------------------------
@@ -264,3 +370,22 @@ def test_capture_in_its_held_window_passes():
 def test_capture_outside_its_held_window_fails(mode, levels):
     with pytest.raises(tester.whole.BenchError):
         tester.held(levels, mode, 1.8, "slipped")
+
+
+# ----------------------------------------------------------------------------
+# Planted fault on the droop read-out
+# ----------------------------------------------------------------------------
+
+def test_planted_interval_fault_applies_and_shows(tmp_path):
+    fault = ROOT / "tests/faults/droop_interval_unit.patch"
+    assert fault.read_text().lower().startswith("deliberate test bug")
+    (tmp_path / "tester").mkdir()
+    shutil.copyfile(ROOT / "tester/procedure.py", tmp_path / "tester/procedure.py")
+    done = subprocess.run(["patch", "-p1", "-s", "-i", str(fault)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location("procedure_fault", tmp_path / "tester/procedure.py")
+    planted = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(planted)
+    captures = [planted.read_capture(CASES / f"droop_{name}.txt") for name in ("a1_first", "a1_second", "a2_first", "a2_second")]
+    found = planted.droop_rates(captures)
+    assert found["A1"] == pytest.approx(1e-3, rel=1e-9) and found["A2"] == pytest.approx(-2e-3, rel=1e-9)
