@@ -26,9 +26,12 @@ from pathlib import Path
 # held modes and the half that each holds online
 HALVES = {"01": "A1", "10": "A2"}
 
-# Inputs tied to their common mode through 1 kohm a side, as in every bench,
-# so the output is the offset times 1 + Rf / (Rin + 1 kohm).
-NOISE_GAIN = 21.0
+# Inputs tied to their common mode through 1 kohm a side, as in every bench.
+# Each summing node also sees 1 Mohm to sum_cm, the mid-point of the
+# auto-zero tie, which is still for a differential offset, so the output is
+# the offset times 1 + Rf / (Rin + 1 kohm) + Rf / 1 Mohm, with Rf = 420 kohm
+# and Rin = 20 kohm.
+NOISE_GAIN = 1 + 420e3 / 21e3 + 420e3 / 1e6
 
 # The closed loop crosses over near 175 kHz at tt (loops bench), a time
 # constant of 0.9 us. 8 us is nine of them, so a 21 mV output step has

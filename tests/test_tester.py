@@ -35,7 +35,7 @@ HALF  = {"01": "A1", "10": "A2"}
 INTERVAL = 50e-9
 TAU      = 0.9e-6
 NOISE    = 2e-3
-GAIN     = 21.0
+GAIN     = 21.42
 
 
 def synthetic(mode, offset, before=0.0, seed=1, length=14e-6):
@@ -78,8 +78,8 @@ def test_unequal_halves_in_both_orders(first, second, reverse):
 
 
 def test_a_factor_of_two_in_the_gain_would_show():
-    # the reads are held to 10 %, and the stretch's mean is exactly 21 mV
-    found = procedure.half_offset(procedure.Capture("01", 0.5e-6, tuple([0.0] * 16 + [0.021] * 8)))
+    # the reads are held to 10 %, and the stretch's mean is exactly 21.42 mV
+    found = procedure.half_offset(procedure.Capture("01", 0.5e-6, tuple([0.0] * 16 + [0.02142] * 8)))
     assert found == ("A1", pytest.approx(1e-3, rel=1e-12))
 
 
@@ -199,8 +199,8 @@ def test_a_droop_read_from_noisy_captures():
 
 def test_the_interval_is_the_tester_time_between_the_captures():
     # a factor of 1e6 (us taken as s) or of 2 in the interval would show
-    captures = [procedure.Capture("01", 0.5e-6, (0.0,) * 24, 0.0), procedure.Capture("01", 0.5e-6, (0.021,) * 24, 1e-3),
-                procedure.Capture("10", 0.5e-6, (0.0,) * 24, 2e-3), procedure.Capture("10", 0.5e-6, (0.021,) * 24, 2.5e-3)]
+    captures = [procedure.Capture("01", 0.5e-6, (0.0,) * 24, 0.0), procedure.Capture("01", 0.5e-6, (0.02142,) * 24, 1e-3),
+                procedure.Capture("10", 0.5e-6, (0.0,) * 24, 2e-3), procedure.Capture("10", 0.5e-6, (0.02142,) * 24, 2.5e-3)]
     found = procedure.droop_rates(captures)
     assert found == {"A1": pytest.approx(1.0, rel=1e-12), "A2": pytest.approx(2.0, rel=1e-12)}
 
@@ -324,7 +324,7 @@ def test_captures_sit_inside_their_held_windows():
 
 def test_a_cut_capture_reads_its_level():
     time = np.linspace(0.0, 30e-6, 3001)
-    vod = np.where(time < 10e-6, 0.0, 0.021)
+    vod = np.where(time < 10e-6, 0.0, 0.02142)
     capture = tester.cut(time, vod, 10e-6, "10")
     assert procedure.half_offset(capture) == ("A2", pytest.approx(1e-3, rel=1e-9))
     with pytest.raises(tester.whole.BenchError, match="outside the transient"):
