@@ -28,26 +28,30 @@ auto-zeroing. At each clock edge the halves change places.
 
 ::
 
-               Rin                S_in1      +-----------+  S_out1
-    inp  ---/\/\/\---+-- sum_p ---o o---gn1--|    A1     |---o o---+
-                     |                       | aux pair  |         |   +--------------+
-                     |                       | hp1 hn1   |         +---| output stage |--+-- outp
-                     |                       +-----------+             | Miller, CM   |  |
-                     |                         hold 20 pF              +--------------+  |
-                     |             S_sh2, S_fb2  +-----------+                           |
-                     |             (auto-zero)---|    A2     |                           |
-                     |                           +-----------+                           |
-                     +-------------------- Rf = 21 x 20 kohm ----------------------------+
-    (mirror image for inn, sum_n and outn)
+               Rin                     S_in1p         +-----------+  S_out1
+    inp  ---/\/\/\---+------ sum_p -----o o-- gp1 ----|    A1     |---o o---+
+                     |                                |  online   |         |   +--------------+
+    inn  ---/\/\/\---|-+---- sum_n -----o o-- gn1 ----| hp1, hn1  |         +---| output stage |--- outp
+                     | |               S_in1n         +-----------+             | Miller, CM   |--- outn
+                     | |                                                        +--------------+
+                     | +-- 1 Mohm --+                 +-----------+
+                     |              +- sum_cm --o o---| gp2, gn2  |  S_fb2 closed
+                     +---- 1 Mohm --+     S_sh2p,n    |    A2     |  (auto-zero)
+                                                      +-----------+
+    Rf = 21 x 20 kohm from sum_p to outn and from sum_n to outp
 
     clk, rst_n, mode[1:0] --> sequencer --> on1 sh1 az1 on2 sh2 az2 online
     iref 10 uA --> bias --> currents to A1, A2, output stage and CM loops, vcmc
 
-The p-side main inputs of both halves are wired to sum_p. The n-side main
-input of each half is switched between sum_n (online, S_in) and sum_p
-(auto-zero, S_sh), so one switch only is in series with the signal. The
-output common mode follows the summing-node common mode, so no DC current
-flows in Rin and Rf.
+The switch network is mirror-symmetric. Each half has two identical S_in
+switches, gpK to sum_p and gnK to sum_n, and while it auto-zeroes both of
+its main gates are joined to sum_cm through two identical S_sh switches.
+sum_cm is the mid-point of a 1 Mohm pair across the summing nodes, so a
+half nulls its offset at the common mode that it meets online, and every
+switching event on sum_p has a twin on sum_n. S_sh closes only after S_in
+has opened, so no gate is ever joined to both summing nodes. The output
+common mode follows the summing-node common mode, so no DC current flows
+in Rin and Rf.
 
 3. Pins
 =======
@@ -72,8 +76,8 @@ Pin                 Direction  Function
 clk                 input      30 kHz phase clock, boundaries on both edges
 rst_n               input      reset, asserted low, released through two flip-flops
 mode[1:0]           input      tester mode, synchronised by two flip-flops
-on1, sh1, az1       output     close S_in1 and S_out1, S_sh1, S_fb1
-on2, sh2, az2       output     close S_in2 and S_out2, S_sh2, S_fb2
+on1, sh1, az1       output     close both S_in1 and both S_out1, both S_sh1, both S_fb1
+on2, sh2, az2       output     close both S_in2 and both S_out2, both S_sh2, both S_fb2
 online              output     0 while A1 is online, 1 while A2 is
 ==================  =========  ==================================================
 

@@ -129,8 +129,9 @@ The amplifier that passed its first whole sign-off was run from a clean
 clone as a new user would, its held-out cases were rerun on the extracted
 core, and its circuits, drawn core and documents were read side by side.
 The plan of the slower auto-zero loop was then read by one reviewer who had
-only the specification and the plan. The findings are listed below. The
-rows named in the last column are the project's own rows added for these
+only the specification and the plan. The findings are listed below. M7
+and M8 carry the plan's own numbers, and M7 was added here after the
+quiet auto-zero. The rows named in the last column are the project's own rows added for these
 findings, apart from model_agreement, saturation and hold_step, which were
 already in place and now run as stated there.
 
@@ -162,10 +163,18 @@ M5    hold_step had samples and no corners, so it ran at tt       minor       Co
       only, while two documents said four corners.
 M6    The PMOS dummies of each transmission gate took their       minor       Dummies ordered after their switch, or a run that   offset rows; hold_step at every corner
       charge while the PMOS switch still conducted.                           shows no figure moves.
-M7    Every boundary kicked the output by 0.29 mV to 0.73 mV (15  serious     The pingpong bench prints the input-referred peak   project row handover_kick (at most 10 uV at the
-      uV to 36 uV at the input) and took 2.5 us to 5.4 us to      for the     of the largest kick with its settling time; the     input)
-      settle, and no row or datasheet section gave it.            product     slower auto-zero loop reduces it; the model's
-                                                                              ripple includes it.
+M7    The documents misstated runs: a no-limit row's worst      serious     Each corrected: the table generator gives a no-     README and datasheet, written from the run at
+      figure (26.4 for 31.1 nV/rtHz), design note 1.3, the        for the     limit row's figure of largest magnitude with its    RUNREF; tests/test_datasheet_table.py holds the
+      static benches called co-simulated, a 1 ns step that is     documents   corner, note 1.3 rewritten, the static decks named  no-limit row's figure and corner
+      0.5 ns, a note number; antenna and density checks not run               as static, the step given as 0.5 ns, the note
+      and the input-range claim's scope were not stated.                      number mended, and the skipped checks and the
+                                                                              input-range scope stated.
+M8    Every boundary kicked the output by 0.29 mV to 0.73 mV (15  serious     The pingpong bench prints the input-referred peak   project row handover_kick (at most 10 uV at the
+      uV to 36 uV at the input) and took 2.5 us to 5.4 us to      for the     of the largest kick of each direction with its      input, 0.40 V, 0.50 V and 0.70 V, every corner);
+      settle, and no row or datasheet section gave it. An         product     settling time to 1 uV; the switch network is        the datasheet's sections 5.1 and 5.3. Pin
+      integrator also found no power-up sequence, clock                       mirror-symmetric (P1); the datasheet gives the      positions and views come with the drawn macro
+      requirements, pin positions or views.                                   kick over the input range and the line from power-  (plan, section 13) and are not built
+                                                                              up to the first corrected output.
 N1    With the auto-zero loop near 45 kHz and a clock that        serious     The first auto-zero after reset and wake-up spans   offset rows from no correction
       shortens the period, the first auto-zero after power-up                 a whole period; the shortest whole period is at
       starts from no correction in a 12 us window and leaves                  least 24 us; the offset bench starts both halves

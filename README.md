@@ -15,19 +15,17 @@ The diagram below shows the signal path with A1 online and A2 auto-zeroing.
 At each clock edge the halves change places.
 
 ```
-             Rin                      S_in1      +-----------+  S_out1
-  inp  ---/\/\/\---+--- sum_p ---+---o o---gn1---|    A1     |---o o---+
-                   |             |               | aux pair  |         |   +--------------+
-                   |             +---------------|  hp1 hn1  |         +---| output stage |--+-- outp
-                   |                             +-----------+             |  Miller, 5 pF|  |
-                   |                                hold 20 pF             +--------------+  |
-                   |                                                          ^   vcmfb      |
-                   |              S_sh2, S_fb2   +-----------+                |              |
-                   |             (auto-zero)  ---|    A2     |   cm_output  --+   res_high_po |
-                   |                             | aux pair  |   averages out against sum   |
-                   |                             +-----------+                               |
-                   +------------------------ Rf (21 x 20 kohm) -----------------------------+
-  (mirror image for inn, sum_n and outn)
+             Rin                     S_in1p         +-----------+  S_out1
+  inp  ---/\/\/\---+------ sum_p -----o o-- gp1 ----|    A1     |---o o---+
+                   |                                |  online   |         |   +--------------+
+  inn  ---/\/\/\---|-+---- sum_n -----o o-- gn1 ----| hp1, hn1  |         +---| output stage |--- outp
+                   | |               S_in1n         +-----------+             | Miller, 5 pF |--- outn
+                   | |                                                        +--------------+
+                   | +-- 1 Mohm --+                 +-----------+                   ^ vcmfb
+                   |              +- sum_cm --o o---| gp2, gn2  |  S_fb2 closed     |
+                   +---- 1 Mohm --+     S_sh2p,n    |    A2     |  (auto-zero)   cm_output
+                                                    +-----------+
+  Rf = 21 x 20 kohm in res_high_po, from sum_p to outn and from sum_n to outp
 
   clk, rst_n, mode[1:0] --> sequencer --> on1 sh1 az1 on2 sh2 az2 online
   iref 10 uA --> bias --> ibias1, ibias2, ibias_cmo, vcmc
@@ -39,10 +37,10 @@ The blocks and their files are listed in the table below.
 |---|---|---|
 | transconductor | ip/transconductor.spice | lvt main pair, degenerated auxiliary pair at 1/19 of its gm, folded cascode |
 | cm_folded | ip/cm_folded.spice | differential-pair CM loop of each transconductor |
-| switches | ip/switches.spice | 12 transmission gates, half-size dummies, local drivers |
+| switches | ip/switches.spice | 16 transmission gates in a mirror-symmetric network, half-size dummies, local drivers |
 | core | ip/core.spice | A1, A2, switches and four hold nodes of 20 pF, six stacked MIM sites each |
 | output_stage | ip/output_stage.spice | Miller stage with weak-inversion NMOS input |
-| cm_output | ip/cm_output.spice | resistor-averaging output CM loop against the summing nodes |
+| cm_output | ip/cm_output.spice | resistor-averaging output CM loop against the summing nodes, and sum_cm, their own average |
 | bias | ip/bias.spice | currents and vcmc from the 10 uA reference |
 | feedback | ip/feedback.spice | Rin and Rf in res_high_po, Rf = 20 (Rin + 1 kohm) |
 | moipong | ip/moipong.spice | top cell |
