@@ -14,7 +14,16 @@ import whole  # noqa: E402
 
 # The sweep starts far below the hold nodes' bench clamps (1 Gohm on 10 pF),
 # so the lowest point shows the loop's sign at DC.
-SWEEP = "ac dec 20 1m 1g"
+SWEEP       = "ac dec 20 1m 1g"
+FIRST_SWEEP = "ac dec 20 0.1 10"
+FIRST_AT    = 1.0          # Hz, A_v1 of each half
+
+# A weak-inversion device leaves saturation some 4 kT/q above its source,
+# where BSIM's vdsat for the wide sinks reads far less, so each margin is
+# counted from the larger of the two.
+BOLTZMANN      = 1.380649e-23
+CHARGE         = 1.602176634e-19
+THERMAL_EDGE_N = 4
 
 # ----------------------------------------------------------------------------
 # Probes
@@ -80,7 +89,27 @@ def analyses(vdd, probed, devices):
         terms = " + ".join(f"({-sign}) * i(v.{source})" for source, sign in loop["probes"].items())
         lines.append(f"let probe_current = {terms}")
         lines.append(f"wrdata loop_{name}_i.txt probe_current")
+    lines += second_half(vdd)
     return "\n".join(lines)
+
+
+def second_half(vdd):
+    """Control lines: A2 online with its holds settled, and its first-stage
+    gain from the differential probes."""
+    lines = [f"alter v{name} dc = {vdd * level:g}" for name, level in whole.ONLINE_A2.items()]
+    lines.append(whole.settle_holds(vdd, online=2))
+    lines += drive(LOOPS["diff"], "probes")
+    lines.append(FIRST_SWEEP)
+    lines.append("wrdata first_a2.txt v(xdut.cp)-v(xdut.cn) v(xdut.sum_p)-v(xdut.sum_n)")
+    return lines
+
+
+def first_gain_db(frequency, first, summing):
+    """A_v1 in dB at FIRST_AT, which each sweep holds as a point."""
+    k = np.argmin(np.abs(frequency - FIRST_AT))
+    if abs(frequency[k] / FIRST_AT - 1) > 1e-6:
+        raise whole.BenchError(f"no point at {FIRST_AT:g} Hz in the sweep")
+    return 20 * np.log10(abs(first[k] / summing[k]))
 
 
 def echoed(log, tag, name, count):
@@ -180,12 +209,21 @@ def saturation_lines(devices):
                      for device, label, _ in devices)
 
 
-def margins(log):
+def thermal_edge(temperature):
+    """4 kT/q in volts at a temperature in degrees C."""
+    if not -60 <= temperature <= 200:
+        raise whole.BenchError(f"temperature {temperature:g} C is not a corner's")
+    return THERMAL_EDGE_N * BOLTZMANN * (temperature + 273.15) / CHARGE
+
+
+def margins(log, temperature):
+    """vds less the larger of vdsat and 4 kT/q, in mV, of each conducting device."""
+    floor = thermal_edge(temperature)
     found = {}
     for label, vds, vdsat, current in re.findall(r"(?m)^saturation (\S+) (\S+) (\S+) (\S+)$", log):
         if abs(float(current)) < 1e-9:
             continue
-        found[label] = (abs(float(vds)) - abs(float(vdsat))) * 1e3
+        found[label] = (abs(float(vds)) - max(abs(float(vdsat)), floor)) * 1e3
     if not found:
         raise whole.BenchError("no device margins in the log")
     return found
@@ -200,6 +238,9 @@ def measure(env):
     probed = whole.probed_core(cells, READINGS)
     devices = mosfets(cells, probed)
     vdd = float(env["SIGNOFF_VDD"])
+    if not env.get("SIGNOFF_TEMP"):
+        raise whole.BenchError("SIGNOFF_TEMP unset, so the saturation edge is unknown")
+    temperature = float(env["SIGNOFF_TEMP"])
     log = whole.run(env, whole.deck(env, analyses(vdd, probed, devices), probed), "loops")
     folder = Path(env["SIGNOFF_DIR"])
     figures = {}
@@ -208,9 +249,11 @@ def measure(env):
     crossing, figures["pm_diff_deg"] = whole.crossover(frequency, gain)
     figures["loop_diff_khz"] = crossing / 1e3
     figures["ugf_mhz"] = whole.unity(frequency, out / summing) / 1e6
-    dc = np.argmin(np.abs(frequency - 1.0))
-    figures["av1_db"] = 20 * np.log10(abs(first[dc] / summing[dc]))
-    figures["a_open_db"] = 20 * np.log10(abs(out[dc] / summing[dc]))
+    figures["av1_a1_db"] = first_gain_db(frequency, first, summing)
+    figures["a_open_db"] = first_gain_db(frequency, out, summing)
+    frequency, (first, summing) = whole.read_complex(folder / "first_a2.txt")
+    figures["av1_a2_db"] = first_gain_db(frequency, first, summing)
+    figures["av1_db"] = min(figures["av1_a1_db"], figures["av1_a2_db"])
 
     for name in ("cmout", "az", "cmgm1", "cmgm2"):
         frequency, gain, _ = loop_gain(folder, name)
@@ -222,12 +265,12 @@ def measure(env):
         values = echoed(log, "switch" if name in CONDUCTANCE else "auxiliary", name, len(found))
         figures[name] = 1.0 / sum(values) if name in CONDUCTANCE else sum(abs(value) for value in values) * 1e6
 
-    found = margins(log)
+    found = margins(log, temperature)
     nets = {label: nodes for _, label, nodes in devices}
     worst = min(found, key=found.get)
     for label, margin in sorted(found.items()):
         print(f"saturation margin {label} {margin:.1f} mV  d g s = {' '.join(nets[label][:3])}")
-    print(f"worst saturation margin at {worst}")
+    print(f"worst saturation margin at {worst}, edge at least {thermal_edge(temperature) * 1e3:.1f} mV")
     figures["saturation_margin_mv"] = found[worst]
     return figures
 

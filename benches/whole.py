@@ -47,7 +47,7 @@ def environment():
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by the sign-off command: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in needed} | {"SIGNOFF_CORNER": os.environ.get("SIGNOFF_CORNER", "")}
+    return {name: os.environ[name] for name in needed} | {name: os.environ.get(name, "") for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP")}
 
 
 # ----------------------------------------------------------------------------

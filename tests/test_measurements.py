@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loops             # noqa: E402
 import noise             # noqa: E402
 import pingpong_post     # noqa: E402
 import startup_post      # noqa: E402
@@ -233,6 +234,46 @@ def test_settle_time_fixed_band():
 
 
 # ----------------------------------------------------------------------------
+# Saturation margin and first-stage gain
+# ----------------------------------------------------------------------------
+# 4 kT/q is 123.45 mV at 85 C and 87.27 mV at -20 C.
+
+MARGIN_LOG = """saturation xsink 0.1546 0.0718 1.6e-06
+saturation xsource -0.300 -0.150 -1.6e-06
+saturation xoff 0.010 0.050 1e-13
+"""
+
+
+def test_margin_counts_from_the_larger_edge():
+    hot = loops.margins(MARGIN_LOG, 85)
+    assert hot["xsink"] == pytest.approx(154.6 - 123.45, abs=0.02)
+    assert hot["xsource"] == pytest.approx(150.0, abs=1e-6)
+    assert "xoff" not in hot
+    cold = loops.margins(MARGIN_LOG, -20)
+    assert cold["xsink"] == pytest.approx(154.6 - 87.27, abs=0.02)
+    # vdsat above 4 kT/q is the edge
+    assert loops.margins("saturation xwide 0.2 0.15 1e-6\n", -20)["xwide"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_margin_needs_devices_and_a_temperature():
+    with pytest.raises(whole.BenchError):
+        loops.margins("saturation xoff 0.010 0.050 1e-13\n", 27)
+    with pytest.raises(whole.BenchError):
+        loops.margins(MARGIN_LOG, 300)
+
+
+def test_first_gain_at_one_hertz():
+    frequency = np.logspace(-1, 1, 41)
+    first = np.full(41, 5000.0 + 0j)
+    first[20] = 10000.0
+    summing = np.full(41, 0.5 + 0j)
+    assert frequency[20] == pytest.approx(1.0)
+    assert loops.first_gain_db(frequency, first, summing) == pytest.approx(86.0206, abs=1e-3)
+    with pytest.raises(whole.BenchError):
+        loops.first_gain_db(frequency[21:], first[21:], summing[21:])
+
+
+# ----------------------------------------------------------------------------
 # Hand-over kick
 # ----------------------------------------------------------------------------
 # Boundaries every 16 us from 10 us, an exponential kick of 1 us at each,
@@ -285,10 +326,30 @@ def test_kick_either_sign():
 
 
 def test_kick_settling_time():
-    # 2 mV falls to the band of 20 uV * 20 = 0.4 mV after tau ln(5)
+    # 2 mV falls to the band of 1 uV * 20 = 20 uV after tau ln(100)
     wave, _ = kick_wave([5e-3, 2e-3, 2e-3, 2e-3])
     found = pingpong_post.handover(wave, GAIN)
-    assert found["handover_settle_us"] == pytest.approx(math.log(5), abs=0.02)
+    assert found["handover_settle_us"] == pytest.approx(math.log(100), abs=0.02)
+    # the longer of the two directions, 4 mV after tau ln(200)
+    wave, _ = kick_wave([5e-3, 2e-3, 4e-3, 2e-3])
+    found = pingpong_post.handover(wave, GAIN)
+    assert found["handover_settle_us"] == pytest.approx(math.log(200), abs=0.02)
+    assert found["handover_settle_a2_to_a1_us"] == pytest.approx(math.log(100), abs=0.02)
+    assert found["handover_settle_a1_to_a2_us"] == pytest.approx(math.log(200), abs=0.02)
+
+
+def test_kick_of_each_direction_either_order():
+    # online is high after boundaries 0 and 2, so boundary 1 hands A2 to A1
+    one, _ = kick_wave([5e-3, 0.3e-3, 0.9e-3, 0.3e-3])
+    two, _ = kick_wave([5e-3, 0.9e-3, -0.3e-3, 0.3e-3])
+    found_one = pingpong_post.handover(one, GAIN)
+    found_two = pingpong_post.handover(two, GAIN)
+    assert found_one["handover_kick_a2_to_a1_uv"] == pytest.approx(15.0, rel=1e-3)
+    assert found_one["handover_kick_a1_to_a2_uv"] == pytest.approx(45.0, rel=1e-3)
+    assert found_two["handover_kick_a2_to_a1_uv"] == pytest.approx(45.0, rel=1e-3)
+    assert found_two["handover_kick_a1_to_a2_uv"] == pytest.approx(15.0, rel=1e-3)
+    assert found_one["handover_kick_uv"] == pytest.approx(45.0, rel=1e-3)
+    assert found_two["handover_kick_uv"] == pytest.approx(45.0, rel=1e-3)
 
 
 def test_kick_worst_boundary_either_order():
@@ -303,7 +364,7 @@ def test_kick_worst_boundary_either_order():
 
 
 def test_kick_into_input_step_left_out():
-    wave, _ = kick_wave([5e-3, 0.4e-3, 9e-3, 0.4e-3], step_after=2)
+    wave, _ = kick_wave([5e-3, 0.4e-3, 9e-3, 0.4e-3, 0.4e-3, 0.4e-3], step_after=2)
     assert pingpong_post.handover(wave, GAIN)["handover_kick_uv"] == pytest.approx(20.0, rel=1e-3)
 
 
@@ -313,6 +374,10 @@ def test_kick_needs_a_boundary_of_zeroed_halves():
         pingpong_post.handover(wave, GAIN)
     wave, _ = kick_wave([5e-3, 0.4e-3, 0.4e-3], step_after=1)
     with pytest.raises(ValueError):
+        pingpong_post.handover(wave, GAIN)
+    # one direction only
+    wave, _ = kick_wave([5e-3, 0.4e-3, 0.4e-3])
+    with pytest.raises(ValueError, match="a1_to_a2"):
         pingpong_post.handover(wave, GAIN)
 
 

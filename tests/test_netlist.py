@@ -214,8 +214,8 @@ def test_saturation_leaves_out_every_switch_device():
         probed = whole.probed_core(cells, loops.READINGS)
         devices = loops.mosfets(cells, probed)
         inside = [nodes for _, label, nodes in devices if label.startswith("xdut.xcore.")]
-        # 2 x 68 transconductor devices; the 108 switch devices are left out
-        assert len(inside) == len(probed.flat.mosfets()) - 108 == 138
+        # 2 x 69 transconductor devices; the 132 switch devices are left out
+        assert len(inside) == len(probed.flat.mosfets()) - 132 == 138
         assert not any(nodes[1].startswith(("on", "sh", "az", "xsw_")) for nodes in inside)
         assert any(label.startswith("xdut.xout.") for _, label, _ in devices)
 
@@ -229,7 +229,7 @@ def test_drive_nets_found_without_their_names():
     for part in core.elements:
         part.nodes = ["a_100_200#" if node == "xsw_on1_true" else node for node in part.nodes]
     renamed = loops.switch_devices(core)
-    assert len(renamed) == 108
+    assert len(renamed) == 132
     assert "a_100_200#" in loops.drive_nets(core)
 
 
