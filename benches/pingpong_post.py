@@ -48,18 +48,19 @@ def figures(v):
 # ----------------------------------------------------------------------------
 # Hand-over kick
 # ----------------------------------------------------------------------------
-# Boundaries are the edges of the sequencer's online output. After each one
-# with a constant input over the half-period that follows, the settled
-# level is the mean of vod over the last fifth of that half-period and the
-# kick is the largest departure from it before then. The first boundary
-# after reset is left out, because the half that hands over there has been
-# online since reset and never auto-zeroed.
+# Boundaries are the edges of the sequencer's online output, high with A2
+# online. After each one with a constant input over the half-period that
+# follows, the settled level is the mean of vod over the last fifth of that
+# half-period and the kick is the largest departure from it before then.
+# The first boundary after reset is left out, because the half that hands
+# over there has been online since reset and never auto-zeroed.
 
 WAVE_COLUMNS = 4
 WAVE_ROWS    = 20
 SETTLED      = 0.2        # last share of each half-period
-BAND         = 20e-6      # settling band, input-referred
+BAND         = 1e-6       # settling band, input-referred
 STILL        = 0.1e-6     # largest input change of a constant half-period
+DIRECTIONS   = {False: "a2_to_a1", True: "a1_to_a2"}
 
 
 def read_wave(path):
@@ -117,24 +118,34 @@ def kick(wave, start, stop, gain, band=BAND):
 
 
 def handover(wave, gain, band=BAND):
-    """The worst kick over the boundaries, input-referred and at the output,
-    with its settling time."""
+    """The worst kick of each direction and over both, input-referred and at
+    the output, with the longest settling time."""
     if abs(gain) < 1:
         raise ValueError(f"gain of {gain:g} V/V cannot refer a kick to the input")
     edges = boundaries(wave["time"], wave["online"])
-    worst = None
+    middle = (min(wave["online"]) + max(wave["online"])) / 2
+    worst, settles = {}, {}
     for start, stop in zip(edges[1:], edges[2:]):
-        inputs = [v for t, v in zip(wave["time"], wave["vid"]) if start <= t <= stop]
+        inside = [(v, o) for t, v, o in zip(wave["time"], wave["vid"], wave["online"]) if start <= t <= stop]
+        inputs = [v for v, _ in inside]
         if max(inputs) - min(inputs) > STILL:
             continue
+        direction = DIRECTIONS[sum(o for _, o in inside) / len(inside) > middle]
         peak, settle = kick(wave, start, stop, gain, band)
-        if worst is None or peak > worst[0]:
-            worst = (peak, settle, start)
-    if worst is None:
-        raise ValueError(f"{len(edges)} boundaries and no hand-over of two zeroed halves into a constant input")
-    peak, settle, start = worst
-    return {"handover_kick_uv": peak / abs(gain) * 1e6, "handover_kick_out_mv": peak * 1e3,
-            "handover_settle_us": settle * 1e6, "handover_at_us": start * 1e6}
+        if direction not in worst or peak > worst[direction][0]:
+            worst[direction] = (peak, start)
+        settles[direction] = max(settles.get(direction, 0.0), settle)
+    missing = [name for name in DIRECTIONS.values() if name not in worst]
+    if missing:
+        raise ValueError(f"{len(edges)} boundaries and no hand-over {' or '.join(missing)} of two zeroed halves "
+                         "into a constant input")
+    peak, start = max(worst.values())
+    found = {"handover_kick_uv": peak / abs(gain) * 1e6, "handover_kick_out_mv": peak * 1e3,
+             "handover_settle_us": max(settles.values()) * 1e6, "handover_at_us": start * 1e6}
+    for direction in DIRECTIONS.values():
+        found[f"handover_kick_{direction}_uv"] = worst[direction][0] / abs(gain) * 1e6
+        found[f"handover_settle_{direction}_us"] = settles[direction] * 1e6
+    return found
 
 
 def main():
