@@ -59,13 +59,12 @@ HALVES = {1: {"state": whole.ONLINE_A1, "other": 2},
 # Devices
 # ----------------------------------------------------------------------------
 # Main and auxiliary devices of each half, found by model and nets as
-# netlist.Flat.find takes them. Both p-side main gates sit on sum_p, so the
-# p side is told apart by its folding node.
+# netlist.Flat.find takes them.
 
 def readings():
     found = {}
     for half in (1, 2):
-        found[f"main_p{half}"] = [(f"main p devices of A{half}", "pfet_01v8_lvt", {"sum_p"}, [{f"xa{half}_fold_n"}], 5)]
+        found[f"main_p{half}"] = [(f"main p devices of A{half}", "pfet_01v8_lvt", {f"gp{half}"}, [{f"xa{half}_fold_n"}], 5)]
         found[f"main_n{half}"] = [(f"main n devices of A{half}", "pfet_01v8_lvt", {f"gn{half}"}, [{f"xa{half}_fold_p"}], 5)]
         found[f"aux_p{half}"]  = [(f"auxiliary p device of A{half}", "pfet_01v8_lvt", {f"hp{half}"}, (), 1)]
         found[f"aux_n{half}"]  = [(f"auxiliary n device of A{half}", "pfet_01v8_lvt", {f"hn{half}"}, (), 1)]

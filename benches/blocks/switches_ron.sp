@@ -33,13 +33,16 @@ vdd    vdd   vss    {vdd}
 * and is raised by dv over the far end.
 vsum_p rsum_p vss  {vnode}
 vsum_n rsum_n vss  {vnode}
+vsum_cm rsum_cm vss {vnode}
 vcp    rcp    vss  {vnode + dv}
 vcn    rcn    vss  {vnode + dv}
+vgp1   rgp1   vss  {vnode + dv}
 vgn1   rgn1   vss  {vnode + dv}
 vyp1   ryp1   vss  {vnode}
 vyn1   ryn1   vss  {vnode}
 vhp1   rhp1   vss  {vnode + dv}
 vhn1   rhn1   vss  {vnode + dv}
+vgp2   rgp2   vss  {vnode + dv}
 vgn2   rgn2   vss  {vnode + dv}
 vyp2   ryp2   vss  {vnode}
 vyn2   ryn2   vss  {vnode}
@@ -52,7 +55,7 @@ von2   ron2   vss  {on2 * vdd}
 vsh2   rsh2   vss  {sh2 * vdd}
 vaz2   raz2   vss  {az2 * vdd}
 
-xron   vdd vss rsum_p rsum_n rcp rcn rgn1 ryp1 ryn1 rhp1 rhn1 rgn2 ryp2 ryn2 rhp2 rhn2
+xron   vdd vss rsum_p rsum_n rsum_cm rcp rcn rgp1 rgn1 ryp1 ryn1 rhp1 rhn1 rgp2 rgn2 ryp2 ryn2 rhp2 rhn2
 +      ron1 rsh1 raz1 ron2 rsh2 raz2  switches
 
 * ----------------------------------------------------------------------------
@@ -61,8 +64,10 @@ xron   vdd vss rsum_p rsum_n rcp rcn rgn1 ryp1 ryn1 rhp1 rhn1 rgn2 ryp2 ryn2 rhp
 * az1 falls with a 3 ns edge while sh1 is still closed and A2 is online.
 vip    isum_p vss  0.5
 vin    isum_n vss  0.5
+vicm   isum_cm vss 0.5
 vicp   icp    vss  0.6
 vicn   icn    vss  0.6
+vigp2  igp2   vss  0.5
 vign2  ign2   vss  0.5
 viyp1  iyp1   vss  0.6
 viyn1  iyn1   vss  0.6
@@ -79,7 +84,8 @@ vion2  ion2   vss  {vdd}
 vish2  ish2   vss  0
 viaz2  iaz2   vss  0
 
-xinj   vdd vss isum_p isum_n icp icn isum_p iyp1 iyn1 ihp1 ihn1 ign2 iyp2 iyn2 ihp2 ihn2
+* gp1 and gn1 reach isum_cm through the closed S_sh1
+xinj   vdd vss isum_p isum_n isum_cm icp icn igp1 ign1 iyp1 iyn1 ihp1 ihn1 igp2 ign2 iyp2 iyn2 ihp2 ihn2
 +      ion1 ish1 iaz1 ion2 ish2 iaz2  switches
 
 .control
@@ -100,8 +106,8 @@ foreach tag 060 070
   alterparam sh2 = 1
   reset
   op
-  let r_in   = 1m / abs(i(vgn1))
-  let r_sh   = 1m / abs(i(vgn2))
+  let r_in   = 1m / larger(abs(i(vgp1)), abs(i(vgn1)))
+  let r_sh   = 1m / larger(abs(i(vgp2)), abs(i(vgn2)))
   let r_out  = 1m / larger(abs(i(vcp)), abs(i(vcn)))
   let r_fb   = 1m / larger(larger(abs(i(vhp1)), abs(i(vhn1))), larger(abs(i(vhp2)), abs(i(vhn2))))
   set in_a_$tag  = $&r_in
@@ -114,8 +120,8 @@ foreach tag 060 070
   alterparam sh2 = 0
   reset
   op
-  let r_in   = 1m / abs(i(vgn2))
-  let r_sh   = 1m / abs(i(vgn1))
+  let r_in   = 1m / larger(abs(i(vgp2)), abs(i(vgn2)))
+  let r_sh   = 1m / larger(abs(i(vgp1)), abs(i(vgn1)))
   let r_out  = 1m / larger(abs(i(vcp)), abs(i(vcn)))
   set in_b_$tag  = $&r_in
   set sh_b_$tag  = $&r_sh
