@@ -25,6 +25,7 @@ SOURCES = {
     "noise":     "transistors, core extracted, .noise estimate",
     "startup":   "transistors, core extracted",
     "model":     "model, parameters from block runs on the extracted core",
+    "residual":  "transistors, core extracted",
     "tester":    "transistors, core extracted, tester procedure",
     "sequencer": "RTL in Icarus",
     "flow":      "OpenROAD flow, routed gates",

@@ -449,3 +449,66 @@ def test_kick_settled_level_is_a_time_average():
     wave = {"time": time, "vod": vod}
     peak, _ = pingpong_post.kick(wave, 0.0, 10.0, GAIN)
     assert peak == pytest.approx(4.75e-3, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# First auto-zero's residual
+# ----------------------------------------------------------------------------
+# Boundaries at tsync, tsync + 2, 3 and 4 half-periods; each online window
+# holds its half's output offset, 21 times the input-referred one.
+
+import residual  # noqa: E402
+
+
+def residual_wave(levels, edges=None, step=20e-9):
+    """vod in each window from levels[(half, read)] in uV at the input."""
+    edges = list(edges or [residual.TSYNC + k * residual.THALF for k in (0, 2, 3, 4)])
+    time = np.arange(0.0, residual.TSTOP + step / 2, step)
+    online = np.zeros_like(time)
+    vod = np.zeros_like(time)
+    for (half, read), start, stop in zip(residual.WINDOWS, edges, edges[1:] + [time[-1] + 1]):
+        inside = (time > start) & (time <= stop)
+        online[inside] = 1.8 if half == 2 else 0.0
+        vod[inside] = levels[(half, read)] * 1e-6 * residual.NOISE_GAIN
+    return time, vod, online
+
+
+LEVELS_RAW  = {(2, "first"): 9.0, (1, "first"): 7.0, (2, "settled"): 8.0, (1, "settled"): 6.5}
+LEVELS_ZERO = {(2, "first"): 1.0, (1, "first"): 0.5, (2, "settled"): 1.0, (1, "settled"): 0.5}
+
+
+def test_residual_offsets_known_answer():
+    found = residual.offsets(*residual_wave(LEVELS_RAW))
+    for key, value in LEVELS_RAW.items():
+        assert found[key] * 1e6 == pytest.approx(value, abs=1e-6)
+
+
+def test_residual_figures_worst_half_either_order():
+    raw = {key: value * 1e-6 for key, value in LEVELS_RAW.items()}
+    zero = {key: value * 1e-6 for key, value in LEVELS_ZERO.items()}
+    found = residual.figures(raw, zero)
+    assert found["residual_a1_uv"] == pytest.approx(6.5)
+    assert found["residual_a2_uv"] == pytest.approx(8.0)
+    assert found["settling_a1_uv"] == pytest.approx(0.5)
+    assert found["gain_residual_a2_uv"] == pytest.approx(7.0)
+    assert found["residual_uv"] == pytest.approx(8.0)
+    swapped = {(3 - half, read): value for (half, read), value in raw.items()}
+    swapped_zero = {(3 - half, read): value for (half, read), value in zero.items()}
+    assert residual.figures(swapped, swapped_zero)["residual_uv"] == pytest.approx(8.0)
+    # a negative residual counts by its magnitude
+    raw[(1, "first")] = -12e-6
+    assert residual.figures(raw, zero)["residual_uv"] == pytest.approx(12.5)
+
+
+def test_residual_refuses_a_wrong_schedule(tmp_path):
+    edges = [residual.TSYNC + k * residual.THALF for k in (0, 2, 3, 4)]
+    with pytest.raises(whole.BenchError):
+        residual.offsets(*residual_wave(LEVELS_RAW, edges[:3] + [edges[3] + 2e-6]))
+    time, vod, online = residual_wave(LEVELS_RAW)
+    with pytest.raises(whole.BenchError):
+        residual.offsets(time, vod, 1.8 - online)
+    (tmp_path / "wave.txt").write_text(" time vod v(online)\n 0 1 2\n 1 nan\n")
+    with pytest.raises(whole.BenchError):
+        residual.read_wave(tmp_path / "wave.txt")
+    with pytest.raises(whole.BenchError):
+        residual.read_wave(tmp_path / "missing.txt")

@@ -244,3 +244,17 @@ xsink out  bias  vss  vss  {NFET} w=1 l=4
 .ends part
 """, "part")
     assert sorted(part.name for part in loops.switch_devices(flat)) == ["xa_n", "xa_p", "xgate"]
+
+
+def test_raw_offset_sits_on_each_halfs_n_side_gates():
+    import residual
+    for core in (netlist.read_file(ROOT / "ip/core.spice"), standin.standin().text()):
+        text = residual.raw_core(cells_with(core), 2.5e-3)
+        lines = text.split("\n")
+        assert "vraw1 gn1_raw gn1 dc 0.0025" in lines and "vraw2 gn2_raw gn2 dc 0.0025" in lines
+        for half in (1, 2):
+            gated = [line.split() for line in lines if line.startswith("x") and line.split()[2] == f"gn{half}_raw"]
+            assert len(gated) == 5
+            assert all(f"xa{half}_fold_p" in words[1:4:2] for words in gated)
+    top = residual.raw_top()
+    assert ".subckt moipong_raw " in top and " core_raw\n" in top
