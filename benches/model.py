@@ -435,14 +435,6 @@ wrdata switching_arms.txt fp ap fn an h1 h2
 """
 
 
-def mean(time, values, start, stop):
-    """Time average over start to stop, trapezoidal."""
-    keep = (time >= start) & (time <= stop)
-    if keep.sum() < 3:
-        raise whole.BenchError(f"{keep.sum()} samples from {start:.4g} s to {stop:.4g} s")
-    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
-
-
 def windows(time, online, vid):
     """(start, stop, half, sign) of every half-period with a constant input
     between two boundaries, from the third boundary or after the last long
@@ -459,7 +451,7 @@ def windows(time, online, vid):
         keep = (time >= start) & (time <= stop)
         if np.ptp(vid[keep]) > pingpong_post.STILL:
             continue
-        half = 2 if mean(time, online, start, stop) > middle else 1
+        half = 2 if whole.time_average(time, online, start, stop) > middle else 1
         found.append((start, stop, half, 1 if np.mean(vid[keep]) > 0 else -1))
     for half in (1, 2):
         for sign in (1, -1):
@@ -479,17 +471,17 @@ def switching_levels(wave, arms):
     for sign, name in ((1, "plus"), (-1, "minus")):
         chosen = [w for w in found if w[3] == sign]
         for key, column in (("od", vod), ("id", vid)) + tuple((arm, arms[arm]) for arm in ARMS):
-            values[f"{key}_{name}"] = float(np.mean([mean(time, column, start, stop) for start, stop, _, _ in chosen]))
+            values[f"{key}_{name}"] = float(np.mean([whole.time_average(time, column, start, stop) for start, stop, _, _ in chosen]))
         for half, key in ((1, "hx"), (2, "hy")):
             values[f"{key}_{name}"] = float(np.mean([
-                mean(time, vod, stop - pingpong_post.SETTLED * (stop - start), stop)
+                whole.time_average(time, vod, stop - pingpong_post.SETTLED * (stop - start), stop)
                 for start, stop, owner, _ in chosen if owner == half]))
     return values, found
 
 
 def settled(time, values, window):
     start, stop = window[:2]
-    return mean(time, values, stop - pingpong_post.SETTLED * (stop - start), stop)
+    return whole.time_average(time, values, stop - pingpong_post.SETTLED * (stop - start), stop)
 
 
 def tracking(wave, arms, found):

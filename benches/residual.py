@@ -163,13 +163,6 @@ def read_wave(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def average(time, values, start, stop):
-    keep = (time >= start) & (time <= stop)
-    if keep.sum() < 3:
-        raise whole.BenchError(f"{keep.sum()} samples from {start * 1e6:.2f} us to {stop * 1e6:.2f} us")
-    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
-
-
 def offsets(time, vod, online):
     """Input-referred offset of each half in each of its online windows,
     over the settled end of the window, keyed (half, read)."""
@@ -183,10 +176,10 @@ def offsets(time, vod, online):
     found = {}
     for (half, read), stop in zip(WINDOWS, edges[1:] + [time[-1]]):
         start = stop - WINDOW
-        level = average(time, online, start, stop - GUARD)
+        level = whole.time_average(time, online, start, stop - GUARD)
         if (level > middle) != (half == 2):
             raise whole.BenchError(f"A{half} is not online from {start * 1e6:.2f} us to {stop * 1e6:.2f} us")
-        found[(half, read)] = average(time, vod, start, stop - GUARD) / NOISE_GAIN
+        found[(half, read)] = whole.time_average(time, vod, start, stop - GUARD) / NOISE_GAIN
     return found
 
 

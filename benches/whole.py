@@ -275,6 +275,14 @@ def unity(frequency, gain):
     return math.exp(x0 + y0 / (y0 - y1) * (x1 - x0))
 
 
+def time_average(time, values, start, stop):
+    """Time average over start to stop, trapezoidal, for uneven steps."""
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 3:
+        raise BenchError(f"{keep.sum()} samples from {start * 1e6:.3f} us to {stop * 1e6:.3f} us")
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
 def report(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
