@@ -541,6 +541,195 @@ signoff/moipong.toml offset --corner tt --samples 2, on the first drawn
 core, with the sequencer of commit 4f85550). The core_hold bench takes the
 same ceiling, and its steps moved by 0.0001 uV.
 
+1.25 Folding sinks on the weak-inversion knee
+---------------------------------------------
+
+The saturation rows counted each device's margin from BSIM's vdsat. The
+folding sinks are wide units in weak inversion, whose vdsat reads 72 mV at
+85 C, while such a device leaves saturation some 4 kT/q above its source
+(123.5 mV at 85 C, 103.5 mV at 27 C and 87.3 mV at -20 C). The loops bench
+now counts each margin from the larger of vdsat and 4 kT/q at the corner's
+temperature, and prints A_v1 of each half (av1_a1_db with A1 online,
+av1_a2_db from the mirrored state with A2 online). At commit 71a438e the
+sinks read 52.7 mV of margin at ff_hot from vdsat (vds 124.7 mV), which is
+1.3 mV on the new edge, and 32.1 mV at tt.
+
+The drain voltage of the sinks and that of the NMOS cascodes above them
+share the output level less the sink's I R. Both hot corners need 4 kT/q
+and 30 mV on each, yet their I R differs (133.5 mV at ss_hot with high
+poly, 108.4 mV at ff_hot with low poly) and so does the output level (466
+mV and 436 mV). A folding node set by a multiple of I R alone cannot serve
+both. The attempts below ran the loops bench at five corners and at 0.40,
+0.50 and 0.70 V (signoff sim signoff/moipong.toml loops --corner
+tt,ss_cold,ss_hot,ff_hot,ff_cold --schematic) on working states of the
+commits named. Margins are the smallest of any device, in mV. The first
+row ran at tt, ff_hot and ff_cold only.
+
+==========================================  =============  ==============  ==============
+vcn diode and its resistor                  Margin         A_v1 ss_hot dB  A_v1 ff_hot dB
+==========================================  =============  ==============  ==============
+cascode density, 2.15 x I R (71a438e)       1.3 ff_hot     not run         76.0
+cascode density, 2.5 x I R                  9.2 ss_hot     72.6            76.0
+2.9 um (10 x density), 1.1 x I R            8.6 ff_hot     78.0            76.5
+2.9 um (10 x density), 1.45 x I R           22.8 ss_hot    75.0            75.3
+2.3 um (12.5 x density), 1.15 x I R         31.2 ff_hot    77.2            76.4
+==========================================  =============  ==============  ==============
+
+In the first two rows the cascode limits at ss_hot, because 2.5 times the
+high I R leaves it 132.6 mV of drain voltage. A narrow diode adds a vgs
+term that rises with temperature, as the edge itself does, so the folding
+node follows 1.15 times I R plus about 110 mV at -20 C and 140 mV at 85 C.
+Its source sits below the cascode's, so body effect takes about 30 mV off
+the small-signal estimate, which is why the third row fell. The last row
+(commit 60fcc06) meets the rows, and the top sources keep the headroom they
+had (275 mV of margin or more). The residual bench of note 1.27 then read
+10.5 uV at ss_hot, so the NMOS cascodes, their replica and the CM loop's
+control cascode were made twice as wide (commit 3e7769b). Their gds at
+170 mV and 85 C falls by 8 % and A_v1 rises by about 1 dB at both hot
+corners. The vcn diode went to 3.3 um so that it keeps the same extra vgs
+against the wider cascode (17.5 times its density).
+
+The kept circuit gave the figures below (the same command at commit
+3e7769b). Margins at 0.40 V and 0.70 V were within 0.1 mV of these, and the
+smallest is a sink's at every corner. The cascodes keep 44.6 mV at ss_hot and
+0.70 V and 47.3 mV at ff_hot.
+
+========  ======  ======  ==========  ======  ======  ==========
+Corner    A_v1    Margin  Cascode     f_az    UGF     PM diff
+          dB      mV      margin mV   kHz     MHz     deg
+========  ======  ======  ==========  ======  ======  ==========
+tt        83.1    39.9    140.8       56.9    3.28    85.3
+ss_cold   85.0    46.7    218.8       55.7    3.39    85.5
+ss_hot    78.3    40.2    45.9        44.8    2.73    85.5
+ff_hot    77.4    32.6    47.9        57.8    3.17    84.9
+ff_cold   84.6    44.7    179.2       54.9    3.46    85.6
+========  ======  ======  ==========  ======  ======  ==========
+
+A_v1 of A2 equals that of A1 to 0.001 dB on the schematic. The CM loops'
+phase margins were 97.5 to 101.0 degrees (output) and 76.7 to 81.5 degrees
+(transconductors), and the auto-zero loop's 89.0 to 89.3 degrees.
+
+1.26 Hand-over kick of the mirror-symmetric network
+---------------------------------------------------
+
+Both main gates of each half are now switched, gpK to sum_p and gnK to
+sum_n by identical S_in, and joined to sum_cm by identical S_sh while the
+half auto-zeroes (commit 71a438e). Every switching event on one summing node
+then has a twin on the other, and the charge that note 1.21 balanced with
+unequal dummies at one corner and one common mode is common mode. The
+dummies are back at half size on both sides of every transmission gate.
+The pingpong bench now gives the kick of each direction of hand-over
+(handover_kick_a1_to_a2_uv, handover_kick_a2_to_a1_uv), the worse of the
+two as handover_kick_uv, and the settling time to a band of 1 uV at the
+input (handover_settle_us), and the row runs at 0.40 V, 0.50 V and 0.70 V
+of input common mode at every corner.
+
+The kick without mismatch is given below in uV at the input, the worse
+direction at each point (signoff sim signoff/moipong.toml pingpong --corner
+tt,ss_cold,ss_hot,ff_hot,ff_cold --schematic, at commit 3b35956 on the
+netlists of 60fcc06, and at commit edf48f5). The two directions agree within
+0.002 uV everywhere. No kick leaves the 1 uV band, so handover_settle_us
+reads 0 at every point.
+
+========  =======  =======  =======  =======  =======  =======
+Corner    60fcc06  60fcc06  60fcc06  edf48f5  edf48f5  edf48f5
+          0.40 V   0.50 V   0.70 V   0.40 V   0.50 V   0.70 V
+========  =======  =======  =======  =======  =======  =======
+tt        0.22     0.21     0.19     0.32     0.30     0.28
+ss_cold   0.17     0.16     0.15     0.24     0.23     0.21
+ss_hot    0.39     0.36     0.34     0.53     0.50     0.47
+ff_hot    0.48     0.46     0.43     0.67     0.63     0.59
+ff_cold   0.17     0.16     0.15     0.23     0.22     0.21
+========  =======  =======  =======  =======  =======  =======
+
+The kick rose by about 40 % with the twice-wide NMOS cascodes (note 1.25).
+Its cause was not traced, and it stays below a tenth of the row's limit. These figures are from
+the schematic core, whose two halves and whose p and n sides are exact
+mirror images. The drawn core must show the same on its extraction, where
+any difference between gpK and gnK or between the halves is left over.
+
+1.27 First auto-zero's residual
+-------------------------------
+
+No figure showed how much of a raw offset the first auto-zero from no
+correction leaves, in the shortest whole period of the on-chip clock
+(24 us). The hand calculation of note 1.19, 2.5 mV / (1 + A_v1 gm_aux /
+gm_main), gave 7.6 uV at ff_hot, and left out the settling. The residual
+bench (benches/residual.py) gives each half a raw offset of 2.5 mV, a
+source in series with the gates of its five n-side main devices, so that
+the half sees it online and while it auto-zeroes alike. A source between
+sum_n and the half's S_in, as the tester bench places it, would be seen
+online only, and the auto-zero could not null it. Both hold pairs start
+equal, A2 auto-zeroes for a whole period while the sequencer sits in
+reset, and A1's first auto-zero spans the whole period after A2 goes
+online, at a 41.7 kHz clock. The same schedule runs again without the raw
+offset, and each half's offset after its first auto-zero is compared
+between the two runs, so the hold step and the kick drop out and the
+figure is the part of 2.5 mV that is left (residual_a1_uv, residual_a2_uv,
+and residual_uv, the larger magnitude). Each run also reads each half after
+a second auto-zero of a half-period, and the bench splits the residual into
+the settling of the first auto-zero (settling_a1_uv, the first read against
+that settled read) and the finite loop gain (gain_residual_a1_uv).
+
+The first run of the bench on the vcn change of note 1.25 (commit 60fcc06)
+missed the row at ss_hot. The twice-wide cascodes of commit 3e7769b raised
+A_v1 by about 1 dB at both hot corners and meet it, as the table below
+shows in uV at the input (signoff sim signoff/moipong.toml residual --corner
+tt,ss_cold,ss_hot,ff_hot,ff_cold --schematic at each commit). The halves
+agree within 0.05 uV, and A1's figures are given.
+
+========  ===========  ===========  ==========  ============
+Corner    60fcc06      3e7769b      Settling    Finite gain
+========  ===========  ===========  ==========  ============
+tt        -3.92        -3.94        -0.32       -3.62
+ss_cold   -3.25        -3.38        -0.47       -2.91
+ss_hot    -10.51       -9.56        -2.22       -7.35
+ff_hot    -8.31        -7.44        -0.10       -7.35
+ff_cold   -3.60        -3.68        -0.54       -3.14
+========  ===========  ===========  ==========  ============
+
+The row holds by 0.44 uV at ss_hot on the schematic, where the auto-zero
+loop is slowest (44.8 kHz, 6.8 time constants in 24 us) and A_v1 lowest
+but one. Each run of the bench took 32 s to 37 s of CPU time for both
+transients together, at one corner.
+
+1.28 Specification rows after the new saturation edge
+-----------------------------------------------------
+
+The rows below were run on the schematic of the core with the netlists of
+commit 3e7769b and the benches of commit edf48f5, with signoff sim
+signoff/moipong.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
+--schematic, at 0.5 V of input common mode unless stated. The offsets ran
+at tt and ff_hot only, with two samples each (--samples 2), and are the larger
+magnitude of mean plus or minus 3 sigma of those two, so they show that the
+bench runs rather than the spread. The drawn core does not match these netlists yet, so no figure here
+comes from an extraction.
+
+=========================  =========  ========  ========  ========  ========  ========
+Row                        Limit      tt        ss_cold   ss_hot    ff_hot    ff_cold
+=========================  =========  ========  ========  ========  ========  ========
+gain_error_pct             0.5        0.004     0.003     0.008     0.009     0.003
+idd_ua                     400        172.9     170.0     172.2     176.7     174.2
+ugf_mhz                    2          3.28      3.39      2.73      3.17      3.46
+vn_100k_nv                 30         20.9      17.9      24.0      24.6      17.6
+noise_total_nv (model)     30         21.9      18.7      24.8      25.7      18.4
+sampled_sigma_uv (model)   8          6.6       5.8       6.6       7.5       5.7
+noise_lf_uv (model)        1          0.51      0.45      0.54      0.57      0.45
+model_agreement, pp        0.1        0.00005   0.00004   0.00011   0.00012   0.00004
+settle_us                  50         13.2      15.0      13.0      12.1      14.0
+offset A1, 2 samples, uV   60         6.8                           10.5
+offset A2, 2 samples, uV   60         21.3                          17.7
+saturation_margin_mv       30         39.9      46.7      40.2      32.6      44.7
+handover_kick_uv           10         0.32      0.24      0.53      0.67      0.23
+residual_uv                10         3.94      3.38      9.56      7.45      3.68
+=========================  =========  ========  ========  ========  ========  ========
+
+The kick and the saturation margin are the worst over 0.40 V, 0.50 V and
+0.70 V. The white noise rose by 0.8 nV/rtHz at tt and ff_hot against note
+1.23, which includes the 1 Mohm sum_cm pair (about 4 nV/rtHz in power at
+the input). The sampled sigma at ff_hot, 7.5 uV against 8 uV, is the row
+closest to its limit after the residual.
+
 2. The drawn core
 =================
 
