@@ -730,6 +730,11 @@ The kick and the saturation margin are the worst over 0.40 V, 0.50 V and
 the input). The sampled sigma at ff_hot, 7.5 uV against 8 uV, is the row
 closest to its limit after the residual.
 
+The droop bench at ff_hot with two samples gave 0.68 uV at most (limit
+50 uV), and the core's hold_step on the schematic (signoff sim
+signoff/core.toml core_hold --corner tt --samples 2 --schematic) 4.9 uV at
+most (limit 25 uV), both at commit 924a3c9.
+
 2. The drawn core
 =================
 

@@ -72,8 +72,8 @@ build/signoff/moipong). signoff/core.toml ended SIGNOFF PASS. signoff/moipong.to
 failed in that run on the hand-over kick alone, which now stands in
 signoff/pending, so it ends SIGNOFF OPEN.
 
-The pingpong, offset, droop, startup, tester and model benches are
-transients with the sequencer acting through Icarus co-simulation. The
+The pingpong, offset, droop, startup, residual, tester and model benches
+are transients with the sequencer acting through Icarus co-simulation. The
 loops and noise benches, and the static decks of the model bench, are
 static. Their switches stand in one fixed state with one half online, and
 the online half's hold nodes are clamped through 1 Gohm to the levels that
@@ -204,4 +204,7 @@ than the 20 minutes that CI aims at. Most of it is the fifth corner, the
 model bench's switching transient (about 250 s of CPU a corner) and the
 offset bench's longer run from no correction (83 us, about 20 s of CPU a
 sample with a 100 ns step ceiling). The CPU time of each bench has not been
-taken apart on the new core.
+taken apart on the new core. The residual bench, added later, runs two
+transients of 83.8 us at each corner and took 32 s to 37 s of CPU a corner
+on the schematic core (signoff sim signoff/moipong.toml residual at five
+corners, netlists of commit 3e7769b).
