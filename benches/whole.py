@@ -47,7 +47,7 @@ def environment():
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by the sign-off command: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in needed} | {"SIGNOFF_CORNER": os.environ.get("SIGNOFF_CORNER", "")}
+    return {name: os.environ[name] for name in needed} | {name: os.environ.get(name, "") for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP")}
 
 
 # ----------------------------------------------------------------------------
@@ -273,6 +273,14 @@ def unity(frequency, gain):
     x0, x1 = math.log(frequency[k - 1]), math.log(frequency[k])
     y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
     return math.exp(x0 + y0 / (y0 - y1) * (x1 - x0))
+
+
+def time_average(time, values, start, stop):
+    """Time average over start to stop, trapezoidal, for uneven steps."""
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 3:
+        raise BenchError(f"{keep.sum()} samples from {start * 1e6:.3f} us to {stop * 1e6:.3f} us")
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
 def report(figures):

@@ -214,8 +214,8 @@ def test_saturation_leaves_out_every_switch_device():
         probed = whole.probed_core(cells, loops.READINGS)
         devices = loops.mosfets(cells, probed)
         inside = [nodes for _, label, nodes in devices if label.startswith("xdut.xcore.")]
-        # 2 x 68 transconductor devices; the 108 switch devices are left out
-        assert len(inside) == len(probed.flat.mosfets()) - 108 == 138
+        # 2 x 69 transconductor devices; the 132 switch devices are left out
+        assert len(inside) == len(probed.flat.mosfets()) - 132 == 138
         assert not any(nodes[1].startswith(("on", "sh", "az", "xsw_")) for nodes in inside)
         assert any(label.startswith("xdut.xout.") for _, label, _ in devices)
 
@@ -229,7 +229,7 @@ def test_drive_nets_found_without_their_names():
     for part in core.elements:
         part.nodes = ["a_100_200#" if node == "xsw_on1_true" else node for node in part.nodes]
     renamed = loops.switch_devices(core)
-    assert len(renamed) == 108
+    assert len(renamed) == 132
     assert "a_100_200#" in loops.drive_nets(core)
 
 
@@ -244,3 +244,17 @@ xsink out  bias  vss  vss  {NFET} w=1 l=4
 .ends part
 """, "part")
     assert sorted(part.name for part in loops.switch_devices(flat)) == ["xa_n", "xa_p", "xgate"]
+
+
+def test_raw_offset_sits_on_each_halfs_n_side_gates():
+    import residual
+    for core in (netlist.read_file(ROOT / "ip/core.spice"), standin.standin().text()):
+        text = residual.raw_core(cells_with(core), 2.5e-3)
+        lines = text.split("\n")
+        assert "vraw1 gn1_raw gn1 dc 0.0025" in lines and "vraw2 gn2_raw gn2 dc 0.0025" in lines
+        for half in (1, 2):
+            gated = [line.split() for line in lines if line.startswith("x") and line.split()[2] == f"gn{half}_raw"]
+            assert len(gated) == 5
+            assert all(f"xa{half}_fold_p" in words[1:4:2] for words in gated)
+    top = residual.raw_top()
+    assert ".subckt moipong_raw " in top and " core_raw\n" in top
