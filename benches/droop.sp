@@ -19,7 +19,7 @@ moipong hold droop of A1 held online for 1 ms
 .param tedge  = {0.5u + 3 * tfast}
 .param thold  = 1m
 .param window = 6u
-.param noise_gain = 21
+.param noise_gain = 21.42    $ 1 + Rf / (Rin + 1 kohm) + Rf / 1 Mohm
 .param tstop  = {tedge + 2 * thalf + thold + 20u}
 
 * control-language copies

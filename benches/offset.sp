@@ -10,7 +10,8 @@ moipong input offset of each half after one auto-zero and hold
 * A2 goes online at the fifth, tsync. A1's first auto-zero spans the whole
 * period to tsync + 2 * thalf, where A1 goes online. Offsets are read over
 * the settled end of each half's window and referred to the input by the
-* noise gain, 1 + Rf / (Rin + 1 kohm) = 21.
+* noise gain, 1 + Rf / (Rin + 1 kohm) + Rf / 1 Mohm = 21.42, since each
+* summing node also sees 1 Mohm to sum_cm.
 *
 * The sequencer's whole-period record is unknown in simulation until the
 * fourth fast edge, so no boundary falls before the fifth.
@@ -26,7 +27,7 @@ moipong input offset of each half after one auto-zero and hold
 .param tstop  = {tsync + 3 * thalf - 0.2u}
 .param window = 6u
 .param vhold  = 0.5
-.param noise_gain = 21
+.param noise_gain = 21.42
 
 * control-language copies
 .csparam thalf      = {thalf}

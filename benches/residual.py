@@ -42,7 +42,7 @@ RELEASE    = 0.2e-6
 WINDOW     = 6e-6          # settled end of each online window
 GUARD      = 0.1e-6        # before the window's boundary
 VHOLD      = 0.5           # both nodes of each hold pair at the start
-NOISE_GAIN = 21            # 1 + Rf / (Rin + 1 kohm)
+NOISE_GAIN = 21.42         # 1 + Rf / (Rin + 1 kohm) + Rf / 1 Mohm
 BOUNDARIES = 4             # tsync, then three more before TSTOP
 TIMING     = 0.5e-6        # boundary against its clock edge
 
