@@ -14,8 +14,8 @@ RAIL_WIDTH = 6.0     # vdd and vss pins
 
 # net: x of the pin centre, um
 CROSSING = {
-    "sum_p":  0.0,
-    "gn1":   -8.0,    "gn2":    8.0,
+    "gp1":  -24.4,    "gp2":   24.4,
+    "gn1":  -15.6,    "gn2":   15.6,
     "hp1":  -120.0,   "hp2":  120.0,
     "hn1":  -126.0,   "hn2":  126.0,
     "yp1":  -160.0,   "yp2":  160.0,
@@ -31,13 +31,14 @@ RAILS = {
 # Nets a bench probes or cuts inside the core. Each is labelled on metal in
 # the core's top cell, because under a layout fault only labelled nets keep
 # their names.
-PROBED = ["gn1", "gn2", "hp1", "hn1", "hp2", "hn2", "yp1", "yn1", "yp2", "yn2",
+PROBED = ["gp1", "gn1", "gp2", "gn2", "hp1", "hn1", "hp2", "hn2", "yp1", "yn1", "yp2", "yn2",
           "xa1/xcm/control", "xa2/xcm/control", "xa1/fold_p", "xa1/fold_n", "xa2/fold_p", "xa2/fold_n"]
 
 # Core ports and the block that brings each out.
 PORTS = {
-    "transconductors": ["vdd", "vss", "sum_p", "vcmc", "ibias1", "ibias2"],
-    "switches":        ["vdd", "vss", "sum_p", "sum_n", "cp", "cn", "on1", "sh1", "az1", "on2", "sh2", "az2"],
+    "transconductors": ["vdd", "vss", "vcmc", "ibias1", "ibias2"],
+    "switches":        ["vdd", "vss", "sum_p", "sum_n", "sum_cm", "cp", "cn",
+                        "on1", "sh1", "az1", "on2", "sh2", "az2"],
 }
 
 

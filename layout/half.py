@@ -20,7 +20,7 @@ import floorplan    # noqa: E402
 import input_array  # noqa: E402
 import metal        # noqa: E402
 import tracks       # noqa: E402
-from metal import LI, LICON, MCON, MET1, MET2, PSDM, TAP, rect  # noqa: E402
+from metal import LI, MCON, MET1, MET2, PSDM, rect  # noqa: E402
 from tracks import LVTN  # noqa: E402
 
 
@@ -201,28 +201,6 @@ AUXILIARY_RISERS = {"fold_n": -117.0, "fold_p": -116.0}
 CHAIN_GAP        = 3.0      # auxiliary chain to the dummy beside it
 
 
-def _tap(cell, x0, y0, x1, y1):
-    """Tap with its p implant and li, and a licon every CONTACT_PITCH along it."""
-    rect(cell, TAP, x0, y0, x1, y1)
-    over = tracks.IMPLANT_OVER
-    rect(cell, PSDM, x0 - over, y0 - over, x1 + over, y1 + over)
-    # li over the whole length, so that it meets the ring's li at the ends
-    inset = (tracks.RING_WIDTH - 0.33) / 2
-    horizontal = x1 - x0 > y1 - y0
-    if horizontal:
-        rect(cell, LI, x0, y0 + inset, x1, y1 - inset)
-    else:
-        rect(cell, LI, x0 + inset, y0, x1 - inset, y1)
-    length = (x1 - x0) if horizontal else (y1 - y0)
-    count = max(1, int((length - 0.6) / tracks.CONTACT_PITCH))
-    start = (length - (count - 1) * tracks.CONTACT_PITCH) / 2
-    for k in range(count):
-        along = start + k * tracks.CONTACT_PITCH
-        cx = metal.snap(x0 + along if horizontal else (x0 + x1) / 2)
-        cy = metal.snap((y0 + y1) / 2 if horizontal else y0 + along)
-        rect(cell, LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-
-
 def substrate_taps(cell, row, x0, x1):
     """A p-tap strip on li under the NMOS row from one side of the ring to
     the other, and one up each gap between its devices. The sinks are 29 um
@@ -230,11 +208,11 @@ def substrate_taps(cell, row, x0, x1):
     rule LU.2), so every finger gets a tap beside it."""
     half = tracks.RING_WIDTH / 2
     y = row.bottom_edge - TAP_DROP
-    _tap(cell, x0, y - half, x1, y + half)
+    tracks.tap(cell, x0, y - half, x1, y + half, "p")
     edges = sorted((x + device.left, x + device.right) for device, x, *_ in row.placed)
     for (_, right), (left, _) in zip(edges, edges[1:]):
         middle = (right + left) / 2
-        _tap(cell, middle - half, y, middle + half, row.top_edge)
+        tracks.tap(cell, middle - half, y, middle + half, row.top_edge, "p")
 
 
 def pack(row, parts, entries, right, gap_of):

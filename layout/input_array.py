@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices    # noqa: E402
 import floorplan  # noqa: E402
 import tracks     # noqa: E402
-from metal import MET2, PSDM, rect  # noqa: E402
+import metal      # noqa: E402
+from metal import MET2, MET3, PSDM, rect  # noqa: E402
 from tracks import LVTN  # noqa: E402
 
 
@@ -26,24 +27,28 @@ from tracks import LVTN  # noqa: E402
 
 PATTERN       = ["A1p", "A2n", "A2p", "A1n", "A1n", "A2p", "A2n", "A1p"]
 REPEATS       = 5
+END_DUMMIES   = 2        # at each end of the row
 FINGER_PITCH  = 3.00     # psdm and lvtn drawn over the whole row
-ROW_Y         = -13.0    # centre line, top ring clear of the pins
+ROW_Y         = -18.0    # centre line, top ring clear of the pins
+AUXILIARY_ROW = -13.0    # centre line of the auxiliary pairs
 AUXILIARY_GAP = 1.5      # between the two auxiliary devices, centred between their gate pins
 
 # group: gate, drain, source
 GROUPS = {
-    "A1p": ("sum_p", "fold_n1", "tail1"),
-    "A1n": ("gn1",   "fold_p1", "tail1"),
-    "A2p": ("sum_p", "fold_n2", "tail2"),
-    "A2n": ("gn2",   "fold_p2", "tail2"),
+    "A1p": ("gp1", "fold_n1", "tail1"),
+    "A1n": ("gn1", "fold_p1", "tail1"),
+    "A2p": ("gp2", "fold_n2", "tail2"),
+    "A2n": ("gn2", "fold_p2", "tail2"),
 }
+GATES = ["gp1", "gn1", "gp2", "gn2"]
 
-# Each half's tracks form one group in the same order, and a vss track
-# runs between the groups on both sides of the row.
-GATE_TRACKS  = ["sum_p", "gn1", "vss", "gn2", "vdd"]
-STRIP_TRACKS = ["tail1", "fold_n1", "fold_p1", "vss", "tail2", "fold_n2", "fold_p2", "vdd"]
+# Every main gate track lies between two vss tracks, and each half's strip
+# tracks form one group vss, fold_n, tail, fold_p, vss in both halves.
+GATE_TRACKS  = ["vss", "gp1", "vss", "gn1", "vss", "gp2", "vss", "gn2", "vss", "vdd"]
+STRIP_TRACKS = ["vss", "fold_n1", "tail1", "fold_p1", "vss", "fold_n2", "tail2", "fold_p2", "vss", "vdd"]
 WELL_SPACE   = 2.345     # array well to the PMOS band's well
-
+TAP_ABOVE    = 5.75      # n-tap strips, from the row centre: clear of the gate li
+TAP_BELOW    = -5.54     # and of the p implant
 
 def device_cells():
     found = devices.cells({
@@ -75,38 +80,74 @@ def pin(cell, net, x=None):
 # ----------------------------------------------------------------------------
 
 def main_array(parts):
-    """The 40 input fingers and two dummies, with the rows left undrawn."""
+    """The 40 input fingers and the dummies, with the rows left undrawn."""
     cell = gdstk.Cell("tc_input_array")
     finger = parts["tc_input"]
     row = tracks.Row(cell, ROW_Y, GATE_TRACKS, STRIP_TRACKS)
-    sites = REPEATS * len(PATTERN) + 2
+    sites = REPEATS * len(PATTERN) + 2 * END_DUMMIES
+    active = []
     for k in range(sites):
         x = (k - (sites - 1) / 2) * FINGER_PITCH
-        if k in (0, sites - 1):
+        if k < END_DUMMIES or k >= sites - END_DUMMIES:
             row.place(finger, x, "vdd", ["vdd", "vdd"])
             continue
-        gate, drain, source = GROUPS[PATTERN[(k - 1) % len(PATTERN)]]
+        gate, drain, source = GROUPS[PATTERN[(k - END_DUMMIES) % len(PATTERN)]]
         # sources face the centre line on both sides, so each group has as
         # many fingers of one orientation as of the other
         strips = [drain, source] if x < 0 else [source, drain]
         row.place(finger, x, gate, strips)
+        active.append(x)
     row.settle()
     tracks.cover(cell, row, row.placed, [PSDM, LVTN])
 
-    edge = (sites - 1) / 2 * FINGER_PITCH + finger.right + tracks.RING_GAP
+    # every gate stub reaches the farthest main gate track
+    row.gate_reach = max(row.track("gate", net).y for net in GATES)
+
+    # The well is set back at the ends until the outer active fingers are as
+    # far from its side edges as every finger is from its top and bottom.
+    diffusion = finger.diffusion
+    top_margin = (row.upper + tracks.RING_GAP + tracks.RING_WIDTH + tracks.WELL_OVER) - (ROW_Y + diffusion[3])
+    bottom_margin = (ROW_Y + diffusion[1]) - (row.lower - tracks.RING_GAP - tracks.RING_WIDTH - tracks.WELL_OVER)
+    margin = min(top_margin, bottom_margin)
+    edge = max(active) + diffusion[2] + margin - tracks.RING_WIDTH - tracks.WELL_OVER
+    edge = max(edge, (sites - 1) / 2 * FINGER_PITCH + finger.right + tracks.RING_GAP)
     ring = tracks.Ring(cell, -edge, row.lower - tracks.RING_GAP, edge, row.upper + tracks.RING_GAP, "n")
     ring.tie(row.track("gate", "vdd"))
     ring.tie(row.track("strip", "vdd"))
+    side = ring.outer[2] + tracks.WELL_OVER - (max(active) + diffusion[2])
+    if side < margin - 1e-6:
+        raise AssertionError(f"outer input finger {side:.2f} um from the well's side, under {margin:.2f} um")
+
+    # An n-tap strip on li just above and below the row, from side to side
+    # of the ring, keeps the middle of every finger within the latch-up
+    # distance of a tap (LU.3) across the tracks.
+    for y0, y1 in ((TAP_ABOVE, TAP_ABOVE + tracks.RING_WIDTH), (TAP_BELOW - tracks.RING_WIDTH, TAP_BELOW)):
+        tracks.tap(cell, -edge, ROW_Y + y0, edge, ROW_Y + y1, "n")
 
     # vss tracks joined beside the end dummies, inside the ring
     vss_x = edge - tracks.RING_GAP / 2
+    shields = row.every("gate", "vss") + row.every("strip", "vss")
     for x in (-vss_x, vss_x):
-        tracks.riser(cell, x, [row.track("gate", "vss"), row.track("strip", "vss")])
+        tracks.riser(cell, x, shields)
 
-    # crossing pins of the gates
-    for net in ("sum_p", "gn1", "gn2"):
+    # main gate and strip tracks all as long as the active row
+    for net in GATES + [net for net in STRIP_TRACKS if net[-1] in "12"]:
+        for x in (min(active), max(active)):
+            row.track("gate" if net in GATES else "strip", net).tap(x)
+    for net in GATES:
+        if row.neighbours("gate", net) != ("vss", "vss"):
+            raise AssertionError(f"{net} does not lie between two vss tracks")
+    first, second = STRIP_TRACKS[0:5], STRIP_TRACKS[4:9]
+    if [net.replace("1", "2") for net in first] != second:
+        raise AssertionError("the halves' strip groups differ in order")
+
+    # Crossing pins of the gates. Each riser starts at the nearest gate
+    # track, so each passes over every other gate's track once.
+    low = min(row.track("gate", net).y for net in GATES)
+    for net in GATES:
         x, y = pin(cell, net)
-        tracks.riser(cell, x, [row.track("gate", net)], reach=y)
+        tracks.riser(cell, x, [row.track("gate", net)], reach=y, landings=())
+        metal.rect(cell, MET3, x - tracks.RISER_WIDTH / 2, low - 0.185, x + tracks.RISER_WIDTH / 2, y)
     well = ring.outer[1] - tracks.WELL_OVER
     if abs(well - well_bottom(parts)) > 1e-6:
         raise RuntimeError("the main array's well does not end where well_bottom() says")
@@ -125,7 +166,7 @@ AUXILIARY_STRIPS = ["tail_auxiliary_p", "tail_auxiliary_n", "fold_n", "fold_p", 
 def auxiliary_pair(parts):
     cell = gdstk.Cell("tc_auxiliary_pair")
     pair = parts["tc_auxiliary"]
-    row = tracks.Row(cell, ROW_Y, AUXILIARY_GATES, AUXILIARY_STRIPS)
+    row = tracks.Row(cell, AUXILIARY_ROW, AUXILIARY_GATES, AUXILIARY_STRIPS)
     centre = (floorplan.CROSSING["hn1"] + floorplan.CROSSING["hp1"]) / 2
     offset = (pair.width + AUXILIARY_GAP) / 2
     places = {"hn": centre - offset, "hp": centre + offset}

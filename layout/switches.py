@@ -9,9 +9,11 @@
 #     9     output tracks    met4    cp, cn
 #     12    n-gate channel   met2    switch phases, met1 stubs from the gates
 #     19    nfets                    source and drain bars on met1
+#     28    driver vss       met2    sources of the drivers only
 #     29    vss rail         met1    p-tap strip
-#     31    signal band      met4    gn, sum_p, sum_n, y, hold nodes
+#     31    signal band      met4    gates, summing nodes, y, hold nodes
 #     38    vdd rail         met1    n-tap strip, n-well above
+#     39    driver vdd       met2    sources of the drivers only
 #     40    pfets
 #     50    p-gate channel   met2    switch phases
 #
@@ -40,9 +42,11 @@ from metal import DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PS
 OUTPUT_TRACKS = {"cp": 8.6, "cn": 11.0}     # at the switches, swapped halfway
 N_CHANNEL     = [12.5, 13.4, 14.3, 15.2, 16.1, 17.0]
 N_EDGE        = 18.6                 # diffusion bottom of every nfet
+DRIVER_VSS    = 28.0                 # drivers' own vss, joined to the rail at the pin only
 VSS_RAIL      = 29.0
 SIGNAL        = [30.6, 31.8, 33.0, 34.2, 35.4, 36.6]
 VDD_RAIL      = 38.2
+DRIVER_VDD    = 39.0                 # drivers' own vdd, joined to the rail at the pin only
 P_EDGE        = 48.8                 # diffusion top of every pfet
 P_CHANNEL     = [50.0, 50.9, 51.8, 52.7, 53.6, 54.5]
 WELL          = (37.4, 49.4)
@@ -78,8 +82,13 @@ IMPLANT_HALF = 0.49
 LEVELS = {"on_true": 0, "on_bar": 1, "sh_true": 2, "sh_bar": 3, "on": 4, "sh": 4, "on_mid": 5, "sh_mid": 5,
           "az_true": 0, "az_bar": 1, "az": 4, "az_mid": 5}
 
-# signal-band level of each net
-SIGNAL_LEVELS = {"gn": 0, "sum_p": 1, "sum_n": 2, "yp": 0, "yn": 5, "hn": 2, "hp": 3}
+# signal-band level of each net. Near the input switches the levels are
+# mirrored about the band's centre: gp and sum_p on the two lowest levels,
+# gn and sum_n on the two highest, sum_cm on both middle ones. Far out, the
+# y and hold nodes reuse the levels.
+SIGNAL_LEVELS = {"gp": 0, "sum_p": 1, "sum_cm": 2, "sum_n": 4, "gn": 5,
+                 "yp": 0, "yn": 5, "hn": 2, "hp": 3}
+SUM_CM_LEVELS = (2, 3)
 
 # vss tracks under hn and over hp, so each hold node has the same neighbours
 # and neither runs beside the y tracks. yp and yn lie mirrored outside them.
@@ -88,27 +97,34 @@ SHIELD_OVERRUN = 3.0      # past the hold tracks' ends
 RISER_CLEAR    = 2.0      # shield feed to any other riser
 
 # switch: centre, left net, right net, phase, main width
+#
+# The four input switches of a half stand mirrored about INPUT_AXIS, the p
+# side on the left and the n side on the right, so gp and gn see the same
+# devices, risers and tracks with sum_p and sum_n exchanged. Each gate
+# joins its two switches on a short track and drops to its crossing pin
+# from the middle between them.
+INPUT_AXIS = -20.0
 SWITCHES = {
-    "sh":    (-16.0,  "gn",  "sum_p", "sh", 4.52),
-    "in":    (-22.0,  "gn",  "sum_n", "on", 9.04),
-    "out_n": (-104.6, "cn",  "yn",    "on", 0.84),
-    "out_p": (-109.4, "yp",  "cp",    "on", 0.84),
-    "fb_p":  (-137.6, "hp",  "yn",    "az", 0.84),
-    "fb_n":  (-142.4, "yp",  "hn",    "az", 0.84),
+    "in_p":  (-26.6,  "sum_p",  "gp",     "on", 9.04),
+    "sh_p":  (-22.2,  "gp",     "sum_cm", "sh", 4.52),
+    "sh_n":  (-17.8,  "sum_cm", "gn",     "sh", 4.52),
+    "in_n":  (-13.4,  "gn",     "sum_n",  "on", 9.04),
+    "out_n": (-104.6, "cn",     "yn",     "on", 0.84),
+    "out_p": (-109.4, "yp",     "cp",     "on", 0.84),
+    "fb_p":  (-137.6, "hp",     "yn",     "az", 0.84),
+    "fb_n":  (-142.4, "yp",     "hn",     "az", 0.84),
 }
+TWINS = {"in_p": "in_n", "sh_p": "sh_n"}       # p-side switch and its mirror image
+TWIN_NETS = {"sum_p": "sum_n", "gp": "gn", "sum_cm": "sum_cm"}
+GATE_PINS = {"gp": -24.4, "gn": -15.6}         # between each gate's two switches
+GROUP_EDGE = 7.7                               # axis to the outer dummies
 
-# NMOS dummies of unequal width, left and right, where the schematic sets
-# them apart; every other dummy is half the main device
-NMOS_DUMMIES = {
-    "sh": (2.16, 2.36),
-    "in": (4.80, 4.24),
-}
+COMPLEMENT = {"true": "bar", "bar": "true"}
 
 
 def dummy_widths(name, kind):
+    """Half-size dummies on both sides, n and p alike."""
     main = SWITCHES[name][4]
-    if kind == "n" and name in NMOS_DUMMIES:
-        return NMOS_DUMMIES[name]
     return (main / 2, main / 2)
 
 # driver: first inverter column, (nfet, pfet) widths of its three inverters
@@ -117,12 +133,11 @@ def dummy_widths(name, kind):
 # 8 um coupling halo from every y riser, and under no y track. Beside S_fb
 # it coupled into yp more than yn, and the az edge, which comes before S_fb
 # opens, left that charge on the hold node. Its true and bar tracks cross
-# the yp and yn pin risers alike. The sh driver likewise keeps its last
-# riser beyond the halo of the gn riser of S_in, so S_sh couples into gn
-# and sum_p alike.
+# the yp and yn pin risers alike. The sh and on drivers keep their risers
+# beyond the halo of the input switches' gate risers.
 DRIVERS = {
-    "sh": (-36.5,  [(0.42, 0.84), (1.25, 2.5), (1.0, 2.0)]),
-    "on": (-46.0,  [(0.72, 1.44), (2.85, 5.7), (2.28, 4.56)]),
+    "sh": (-40.0,  [(0.55, 1.1), (2.2, 4.4), (1.76, 3.52)]),
+    "on": (-50.0,  [(1.19, 2.38), (4.74, 9.48), (3.79, 7.58)]),
     "az": (-186.0, [(0.42, 0.84), (0.66, 1.32), (0.53, 1.06)]),
 }
 
@@ -183,6 +198,8 @@ class Half:
         self.signal = {}       # level -> {net: [x]}
         self.risers = {}       # (x, net) -> [y]
         self.outputs = {}      # net -> [x] on the output tracks
+        self.phases = {}       # (switch, kind) -> gate nets, left dummy, main, right dummy
+        self.driver_rails = {}  # supply -> [x] of driver sources
         self.cuts = set()
 
     # geometry in half-1 coordinates
@@ -235,12 +252,15 @@ class Half:
         self.risers.setdefault((x, net), []).extend(reach)
 
     def riser_to_signal(self, x, net, reach):
-        """A met3 riser landing on the signal-band track of net."""
-        level = SIGNAL_LEVELS[net]
-        y = SIGNAL[level]
-        self.via(MET3, x, y)
-        self.signal.setdefault(level, {}).setdefault(net, []).append(x)
-        self.risers.setdefault((x, net), []).extend(reach + [y])
+        """A met3 riser landing on the signal-band track of net (both
+        tracks of sum_cm)."""
+        levels = SUM_CM_LEVELS if net == "sum_cm" else (SIGNAL_LEVELS[net],)
+        for level in levels:
+            y = SIGNAL[level]
+            self.via(MET3, x, y)
+            self.signal.setdefault(level, {}).setdefault(net, []).append(x)
+            reach = reach + [y]
+        self.risers.setdefault((x, net), []).extend(reach)
 
     # ------------------------------------------------------------------------
     # transmission gate
@@ -259,6 +279,7 @@ class Half:
                       self.fet(kind, dummies[1], columns[2])]
             for (_, pad), net in zip(frames, (off, on, off)):
                 self.gate(kind, pad, net)
+            self.phases[(name, kind)] = (off, on, off)
 
             # One implant over the three fets: the short dummies beside the
             # main fet would leave notches under the implant spacing.
@@ -303,11 +324,16 @@ class Half:
                 diffusion, pad = self.fet(kind, width, x)
                 self.gate(kind, pad, nets[index])
 
-                # source strip to its rail
+                # source strip to the drivers' own rail
+                source = x - (STRIP_OUTER + STRIP_INNER) / 2
                 if kind == "n":
-                    self.rect(MET1, x - STRIP_OUTER, diffusion[3] - 0.2, x - STRIP_INNER, VSS_RAIL)
+                    self.rect(MET1, x - STRIP_OUTER, diffusion[3] - 0.2, x - STRIP_INNER, DRIVER_VSS)
+                    self.via(MET1, source, DRIVER_VSS)
+                    self.driver_rails.setdefault("vss", []).append(source)
                 else:
-                    self.rect(MET1, x - STRIP_OUTER, VDD_RAIL, x - STRIP_INNER, diffusion[1] + 0.2)
+                    self.rect(MET1, x - STRIP_OUTER, DRIVER_VDD, x - STRIP_INNER, diffusion[1] + 0.2)
+                    self.via(MET1, source, DRIVER_VDD)
+                    self.driver_rails.setdefault("vdd", []).append(source)
 
                 # drain strip widened for its via
                 self.rect(MET1, x + STRIP_INNER, diffusion[1], x + VIA_STRIP, diffusion[3])
@@ -434,10 +460,29 @@ def draw_half(cell, parts, half, joiners):
         drawer.driver(phase, first, stages)
 
     # crossing nets rise from their pins to the signal band
-    for net in ("gn", "hp", "hn", "yp", "yn"):
+    for net in ("hp", "hn", "yp", "yn"):
         x = abs(floorplan.CROSSING[f"{net}1"])
         drawer.via(MET2, -x, floorplan.GAP + 0.6)
         drawer.riser_to_signal(-x, net, [floorplan.GAP + 0.6])
+
+    # Each gate drops to its pin from its own track. Both pin risers span the
+    # whole band, so each passes under every summing track once.
+    for net, x in GATE_PINS.items():
+        drawer.via(MET2, x, floorplan.GAP + 0.6)
+        drawer.riser_to_signal(x, net, [floorplan.GAP + 0.6, SIGNAL[0], SIGNAL[-1]])
+
+    # summing tracks over the whole input group, out to the centre line
+    group = (INPUT_AXIS - GROUP_EDGE - 0.3, INPUT_AXIS + GROUP_EDGE + 0.3)
+    for net in ("sum_p", "sum_n", "sum_cm"):
+        for level in (SUM_CM_LEVELS if net == "sum_cm" else (SIGNAL_LEVELS[net],)):
+            drawer.signal[level][net].extend([group[0], -0.3])
+
+    # phase lines of the input switches past both ends of the group
+    for phase in ("on", "sh"):
+        for side in ("n", "p"):
+            for polarity in ("true", "bar"):
+                net = f"{phase}_{polarity}"
+                drawer.channel[(side, LEVELS[net])][net].extend(group)
 
     # yp and yn tracks of equal length
     spans = [drawer.signal[SIGNAL_LEVELS[net]][net] for net in ("yp", "yn")]
@@ -474,18 +519,98 @@ def draw_half(cell, parts, half, joiners):
     drawer.via(MET1, x, VSS_RAIL)
     drawer.risers[(x, "vss")] = [VSS_RAIL, SIGNAL[HOLD_SHIELDS[-1]]]
 
-    # shared nets end on the centre line, where the mirror copy meets them
-    for net in ("sum_p", "sum_n"):
-        drawer.signal[SIGNAL_LEVELS[net]][net].append(-0.3)
     output_tracks(drawer)
-
     drawer.tracks()
+    check_input_group(drawer)
+    check_dummy_phases(drawer)
 
     # rails and well
     tap_strip(drawer, "p", VSS_END, 0.0, VSS_RAIL)
     tap_strip(drawer, "n", VDD_END, 0.0, VDD_RAIL)
     drawer.rect(NWELL, VDD_END - 0.5, WELL[0], 0.0, WELL[1])
+    driver_rails(drawer)
     return drawer
+
+
+# ----------------------------------------------------------------------------
+# Driver rails
+# ----------------------------------------------------------------------------
+# The drivers' sources take their own met2 rails, which meet the supply
+# only at its pin riser, so no driver current flows in the tap strips that
+# bias the switches' bodies. The vss rail passes over the vdd pin riser on
+# a met3 bridge.
+
+def driver_rails(drawer):
+    vss_pin = abs(floorplan.RAILS["vss"][0])
+    vdd_pin = abs(floorplan.RAILS["vdd"][0])
+    half = floorplan.RAIL_WIDTH / 2
+    right = max(drawer.driver_rails["vss"]) + 0.3
+    bridge = (-(vdd_pin + half + 1.0), -(vdd_pin - half - 1.0))
+    drawer.rect(MET2, bridge[1], DRIVER_VSS - RAIL_WIDTH / 4, right, DRIVER_VSS + RAIL_WIDTH / 4)
+    drawer.rect(MET2, -(vss_pin + half), DRIVER_VSS - RAIL_WIDTH / 4, bridge[0], DRIVER_VSS + RAIL_WIDTH / 4)
+    for x in bridge:
+        drawer.via(MET2, x, DRIVER_VSS)
+    drawer.rect(MET3, bridge[0] - 0.2, DRIVER_VSS - 0.2, bridge[1] + 0.2, DRIVER_VSS + 0.2)
+
+    right = max(drawer.driver_rails["vdd"]) + 0.3
+    drawer.rect(MET2, -(vdd_pin + half), DRIVER_VDD - RAIL_WIDTH / 4, right, DRIVER_VDD + RAIL_WIDTH / 4)
+
+
+# ----------------------------------------------------------------------------
+# Assertions
+# ----------------------------------------------------------------------------
+
+def _mirror_group(x):
+    return 2 * INPUT_AXIS - x
+
+
+def check_input_group(drawer):
+    """gp and gn have the same surroundings, sum_p and sum_n exchanged: each
+    input switch has its twin mirrored about INPUT_AXIS, the pins are
+    mirrored, and the tracks of each pair lie on levels mirrored about the
+    band's centre over the same span of the group."""
+    for left, right in TWINS.items():
+        a, b = SWITCHES[left], SWITCHES[right]
+        if abs(_mirror_group(a[0]) - b[0]) > 1e-6 or a[3:] != b[3:]:
+            raise AssertionError(f"{left} and {right} are not mirror images about the input axis")
+        if (TWIN_NETS[a[1]], TWIN_NETS[a[2]]) != (b[2], b[1]):
+            raise AssertionError(f"{left} and {right} do not swap the p and n nets")
+    if abs(_mirror_group(GATE_PINS["gp"]) - GATE_PINS["gn"]) > 1e-6:
+        raise AssertionError("the gate pins are not mirrored about the input axis")
+    top = len(SIGNAL) - 1
+    for p_net, n_net in (("gp", "gn"), ("sum_p", "sum_n")):
+        if SIGNAL_LEVELS[p_net] != top - SIGNAL_LEVELS[n_net]:
+            raise AssertionError(f"{p_net} and {n_net} are not on mirrored levels")
+    if tuple(sorted(top - level for level in SUM_CM_LEVELS)) != tuple(sorted(SUM_CM_LEVELS)):
+        raise AssertionError("sum_cm is not on mirrored levels")
+    for p_net, n_net in (("gp", "gn"), ("sum_p", "sum_n")):
+        xs_p = drawer.signal[SIGNAL_LEVELS[p_net]][p_net]
+        xs_n = drawer.signal[SIGNAL_LEVELS[n_net]][n_net]
+        if p_net == "gp":
+            if abs(_mirror_group(min(xs_p)) - max(xs_n)) > 1e-6 or abs(_mirror_group(max(xs_p)) - min(xs_n)) > 1e-6:
+                raise AssertionError("the gate tracks are not mirror images")
+        elif (min(xs_p), max(xs_p)) != (min(xs_n), max(xs_n)):
+            raise AssertionError("the summing tracks differ in span")
+    gate_risers = {net: sorted(x for (x, riser_net) in drawer.risers
+                               if riser_net == net and abs(x - INPUT_AXIS) <= GROUP_EDGE)
+                   for net in ("gp", "gn")}
+    if [round(_mirror_group(x), 6) for x in reversed(gate_risers["gp"])] != [round(x, 6) for x in gate_risers["gn"]]:
+        raise AssertionError("the gate risers are not mirror images")
+
+
+def check_dummy_phases(drawer):
+    """Each dummy's gate takes its switch's complementary phase, and the
+    pfet's phases are the nfet's complements."""
+    for name in SWITCHES:
+        n_off, n_on, n_off_right = drawer.phases[(name, "n")]
+        p_off, p_on, p_off_right = drawer.phases[(name, "p")]
+        for on, offs in ((n_on, (n_off, n_off_right)), (p_on, (p_off, p_off_right))):
+            phase, polarity = on.rsplit("_", 1)
+            for off in offs:
+                if off != f"{phase}_{COMPLEMENT[polarity]}":
+                    raise AssertionError(f"a dummy of {name} is driven by {off}, not the complement of {on}")
+        if p_on != f"{n_on.rsplit('_', 1)[0]}_{COMPLEMENT[n_on.rsplit('_', 1)[1]]}":
+            raise AssertionError(f"the pfet of {name} is not on the nfet's complement")
 
 
 # ----------------------------------------------------------------------------
@@ -504,30 +629,26 @@ def build(joiners=None):
     for half in (1, 2):
         draw_half(cell, parts, half, joiners)
 
-    # sum_p rises on the centre line from its pin
-    x = floorplan.CROSSING["sum_p"]
-    metal.via(cell, MET2, x - 0.1, floorplan.GAP + 0.5, x + 0.1, floorplan.GAP + 0.7)
-    metal.via(cell, MET3, x - 0.1, SIGNAL[SIGNAL_LEVELS["sum_p"]] - 0.1, x + 0.1, SIGNAL[SIGNAL_LEVELS["sum_p"]] + 0.1)
-    metal.rect(cell, MET3, x - RISER_WIDTH / 2, floorplan.GAP + 0.4, x + RISER_WIDTH / 2,
-               SIGNAL[SIGNAL_LEVELS["sum_p"]] + 0.2)
-
     # pins on the facing edge
     for net, boxes in floorplan.pins("above").items():
         for box in boxes:
             metal.rect(cell, MET2, *box)
 
-    # supply pins rise to their rails
+    # supply pins rise to their rails and to the drivers' rails
     for net, rail in (("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
+        top = DRIVER_VDD + RAIL_WIDTH / 4 if net == "vdd" else rail + RAIL_WIDTH / 2
         for box in floorplan.pins("above")[net]:
-            metal.rect(cell, MET2, box[0], box[3], box[2], rail + RAIL_WIDTH / 2)
+            metal.rect(cell, MET2, box[0], box[3], box[2], top)
             metal.via(cell, MET1, box[0] + 0.2, rail - 0.15, box[2] - 0.2, rail + 0.15)
 
     labels = [("vdd", MET1, 0.0, VDD_RAIL), ("vss", MET1, 0.0, VSS_RAIL),
-              ("sum_p", MET3, 0.0, 20.0), ("sum_n", MET4, 0.0, SIGNAL[SIGNAL_LEVELS["sum_n"]]),
+              ("sum_p", MET4, 0.0, SIGNAL[SIGNAL_LEVELS["sum_p"]]),
+              ("sum_n", MET4, 0.0, SIGNAL[SIGNAL_LEVELS["sum_n"]]),
+              ("sum_cm", MET4, 0.0, SIGNAL[SUM_CM_LEVELS[0]]),
               ("cp", MET4, 0.0, OUTPUT_TRACKS["cn"]), ("cn", MET4, 0.0, OUTPUT_TRACKS["cp"])]
     for half in (1, 2):
         sign = 1 if half == 1 else -1
-        for net in ("gn", "hp", "hn", "yp", "yn"):
+        for net in ("gp", "gn", "hp", "hn", "yp", "yn"):
             name = f"{net}{half}"
             labels.append((name, MET3, floorplan.CROSSING[name], 20.0))
         for phase, (first, _) in DRIVERS.items():

@@ -45,6 +45,9 @@ class Device:
                  if (polygon.layer, polygon.datatype) == MET1]
         strips = [box for box in boxes if box[1][1] - box[0][1] > box[1][0] - box[0][0]]
         bars = [box for box in boxes if box not in strips]
+        areas = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == metal.DIFF]
+        self.diffusion = (min(a[0] for a, _ in areas), min(a[1] for a, _ in areas),
+                          max(b[0] for _, b in areas), max(b[1] for _, b in areas)) if areas else None
         self.strips = sorted(((a[0] + b[0]) / 2, a[1], b[1]) for a, b in strips)
         self.gates = sorted(((a[0] + b[0]) / 2, a[1], b[1]) for a, b in bars)
         (self.left, self.bottom), (self.right, self.top) = cell.bounding_box()
@@ -109,7 +112,10 @@ def riser(cell, x, tracks, reach=None, landings=()):
 class Row:
     """Devices on one centre line, gate tracks above and strip tracks below.
 
-    gates and strips list the nets of the tracks, nearest the row first.
+    gates and strips list the nets of the tracks, nearest the row first. A
+    net may have several tracks (shields); track() gives the nearest and
+    every() all of them. gate_reach, if set, is a y that every gate stub
+    runs to past its own track, so that all stubs are equally long.
     """
 
     def __init__(self, cell, y, gates, strips):
@@ -119,6 +125,7 @@ class Row:
         self.strip_nets = list(strips)
         self.placed = []
         self.tracks = None
+        self.gate_reach = None
 
     def place(self, device, x, gate, strips):
         """Places a device at (x, row y); strips names each strip's net, left to
@@ -135,16 +142,27 @@ class Row:
         self.top_edge = top
         self.bottom_edge = bottom
         self.tracks = {}
-        for k, net in enumerate(self.gate_nets):
-            self.tracks[("gate", net)] = Track(net, metal.snap(top + CLEARANCE + k * TRACK_PITCH))
-        for k, net in enumerate(self.strip_nets):
-            self.tracks[("strip", net)] = Track(net, metal.snap(bottom - CLEARANCE - k * TRACK_PITCH))
+        self.all_tracks = []
+        for side, nets, sign, edge in (("gate", self.gate_nets, 1, top), ("strip", self.strip_nets, -1, bottom)):
+            for k, net in enumerate(nets):
+                track = Track(net, metal.snap(edge + sign * (CLEARANCE + k * TRACK_PITCH)))
+                self.tracks.setdefault((side, net), track)
+                self.all_tracks.append((side, track))
         self.upper = top + CLEARANCE + (len(self.gate_nets) - 1) * TRACK_PITCH
         self.lower = bottom - CLEARANCE - (len(self.strip_nets) - 1) * TRACK_PITCH
         return self
 
     def track(self, side, net):
         return self.tracks[(side, net)]
+
+    def every(self, side, net):
+        return [track for track_side, track in self.all_tracks if track_side == side and track.net == net]
+
+    def neighbours(self, side, net):
+        """Nets of the tracks on either side of a net's nearest track."""
+        nets = self.gate_nets if side == "gate" else self.strip_nets
+        k = nets.index(net)
+        return (nets[k - 1] if k > 0 else None, nets[k + 1] if k + 1 < len(nets) else None)
 
     def strip(self, index_of_device, index_of_strip):
         """Absolute (x, bottom) of one strip, for wires the caller draws."""
@@ -157,10 +175,11 @@ class Row:
         for device, x, gate, strips in self.placed:
             if gate is not None:
                 track = self.tracks[("gate", gate)]
+                reach = track.y if self.gate_reach is None else max(track.y, self.gate_reach)
                 for gx, _, top in device.gates:
                     stub_x = x + gx
                     rect(cell, MET1, stub_x - STUB_WIDTH / 2, self.y + top - 0.1,
-                         stub_x + STUB_WIDTH / 2, track.y)
+                         stub_x + STUB_WIDTH / 2, reach)
                     via1(cell, stub_x, track.y)
                     track.tap(stub_x)
             for (sx, bottom, _), net in zip(device.strips, strips):
@@ -171,7 +190,7 @@ class Row:
                 rect(cell, MET1, stub_x - STUB_WIDTH / 2, track.y, stub_x + STUB_WIDTH / 2, self.y + bottom + 0.1)
                 via1(cell, stub_x, track.y)
                 track.tap(stub_x)
-        for track in self.tracks.values():
+        for _, track in self.all_tracks:
             if track.taps:
                 track.draw(cell)
 
@@ -188,6 +207,33 @@ def cover(cell, row, placed, layers):
                     boxes.append((x + x0, row.y + y0, x + x1, row.y + y1))
         rect(cell, layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
              max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+# ----------------------------------------------------------------------------
+# Tap strips
+# ----------------------------------------------------------------------------
+
+def tap(cell, x0, y0, x1, y1, kind):
+    """Tap strip with its implant and li over the whole length, so that it
+    meets a ring's li at the ends, and a licon every CONTACT_PITCH along it;
+    kind "p" on the substrate, "n" in a well."""
+    rect(cell, TAP, x0, y0, x1, y1)
+    implant = PSDM if kind == "p" else NSDM
+    rect(cell, implant, x0 - IMPLANT_OVER, y0 - IMPLANT_OVER, x1 + IMPLANT_OVER, y1 + IMPLANT_OVER)
+    inset = (RING_WIDTH - 0.33) / 2
+    horizontal = x1 - x0 > y1 - y0
+    if horizontal:
+        rect(cell, LI, x0, y0 + inset, x1, y1 - inset)
+    else:
+        rect(cell, LI, x0 + inset, y0, x1 - inset, y1)
+    length = (x1 - x0) if horizontal else (y1 - y0)
+    count = max(1, int((length - 0.6) / CONTACT_PITCH))
+    start = (length - (count - 1) * CONTACT_PITCH) / 2
+    for k in range(count):
+        along = start + k * CONTACT_PITCH
+        cx = metal.snap(x0 + along if horizontal else (x0 + x1) / 2)
+        cy = metal.snap((y0 + y1) / 2 if horizontal else y0 + along)
+        rect(cell, LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
 
 
 # ----------------------------------------------------------------------------

@@ -62,7 +62,7 @@ def build():
     array_row.draw()
     side.draw()
 
-    labels = [("sum_p", MET2, floorplan.CROSSING["sum_p"], -0.5)]
+    labels = []
     for net in ("vdd", "vss"):
         for x in floorplan.RAILS[net]:
             labels.append((net, MET2, x, -0.5))
