@@ -36,6 +36,7 @@ KINDS = {
     "tc_pfet_unit_6":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 4, "nf": 6}),
     "tc_pfet_unit_11":    ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 4, "nf": 11}),
     "tc_pfet_half":       ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 8, "nf": 1}),   # half unit of current
+    "tc_pfet_narrow":     ("sky130_fd_pr__pfet_01v8",     {"w": 2.925, "l": 4, "nf": 1}),   # half a unit's width
     "tc_cascode_p":       ("sky130_fd_pr__pfet_01v8",     {"w": 2.45,  "l": 1, "nf": 1}),
     "tc_sense":           ("sky130_fd_pr__pfet_01v8_lvt", {"w": 5.5,   "l": 1, "nf": 2}),   # 11 um in two fingers
     "tc_nfet_unit_1":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 1}),   # one tall finger
@@ -132,9 +133,11 @@ PMOS = [
     ("reference",       "tc_pfet_unit_6",   "ibias", unit_strips(6, "ibias")),
     ("copy_sink",       "tc_pfet_unit_1",   "ibias", ["vdd", "nsink"]),
     ("copy_ncascode",   "tc_pfet_unit_1",   "ibias", ["vdd", "vcn"]),
-    ("source_p",        "tc_pfet_unit_1",   "ibias", ["vdd", "top_p"]),
+    ("source_p_a",      "tc_pfet_narrow",   "ibias", ["vdd", "top_p"]),
+    ("source_n_a",      "tc_pfet_narrow",   "ibias", ["vdd", "top_n"]),
+    ("source_n_b",      "tc_pfet_narrow",   "ibias", ["vdd", "top_n"]),
+    ("source_p_b",      "tc_pfet_narrow",   "ibias", ["vdd", "top_p"]),
     ("cascode_pp",      "tc_cascode_p",     "vss",   ["yp", "top_p"]),
-    ("source_n",        "tc_pfet_unit_1",   "ibias", ["vdd", "top_n"]),
     ("cascode_pn",      "tc_cascode_p",     "vss",   ["yn", "top_n"]),
     ("tail_auxiliary_p", "tc_pfet_half",    "ibias", ["vdd", "tail_auxiliary_p"]),
     ("tail_auxiliary_n", "tc_pfet_half",    "ibias", ["vdd", "tail_auxiliary_n"]),
@@ -147,7 +150,8 @@ PMOS = [
 ]
 LVT = ["sense_p", "sense_pr", "sense_nr", "sense_n"]
 
-PMOS_GATES  = ["ibias", "vss", "yp", "yn", "vcmc"]
+# yp and yn each between two vss tracks, and both as long
+PMOS_GATES  = ["ibias", "vss", "yp", "vss", "yn", "vss", "vcmc"]
 PMOS_STRIPS = ["vdd", "ibias", "tail", "tail_auxiliary_p", "tail_auxiliary_n", "top_p", "top_n",
                "nsink", "vcn", "tail_p", "tail_n", "yp", "yn", "balance", "control"]
 
@@ -334,9 +338,17 @@ class Half:
     def _risers(self, places):
         cell, pmos, nmos, auxiliary = self.cell, self.pmos, self.nmos, self.auxiliary
 
+        # yp and yn gate tracks equally long, their shields longer still
+        outputs = [x for net in ("yp", "yn") for x in pmos.gate_taps(net) + [-abs(floorplan.CROSSING[net + "1"])]]
+        for net in ("yp", "yn"):
+            pmos.track("gate", net).tap(min(outputs))
+            pmos.track("gate", net).tap(max(outputs))
+        for track in pmos.every("gate", "vss"):
+            track.tap(max(outputs) + tracks.TRACK_PITCH)
+
         # pins and supplies
         x, y = input_array.pin(cell, "vss", floorplan.RAILS["vss"][0])
-        tracks.riser(cell, x, [pmos.track("gate", "vss"), nmos.track("strip", "vss")], reach=y)
+        tracks.riser(cell, x, pmos.every("gate", "vss") + [nmos.track("strip", "vss")], reach=y)
         x, y = input_array.pin(cell, "vdd", floorplan.RAILS["vdd"][0])
         tracks.riser(cell, x, [auxiliary.track("strip", "vdd"), pmos.track("strip", "vdd")], reach=y)
         for net in ("yp", "yn"):

@@ -155,6 +155,10 @@ class Row:
     def track(self, side, net):
         return self.tracks[(side, net)]
 
+    def gate_taps(self, net):
+        """x of every gate stub that draw() will land on a net's track."""
+        return [x + gx for device, x, gate, _ in self.placed if gate == net for gx, _, _ in device.gates]
+
     def every(self, side, net):
         return [track for track_side, track in self.all_tracks if track_side == side and track.net == net]
 
