@@ -40,6 +40,7 @@ KINDS = {
     "tc_cascode_p":       ("sky130_fd_pr__pfet_01v8",     {"w": 2.45,  "l": 1, "nf": 1}),
     "tc_sense":           ("sky130_fd_pr__pfet_01v8_lvt", {"w": 5.5,   "l": 1, "nf": 2}),   # 11 um in two fingers
     "tc_nfet_unit_1":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 1}),   # one tall finger
+    "tc_nfet_finger":     ("sky130_fd_pr__nfet_01v8",     {"w": 14.475, "l": 4, "nf": 1}),  # half a unit
     "tc_nfet_unit_2":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 2}),   # 57.9 um control cascode
 }
 
@@ -53,9 +54,11 @@ KINDS = {
 
 CORNER_LOSS = {4: 3.77, 5: 3.64, 11: 2.86, 20: 1.69}     # um, by fold count
 
-# degeneration unit of the folding sinks, CM loads and replica
+# degeneration unit of the folding sinks, CM loads and replica; the split
+# sink units take two series halves, both contacts up
 UNIT_LENGTH        = 71.3
 UNIT_FOLDS         = 5
+HALF_FOLDS         = 4
 
 # auxiliary pair's chain from tail_auxiliary_p to tail_auxiliary_n
 AUXILIARY_SEGMENTS = 2
@@ -90,14 +93,15 @@ class Resistor:
         self.ends.sort(key=lambda end: end[1])
         (self.left, self.bottom), (self.right, self.top) = cell.bounding_box()
 
-    def contact(self, cell, x, y, index):
-        """Mcon and met1 over one li contact of the resistor placed at (x, y);
-        returns the met1 box."""
+    def contact(self, cell, x, y, index, flipped=False):
+        """Mcon and met1 over one li contact of the resistor placed at (x, y),
+        upside down if flipped; returns the met1 box."""
         ex, y0, y1 = self.ends[index]
         ex += x
-        box = rect(cell, MET1, ex - 0.145, y + y0 + 0.05, ex + 0.145, y + y1 - 0.05)
-        cut = y + y0 + 0.11
-        while cut + 0.17 <= y + y1 - 0.11 + 1e-9:
+        low, high = (y - y1, y - y0) if flipped else (y + y0, y + y1)
+        box = rect(cell, MET1, ex - 0.145, low + 0.05, ex + 0.145, high - 0.05)
+        cut = low + 0.11
+        while cut + 0.17 <= high - 0.11 + 1e-9:
             rect(cell, MCON, ex - 0.085, cut, ex + 0.085, cut + 0.17)
             cut += 0.36
         return box
@@ -107,6 +111,7 @@ def device_cells():
     specs = {name: (model, dict(params, guard=0, botc=0)) for name, (model, params) in KINDS.items()}
     resistors = {
         "tc_resistor":           resistor_spec(UNIT_FOLDS, fold_length(UNIT_LENGTH, UNIT_FOLDS)),
+        "tc_resistor_half":      resistor_spec(HALF_FOLDS, fold_length(UNIT_LENGTH / 2, HALF_FOLDS)),
         "tc_resistor_auxiliary": resistor_spec(AUXILIARY_FOLDS,
                                                fold_length(AUXILIARY_SEGMENTS * AUXILIARY_SEGMENT, AUXILIARY_FOLDS)),
         "tc_resistor_vcn":       resistor_spec(VCN_FOLDS, fold_length(VCN_SEGMENTS * VCN_SEGMENT, VCN_FOLDS)),
@@ -155,17 +160,31 @@ PMOS_GATES  = ["ibias", "vss", "yp", "vss", "yn", "vss", "vcmc"]
 PMOS_STRIPS = ["vdd", "ibias", "tail", "tail_auxiliary_p", "tail_auxiliary_n", "top_p", "top_n",
                "nsink", "vcn", "tail_p", "tail_n", "yp", "yn", "balance", "control"]
 
-# sinks of the two folding nodes alternate, so both see the same row
+# Sinks and steering devices of the two folding nodes laid p n n p, so each
+# pair shares one centroid. The five sink units of a side are four whole
+# units, p n n p twice, and the fifth pair split into fingers of half the
+# width, also p n n p, whose half weight keeps the centroid. A split unit's
+# fingers have their sources joined and its resistor is two series halves,
+# which LVS merges back into the schematic's unit.
+SPLIT = ("sink_p_5", "sink_n_5")
+
+
+def unit(name, gate, drain, kind="tc_nfet_unit_1"):
+    return (name, kind, gate, [None, drain])
+
+
 SINKS = []
-for k in range(1, 6):
-    SINKS.append((f"sink_p_{k}", "tc_nfet_unit_1", "nsink", [None, "fold_p"]))
-    SINKS.append((f"sink_n_{k}", "tc_nfet_unit_1", "nsink", [None, "fold_n"]))
+for k in (1, 3):
+    SINKS += [unit(f"sink_p_{k}", "nsink", "fold_p"), unit(f"sink_n_{k}", "nsink", "fold_n"),
+              unit(f"sink_n_{k + 1}", "nsink", "fold_n"), unit(f"sink_p_{k + 1}", "nsink", "fold_p")]
+SINKS += [unit("sink_p_5_a", "nsink", "fold_p", "tc_nfet_finger"), unit("sink_n_5_a", "nsink", "fold_n", "tc_nfet_finger"),
+          unit("sink_n_5_b", "nsink", "fold_n", "tc_nfet_finger"), unit("sink_p_5_b", "nsink", "fold_p", "tc_nfet_finger")]
 
 NMOS = SINKS + [
     ("steer_p_1",       "tc_nfet_unit_1",    "control", [None, "fold_p"]),
     ("steer_n_1",       "tc_nfet_unit_1",    "control", [None, "fold_n"]),
-    ("steer_p_2",       "tc_nfet_unit_1",    "control", [None, "fold_p"]),
     ("steer_n_2",       "tc_nfet_unit_1",    "control", [None, "fold_n"]),
+    ("steer_p_2",       "tc_nfet_unit_1",    "control", [None, "fold_p"]),
     ("replica_sink",    "tc_nfet_unit_1",    "nsink",   [None, "replica"]),
     ("diode_control_1", "tc_nfet_unit_1",    "control", [None, "mirror"]),
     ("diode_control_2", "tc_nfet_unit_1",    "control", [None, "mirror"]),
@@ -247,6 +266,7 @@ class Half:
     tap its tracks; draw() finishes it."""
 
     def __init__(self, parts):
+        self.parts = parts
         cell = self.cell = gdstk.Cell("tc_half")
         auxiliary, self.auxiliary, _ = input_array.auxiliary_pair(parts)
         cell.add(gdstk.Reference(auxiliary))
@@ -267,8 +287,9 @@ class Half:
         nmos_places = pack(nmos, parts, NMOS, RIGHT_EDGE, lambda name: GAP)
         nmos.settle()
         diode = nmos_places["diode_ncascode"]
+        split = {nmos_places[f"{name}_{finger}"] for name in SPLIT for finger in "ab"}
         sources = [index for index, (_, _, _, strips) in enumerate(nmos.placed)
-                   if strips[0] is None and index != diode]
+                   if strips[0] is None and index != diode and index not in split]
 
         # resistors: top contact under its sink's source strip, one dummy
         # beyond each end of the row at the same pitch
@@ -276,6 +297,7 @@ class Half:
         resistor_y = nmos.lower - RESISTOR_GAP - resistor.ends[1][2]
         places_x = [nmos.strip(index, 0)[0] - resistor.ends[1][0] for index in sources]
         pitch = places_x[0] - places_x[1]
+        self._split_units(nmos_places)
         dummies = [places_x[0] + pitch, places_x[-1] - pitch]
 
         # vcn resistor under the diode's source, the auxiliary chain upside
@@ -334,6 +356,60 @@ class Half:
         self.nmos_ring.tie(nmos.track("strip", "vss"))
 
         self._risers(places)
+
+    # ------------------------------------------------------------------------
+    # split sink units
+    # ------------------------------------------------------------------------
+    # Under the split fingers: the outer unit's source join and resistor
+    # middle, then the inner unit's, on met2 levels below the NMOS tracks.
+    # Each half resistor lies upside down with both contacts up and its right
+    # contact under its finger's source strip.
+
+    def _split_units(self, places):
+        nmos, resistor = self.nmos, self.parts["tc_resistor_half"]
+        names = ("join_outer", "join_inner", "middle_outer", "middle_inner")
+        levels = {name: metal.snap(nmos.lower - (k + 1) * tracks.TRACK_PITCH) for k, name in enumerate(names)}
+        contact_top = levels["middle_inner"] - RESISTOR_GAP
+        resistor_y = contact_top + resistor.ends[0][1]
+        for depth, name in enumerate(SPLIT):
+            a, b = places[f"{name}_a"], places[f"{name}_b"]
+            self._unit(nmos.strip(a, 0), nmos.strip(b, 0), resistor_y,
+                       levels["join_outer" if depth == 0 else "join_inner"],
+                       levels["middle_outer" if depth == 0 else "middle_inner"])
+
+    def _rise(self, x, resistor_x, resistor_y, index, y):
+        """A contact of an upside-down half resistor up to level y on met1,
+        with a via1 there."""
+        box = self.parts["tc_resistor_half"].contact(self.cell, resistor_x, resistor_y, index, flipped=True)
+        rect(self.cell, MET1, x - tracks.STUB_WIDTH / 2, box[3] - 0.1, x + tracks.STUB_WIDTH / 2, y)
+        tracks.via1(self.cell, x, y)
+
+    def _unit(self, strip_a, strip_b, resistor_y, join_y, middle_y):
+        """Both fingers' sources joined at join_y; a's half resistor from the
+        source to the middle node, which runs at middle_y, and b's from there
+        up to the NMOS vss track."""
+        cell, resistor = self.cell, self.parts["tc_resistor_half"]
+        (source_a, bottom_a), (source_b, bottom_b) = strip_a, strip_b
+        xa, xb = source_a - resistor.ends[1][0], source_b - resistor.ends[1][0]
+        far_a, far_b = xa + resistor.ends[0][0], xb + resistor.ends[0][0]
+        for x in (xa, xb):
+            cell.add(gdstk.Reference(resistor.cell, (x, resistor_y), x_reflection=True))
+
+        # sources: a's down to its resistor, b's down to the join
+        box = resistor.contact(cell, xa, resistor_y, 1, flipped=True)
+        rect(cell, MET1, source_a - tracks.STUB_WIDTH / 2, box[3] - 0.1, source_a + tracks.STUB_WIDTH / 2, bottom_a + 0.1)
+        rect(cell, MET1, source_b - tracks.STUB_WIDTH / 2, join_y, source_b + tracks.STUB_WIDTH / 2, bottom_b + 0.1)
+        for x in (source_a, source_b):
+            tracks.via1(cell, x, join_y)
+        tracks.Track("join", join_y).draw_between(cell, source_a, source_b)
+
+        # middle node, and the far end of b's half on vss
+        self._rise(far_a, xa, resistor_y, 0, middle_y)
+        self._rise(source_b, xb, resistor_y, 1, middle_y)
+        tracks.Track("middle", middle_y).draw_between(cell, far_a, source_b)
+        vss = self.nmos.track("strip", "vss")
+        self._rise(far_b, xb, resistor_y, 0, vss.y)
+        vss.tap(far_b)
 
     def _risers(self, places):
         cell, pmos, nmos, auxiliary = self.cell, self.pmos, self.nmos, self.auxiliary

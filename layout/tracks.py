@@ -72,6 +72,11 @@ class Track:
     def tap(self, x):
         self.taps.append(x)
 
+    def draw_between(self, cell, x0, x1):
+        """A local run of the track's net from one x to another."""
+        self.taps = [x0, x1]
+        return self.draw(cell)
+
     def draw(self, cell):
         if not self.taps:
             raise ValueError(f"track {self.net} at y {self.y} has no tap")
