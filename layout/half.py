@@ -158,7 +158,7 @@ LVT = ["sense_p", "sense_pr", "sense_nr", "sense_n"]
 # yp and yn each between two vss tracks, and both as long
 PMOS_GATES  = ["ibias", "vss", "yp", "vss", "yn", "vss", "vcmc"]
 PMOS_STRIPS = ["vdd", "ibias", "tail", "tail_auxiliary_p", "tail_auxiliary_n", "top_p", "top_n",
-               "nsink", "vcn", "tail_p", "tail_n", "yp", "yn", "balance", "control"]
+               "nsink", "vcn", "tail_p", "yp", "balance", "yn", "tail_n", "control"]
 
 # Sinks and steering devices of the two folding nodes laid p n n p, so each
 # pair shares one centroid. The five sink units of a side are four whole
@@ -198,8 +198,10 @@ NMOS = SINKS + [
 ]
 
 NMOS_GATES  = ["nsink", "control", "vcn", "balance"]
-NMOS_STRIPS = ["fold_p", "fold_n", "nsink", "replica", "vcn", "control", "mirror", "balance",
-               "yp", "yn", "vss"]
+# yp and yn mirrored about balance in both bands: tail_p and tail_n
+# outside them over the PMOS row, vss over the NMOS row
+NMOS_STRIPS = ["fold_p", "fold_n", "nsink", "replica", "vcn", "control", "mirror", "vss",
+               "yp", "balance", "yn", "vss"]
 
 # ----------------------------------------------------------------------------
 # Placement, um
@@ -353,7 +355,8 @@ class Half:
         self.nmos_ring = tracks.Ring(cell, left, resistor_y + resistor.bottom - tracks.RING_GAP,
                                      RING_RIGHT - tracks.RING_WIDTH, nmos_top, "p")
         rect(cell, MET1, left, bar_y - 0.25, RING_RIGHT - tracks.RING_WIDTH, bar_y + 0.25)
-        self.nmos_ring.tie(nmos.track("strip", "vss"))
+        for track in nmos.every("strip", "vss"):
+            self.nmos_ring.tie(track)
 
         self._risers(places)
 
@@ -407,7 +410,7 @@ class Half:
         self._rise(far_a, xa, resistor_y, 0, middle_y)
         self._rise(source_b, xb, resistor_y, 1, middle_y)
         tracks.Track("middle", middle_y).draw_between(cell, far_a, source_b)
-        vss = self.nmos.track("strip", "vss")
+        vss = self.nmos.every("strip", "vss")[-1]
         self._rise(far_b, xb, resistor_y, 0, vss.y)
         vss.tap(far_b)
 
@@ -421,6 +424,14 @@ class Half:
             pmos.track("gate", net).tap(max(outputs))
         for track in pmos.every("gate", "vss"):
             track.tap(max(outputs) + tracks.TRACK_PITCH)
+        pmos.gate_reach = {"yp": pmos.track("gate", "yn").y}
+
+        # yp and yn strip tracks equally long in both bands
+        for row in (pmos, nmos):
+            ends = [x for net in ("yp", "yn") for x in row.strip_taps(net) + [-abs(floorplan.CROSSING[net + "1"])]]
+            for net in ("yp", "yn"):
+                row.track("strip", net).tap(min(ends))
+                row.track("strip", net).tap(max(ends))
 
         # pins and supplies
         x, y = input_array.pin(cell, "vss", floorplan.RAILS["vss"][0])

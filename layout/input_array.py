@@ -46,6 +46,7 @@ GATES = ["gp1", "gn1", "gp2", "gn2"]
 # tracks form one group vss, fold_n, tail, fold_p, vss in both halves.
 GATE_TRACKS  = ["vss", "gp1", "vss", "gn1", "vss", "gp2", "vss", "gn2", "vss", "vdd"]
 STRIP_TRACKS = ["vss", "fold_n1", "tail1", "fold_p1", "vss", "fold_n2", "tail2", "fold_p2", "vss", "vdd"]
+GROUP_STRIPS = [net for net in STRIP_TRACKS if net[-1] in "12"]
 WELL_SPACE   = 2.345     # array well to the PMOS band's well
 TAP_ABOVE    = 5.75      # n-tap strips, from the row centre: clear of the gate li
 TAP_BELOW    = -5.54     # and of the p implant
@@ -100,8 +101,11 @@ def main_array(parts):
     row.settle()
     tracks.cover(cell, row, row.placed, [PSDM, LVTN])
 
-    # every gate stub reaches the farthest main gate track
-    row.gate_reach = max(row.track("gate", net).y for net in GATES)
+    # Every gate stub reaches the farthest main gate track and every strip
+    # stub the farthest group track, so each net's stubs cross the same
+    # tracks in both halves.
+    row.gate_reach = {net: max(row.track("gate", net).y for net in GATES) for net in GATES}
+    row.strip_reach = {net: min(row.track("strip", net).y for net in GROUP_STRIPS) for net in GROUP_STRIPS}
 
     # The well is set back at the ends until the outer active fingers are as
     # far from its side edges as every finger is from its top and bottom.
@@ -131,7 +135,7 @@ def main_array(parts):
         tracks.riser(cell, x, shields)
 
     # main gate and strip tracks all as long as the active row
-    for net in GATES + [net for net in STRIP_TRACKS if net[-1] in "12"]:
+    for net in GATES + GROUP_STRIPS:
         for x in (min(active), max(active)):
             row.track("gate" if net in GATES else "strip", net).tap(x)
     for net in GATES:

@@ -119,8 +119,9 @@ class Row:
 
     gates and strips list the nets of the tracks, nearest the row first. A
     net may have several tracks (shields); track() gives the nearest and
-    every() all of them. gate_reach, if set, is a y that every gate stub
-    runs to past its own track, so that all stubs are equally long.
+    every() all of them. gate_reach and strip_reach map a net to a y that
+    its stubs run to past its own track, so that the stubs of several nets
+    are equally long and cross the same tracks.
     """
 
     def __init__(self, cell, y, gates, strips):
@@ -130,7 +131,8 @@ class Row:
         self.strip_nets = list(strips)
         self.placed = []
         self.tracks = None
-        self.gate_reach = None
+        self.gate_reach = {}
+        self.strip_reach = {}
 
     def place(self, device, x, gate, strips):
         """Places a device at (x, row y); strips names each strip's net, left to
@@ -164,6 +166,11 @@ class Row:
         """x of every gate stub that draw() will land on a net's track."""
         return [x + gx for device, x, gate, _ in self.placed if gate == net for gx, _, _ in device.gates]
 
+    def strip_taps(self, net):
+        """x of every strip stub that draw() will land on a net's track."""
+        return [x + sx for device, x, _, strips in self.placed
+                for (sx, _, _), strip in zip(device.strips, strips) if strip == net]
+
     def every(self, side, net):
         return [track for track_side, track in self.all_tracks if track_side == side and track.net == net]
 
@@ -184,7 +191,7 @@ class Row:
         for device, x, gate, strips in self.placed:
             if gate is not None:
                 track = self.tracks[("gate", gate)]
-                reach = track.y if self.gate_reach is None else max(track.y, self.gate_reach)
+                reach = max(track.y, self.gate_reach.get(gate, track.y))
                 for gx, _, top in device.gates:
                     stub_x = x + gx
                     rect(cell, MET1, stub_x - STUB_WIDTH / 2, self.y + top - 0.1,
@@ -196,7 +203,8 @@ class Row:
                     continue
                 track = self.tracks[("strip", net)]
                 stub_x = x + sx
-                rect(cell, MET1, stub_x - STUB_WIDTH / 2, track.y, stub_x + STUB_WIDTH / 2, self.y + bottom + 0.1)
+                reach = min(track.y, self.strip_reach.get(net, track.y))
+                rect(cell, MET1, stub_x - STUB_WIDTH / 2, reach, stub_x + STUB_WIDTH / 2, self.y + bottom + 0.1)
                 via1(cell, stub_x, track.y)
                 track.tap(stub_x)
         for _, track in self.all_tracks:

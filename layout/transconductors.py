@@ -40,12 +40,15 @@ def build():
     cell.add(gdstk.Reference(side.cell))
     cell.add(input_array.mirrored(side.cell))
 
-    # input array to the tails and folding nodes of each half
+    # Input array to the tails and folding nodes of each half. Every riser
+    # starts at the group track nearest the row, so both halves' risers
+    # pass under the same tracks.
+    top = max(array_row.track("strip", net).y for net in input_array.GROUP_STRIPS)
     for net, x in ARRAY_RISERS.items():
         band = side.pmos if BANDS[net] == "pmos" else side.nmos
         target = band.track("strip", net)
-        tracks.riser(cell, x, [array_row.track("strip", net + "1"), target])
-        tracks.riser(cell, -x, [array_row.track("strip", net + "2")], landings=[target.y])
+        tracks.riser(cell, x, [array_row.track("strip", net + "1"), target], reach=top)
+        tracks.riser(cell, -x, [array_row.track("strip", net + "2")], reach=top, landings=[target.y])
 
     # the array's vss tracks down to each half's cascode gate track
     x = array_ring.inner[0] + tracks.RING_GAP / 2
