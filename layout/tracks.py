@@ -238,19 +238,25 @@ def tap(cell, x0, y0, x1, y1, kind):
     implant = PSDM if kind == "p" else NSDM
     rect(cell, implant, x0 - IMPLANT_OVER, y0 - IMPLANT_OVER, x1 + IMPLANT_OVER, y1 + IMPLANT_OVER)
     inset = (RING_WIDTH - 0.33) / 2
-    horizontal = x1 - x0 > y1 - y0
-    if horizontal:
+    if x1 - x0 > y1 - y0:
         rect(cell, LI, x0, y0 + inset, x1, y1 - inset)
     else:
         rect(cell, LI, x0 + inset, y0, x1 - inset, y1)
+    for cx, cy in contact_places(x0, y0, x1, y1):
+        rect(cell, LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+
+
+def contact_places(x0, y0, x1, y1):
+    """Centres of the contacts along a tap strip or a ring side, one every
+    CONTACT_PITCH, the row centred on its length."""
+    horizontal = x1 - x0 > y1 - y0
     length = (x1 - x0) if horizontal else (y1 - y0)
     count = max(1, int((length - 0.6) / CONTACT_PITCH))
     start = (length - (count - 1) * CONTACT_PITCH) / 2
     for k in range(count):
         along = start + k * CONTACT_PITCH
-        cx = metal.snap(x0 + along if horizontal else (x0 + x1) / 2)
-        cy = metal.snap((y0 + y1) / 2 if horizontal else y0 + along)
-        rect(cell, LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        yield (metal.snap(x0 + along if horizontal else (x0 + x1) / 2),
+               metal.snap((y0 + y1) / 2 if horizontal else y0 + along))
 
 
 # ----------------------------------------------------------------------------
@@ -284,15 +290,8 @@ class Ring:
 
     def _contacts(self, sides):
         cell = self.cell
-        for x0, y0, x1, y1 in sides:
-            horizontal = x1 - x0 > y1 - y0
-            length = (x1 - x0) if horizontal else (y1 - y0)
-            count = max(1, int((length - 0.6) / CONTACT_PITCH))
-            start = (length - (count - 1) * CONTACT_PITCH) / 2
-            for k in range(count):
-                along = start + k * CONTACT_PITCH
-                cx = metal.snap(x0 + along if horizontal else (x0 + x1) / 2)
-                cy = metal.snap((y0 + y1) / 2 if horizontal else y0 + along)
+        for side in sides:
+            for cx, cy in contact_places(*side):
                 rect(cell, LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
                 rect(cell, MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
 
