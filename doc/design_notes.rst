@@ -548,13 +548,14 @@ The core is drawn by layout/core.py from two blocks. The transconductor
 block (layout/transconductors.py, layout/half.py, layout/input_array.py) lies
 below y = 0 and the switch block (layout/switch_block.py, layout/switches.py,
 layout/hold_array.py) above y = 6 um. Every net between them crosses on one
-straight met2 run at the x that layout/floorplan.py fixes for it. A2 is the
-mirror image of A1 about x = 0 in both blocks. Each distinct device comes
-from the kit's generator through layout/devices.py, and every wire is a
-straight run on one row's net track or a vertical riser between tracks.
-The rings of each half close on its devices, and layout/core.py stops if
-the core's box grows past that of the first drawn core (432.25 um by
-413.46 um at commit 9f7ca23).
+straight met2 run at the x that layout/floorplan.py fixes for it. The main
+gates gp1, gn1, gp2 and gn2 cross there, while sum_p, sum_n and sum_cm stay
+in the switch block. A2 is the mirror image of A1 about x = 0 in both
+blocks. Each distinct device comes from the kit's generator through
+layout/devices.py, and every wire is a straight run on one row's net track
+or a vertical riser between tracks. The rings of each half close on its
+devices, and layout/core.py stops if the core's box grows past that of the
+first drawn core (432.25 um by 413.46 um at commit 9f7ca23).
 
 Each hold site stacks a cap_mim_m3_2 of 25.65 um by 30 um (met4 bottom
 plate, met5 top plate) over a cap_mim_m3_1 of 28.7 um (met3 bottom plate,
@@ -568,15 +569,31 @@ one snake resistor of the kit matches a chain of N series segments as well
 as one device of the total length. The netlists keep the circuit's form,
 N segments.
 
+The four input switches of a half stand mirrored about one axis, S_in and
+S_sh of gp on its left and those of gn on its right, so gp and gn see the
+same devices and risers with sum_p and sum_n exchanged. The gate tracks lie
+on the two outer levels of the signal band and the summing tracks on the
+next two, mirrored about the band's centre, with sum_cm on both middle
+levels. layout/switches.py asserts this mirror image and that every dummy's
+gate takes its switch's complementary phase. layout/input_array.py asserts
+that each main gate track lies between two vss tracks, and it draws every
+gate stub and pin riser to the same reach, so each gate crosses the other
+gates' tracks alike.
+
 The matching of the drawing is listed below.
 
 =========================  ====================================================================
 Part                       Drawing
 =========================  ====================================================================
 Main input devices         40 fingers of 10.15 um in one row, A1p A2n A2p A1n A1n A2p A2n A1p
-                           five times, a dummy at each end, one n-well with its tap ring; each
-                           half's tracks in one group of the same order, tail, fold_n, fold_p
-                           below the row, a vss track between the groups on both sides
+                           five times, two dummies at each end, one n-well with its tap ring
+                           set back until the outer active fingers are as far from its sides
+                           as every finger is from its top and bottom (11.7 um), an n-tap strip
+                           on li just above and below the row
+Input array tracks         gp1, gn1, gp2 and gn2 each between two vss tracks, all as long as
+                           the active row; each half's strip group ordered vss, fold_n, tail,
+                           fold_p, vss; every stub and riser of a group crosses all of its
+                           tracks, so neither half's tracks see more of the other's stubs
 Auxiliary pairs            beside the main array, mirrored about the centre line, each side two
                            5 um fingers of l = 8 um about a shared drain; both tails' tracks
                            equally long
@@ -584,57 +601,87 @@ Hold capacitors            8 x 6 grid of stacked sites, the 24 active sites in i
                            with a ring of dummy sites; all four nodes on one centroid
 Hold joiners               both of a half equally long, each node's tracks run out to the outer
                            joiner, a vss guard beyond it as far off as the sheet on the other side
-Degeneration resistors     each one snake of five folds under its sink's source, a dummy snake
-                           at each end of each row; the auxiliary chain (four folds) and the
-                           vcn resistor (eleven folds) in the same row
-NMOS sinks and cascodes    one 28.95 um finger each, a p-tap in every gap between fingers
-S_in and S_sh              NMOS dummies of the unequal widths that the schematic sets
+Folding sinks              whole units of sink_p and sink_n laid p n n p twice, the fifth pair
+                           split into fingers of 14.475 um laid p n n p, so both sides share
+                           one centroid; a p-tap in every gap between fingers
+Steering devices           whole units laid p n n p
+Degeneration resistors     one snake of five folds under each whole unit's source, a dummy
+                           snake at each end of the row; each split unit on two series halves
+                           of four folds, one under each finger; the auxiliary chain and the
+                           vcn resistor in the same row
+Top sources                each split into two fingers of 2.925 um laid p n n p
+yp and yn                  gate tracks equally long, each between two vss tracks, yp's stubs
+                           as long as yn's; strip tracks equally long and mirrored about
+                           balance in both bands; switch-block tracks of equal length on
+                           levels mirrored about the hold group
+S_in and S_sh              gp and gn switches mirrored about one axis per half, half-size
+                           dummies on both sides, n and p
 S_fb of each half          mirror images with equal diffusion on both hold nodes, vss shields
                            above and below the hold tracks over a span derived from them
-yp and yn                  tracks of equal length on levels mirrored about the hold group
+Switch drivers             sources on met2 rails of their own, which meet the supply only at
+                           its pin riser, apart from the tap strips that bias the switches'
+                           bodies
 cp and cn                  swap levels halfway, so both run equally long beside on_true
 Control lines              on met2 channels above and below the switch rows, joined to the
-                           switches by met3 risers; no control wire runs beside a hold or
-                           summing node
+                           switches by met3 risers; the on and sh lines run past both ends of
+                           the input switches, so both gate pins cross them
 =========================  ====================================================================
 
-The figures of the drawn core at commit ab95332 are listed below. The box
-and area are printed by python3 layout/core.py, DRC and LVS come from
-signoff run signoff/core.toml --only drc,lvs, and the capacitances from the
-netlist of signoff extract signoff/core.toml core. The hold capacitance is
-the MIM units at the typical corner's 2 fF/um2 and 0.19 fF/um plus the
-extracted wiring of the node.
+The figures of the drawn core at commit 8bb3484 are listed below. The box
+and area are printed by python3 layout/core.py, the rest comes from the run
+signoff run signoff/core.toml -j 2 at that commit, which gave SIGNOFF PASS.
+The capacitances are summed from its extracted netlist. The hold
+capacitance is the MIM units at the typical corner's 2 fF/um2 and
+0.19 fF/um plus the extracted wiring of the node.
 
-================================  ==============================================
-Figure                            Value
-================================  ==============================================
-Box                               432.25 um by 401.79 um
-Area                              173,672 um2 (first drawn core 178,718 um2)
-DRC errors                        0 in KLayout's deck, 0 in Magic's full rules
-LVS                               match, 246 devices, 15 ports, 113 nets
-Hold capacitance hp1, hn1         20.205 pF, 20.205 pF
-Hold capacitance hp2, hn2         20.202 pF, 20.203 pF
-Hold wiring hp1, hn1, hp2, hn2    828.7 fF, 829.1 fF, 826.4 fF, 827.2 fF
-gn1, gn2 wiring                   58.0 fF, 62.6 fF
-tail_auxiliary_p, _n wiring (A1)  24.47 fF, 24.48 fF
-yp1, yn1 wiring                   53.0 fF, 53.3 fF
-cp, cn to on1_true                0.652 fF, 0.682 fF
-hold_step, 8 samples, tt          4.81 uV at most (limit 25 uV)
-hold_step, ss_cold, ss_hot        4.72 uV, 4.88 uV
-hold_step, ff_hot, ff_cold        5.85 uV, 4.15 uV
-================================  ==============================================
+==================================  ==============================================
+Figure                              Value
+==================================  ==============================================
+Box                                 432.25 um by 411.79 um
+Area                                177,994 um2 (first drawn core 178,718 um2)
+DRC errors                          0 in KLayout's deck, 0 in Magic's full rules
+LVS                                 match, 364 devices, 16 ports (282 devices and
+                                    116 nets after merging)
+C(gp1, sum_p), C(gn1, sum_n)        4.630 fF, 4.630 fF
+C(gp2, sum_p), C(gn2, sum_n)        4.630 fF, 4.630 fF
+C(gp1, sum_n), C(gn1, sum_p)        0.317 fF, 0.325 fF
+C(gp2, sum_n), C(gn2, sum_p)        0.317 fF, 0.325 fF
+gp1, gn1, gp2, gn2 wiring           69.1 fF, 68.8 fF, 70.1 fF, 69.8 fF
+Tails, A1 and A2 wiring             110.5 fF, 113.6 fF
+fold_p, fold_n wiring, A1           148.6 fF, 148.1 fF
+fold_p, fold_n wiring, A2           147.4 fF, 148.3 fF
+fold_p, fold_n to the tail, A1      19.6 fF, 20.1 fF
+fold_p, fold_n to the tail, A2      19.1 fF, 23.3 fF
+yp1, yn1 wiring                     54.8 fF, 56.6 fF
+tail_auxiliary_p, _n wiring (A1)    25.35 fF, 25.34 fF
+Hold capacitance hp1, hn1           20.205 pF, 20.205 pF
+Hold capacitance hp2, hn2           20.203 pF, 20.204 pF
+Hold wiring hp1, hn1, hp2, hn2      829.0 fF, 829.4 fF, 826.7 fF, 827.5 fF
+cp, cn to on1_true                  0.696 fF, 0.727 fF
+hold_step, 8 samples, tt            5.24 uV at most (limit 25 uV)
+hold_step, ss_cold, ss_hot          4.20 uV, 4.44 uV
+hold_step, ff_hot, ff_cold          6.35 uV, 5.10 uV
+==================================  ==============================================
 
-The hold_step figures come from signoff sim signoff/core.toml core_hold
---corner CORNER, one corner at a time, at commit ab95332. LVS drops the
-switches' dummies, whose drain and source are one net, so the unequal
-dummy widths of S_in and S_sh were read from the extracted netlist instead,
-where they match the schematic. The input array's tracks are now in the same
-order for both halves, but A1's group lies nearer the row, so the strip
-stubs of A2 cross A1's tracks and gn2 carries 4.6 fF more than gn1. The
-array keeps its 6 x 4 active core and was not reshaped to the switch
-block's width. The mirror symmetry that makes hp and hn of a half alike
-needs four active rows, a wider array of three rows loses it, and one of
-fourteen columns leaves no room for the joiners in the box's width.
+tests/test_core_coupling.py makes the extraction with signoff extract
+signoff/core.toml core and holds each gate's coupling to each summing node
+within 0.5 fF of the other three gates' (own node and other node alike).
+What the drawing still leaves unequal is listed here. The tails differ by
+3.1 fF, because A2's risers to its half are longer. yn carries 1.8 fF more
+than yp, mostly to vss and vdd. fold_n of A2 couples 3.7 fF more to its
+tail than fold_p does. Only the fifth sink pair is split into fingers (note
+2.7), and the steering devices are whole units, whose p n n p order
+already gives both sides one centroid. The array keeps its 6 x 4 active
+core and was not reshaped to the switch block's width. The mirror symmetry
+that makes hp and hn of a half alike needs four active rows, a wider array
+of three rows loses it, and one of fourteen columns leaves no room for the
+joiners in the box's width.
+
+With the core extracted at commit 8bb3484 and the other blocks as
+schematics, signoff sim signoff/moipong.toml pingpong --corner ff_cold -j 2
+gave a hand-over kick of 7.49 uV at 0.50 V, 7.54 uV at 0.40 V and 7.39 uV
+at 0.70 V, against 10 uV. The per-direction figures were not taken, because
+the circuit helper's post script is not in this branch.
 
 The core's own row in signoff/core.toml is hold_step, the larger step of
 the two hold pairs across each half's first hold, with the whole amplifier
@@ -705,3 +752,32 @@ Where cn drops to met2 and rises again at the swap of cp and cn, the met3
 between its via2 and via3 was one cut's pad, 0.144 um2 against the minimum
 area of 0.24 um2 (m3.6 in KLayout's deck, 4 marks; met3.6 in Magic's, 12).
 Each pad is now 0.4 um by 0.7 um.
+
+2.6 Latch-up rule across the input array's tracks
+-------------------------------------------------
+
+With ten gate tracks and ten strip tracks round the input row, the middle
+of every input finger lay more than 15 um from the array ring's n-tap, and
+Magic's LU.3 marked 74 places (signoff run signoff/core.toml --only drc,lvs,
+working state before commit 5b7c3a9). An n-tap strip on li now runs just
+above and just below the row from one side of the ring to the other, clear
+of the gate contacts and of the p implant, and the stubs cross it on met1.
+
+2.7 Every sink unit split in two fingers is too wide
+----------------------------------------------------
+
+Splitting all 19 degenerated units (sinks, steering devices, CM diodes and
+the replica) into fingers of 14.475 um laid p n n p in the one NMOS row
+made 43 devices of 6.33 um pitch, and the core came out 579.47 um wide
+against the box's 432.25 um (python3 layout/core.py on a working state
+after commit 743b5c1, DRC and LVS clean). The row holds about 33 devices
+within the box. Whole units now stand p n n p, sink_p_1 sink_n_1 sink_n_2
+sink_p_2 and again for units 3 and 4, steer_p_1 steer_n_1 steer_n_2
+steer_p_2, and only the fifth sink pair is split into fingers laid p n n p.
+Each finger weighs half a unit, so the p and n sinks still share one
+centroid. The split unit's fingers have their sources joined, and its
+resistor is two series halves of four folds, one under each finger, which
+LVS merges back into the schematic's unit, so ip/ is unchanged. A split of
+every unit into stacked fingers, two per column, would fit the width, but
+each column's upper finger would need met3 to pass the lower one and a
+second resistor row, which the height does not allow.
