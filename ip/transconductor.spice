@@ -128,15 +128,18 @@ xreplica_cascode        nsink           vcn      replica         vss  sky130_fd_
 xreplica_sink           replica         nsink    replica_source  vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_replica   replica_source  vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
 
-* vcn from a copy of the cascode over a scaled sink resistor
-* The diode carries one unit at the cascode's own density, so the folding
-* node sits at the drop across its source resistor, 2.15 times the sink's
-* I R. The sinks' drain voltage then follows the poly corner and stays
-* proportional to it, where a diode on vss left 1.2 mV at ff_cold.
+* vcn from a narrow copy of the cascode over a scaled sink resistor
+* The folding node sits at 1.15 times the sink's I R plus the diode's extra
+* vgs at 12.5 times the cascode's density, about 110 mV at -20 C and 140 mV
+* at 85 C. The I R share follows the poly corner and the vgs share rises
+* with kT/q, as a weak-inversion device's saturation edge (4 kT/q) does, so
+* the sinks below and the cascodes above both clear that edge by 30 mV at
+* every corner. A higher folding node costs A_v1 at ff_hot, where the
+* cascode's drain voltage sets it.
 xcopy_ncascode          vcn             ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
-xdiode_ncascode         vcn             vcn      vcn_source      vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
-xdegeneration_ncascode_1 vcn_source     vcn_middle vss                 sky130_fd_pr__res_high_po   w=0.35   l=76.7
-xdegeneration_ncascode_2 vcn_middle     vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=76.7
+xdiode_ncascode         vcn             vcn      vcn_source      vss  sky130_fd_pr__nfet_01v8     w=2.3    l=4     as=0.667    ad=0.667    ps=5.18     pd=5.18
+xdegeneration_ncascode_1 vcn_source     vcn_middle vss                 sky130_fd_pr__res_high_po   w=0.35   l=40.6
+xdegeneration_ncascode_2 vcn_middle     vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=40.6
 
 * ----------------------------------------------------------------------------
 * Common-mode loop of yp and yn

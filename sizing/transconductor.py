@@ -50,8 +50,9 @@ L_NCASCODE       = 4
 GM_ID_PCASCODE   = 12.0      # its vsg alone sets the top-source vds
 L_PCASCODE       = 1
 
-# vcn diode, a cascode copy over a scaled sink resistor
-FOLD_RATIO       = 2.15      # folding node level over the sink's I R
+# vcn diode, a narrow cascode copy over a scaled sink resistor
+FOLD_RATIO       = 1.15      # diode resistor over the sink's, at one unit
+DIODE_DENSITY    = 12.5      # diode current density over the cascode's
 NCASCODE_SEGMENTS = 2
 
 # res_high_po, nominal kit model
@@ -156,7 +157,8 @@ def _table():
         ("xreplica_sink",         "nfet_01v8",   w_sink,          L_SINK,          "copy of sink unit"),
         ("xdegeneration_replica", "res_high_po", W_RESISTOR,      l_resistor,      "copy of sink unit"),
         ("xcopy_ncascode",        "pfet_01v8",   w_source,        L_SOURCE,        "feeds vcn diode, one unit"),
-        ("xdiode_ncascode",       "nfet_01v8",   w_ncascode,      L_NCASCODE,      "cascode density"),
+        ("xdiode_ncascode",       "nfet_01v8",   snap(w_ncascode / DIODE_DENSITY), L_NCASCODE,
+         "DIODE_DENSITY times the cascode density"),
     ]
     rows += units("xdegeneration_ncascode", NCASCODE_SEGMENTS, "res_high_po", W_RESISTOR, ncascode_bias_length(),
                   "FOLD_RATIO times the sink's I R")
