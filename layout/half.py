@@ -42,6 +42,7 @@ KINDS = {
     "tc_nfet_unit_1":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 1}),   # one tall finger
     "tc_nfet_finger":     ("sky130_fd_pr__nfet_01v8",     {"w": 14.475, "l": 4, "nf": 1}),  # half a unit
     "tc_nfet_unit_2":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 2}),   # 57.9 um control cascode
+    "tc_nfet_diode":      ("sky130_fd_pr__nfet_01v8",     {"w": 2.3,   "l": 4, "nf": 1}),   # narrow vcn diode
 }
 
 
@@ -67,7 +68,7 @@ AUXILIARY_FOLDS    = 4
 
 # vcn diode's source resistor to vss
 VCN_SEGMENTS       = 2
-VCN_SEGMENT        = 76.7
+VCN_SEGMENT        = 40.6
 VCN_FOLDS          = 11
 
 
@@ -194,7 +195,7 @@ NMOS = SINKS + [
     ("cascode_np",      "tc_nfet_unit_1",    "vcn",     ["fold_p", "yp"]),
     ("cascode_nn",      "tc_nfet_unit_1",    "vcn",     ["fold_n", "yn"]),
     ("cascode_control", "tc_nfet_unit_2",    "vcn",     ["mirror", "control", "mirror"]),
-    ("diode_ncascode",  "tc_nfet_unit_1",    "vcn",     [None, "vcn"]),
+    ("diode_ncascode",  "tc_nfet_diode",     "vcn",     [None, "vcn"]),
 ]
 
 NMOS_GATES  = ["nsink", "control", "vcn", "balance"]
@@ -351,7 +352,9 @@ class Half:
         bar_y = resistor_y + (bottom_end[1] + bottom_end[2]) / 2
         for x in places_x + dummies:
             resistor.contact(cell, x, resistor_y, 0)
-        vcn.contact(cell, diode_x, resistor_y, 0)
+        # the vcn resistor is shorter than a unit, so its far end drops to the bar
+        far = vcn.contact(cell, diode_x, resistor_y, 0)
+        rect(cell, MET1, far[0], bar_y, far[2], far[3])
         self.nmos_ring = tracks.Ring(cell, left, resistor_y + resistor.bottom - tracks.RING_GAP,
                                      RING_RIGHT - tracks.RING_WIDTH, nmos_top, "p")
         rect(cell, MET1, left, bar_y - 0.25, RING_RIGHT - tracks.RING_WIDTH, bar_y + 0.25)
