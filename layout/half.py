@@ -4,9 +4,10 @@
 # Drawn for A1 at negative x; A2 is the same cell mirrored about x = 0. The
 # PMOS band (reference, tails, top sources, local bias and the CM sensing
 # pairs) lies under the input array, the NMOS band below it, and each
-# degenerated sink stands on its own resistor in the band under that. Each
-# resistor is one folded kit resistor, and a dummy of the same fold closes
-# each end of the resistor row, so every resistor has the same neighbours.
+# degenerated unit stands on its own resistor in the band under that, a
+# split unit on two series halves. Each resistor is one folded kit
+# resistor, and a dummy of the same fold closes each end of the resistor
+# row.
 
 import sys
 from pathlib import Path
