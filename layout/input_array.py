@@ -93,9 +93,10 @@ def main_array(parts):
             row.place(finger, x, "vdd", ["vdd", "vdd"])
             continue
         gate, drain, source = GROUPS[PATTERN[(k - END_DUMMIES) % len(PATTERN)]]
-        # sources face the centre line on both sides, so each group has as
-        # many fingers of one orientation as of the other
-        strips = [drain, source] if x < 0 else [source, drain]
+        # Fingers alternate in orientation, so neighbours face source to
+        # source or drain to drain and no tail lies beside a folding node of
+        # another finger; each group has five fingers of each orientation.
+        strips = [source, drain] if (k - END_DUMMIES) % 2 == 0 else [drain, source]
         row.place(finger, x, gate, strips)
         active.append(x)
     row.settle()
