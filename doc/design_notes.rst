@@ -588,8 +588,9 @@ Part                       Drawing
 Main input devices         40 fingers of 10.15 um in one row, A1p A2n A2p A1n A1n A2p A2n A1p
                            five times, two dummies at each end, one n-well with its tap ring
                            set back until the outer active fingers are as far from its sides
-                           as every finger is from its top and bottom (11.7 um), an n-tap strip
-                           on li just above and below the row
+                           as every finger is from its top and bottom (11.9 um), an n-tap strip
+                           on li just above and below the row; fingers alternate in
+                           orientation, so neighbours face source to source or drain to drain
 Input array tracks         gp1, gn1, gp2 and gn2 each between two vss tracks, all as long as
                            the active row; each half's strip group ordered vss, fold_n, tail,
                            fold_p, vss; every stub and riser of a group crosses all of its
@@ -627,7 +628,7 @@ Control lines              on met2 channels above and below the switch rows, joi
                            the input switches, so both gate pins cross them
 =========================  ====================================================================
 
-The figures of the drawn core at commit 602f74d, which follows the narrow
+The figures of the drawn core at commit 117318f, which follows the narrow
 vcn diode of commit d8c7c1a, are listed below. The box
 and area are printed by python3 layout/core.py, the rest comes from the run
 signoff run signoff/core.toml -j 2 at that commit, which gave SIGNOFF PASS.
@@ -648,11 +649,11 @@ C(gp2, sum_p), C(gn2, sum_n)        4.630 fF, 4.630 fF
 C(gp1, sum_n), C(gn1, sum_p)        0.317 fF, 0.325 fF
 C(gp2, sum_n), C(gn2, sum_p)        0.317 fF, 0.325 fF
 gp1, gn1, gp2, gn2 wiring           69.1 fF, 68.8 fF, 70.1 fF, 69.8 fF
-Tails, A1 and A2 wiring             110.5 fF, 113.6 fF
-fold_p, fold_n wiring, A1           148.6 fF, 148.1 fF
+Tails, A1 and A2 wiring             85.7 fF, 82.6 fF
+fold_p, fold_n wiring, A1           148.6 fF, 148.3 fF
 fold_p, fold_n wiring, A2           147.4 fF, 148.3 fF
-fold_p, fold_n to the tail, A1      19.6 fF, 20.1 fF
-fold_p, fold_n to the tail, A2      19.1 fF, 23.3 fF
+fold_p, fold_n to the tail, A1      13.3 fF, 14.0 fF
+fold_p, fold_n to the tail, A2      12.9 fF, 14.0 fF
 yp1, yn1 wiring                     54.8 fF, 56.0 fF
 tail_auxiliary_p, _n wiring (A1)    25.35 fF, 25.34 fF
 Hold capacitance hp1, hn1           20.205 pF, 20.205 pF
@@ -667,10 +668,10 @@ hold_step, ff_hot, ff_cold          5.00 uV, 4.13 uV
 tests/test_core_coupling.py makes the extraction with signoff extract
 signoff/core.toml core and holds each gate's coupling to each summing node
 within 0.5 fF of the other three gates' (own node and other node alike).
-What the drawing still leaves unequal is listed here. The tails differ by
-3.1 fF, because A2's risers to its half are longer. yn carries 1.2 fF more
-than yp, mostly to vss and vdd. fold_n of A2 couples 3.7 fF more to its
-tail than fold_p does. Only the fifth sink pair is split into fingers (note
+What the drawing still leaves unequal is listed here. A1's tail carries
+3.1 fF more than A2's, to vdd, because the outer active fingers are A1p,
+whose sources face the dummies. yn carries 1.2 fF more than yp, mostly to
+vss and vdd. Only the fifth sink pair is split into fingers (note
 2.7), and the steering devices are whole units, whose p n n p order
 already gives both sides one centroid. The array keeps its 6 x 4 active
 core and was not reshaped to the switch block's width. The mirror symmetry
@@ -678,11 +679,12 @@ that makes hp and hn of a half alike needs four active rows, a wider array
 of three rows loses it, and one of fourteen columns leaves no room for the
 joiners in the box's width.
 
-With the core extracted at commit 602f74d and the other blocks as
+With the core extracted at commit 117318f and the other blocks as
 schematics, signoff sim signoff/moipong.toml pingpong --corner ff_cold -j 2
-gave a hand-over kick of 7.33 uV at 0.50 V, 7.38 uV at 0.40 V and 7.24 uV
-at 0.70 V, against 10 uV. At commit 8bb3484, before the narrow vcn diode,
-the same run gave 7.49, 7.54 and 7.39 uV. The per-direction figures were not taken, because
+gave a hand-over kick of 7.33 uV at 0.50 V, 7.39 uV at 0.40 V and 7.24 uV
+at 0.70 V, against 10 uV. At commit 8bb3484, before the narrow vcn diode
+and the alternating input fingers, the same run gave 7.49, 7.54 and
+7.39 uV. The per-direction figures were not taken, because
 the circuit helper's post script is not in this branch.
 
 The core's own row in signoff/core.toml is hold_step, the larger step of
