@@ -29,7 +29,7 @@ xsense_nr               control         vcmc     tail_n          vdd  sky130_fd_
 
 * control diode on the vcmc side, cascoded like a folding sink so that its
 * drains sit at the folding level
-xcascode_control        control         vcn      mirror          vss  sky130_fd_pr__nfet_01v8     w=57.9   l=4     as=16.791   ad=16.791   ps=116.38   pd=116.38
+xcascode_control        control         vcn      mirror          vss  sky130_fd_pr__nfet_01v8     w=115.8  l=4     as=33.582   ad=33.582   ps=232.18   pd=232.18
 xdiode_control_1        mirror          control  control_1       vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_control_1 control_1       vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
 xdiode_control_2        mirror          control  control_2       vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48

@@ -104,9 +104,12 @@ xdegeneration_n_4       sink_n_4        vss      vss                  sky130_fd_
 xsink_n_5               fold_n          nsink    sink_n_5        vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_n_5       sink_n_5        vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
 
-* NMOS cascodes, deep weak inversion for gm/gds at 0.2 V of drain voltage
-xcascode_np             yp              vcn      fold_p          vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
-xcascode_nn             yn              vcn      fold_n          vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
+* NMOS cascodes, twice the sink width, deep weak inversion for gm/gds
+* Their gm/gds sets A_v1 at the hot corners, where the fold node sees the
+* main devices' own gds as much as the sinks'. Twice the width lowers gds by
+* 8 % at 170 mV and 85 C, so A_v1 rises by about 1 dB there.
+xcascode_np             yp              vcn      fold_p          vss  sky130_fd_pr__nfet_01v8     w=57.9   l=4     as=16.791   ad=16.791   ps=116.38   pd=116.38
+xcascode_nn             yn              vcn      fold_n          vss  sky130_fd_pr__nfet_01v8     w=57.9   l=4     as=16.791   ad=16.791   ps=116.38   pd=116.38
 
 * top sources, 1 unit each
 xsource_p               top_p           ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
@@ -124,20 +127,20 @@ xcascode_pn             yn              vss      top_n           vdd  sky130_fd_
 
 * sink gate from a cascoded replica of one sink unit
 xcopy_sink              nsink           ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
-xreplica_cascode        nsink           vcn      replica         vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
+xreplica_cascode        nsink           vcn      replica         vss  sky130_fd_pr__nfet_01v8     w=57.9   l=4     as=16.791   ad=16.791   ps=116.38   pd=116.38
 xreplica_sink           replica         nsink    replica_source  vss  sky130_fd_pr__nfet_01v8     w=28.95  l=4     as=8.3955   ad=8.3955   ps=58.48    pd=58.48
 xdegeneration_replica   replica_source  vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=71.3
 
 * vcn from a narrow copy of the cascode over a scaled sink resistor
 * The folding node sits at 1.15 times the sink's I R plus the diode's extra
-* vgs at 12.5 times the cascode's density, about 110 mV at -20 C and 140 mV
+* vgs at 17.5 times the cascode's density, about 110 mV at -20 C and 140 mV
 * at 85 C. The I R share follows the poly corner and the vgs share rises
 * with kT/q, as a weak-inversion device's saturation edge (4 kT/q) does, so
 * the sinks below and the cascodes above both clear that edge by 30 mV at
 * every corner. A higher folding node costs A_v1 at ff_hot, where the
 * cascode's drain voltage sets it.
 xcopy_ncascode          vcn             ibias    vdd             vdd  sky130_fd_pr__pfet_01v8     w=5.85   l=4     as=1.6965   ad=1.6965   ps=12.28    pd=12.28
-xdiode_ncascode         vcn             vcn      vcn_source      vss  sky130_fd_pr__nfet_01v8     w=2.3    l=4     as=0.667    ad=0.667    ps=5.18     pd=5.18
+xdiode_ncascode         vcn             vcn      vcn_source      vss  sky130_fd_pr__nfet_01v8     w=3.3    l=4     as=0.957    ad=0.957    ps=7.18     pd=7.18
 xdegeneration_ncascode_1 vcn_source     vcn_middle vss                 sky130_fd_pr__res_high_po   w=0.35   l=40.6
 xdegeneration_ncascode_2 vcn_middle     vss      vss                  sky130_fd_pr__res_high_po   w=0.35   l=40.6
 

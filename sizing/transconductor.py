@@ -46,13 +46,14 @@ V_DEGENERATION   = 0.12      # V across each resistor, gm*R about 2.6
 
 # cascodes
 GM_ID_NCASCODE   = 22.0      # weak inversion, gm/gds at 0.2 V of drain voltage
+NCASCODE_SCALE   = 2         # twice the gm/ID 22 width, gds 8 % lower at 85 C
 L_NCASCODE       = 4
 GM_ID_PCASCODE   = 12.0      # its vsg alone sets the top-source vds
 L_PCASCODE       = 1
 
 # vcn diode, a narrow cascode copy over a scaled sink resistor
 FOLD_RATIO       = 1.15      # diode resistor over the sink's, at one unit
-DIODE_DENSITY    = 12.5      # diode current density over the cascode's
+DIODE_DENSITY    = 17.5      # diode current density over the cascode's
 NCASCODE_SEGMENTS = 2
 
 # res_high_po, nominal kit model
@@ -84,7 +85,7 @@ def sink_width():
 
 def ncascode_width(current=None):
     current = CASCODE_UNITS * unit_current() if current is None else current
-    return Table("nfet_01v8", L_NCASCODE).width(current, GM_ID_NCASCODE)
+    return NCASCODE_SCALE * Table("nfet_01v8", L_NCASCODE).width(current, GM_ID_NCASCODE)
 
 
 def resistor_length(resistance, width=W_RESISTOR):
@@ -144,8 +145,8 @@ def _table():
                      (f"xdegeneration_{side}_{index}", "res_high_po", W_RESISTOR, l_resistor,
                       "V_DEGENERATION at one unit")]
     rows += [
-        ("xcascode_np",           "nfet_01v8",   w_ncascode,      L_NCASCODE,      "NMOS cascode, gm/ID 22"),
-        ("xcascode_nn",           "nfet_01v8",   w_ncascode,      L_NCASCODE,      "NMOS cascode, gm/ID 22"),
+        ("xcascode_np",           "nfet_01v8",   w_ncascode,      L_NCASCODE,      "NMOS cascode, twice gm/ID 22"),
+        ("xcascode_nn",           "nfet_01v8",   w_ncascode,      L_NCASCODE,      "NMOS cascode, twice gm/ID 22"),
     ]
     rows += units("xsource_p", CASCODE_UNITS, "pfet_01v8", w_source, L_SOURCE, "top source unit")
     rows += units("xsource_n", CASCODE_UNITS, "pfet_01v8", w_source, L_SOURCE, "top source unit")
