@@ -42,8 +42,9 @@ KINDS = {
     "tc_sense":           ("sky130_fd_pr__pfet_01v8_lvt", {"w": 5.5,   "l": 1, "nf": 2}),   # 11 um in two fingers
     "tc_nfet_unit_1":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 1}),   # one tall finger
     "tc_nfet_finger":     ("sky130_fd_pr__nfet_01v8",     {"w": 14.475, "l": 4, "nf": 1}),  # half a unit
-    "tc_nfet_unit_2":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 2}),   # 57.9 um control cascode
-    "tc_nfet_diode":      ("sky130_fd_pr__nfet_01v8",     {"w": 2.3,   "l": 4, "nf": 1}),   # narrow vcn diode
+    "tc_nfet_unit_2":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 2}),   # 57.9 um cascodes
+    "tc_nfet_unit_4":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 4}),   # 115.8 um control cascode
+    "tc_nfet_diode":      ("sky130_fd_pr__nfet_01v8",     {"w": 3.3,   "l": 4, "nf": 1}),   # narrow vcn diode
 }
 
 
@@ -192,10 +193,10 @@ NMOS = SINKS + [
     ("diode_control_2", "tc_nfet_unit_1",    "control", [None, "mirror"]),
     ("diode_balance_1", "tc_nfet_unit_1",    "balance", [None, "balance"]),
     ("diode_balance_2", "tc_nfet_unit_1",    "balance", [None, "balance"]),
-    ("replica_cascode", "tc_nfet_unit_1",    "vcn",     ["replica", "nsink"]),
-    ("cascode_np",      "tc_nfet_unit_1",    "vcn",     ["fold_p", "yp"]),
-    ("cascode_nn",      "tc_nfet_unit_1",    "vcn",     ["fold_n", "yn"]),
-    ("cascode_control", "tc_nfet_unit_2",    "vcn",     ["mirror", "control", "mirror"]),
+    ("replica_cascode", "tc_nfet_unit_2",    "vcn",     ["replica", "nsink", "replica"]),
+    ("cascode_np",      "tc_nfet_unit_2",    "vcn",     ["fold_p", "yp", "fold_p"]),
+    ("cascode_nn",      "tc_nfet_unit_2",    "vcn",     ["fold_n", "yn", "fold_n"]),
+    ("cascode_control", "tc_nfet_unit_4",    "vcn",     ["mirror", "control", "mirror", "control", "mirror"]),
     ("diode_ncascode",  "tc_nfet_diode",     "vcn",     [None, "vcn"]),
 ]
 
