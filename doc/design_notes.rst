@@ -628,8 +628,9 @@ Control lines              on met2 channels above and below the switch rows, joi
                            the input switches, so both gate pins cross them
 =========================  ====================================================================
 
-The figures of the drawn core at commit 117318f, which follows the narrow
-vcn diode of commit d8c7c1a, are listed below. The box
+The figures of the drawn core at commit 5387b44, which follows the netlist
+of commit e6e548c (wider NMOS cascodes, a narrow vcn diode), are listed
+below. The box
 and area are printed by python3 layout/core.py, the rest comes from the run
 signoff run signoff/core.toml -j 2 at that commit, which gave SIGNOFF PASS.
 The capacitances are summed from its extracted netlist. The hold
@@ -650,19 +651,19 @@ C(gp1, sum_n), C(gn1, sum_p)        0.317 fF, 0.325 fF
 C(gp2, sum_n), C(gn2, sum_p)        0.317 fF, 0.325 fF
 gp1, gn1, gp2, gn2 wiring           69.1 fF, 68.8 fF, 70.1 fF, 69.8 fF
 Tails, A1 and A2 wiring             85.7 fF, 82.6 fF
-fold_p, fold_n wiring, A1           148.6 fF, 148.3 fF
-fold_p, fold_n wiring, A2           147.4 fF, 148.3 fF
+fold_p, fold_n wiring, A1           155.3 fF, 155.7 fF
+fold_p, fold_n wiring, A2           154.1 fF, 155.8 fF
 fold_p, fold_n to the tail, A1      13.3 fF, 14.0 fF
 fold_p, fold_n to the tail, A2      12.9 fF, 14.0 fF
-yp1, yn1 wiring                     54.8 fF, 56.0 fF
-tail_auxiliary_p, _n wiring (A1)    25.35 fF, 25.34 fF
+yp1, yn1 wiring                     54.4 fF, 55.4 fF
+tail_auxiliary_p, _n wiring (A1)    25.24 fF, 25.64 fF
 Hold capacitance hp1, hn1           20.205 pF, 20.205 pF
 Hold capacitance hp2, hn2           20.203 pF, 20.204 pF
 Hold wiring hp1, hn1, hp2, hn2      829.0 fF, 829.4 fF, 826.7 fF, 827.5 fF
 cp, cn to on1_true                  0.696 fF, 0.727 fF
-hold_step, 8 samples, tt            4.14 uV at most (limit 25 uV)
-hold_step, ss_cold, ss_hot          3.75 uV, 3.81 uV
-hold_step, ff_hot, ff_cold          5.00 uV, 4.13 uV
+hold_step, 8 samples, tt            5.38 uV at most (limit 25 uV)
+hold_step, ss_cold, ss_hot          4.40 uV, 4.63 uV
+hold_step, ff_hot, ff_cold          6.60 uV, 5.10 uV
 ==================================  ==============================================
 
 tests/test_core_coupling.py makes the extraction with signoff extract
@@ -670,7 +671,7 @@ signoff/core.toml core and holds each gate's coupling to each summing node
 within 0.5 fF of the other three gates' (own node and other node alike).
 What the drawing still leaves unequal is listed here. A1's tail carries
 3.1 fF more than A2's, to vdd, because the outer active fingers are A1p,
-whose sources face the dummies. yn carries 1.2 fF more than yp, mostly to
+whose sources face the dummies. yn carries 1.0 fF more than yp, mostly to
 vss and vdd. Only the fifth sink pair is split into fingers (note
 2.7), and the steering devices are whole units, whose p n n p order
 already gives both sides one centroid. The array keeps its 6 x 4 active
@@ -679,12 +680,11 @@ that makes hp and hn of a half alike needs four active rows, a wider array
 of three rows loses it, and one of fourteen columns leaves no room for the
 joiners in the box's width.
 
-With the core extracted at commit 117318f and the other blocks as
+With the core extracted at commit 5387b44 and the other blocks as
 schematics, signoff sim signoff/moipong.toml pingpong --corner ff_cold -j 2
-gave a hand-over kick of 7.33 uV at 0.50 V, 7.39 uV at 0.40 V and 7.24 uV
-at 0.70 V, against 10 uV. At commit 8bb3484, before the narrow vcn diode
-and the alternating input fingers, the same run gave 7.49, 7.54 and
-7.39 uV. The per-direction figures were not taken, because
+gave a hand-over kick of 7.50 uV at 0.50 V, 7.56 uV at 0.40 V and 7.39 uV
+at 0.70 V, against 10 uV. At commit 8bb3484, on the netlist of commit
+71a438e, the same run gave 7.49, 7.54 and 7.39 uV. The per-direction figures were not taken, because
 the circuit helper's post script is not in this branch.
 
 The core's own row in signoff/core.toml is hold_step, the larger step of

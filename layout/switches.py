@@ -82,7 +82,7 @@ IMPLANT_HALF = 0.49
 LEVELS = {"on_true": 0, "on_bar": 1, "sh_true": 2, "sh_bar": 3, "on": 4, "sh": 4, "on_mid": 5, "sh_mid": 5,
           "az_true": 0, "az_bar": 1, "az": 4, "az_mid": 5}
 
-# signal-band level of each net. Near the input switches the levels are
+# Signal-band level of each net. Near the input switches the levels are
 # mirrored about the band's centre: gp and sum_p on the two lowest levels,
 # gn and sum_n on the two highest, sum_cm on both middle ones. Far out, the
 # y and hold nodes reuse the levels.
@@ -104,6 +104,7 @@ RISER_CLEAR    = 2.0      # shield feed to any other riser
 # joins its two switches on a short track and drops to its crossing pin
 # from the middle between them.
 INPUT_AXIS = -20.0
+
 SWITCHES = {
     "in_p":  (-26.6,  "sum_p",  "gp",     "on", 9.04),
     "sh_p":  (-22.2,  "gp",     "sum_cm", "sh", 4.52),
@@ -114,11 +115,10 @@ SWITCHES = {
     "fb_p":  (-137.6, "hp",     "yn",     "az", 0.84),
     "fb_n":  (-142.4, "yp",     "hn",     "az", 0.84),
 }
-TWINS = {"in_p": "in_n", "sh_p": "sh_n"}       # p-side switch and its mirror image
-TWIN_NETS = {"sum_p": "sum_n", "gp": "gn", "sum_cm": "sum_cm"}
-GATE_PINS = {"gp": -24.4, "gn": -15.6}         # between each gate's two switches
-GROUP_EDGE = 7.7                               # axis to the outer dummies
-
+TWINS      = {"in_p": "in_n", "sh_p": "sh_n"}                 # p-side switch and its mirror image
+TWIN_NETS  = {"sum_p": "sum_n", "gp": "gn", "sum_cm": "sum_cm"}
+GATE_PINS  = {"gp": -24.4, "gn": -15.6}                       # between each gate's two switches
+GROUP_EDGE = 7.7                                              # axis to the outer dummies
 COMPLEMENT = {"true": "bar", "bar": "true"}
 
 
@@ -126,6 +126,7 @@ def dummy_widths(name, kind):
     """Half-size dummies on both sides, n and p alike."""
     main = SWITCHES[name][4]
     return (main / 2, main / 2)
+
 
 # driver: first inverter column, (nfet, pfet) widths of its three inverters
 #
