@@ -630,11 +630,10 @@ Control lines              on met2 channels above and below the switch rows, joi
 
 The figures of the drawn core at commit 5387b44, which follows the netlist
 of commit e6e548c (wider NMOS cascodes, a narrow vcn diode), are listed
-below. The box
-and area are printed by python3 layout/core.py, the rest comes from the run
-signoff run signoff/core.toml -j 2 at that commit, which gave SIGNOFF PASS.
-The capacitances are summed from its extracted netlist. The hold
-capacitance is the MIM units at the typical corner's 2 fF/um2 and
+below. The box and area are printed by python3 layout/core.py, the rest
+comes from the run signoff run signoff/core.toml -j 2 at that commit, which
+gave SIGNOFF PASS. The capacitances are summed from its extracted netlist.
+The hold capacitance is the MIM units at the typical corner's 2 fF/um2 and
 0.19 fF/um plus the extracted wiring of the node.
 
 ==================================  ==============================================
@@ -684,8 +683,9 @@ With the core extracted at commit 5387b44 and the other blocks as
 schematics, signoff sim signoff/moipong.toml pingpong --corner ff_cold -j 2
 gave a hand-over kick of 7.50 uV at 0.50 V, 7.56 uV at 0.40 V and 7.39 uV
 at 0.70 V, against 10 uV. At commit 8bb3484, on the netlist of commit
-71a438e, the same run gave 7.49, 7.54 and 7.39 uV. The per-direction figures were not taken, because
-the circuit helper's post script is not in this branch.
+71a438e, the same run gave 7.49, 7.54 and 7.39 uV. The per-direction
+figures were not taken, because the circuit helper's post script is not in
+this branch.
 
 The core's own row in signoff/core.toml is hold_step, the larger step of
 the two hold pairs across each half's first hold, with the whole amplifier
