@@ -683,9 +683,9 @@ With the core extracted at commit 5387b44 and the other blocks as
 schematics, signoff sim signoff/moipong.toml pingpong --corner ff_cold -j 2
 gave a hand-over kick of 7.50 uV at 0.50 V, 7.56 uV at 0.40 V and 7.39 uV
 at 0.70 V, against 10 uV. At commit 8bb3484, on the netlist of commit
-71a438e, the same run gave 7.49, 7.54 and 7.39 uV. The per-direction
-figures were not taken, because the circuit helper's post script is not in
-this branch.
+71a438e, the same run gave 7.49, 7.54 and 7.39 uV. The kick of each
+direction of hand-over was not read, because the bench's post script in
+this branch prints only the largest.
 
 The core's own row in signoff/core.toml is hold_step, the larger step of
 the two hold pairs across each half's first hold, with the whole amplifier
