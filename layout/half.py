@@ -4,9 +4,10 @@
 # Drawn for A1 at negative x; A2 is the same cell mirrored about x = 0. The
 # PMOS band (reference, tails, top sources, local bias and the CM sensing
 # pairs) lies under the input array, the NMOS band below it, and each
-# degenerated sink stands on its own resistor in the band under that. Each
-# resistor is one folded kit resistor, and a dummy of the same fold closes
-# each end of the resistor row, so every resistor has the same neighbours.
+# degenerated unit stands on its own resistor in the band under that, a
+# split unit on two series halves. Each resistor is one folded kit
+# resistor, and a dummy of the same fold closes each end of the resistor
+# row.
 
 import sys
 from pathlib import Path
@@ -20,7 +21,7 @@ import floorplan    # noqa: E402
 import input_array  # noqa: E402
 import metal        # noqa: E402
 import tracks       # noqa: E402
-from metal import LI, LICON, MCON, MET1, MET2, PSDM, TAP, rect  # noqa: E402
+from metal import LI, MCON, MET1, MET2, PSDM, rect  # noqa: E402
 from tracks import LVTN  # noqa: E402
 
 
@@ -36,10 +37,14 @@ KINDS = {
     "tc_pfet_unit_6":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 4, "nf": 6}),
     "tc_pfet_unit_11":    ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 4, "nf": 11}),
     "tc_pfet_half":       ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 8, "nf": 1}),   # half unit of current
+    "tc_pfet_narrow":     ("sky130_fd_pr__pfet_01v8",     {"w": 2.925, "l": 4, "nf": 1}),   # half a unit's width
     "tc_cascode_p":       ("sky130_fd_pr__pfet_01v8",     {"w": 2.45,  "l": 1, "nf": 1}),
     "tc_sense":           ("sky130_fd_pr__pfet_01v8_lvt", {"w": 5.5,   "l": 1, "nf": 2}),   # 11 um in two fingers
     "tc_nfet_unit_1":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 1}),   # one tall finger
-    "tc_nfet_unit_2":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 2}),   # 57.9 um control cascode
+    "tc_nfet_finger":     ("sky130_fd_pr__nfet_01v8",     {"w": 14.475, "l": 4, "nf": 1}),  # half a unit
+    "tc_nfet_unit_2":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 2}),   # 57.9 um cascodes
+    "tc_nfet_unit_4":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 4}),   # 115.8 um control cascode
+    "tc_nfet_diode":      ("sky130_fd_pr__nfet_01v8",     {"w": 3.3,   "l": 4, "nf": 1}),   # narrow vcn diode
 }
 
 
@@ -52,9 +57,11 @@ KINDS = {
 
 CORNER_LOSS = {4: 3.77, 5: 3.64, 11: 2.86, 20: 1.69}     # um, by fold count
 
-# degeneration unit of the folding sinks, CM loads and replica
+# degeneration unit of the folding sinks, CM loads and replica; the split
+# sink units take two series halves, both contacts up
 UNIT_LENGTH        = 71.3
 UNIT_FOLDS         = 5
+HALF_FOLDS         = 4
 
 # auxiliary pair's chain from tail_auxiliary_p to tail_auxiliary_n
 AUXILIARY_SEGMENTS = 2
@@ -63,7 +70,7 @@ AUXILIARY_FOLDS    = 4
 
 # vcn diode's source resistor to vss
 VCN_SEGMENTS       = 2
-VCN_SEGMENT        = 76.7
+VCN_SEGMENT        = 40.6
 VCN_FOLDS          = 11
 
 
@@ -89,14 +96,15 @@ class Resistor:
         self.ends.sort(key=lambda end: end[1])
         (self.left, self.bottom), (self.right, self.top) = cell.bounding_box()
 
-    def contact(self, cell, x, y, index):
-        """Mcon and met1 over one li contact of the resistor placed at (x, y);
-        returns the met1 box."""
+    def contact(self, cell, x, y, index, flipped=False):
+        """Mcon and met1 over one li contact of the resistor placed at (x, y),
+        upside down if flipped; returns the met1 box."""
         ex, y0, y1 = self.ends[index]
         ex += x
-        box = rect(cell, MET1, ex - 0.145, y + y0 + 0.05, ex + 0.145, y + y1 - 0.05)
-        cut = y + y0 + 0.11
-        while cut + 0.17 <= y + y1 - 0.11 + 1e-9:
+        low, high = (y - y1, y - y0) if flipped else (y + y0, y + y1)
+        box = rect(cell, MET1, ex - 0.145, low + 0.05, ex + 0.145, high - 0.05)
+        cut = low + 0.11
+        while cut + 0.17 <= high - 0.11 + 1e-9:
             rect(cell, MCON, ex - 0.085, cut, ex + 0.085, cut + 0.17)
             cut += 0.36
         return box
@@ -106,6 +114,7 @@ def device_cells():
     specs = {name: (model, dict(params, guard=0, botc=0)) for name, (model, params) in KINDS.items()}
     resistors = {
         "tc_resistor":           resistor_spec(UNIT_FOLDS, fold_length(UNIT_LENGTH, UNIT_FOLDS)),
+        "tc_resistor_half":      resistor_spec(HALF_FOLDS, fold_length(UNIT_LENGTH / 2, HALF_FOLDS)),
         "tc_resistor_auxiliary": resistor_spec(AUXILIARY_FOLDS,
                                                fold_length(AUXILIARY_SEGMENTS * AUXILIARY_SEGMENT, AUXILIARY_FOLDS)),
         "tc_resistor_vcn":       resistor_spec(VCN_FOLDS, fold_length(VCN_SEGMENTS * VCN_SEGMENT, VCN_FOLDS)),
@@ -132,9 +141,11 @@ PMOS = [
     ("reference",       "tc_pfet_unit_6",   "ibias", unit_strips(6, "ibias")),
     ("copy_sink",       "tc_pfet_unit_1",   "ibias", ["vdd", "nsink"]),
     ("copy_ncascode",   "tc_pfet_unit_1",   "ibias", ["vdd", "vcn"]),
-    ("source_p",        "tc_pfet_unit_1",   "ibias", ["vdd", "top_p"]),
+    ("source_p_a",      "tc_pfet_narrow",   "ibias", ["vdd", "top_p"]),
+    ("source_n_a",      "tc_pfet_narrow",   "ibias", ["vdd", "top_n"]),
+    ("source_n_b",      "tc_pfet_narrow",   "ibias", ["vdd", "top_n"]),
+    ("source_p_b",      "tc_pfet_narrow",   "ibias", ["vdd", "top_p"]),
     ("cascode_pp",      "tc_cascode_p",     "vss",   ["yp", "top_p"]),
-    ("source_n",        "tc_pfet_unit_1",   "ibias", ["vdd", "top_n"]),
     ("cascode_pn",      "tc_cascode_p",     "vss",   ["yn", "top_n"]),
     ("tail_auxiliary_p", "tc_pfet_half",    "ibias", ["vdd", "tail_auxiliary_p"]),
     ("tail_auxiliary_n", "tc_pfet_half",    "ibias", ["vdd", "tail_auxiliary_n"]),
@@ -147,36 +158,53 @@ PMOS = [
 ]
 LVT = ["sense_p", "sense_pr", "sense_nr", "sense_n"]
 
-PMOS_GATES  = ["ibias", "vss", "yp", "yn", "vcmc"]
+# yp and yn each between two vss tracks, and both as long
+PMOS_GATES  = ["ibias", "vss", "yp", "vss", "yn", "vss", "vcmc"]
 PMOS_STRIPS = ["vdd", "ibias", "tail", "tail_auxiliary_p", "tail_auxiliary_n", "top_p", "top_n",
-               "nsink", "vcn", "tail_p", "tail_n", "yp", "yn", "balance", "control"]
+               "nsink", "vcn", "tail_p", "yp", "balance", "yn", "tail_n", "control"]
 
-# sinks of the two folding nodes alternate, so both see the same row
+# Sinks and steering devices of the two folding nodes laid p n n p, so each
+# pair shares one centroid. The five sink units of a side are four whole
+# units, p n n p twice, and the fifth pair split into fingers of half the
+# width, also p n n p, whose half weight keeps the centroid. A split unit's
+# fingers have their sources joined and its resistor is two series halves,
+# which LVS merges back into the schematic's unit.
+SPLIT = ("sink_p_5", "sink_n_5")
+
+
+def unit(name, gate, drain, kind="tc_nfet_unit_1"):
+    return (name, kind, gate, [None, drain])
+
+
 SINKS = []
-for k in range(1, 6):
-    SINKS.append((f"sink_p_{k}", "tc_nfet_unit_1", "nsink", [None, "fold_p"]))
-    SINKS.append((f"sink_n_{k}", "tc_nfet_unit_1", "nsink", [None, "fold_n"]))
+for k in (1, 3):
+    SINKS += [unit(f"sink_p_{k}", "nsink", "fold_p"), unit(f"sink_n_{k}", "nsink", "fold_n"),
+              unit(f"sink_n_{k + 1}", "nsink", "fold_n"), unit(f"sink_p_{k + 1}", "nsink", "fold_p")]
+SINKS += [unit("sink_p_5_a", "nsink", "fold_p", "tc_nfet_finger"), unit("sink_n_5_a", "nsink", "fold_n", "tc_nfet_finger"),
+          unit("sink_n_5_b", "nsink", "fold_n", "tc_nfet_finger"), unit("sink_p_5_b", "nsink", "fold_p", "tc_nfet_finger")]
 
 NMOS = SINKS + [
     ("steer_p_1",       "tc_nfet_unit_1",    "control", [None, "fold_p"]),
     ("steer_n_1",       "tc_nfet_unit_1",    "control", [None, "fold_n"]),
-    ("steer_p_2",       "tc_nfet_unit_1",    "control", [None, "fold_p"]),
     ("steer_n_2",       "tc_nfet_unit_1",    "control", [None, "fold_n"]),
+    ("steer_p_2",       "tc_nfet_unit_1",    "control", [None, "fold_p"]),
     ("replica_sink",    "tc_nfet_unit_1",    "nsink",   [None, "replica"]),
     ("diode_control_1", "tc_nfet_unit_1",    "control", [None, "mirror"]),
     ("diode_control_2", "tc_nfet_unit_1",    "control", [None, "mirror"]),
     ("diode_balance_1", "tc_nfet_unit_1",    "balance", [None, "balance"]),
     ("diode_balance_2", "tc_nfet_unit_1",    "balance", [None, "balance"]),
-    ("replica_cascode", "tc_nfet_unit_1",    "vcn",     ["replica", "nsink"]),
-    ("cascode_np",      "tc_nfet_unit_1",    "vcn",     ["fold_p", "yp"]),
-    ("cascode_nn",      "tc_nfet_unit_1",    "vcn",     ["fold_n", "yn"]),
-    ("cascode_control", "tc_nfet_unit_2",    "vcn",     ["mirror", "control", "mirror"]),
-    ("diode_ncascode",  "tc_nfet_unit_1",    "vcn",     [None, "vcn"]),
+    ("replica_cascode", "tc_nfet_unit_2",    "vcn",     ["replica", "nsink", "replica"]),
+    ("cascode_np",      "tc_nfet_unit_2",    "vcn",     ["fold_p", "yp", "fold_p"]),
+    ("cascode_nn",      "tc_nfet_unit_2",    "vcn",     ["fold_n", "yn", "fold_n"]),
+    ("cascode_control", "tc_nfet_unit_4",    "vcn",     ["mirror", "control", "mirror", "control", "mirror"]),
+    ("diode_ncascode",  "tc_nfet_diode",     "vcn",     [None, "vcn"]),
 ]
 
 NMOS_GATES  = ["nsink", "control", "vcn", "balance"]
-NMOS_STRIPS = ["fold_p", "fold_n", "nsink", "replica", "vcn", "control", "mirror", "balance",
-               "yp", "yn", "vss"]
+# yp and yn mirrored about balance in both bands: tail_p and tail_n
+# outside them over the PMOS row, vss over the NMOS row
+NMOS_STRIPS = ["fold_p", "fold_n", "nsink", "replica", "vcn", "control", "mirror", "vss",
+               "yp", "balance", "yn", "vss"]
 
 # ----------------------------------------------------------------------------
 # Placement, um
@@ -201,28 +229,6 @@ AUXILIARY_RISERS = {"fold_n": -117.0, "fold_p": -116.0}
 CHAIN_GAP        = 3.0      # auxiliary chain to the dummy beside it
 
 
-def _tap(cell, x0, y0, x1, y1):
-    """Tap with its p implant and li, and a licon every CONTACT_PITCH along it."""
-    rect(cell, TAP, x0, y0, x1, y1)
-    over = tracks.IMPLANT_OVER
-    rect(cell, PSDM, x0 - over, y0 - over, x1 + over, y1 + over)
-    # li over the whole length, so that it meets the ring's li at the ends
-    inset = (tracks.RING_WIDTH - 0.33) / 2
-    horizontal = x1 - x0 > y1 - y0
-    if horizontal:
-        rect(cell, LI, x0, y0 + inset, x1, y1 - inset)
-    else:
-        rect(cell, LI, x0 + inset, y0, x1 - inset, y1)
-    length = (x1 - x0) if horizontal else (y1 - y0)
-    count = max(1, int((length - 0.6) / tracks.CONTACT_PITCH))
-    start = (length - (count - 1) * tracks.CONTACT_PITCH) / 2
-    for k in range(count):
-        along = start + k * tracks.CONTACT_PITCH
-        cx = metal.snap(x0 + along if horizontal else (x0 + x1) / 2)
-        cy = metal.snap((y0 + y1) / 2 if horizontal else y0 + along)
-        rect(cell, LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-
-
 def substrate_taps(cell, row, x0, x1):
     """A p-tap strip on li under the NMOS row from one side of the ring to
     the other, and one up each gap between its devices. The sinks are 29 um
@@ -230,11 +236,11 @@ def substrate_taps(cell, row, x0, x1):
     rule LU.2), so every finger gets a tap beside it."""
     half = tracks.RING_WIDTH / 2
     y = row.bottom_edge - TAP_DROP
-    _tap(cell, x0, y - half, x1, y + half)
+    tracks.tap(cell, x0, y - half, x1, y + half, "p")
     edges = sorted((x + device.left, x + device.right) for device, x, *_ in row.placed)
     for (_, right), (left, _) in zip(edges, edges[1:]):
         middle = (right + left) / 2
-        _tap(cell, middle - half, y, middle + half, row.top_edge)
+        tracks.tap(cell, middle - half, y, middle + half, row.top_edge, "p")
 
 
 def pack(row, parts, entries, right, gap_of):
@@ -265,6 +271,7 @@ class Half:
     tap its tracks; draw() finishes it."""
 
     def __init__(self, parts):
+        self.parts = parts
         cell = self.cell = gdstk.Cell("tc_half")
         auxiliary, self.auxiliary, _ = input_array.auxiliary_pair(parts)
         cell.add(gdstk.Reference(auxiliary))
@@ -285,8 +292,9 @@ class Half:
         nmos_places = pack(nmos, parts, NMOS, RIGHT_EDGE, lambda name: GAP)
         nmos.settle()
         diode = nmos_places["diode_ncascode"]
+        split = {nmos_places[f"{name}_{finger}"] for name in SPLIT for finger in "ab"}
         sources = [index for index, (_, _, _, strips) in enumerate(nmos.placed)
-                   if strips[0] is None and index != diode]
+                   if strips[0] is None and index != diode and index not in split]
 
         # resistors: top contact under its sink's source strip, one dummy
         # beyond each end of the row at the same pitch
@@ -294,6 +302,7 @@ class Half:
         resistor_y = nmos.lower - RESISTOR_GAP - resistor.ends[1][2]
         places_x = [nmos.strip(index, 0)[0] - resistor.ends[1][0] for index in sources]
         pitch = places_x[0] - places_x[1]
+        self._split_units(nmos_places)
         dummies = [places_x[0] + pitch, places_x[-1] - pitch]
 
         # vcn resistor under the diode's source, the auxiliary chain upside
@@ -345,20 +354,93 @@ class Half:
         bar_y = resistor_y + (bottom_end[1] + bottom_end[2]) / 2
         for x in places_x + dummies:
             resistor.contact(cell, x, resistor_y, 0)
-        vcn.contact(cell, diode_x, resistor_y, 0)
+        # the vcn resistor is shorter than a unit, so its far end drops to the bar
+        far = vcn.contact(cell, diode_x, resistor_y, 0)
+        rect(cell, MET1, far[0], bar_y, far[2], far[3])
         self.nmos_ring = tracks.Ring(cell, left, resistor_y + resistor.bottom - tracks.RING_GAP,
                                      RING_RIGHT - tracks.RING_WIDTH, nmos_top, "p")
         rect(cell, MET1, left, bar_y - 0.25, RING_RIGHT - tracks.RING_WIDTH, bar_y + 0.25)
-        self.nmos_ring.tie(nmos.track("strip", "vss"))
+        for track in nmos.every("strip", "vss"):
+            self.nmos_ring.tie(track)
 
         self._risers(places)
+
+    # ------------------------------------------------------------------------
+    # split sink units
+    # ------------------------------------------------------------------------
+    # Under the split fingers: the outer unit's source join and resistor
+    # middle, then the inner unit's, on met2 levels below the NMOS tracks.
+    # Each half resistor lies upside down with both contacts up and its right
+    # contact under its finger's source strip.
+
+    def _split_units(self, places):
+        nmos, resistor = self.nmos, self.parts["tc_resistor_half"]
+        names = ("join_outer", "join_inner", "middle_outer", "middle_inner")
+        levels = {name: metal.snap(nmos.lower - (k + 1) * tracks.TRACK_PITCH) for k, name in enumerate(names)}
+        contact_top = levels["middle_inner"] - RESISTOR_GAP
+        resistor_y = contact_top + resistor.ends[0][1]
+        for depth, name in enumerate(SPLIT):
+            a, b = places[f"{name}_a"], places[f"{name}_b"]
+            self._unit(nmos.strip(a, 0), nmos.strip(b, 0), resistor_y,
+                       levels["join_outer" if depth == 0 else "join_inner"],
+                       levels["middle_outer" if depth == 0 else "middle_inner"])
+
+    def _rise(self, x, resistor_x, resistor_y, index, y):
+        """A contact of an upside-down half resistor up to level y on met1,
+        with a via1 there."""
+        box = self.parts["tc_resistor_half"].contact(self.cell, resistor_x, resistor_y, index, flipped=True)
+        rect(self.cell, MET1, x - tracks.STUB_WIDTH / 2, box[3] - 0.1, x + tracks.STUB_WIDTH / 2, y)
+        tracks.via1(self.cell, x, y)
+
+    def _unit(self, strip_a, strip_b, resistor_y, join_y, middle_y):
+        """Both fingers' sources joined at join_y; a's half resistor from the
+        source to the middle node, which runs at middle_y, and b's from there
+        up to the NMOS vss track."""
+        cell, resistor = self.cell, self.parts["tc_resistor_half"]
+        (source_a, bottom_a), (source_b, bottom_b) = strip_a, strip_b
+        xa, xb = source_a - resistor.ends[1][0], source_b - resistor.ends[1][0]
+        far_a, far_b = xa + resistor.ends[0][0], xb + resistor.ends[0][0]
+        for x in (xa, xb):
+            cell.add(gdstk.Reference(resistor.cell, (x, resistor_y), x_reflection=True))
+
+        # sources: a's down to its resistor, b's down to the join
+        box = resistor.contact(cell, xa, resistor_y, 1, flipped=True)
+        rect(cell, MET1, source_a - tracks.STUB_WIDTH / 2, box[3] - 0.1, source_a + tracks.STUB_WIDTH / 2, bottom_a + 0.1)
+        rect(cell, MET1, source_b - tracks.STUB_WIDTH / 2, join_y, source_b + tracks.STUB_WIDTH / 2, bottom_b + 0.1)
+        for x in (source_a, source_b):
+            tracks.via1(cell, x, join_y)
+        tracks.Track("join", join_y).draw_between(cell, source_a, source_b)
+
+        # middle node, and the far end of b's half on vss
+        self._rise(far_a, xa, resistor_y, 0, middle_y)
+        self._rise(source_b, xb, resistor_y, 1, middle_y)
+        tracks.Track("middle", middle_y).draw_between(cell, far_a, source_b)
+        vss = self.nmos.every("strip", "vss")[-1]
+        self._rise(far_b, xb, resistor_y, 0, vss.y)
+        vss.tap(far_b)
 
     def _risers(self, places):
         cell, pmos, nmos, auxiliary = self.cell, self.pmos, self.nmos, self.auxiliary
 
+        # yp and yn gate tracks equally long, their shields longer still
+        outputs = [x for net in ("yp", "yn") for x in pmos.gate_taps(net) + [-abs(floorplan.CROSSING[net + "1"])]]
+        for net in ("yp", "yn"):
+            pmos.track("gate", net).tap(min(outputs))
+            pmos.track("gate", net).tap(max(outputs))
+        for track in pmos.every("gate", "vss"):
+            track.tap(max(outputs) + tracks.TRACK_PITCH)
+        pmos.gate_reach = {"yp": pmos.track("gate", "yn").y}
+
+        # yp and yn strip tracks equally long in both bands
+        for row in (pmos, nmos):
+            ends = [x for net in ("yp", "yn") for x in row.strip_taps(net) + [-abs(floorplan.CROSSING[net + "1"])]]
+            for net in ("yp", "yn"):
+                row.track("strip", net).tap(min(ends))
+                row.track("strip", net).tap(max(ends))
+
         # pins and supplies
         x, y = input_array.pin(cell, "vss", floorplan.RAILS["vss"][0])
-        tracks.riser(cell, x, [pmos.track("gate", "vss"), nmos.track("strip", "vss")], reach=y)
+        tracks.riser(cell, x, pmos.every("gate", "vss") + [nmos.track("strip", "vss")], reach=y)
         x, y = input_array.pin(cell, "vdd", floorplan.RAILS["vdd"][0])
         tracks.riser(cell, x, [auxiliary.track("strip", "vdd"), pmos.track("strip", "vdd")], reach=y)
         for net in ("yp", "yn"):
