@@ -60,6 +60,10 @@ WAVE_ROWS    = 20
 SETTLED      = 0.2        # last share of each half-period
 BAND         = 1e-6       # settling band, input-referred
 STILL        = 0.1e-6     # largest input change of a constant half-period
+# The next boundary's phases move a few ns before online does, up to the
+# whole tap line at a slow corner, so its kick starts inside the window and
+# the settling search stops short of it.
+GUARD        = 0.2e-6
 DIRECTIONS   = {False: "a2_to_a1", True: "a1_to_a2"}
 
 
@@ -112,7 +116,7 @@ def kick(wave, start, stop, gain, band=BAND):
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(settled, settled[1:]))
     level = area / (settled[-1][0] - settled[0][0])
     peak = max(abs(v - level) for _, v in early)
-    outside = [t for t, v in zip(time, vod) if start <= t <= stop and abs(v - level) > band * abs(gain)]
+    outside = [t for t, v in zip(time, vod) if start <= t <= stop - GUARD and abs(v - level) > band * abs(gain)]
     settle = (outside[-1] - start) if outside else 0.0
     return peak, settle
 

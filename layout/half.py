@@ -37,7 +37,6 @@ KINDS = {
     "tc_pfet_unit_6":     ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 4, "nf": 6}),
     "tc_pfet_unit_11":    ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 4, "nf": 11}),
     "tc_pfet_half":       ("sky130_fd_pr__pfet_01v8",     {"w": 5.85,  "l": 8, "nf": 1}),   # half unit of current
-    "tc_pfet_narrow":     ("sky130_fd_pr__pfet_01v8",     {"w": 2.925, "l": 4, "nf": 1}),   # half a unit's width
     "tc_cascode_p":       ("sky130_fd_pr__pfet_01v8",     {"w": 2.45,  "l": 1, "nf": 1}),
     "tc_sense":           ("sky130_fd_pr__pfet_01v8_lvt", {"w": 5.5,   "l": 1, "nf": 2}),   # 11 um in two fingers
     "tc_nfet_unit_1":     ("sky130_fd_pr__nfet_01v8",     {"w": 28.95, "l": 4, "nf": 1}),   # one tall finger
@@ -141,10 +140,8 @@ PMOS = [
     ("reference",       "tc_pfet_unit_6",   "ibias", unit_strips(6, "ibias")),
     ("copy_sink",       "tc_pfet_unit_1",   "ibias", ["vdd", "nsink"]),
     ("copy_ncascode",   "tc_pfet_unit_1",   "ibias", ["vdd", "vcn"]),
-    ("source_p_a",      "tc_pfet_narrow",   "ibias", ["vdd", "top_p"]),
-    ("source_n_a",      "tc_pfet_narrow",   "ibias", ["vdd", "top_n"]),
-    ("source_n_b",      "tc_pfet_narrow",   "ibias", ["vdd", "top_n"]),
-    ("source_p_b",      "tc_pfet_narrow",   "ibias", ["vdd", "top_p"]),
+    ("source_p",        "tc_pfet_unit_1",   "ibias", ["vdd", "top_p"]),
+    ("source_n",        "tc_pfet_unit_1",   "ibias", ["vdd", "top_n"]),
     ("cascode_pp",      "tc_cascode_p",     "vss",   ["yp", "top_p"]),
     ("cascode_pn",      "tc_cascode_p",     "vss",   ["yn", "top_n"]),
     ("tail_auxiliary_p", "tc_pfet_half",    "ibias", ["vdd", "tail_auxiliary_p"]),

@@ -512,3 +512,12 @@ def test_residual_refuses_a_wrong_schedule(tmp_path):
         residual.read_wave(tmp_path / "wave.txt")
     with pytest.raises(whole.BenchError):
         residual.read_wave(tmp_path / "missing.txt")
+
+
+def test_settling_stops_short_of_the_next_boundary():
+    # settled from 1 us on, and the next boundary's kick starting 10 ns
+    # before the window's end, as its phases move before online does
+    time = [k * 0.01e-6 for k in range(1001)]
+    vod = [(50e-6 if t < 1e-6 else 0.0) + (200e-6 if t > 10e-6 - 10e-9 else 0.0) for t in time]
+    _, settle = pingpong_post.kick({"time": time, "vod": vod}, 0.0, 10e-6, GAIN)
+    assert settle == pytest.approx(0.99e-6, abs=0.011e-6)
