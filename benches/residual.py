@@ -5,11 +5,13 @@
 # that half a raw input offset, seen online and while it auto-zeroes alike.
 # Both halves start from no correction and the clock runs at the shortest
 # whole period of the on-chip clock (24 us). The same schedule runs twice,
-# with the raw offset and without it, and each half's online offset after
-# its first auto-zero is compared between the two, so the hold step and the
-# kick drop out and what is left is the raw offset that the first auto-zero
-# did not remove (finite loop gain and settling together). Each run also
-# reads each half once more after a second auto-zero, as its settled level.
+# with the raw offset and without it. Each run reads each half after its
+# first auto-zero and again after a second one, as its settled level. The
+# row takes the first held offset against the same run's settled level,
+# which is the first auto-zero's settling. The settled levels of the two
+# runs differ by the finite loop gain's residual, which has its own row,
+# and the first offsets of the two runs by both together, which is printed.
+# Taking differences between reads drops the hold step and the kick.
 
 import resource
 import sys
@@ -192,8 +194,9 @@ def figures(raw, zero):
         found[f"settling_a{half}_uv"] = (raw[(half, "first")] - raw[(half, "settled")]) * 1e6
         found[f"gain_residual_a{half}_uv"] = (raw[(half, "settled")] - zero[(half, "settled")]) * 1e6
         found[f"offset_zero_a{half}_uv"] = zero[(half, "first")] * 1e6
-    # A magnitude, since a negative figure would meet the row's lone max by its sign.
-    found["residual_uv"] = max(abs(found["residual_a1_uv"]), abs(found["residual_a2_uv"]))
+    # Magnitudes, since a negative figure would meet a row's lone max by its sign.
+    for name in ("settling", "gain_residual", "residual"):
+        found[f"{name}_uv"] = max(abs(found[f"{name}_a1_uv"]), abs(found[f"{name}_a2_uv"]))
     return found
 
 

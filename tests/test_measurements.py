@@ -492,12 +492,16 @@ def test_residual_figures_worst_half_either_order():
     assert found["settling_a1_uv"] == pytest.approx(0.5)
     assert found["gain_residual_a2_uv"] == pytest.approx(7.0)
     assert found["residual_uv"] == pytest.approx(8.0)
+    assert found["settling_uv"] == pytest.approx(1.0)
+    assert found["gain_residual_uv"] == pytest.approx(7.0)
     swapped = {(3 - half, read): value for (half, read), value in raw.items()}
     swapped_zero = {(3 - half, read): value for (half, read), value in zero.items()}
     assert residual.figures(swapped, swapped_zero)["residual_uv"] == pytest.approx(8.0)
+    assert residual.figures(swapped, swapped_zero)["settling_uv"] == pytest.approx(1.0)
     # a negative residual counts by its magnitude
     raw[(1, "first")] = -12e-6
     assert residual.figures(raw, zero)["residual_uv"] == pytest.approx(12.5)
+    assert residual.figures(raw, zero)["settling_uv"] == pytest.approx(18.5)
 
 
 def test_residual_refuses_a_wrong_schedule(tmp_path):
