@@ -7,6 +7,7 @@
 #
 #     y     band             layer   nets
 #     9     output tracks    met4    cp, cn
+#     12    output shield    met4    vss, over the on_true line
 #     12    n-gate channel   met2    switch phases, met1 stubs from the gates
 #     19    nfets                    source and drain bars on met1
 #     28    driver vss       met2    sources of the drivers only
@@ -135,9 +136,11 @@ def dummy_widths(name, kind):
 # it coupled into yp more than yn, and the az edge, which comes before S_fb
 # opens, left that charge on the hold node. Its true and bar tracks cross
 # the yp and yn pin risers alike. The sh and on drivers keep their risers
-# beyond the halo of the input switches' gate risers.
+# beyond the halo of the input switches' gate and sum_p risers. At -40 the
+# sh_bar riser stood 7.6 um from the sum_p riser and gave sum_p 0.29 fF
+# that sum_n did not get (design note 2.8).
 DRIVERS = {
-    "sh": (-40.0,  [(0.55, 1.1), (2.2, 4.4), (1.76, 3.52)]),
+    "sh": (-43.0,  [(0.55, 1.1), (2.2, 4.4), (1.76, 3.52)]),
     "on": (-50.0,  [(1.19, 2.38), (4.74, 9.48), (3.79, 7.58)]),
     "az": (-186.0, [(0.42, 0.84), (0.66, 1.32), (0.53, 1.06)]),
 }
@@ -386,7 +389,14 @@ class Half:
 # one, so both see the control channel alike. Both end on the centre line,
 # cp near and cn far, where the mirror image meets them.
 
-SWAP_CLEAR = 1.6          # between the ends of the swapped tracks
+SWAP_CLEAR    = 1.6            # between the ends of the swapped tracks
+OUTPUT_SHIELD = (11.8, 12.8)   # vss on met4 between the near track and the channel
+SHIELD_FEED   = -115.0         # its riser from the vss rail
+
+# With the shield, equal runs under the on_true line left cn 0.05 fF more
+# on_true than cp on the extraction. Moving the swap 11 um toward the
+# switches evens it (design note 2.8).
+SWAP_TRIM     = -11.0
 
 
 def covered(spans, x0, x1):
@@ -409,7 +419,7 @@ def output_tracks(drawer):
         if best is None or gap < best[0]:
             best = (gap, x)
         x += 0.05
-    middle = metal.snap(best[1])
+    middle = metal.snap(best[1] + SWAP_TRIM)
     drop, rise, land = middle - SWAP_CLEAR / 2, middle + SWAP_CLEAR / 2, middle + 1.5 * SWAP_CLEAR
     drawer.output_swap = (drop, rise, land, best[0])
 
@@ -431,6 +441,14 @@ def output_tracks(drawer):
         drawer.rect(MET3, x - 0.2, y - 0.35, x + 0.2, y + 0.35)     # met3 area rule
     drawer.rect(MET2, drop - RISER_WIDTH / 2, far - 0.2, drop + RISER_WIDTH / 2, near + 0.2)
     drawer.rect(MET2, drop - 0.2, far - RISER_WIDTH / 2, land + 0.2, far + RISER_WIDTH / 2)
+
+    # vss shield over the whole run of both tracks
+    shield_y = sum(OUTPUT_SHIELD) / 2
+    drawer.rect(MET4, SHIELD_FEED - 0.3, OUTPUT_SHIELD[0], 0.0, OUTPUT_SHIELD[1])
+    drawer.via(MET3, SHIELD_FEED, shield_y)
+    drawer.via(MET2, SHIELD_FEED, VSS_RAIL)
+    drawer.via(MET1, SHIELD_FEED, VSS_RAIL)
+    drawer.risers[(SHIELD_FEED, "vss")] = [shield_y, VSS_RAIL]
 
 
 # ----------------------------------------------------------------------------
