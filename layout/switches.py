@@ -6,6 +6,7 @@
 # contact above, and the three kinds of wire keep to their own layers:
 #
 #     y     band             layer   nets
+#     7     output shield    met4    vss
 #     9     output tracks    met4    cp, cn
 #     12    output shield    met4    vss, over the on_true line
 #     12    n-gate channel   met2    switch phases, met1 stubs from the gates
@@ -390,13 +391,13 @@ class Half:
 # cp near and cn far, where the mirror image meets them.
 
 SWAP_CLEAR    = 1.6            # between the ends of the swapped tracks
-OUTPUT_SHIELD = (11.8, 12.8)   # vss on met4 between the near track and the channel
-SHIELD_FEED   = -115.0         # its riser from the vss rail
+OUTPUT_SHIELDS = [(11.8, 12.8), (7.0, 7.8)]   # vss on met4 over the near track and under the far one
+SHIELD_FEED    = -115.0                        # their riser from the vss rail
 
 # With the shield, equal runs under the on_true line left cn 0.05 fF more
 # on_true than cp on the extraction. Moving the swap 11 um toward the
 # switches evens it (design note 2.8).
-SWAP_TRIM     = -11.0
+SWAP_TRIM     = -12.0
 
 
 def covered(spans, x0, x1):
@@ -407,7 +408,7 @@ def covered(spans, x0, x1):
 def output_tracks(drawer):
     far, near = OUTPUT_TRACKS["cp"], OUTPUT_TRACKS["cn"]
     start_p = min(drawer.outputs["cp"]) - 0.3
-    start_n = min(drawer.outputs["cn"]) - 0.3
+    start_n = start_p          # equal runs beside the shields
     line = [(min(xs) - 0.2, max(xs) + 0.2) for xs in drawer.channel[("n", LEVELS["on_true"])].values()]
 
     # cn near from start_n to the drop, cp near from the rise to the centre
@@ -442,13 +443,15 @@ def output_tracks(drawer):
     drawer.rect(MET2, drop - RISER_WIDTH / 2, far - 0.2, drop + RISER_WIDTH / 2, near + 0.2)
     drawer.rect(MET2, drop - 0.2, far - RISER_WIDTH / 2, land + 0.2, far + RISER_WIDTH / 2)
 
-    # vss shield over the whole run of both tracks
-    shield_y = sum(OUTPUT_SHIELD) / 2
-    drawer.rect(MET4, SHIELD_FEED - 0.3, OUTPUT_SHIELD[0], 0.0, OUTPUT_SHIELD[1])
-    drawer.via(MET3, SHIELD_FEED, shield_y)
+    # The upper shield keeps the phase lines off the near track. The lower
+    # one gives each track vss on one side over its whole run, since the
+    # near runs of cp and cn differ in length.
+    for low, high in OUTPUT_SHIELDS:
+        drawer.rect(MET4, SHIELD_FEED - 0.3, low, 0.0, high)
+        drawer.via(MET3, SHIELD_FEED, (low + high) / 2)
     drawer.via(MET2, SHIELD_FEED, VSS_RAIL)
     drawer.via(MET1, SHIELD_FEED, VSS_RAIL)
-    drawer.risers[(SHIELD_FEED, "vss")] = [shield_y, VSS_RAIL]
+    drawer.risers[(SHIELD_FEED, "vss")] = [sum(OUTPUT_SHIELDS[1]) / 2, VSS_RAIL]
 
 
 # ----------------------------------------------------------------------------

@@ -3,8 +3,10 @@
 # ============================================================================
 # Each main gate must couple to each summing node as its mirror image does:
 # gp1 and gp2 alike, gn1 and gn2 alike, and the p gates to sum_p as the n
-# gates to sum_n (cross terms likewise), within 0.5 fF. The figures come
-# from the sign-off extraction of build/gds/core.gds, which the test makes.
+# gates to sum_n (cross terms likewise), within 0.5 fF. Each phase net must
+# couple to the p and n members of every signal pair alike, within 0.02 fF.
+# The figures come from the sign-off extraction of build/gds/core.gds,
+# which the test makes.
 
 import re
 import subprocess
@@ -17,6 +19,7 @@ ROOT      = Path(__file__).resolve().parent.parent
 NETLIST   = ROOT / "build/extracted/core.spice"
 LAYOUT    = ROOT / "build/gds/core.gds"
 TOLERANCE = 0.5          # fF
+PHASE_TOLERANCE = 0.02   # fF
 
 # gate: (its own summing node, the other one)
 GATES = {
@@ -25,6 +28,16 @@ GATES = {
     "gp2": ("sum_p", "sum_n"),
     "gn2": ("sum_n", "sum_p"),
 }
+
+# phase nets of both halves: driver input, middle, true and bar
+PHASE_NETS = [net for phase in ("on", "sh", "az") for half in (1, 2)
+              for net in (f"{phase}{half}", f"xsw_{phase}{half}_mid",
+                          f"xsw_{phase}{half}_true", f"xsw_{phase}{half}_bar")]
+
+# p member, n member
+SIGNAL_PAIRS = [("sum_p", "sum_n"), ("cp", "cn")] + \
+               [(f"{p}{half}", f"{n}{half}") for p, n in (("gp", "gn"), ("yp", "yn"), ("hp", "hn"))
+                for half in (1, 2)]
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
@@ -79,7 +92,7 @@ def extracted():
     if done.returncode != 0:
         raise RuntimeError(f"signoff extract failed:\n{done.stdout}{done.stderr}")
     found, nets = couplings(NETLIST)
-    missing = (set(GATES) | {"sum_p", "sum_n"}) - nets
+    missing = (set(GATES) | set(PHASE_NETS) | {net for pair in SIGNAL_PAIRS for net in pair}) - nets
     if missing:
         raise ValueError(f"nets missing from the extraction: {sorted(missing)}")
     return found
@@ -129,3 +142,17 @@ def test_gates_couple_alike(extracted, column, name):
     for first, second in combinations(rows, 2):
         a, b = rows[first][column], rows[second][column]
         assert abs(a - b) <= TOLERANCE, f"{first} {a:.3f} fF against {second} {b:.3f} fF to its {name}"
+
+
+@pytest.mark.parametrize("phase", PHASE_NETS)
+def test_phase_couples_alike(extracted, phase):
+    print()
+    print(f"{'phase net':18}{'p member':>10}{'fF':>8}{'n member':>10}{'fF':>8}{'difference':>12}")
+    misses = []
+    for p_net, n_net in SIGNAL_PAIRS:
+        p_value = extracted.get(frozenset((phase, p_net)), 0.0)
+        n_value = extracted.get(frozenset((phase, n_net)), 0.0)
+        print(f"{phase:18}{p_net:>10}{p_value:8.3f}{n_net:>10}{n_value:8.3f}{p_value - n_value:12.3f}")
+        if abs(p_value - n_value) > PHASE_TOLERANCE:
+            misses.append(f"{p_net} {p_value:.3f} fF against {n_net} {n_value:.3f} fF")
+    assert not misses, f"{phase}: " + ", ".join(misses)
