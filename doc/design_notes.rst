@@ -839,10 +839,13 @@ S_fb of each half          mirror images with equal diffusion on both hold nodes
 Switch drivers             sources on met2 rails of their own, which meet the supply only at
                            its pin riser, apart from the tap strips that bias the switches'
                            bodies
-cp and cn                  swap levels halfway, so both run equally long beside on_true
+cp and cn                  swap levels where both have run equally beside on_true, trimmed
+                           on the extraction (note 2.8); a vss shield on met4 over the near
+                           track and one under the far track, so both run beside vss alike
 Control lines              on met2 channels above and below the switch rows, joined to the
                            switches by met3 risers; the on and sh lines run past both ends of
-                           the input switches, so both gate pins cross them
+                           the input switches, so both gate pins cross them; the drivers'
+                           risers beyond the coupling halo of the summing risers
 =========================  ====================================================================
 
 The figures of the drawn core at commit 5387b44, which follows the netlist
@@ -850,6 +853,11 @@ of commit e6e548c (wider NMOS cascodes, a narrow vcn diode), are listed
 below. The box and area are printed by python3 layout/core.py, the rest
 comes from the run signoff run signoff/core.toml -j 2 at that commit, which
 gave SIGNOFF PASS. The capacitances are summed from its extracted netlist.
+The rows marked with commit 6134670 come from signoff extract
+signoff/core.toml core at that commit (note 2.8). The phase-net row is the
+largest difference between a phase net's coupling to the p and to the n
+member of sum_p and sum_n, cp and cn, and each half's gp and gn, yp and
+yn, hp and hn.
 The hold capacitance is the MIM units at the typical corner's 2 fF/um2 and
 0.19 fF/um plus the extracted wiring of the node.
 
@@ -876,7 +884,9 @@ tail_auxiliary_p, _n wiring (A1)    25.24 fF, 25.64 fF
 Hold capacitance hp1, hn1           20.205 pF, 20.205 pF
 Hold capacitance hp2, hn2           20.203 pF, 20.204 pF
 Hold wiring hp1, hn1, hp2, hn2      829.0 fF, 829.4 fF, 826.7 fF, 827.5 fF
-cp, cn to on1_true                  0.696 fF, 0.727 fF
+cp, cn to on1_true                  0.515 fF, 0.515 fF (commit 6134670)
+cp, cn wiring                       47.0 fF, 46.6 fF (commit 6134670)
+Phase nets, p against n members     0.003 fF at most (commit 6134670)
 hold_step, 8 samples, tt            5.38 uV at most (limit 25 uV)
 hold_step, ss_cold, ss_hot          4.40 uV, 4.63 uV
 hold_step, ff_hot, ff_cold          6.60 uV, 5.10 uV
@@ -885,6 +895,9 @@ hold_step, ff_hot, ff_cold          6.60 uV, 5.10 uV
 tests/test_core_coupling.py makes the extraction with signoff extract
 signoff/core.toml core and holds each gate's coupling to each summing node
 within 0.5 fF of the other three gates' (own node and other node alike).
+It also holds each phase net of both halves (the driver input, middle, true
+and bar nets of on, sh and az) to the same coupling within 0.02 fF on the p
+and n member of each of those pairs.
 What the drawing still leaves unequal is listed here. A1's tail carries
 3.1 fF more than A2's, to vdd, because the outer active fingers are A1p,
 whose sources face the dummies. yn carries 1.0 fF more than yp, mostly to
@@ -1002,3 +1015,55 @@ LVS merges back into the schematic's unit, so ip/ is unchanged. A split of
 every unit into stacked fingers, two per column, would fit the width, but
 each column's upper finger would need met3 to pass the lower one and a
 second resistor row, which the height does not allow.
+
+2.8 Phase lines coupled to sum_p and cp alone
+---------------------------------------------
+
+With the core extracted at commit f7ad13c, the pingpong bench gave a
+hand-over kick of 6.4 uV to 7.5 uV at tt and ff_cold, of one sign for both
+directions of hand-over, while the schematic core gave 0.3 uV. Summed over
+the extracted netlist, each half's sh_bar coupled 0.301 fF to sum_p and
+0.009 fF to sum_n. The sh driver stood left of the input switches, and its
+sh_bar riser ran 7.6 um from the sum_p riser at the group's left end,
+inside the extraction's 8 um coupling halo, while the sum_n riser at the
+right end had no driver beside it. The sh driver now starts at x = -43 um
+instead of -40 um, which puts that riser 10.6 um from sum_p's.
+
+The same sum gave cp 0.064 fF from sh_true and 0.046 fF from sh_bar against
+nothing for cn, and 0.696 fF from on_true against 0.727 fF for cn. The sh
+lines run only over the stretch where cp is the output track next to the
+phase channel. A vss shield on met4 now lies between that track and the
+channel over the tracks' whole run, and it took the sh lines' coupling to
+0.002 fF. With the shield, runs of equal length under the on_true line
+still left cn 0.05 fF more of on_true than cp, a residue whose place was
+not found. Moving the output swap 12 um toward the switches evens it, a
+trim set from the extraction (SWAP_TRIM in layout/switches.py). The shield
+alone gave cp 4.7 fF more to vss than cn, because cp then ran beside it
+over twice cn's length. A second shield under the far track, with both
+tracks starting at the same x, gives each track vss along one side over
+the same length.
+
+The extraction and the pingpong runs before and after the fix are listed
+below. Each run is signoff sim signoff/moipong.toml pingpong --corner
+tt,ff_cold -j 2 with the core extracted and the other blocks as schematics,
+and the commit heads its column. Each kick is the largest over 0.40 V,
+0.50 V and 0.70 V of input common mode, for the hand-over from A2 to A1 and
+from A1 to A2 in turn.
+
+==================================  ===============  ===============  ===============
+Figure                              f7ad13c          83a0860          6134670
+==================================  ===============  ===============  ===============
+Output shields                      none             over near track  both sides
+C(sum_p, sh1_bar), C(sum_n, ...)    0.301, 0.009 fF  0.009, 0.009 fF  0.009, 0.009 fF
+C(cp, on1_true), C(cn, ...)         0.696, 0.727 fF  0.510, 0.512 fF  0.515, 0.515 fF
+cp, cn wiring                       33.5, 33.0 fF    41.9, 37.3 fF    47.0, 46.6 fF
+Largest phase-net pair difference   0.292 fF         0.003 fF         0.003 fF
+Kick at tt, A2 to A1, A1 to A2      6.54, 6.48 uV    0.54, 0.52 uV    0.54, 0.52 uV
+Kick at ff_cold, the same           7.56, 7.46 uV    0.45, 0.45 uV    0.44, 0.44 uV
+handover_settle_us, tt              1.57 to 1.60     0                0
+handover_settle_us, ff_cold         1.67 to 16.67    0                0
+idd_ua at tt, ff_cold (0.50 V)      174.8, 176.2     174.8, 176.2     174.8, 176.2
+==================================  ===============  ===============  ===============
+
+Commit 6134670 is the drawing of this note. The top sources stay whole
+5.85 um units, one device each, and the netlists in ip/ are unchanged.

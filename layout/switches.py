@@ -385,19 +385,21 @@ class Half:
 # Output tracks
 # ----------------------------------------------------------------------------
 # cp leaves its switch on the far level and cn on the level next to the
-# on_true line. Where each has run as far under that line as the other
-# will, cp rises on met3 to the near level and cn drops on met2 to the far
-# one, so both see the control channel alike. Both end on the centre line,
-# cp near and cn far, where the mirror image meets them.
+# on_true line, both from the outer switch terminal. Where each has run as
+# far under that line as the other will, cp rises on met3 to the near level
+# and cn drops on met2 to the far one, so both see the control channel
+# alike. Both end on the centre line, cp near and cn far, where the mirror
+# image meets them. vss shields on met4 lie over the near level and under
+# the far one, so each track runs beside vss over the same length.
 
-SWAP_CLEAR    = 1.6            # between the ends of the swapped tracks
-OUTPUT_SHIELDS = [(11.8, 12.8), (7.0, 7.8)]   # vss on met4 over the near track and under the far one
+SWAP_CLEAR     = 1.6                           # between the ends of the swapped tracks
+OUTPUT_SHIELDS = [(11.8, 12.8), (7.0, 7.8)]    # vss, over the near track and under the far one
 SHIELD_FEED    = -115.0                        # their riser from the vss rail
 
-# With the shield, equal runs under the on_true line left cn 0.05 fF more
-# on_true than cp on the extraction. Moving the swap 11 um toward the
+# With the shields, equal runs under the on_true line left cn 0.05 fF more
+# on_true than cp on the extraction. Moving the swap 12 um toward the
 # switches evens it (design note 2.8).
-SWAP_TRIM     = -12.0
+SWAP_TRIM      = -12.0
 
 
 def covered(spans, x0, x1):
@@ -408,7 +410,7 @@ def covered(spans, x0, x1):
 def output_tracks(drawer):
     far, near = OUTPUT_TRACKS["cp"], OUTPUT_TRACKS["cn"]
     start_p = min(drawer.outputs["cp"]) - 0.3
-    start_n = start_p          # equal runs beside the shields
+    start_n = start_p                # equal runs beside the shields
     line = [(min(xs) - 0.2, max(xs) + 0.2) for xs in drawer.channel[("n", LEVELS["on_true"])].values()]
 
     # cn near from start_n to the drop, cp near from the rise to the centre
