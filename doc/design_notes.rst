@@ -854,10 +854,11 @@ below. The box and area are printed by python3 layout/core.py, the rest
 comes from the run signoff run signoff/core.toml -j 2 at that commit, which
 gave SIGNOFF PASS. The capacitances are summed from its extracted netlist.
 The rows marked with commit 6134670 come from signoff extract
-signoff/core.toml core at that commit (note 2.8). The phase-net row is the
-largest difference between a phase net's coupling to the p and to the n
-member of sum_p and sum_n, cp and cn, and each half's gp and gn, yp and
-yn, hp and hn.
+signoff/core.toml core at that commit (note 2.8), and the hold_step rows
+from signoff run signoff/core.toml -j 2 on that drawing, which gave SIGNOFF
+PASS. The phase-net row is the largest difference between a phase net's
+coupling to the p and to the n member of sum_p and sum_n, cp and cn, and
+each half's gp and gn, yp and yn, hp and hn.
 The hold capacitance is the MIM units at the typical corner's 2 fF/um2 and
 0.19 fF/um plus the extracted wiring of the node.
 
@@ -887,9 +888,9 @@ Hold wiring hp1, hn1, hp2, hn2      829.0 fF, 829.4 fF, 826.7 fF, 827.5 fF
 cp, cn to on1_true                  0.515 fF, 0.515 fF (commit 6134670)
 cp, cn wiring                       47.0 fF, 46.6 fF (commit 6134670)
 Phase nets, p against n members     0.003 fF at most (commit 6134670)
-hold_step, 8 samples, tt            5.38 uV at most (limit 25 uV)
-hold_step, ss_cold, ss_hot          4.40 uV, 4.63 uV
-hold_step, ff_hot, ff_cold          6.60 uV, 5.10 uV
+hold_step, 8 samples, tt            2.69 uV at most, limit 25 uV (commit 6134670)
+hold_step, ss_cold, ss_hot          2.28 uV, 2.42 uV (commit 6134670)
+hold_step, ff_hot, ff_cold          3.48 uV, 2.46 uV (commit 6134670)
 ==================================  ==============================================
 
 tests/test_core_coupling.py makes the extraction with signoff extract
@@ -1066,4 +1067,7 @@ idd_ua at tt, ff_cold (0.50 V)      174.8, 176.2     174.8, 176.2     174.8, 176
 ==================================  ===============  ===============  ===============
 
 Commit 6134670 is the drawing of this note. The top sources stay whole
-5.85 um units, one device each, and the netlists in ip/ are unchanged.
+5.85 um units, one device each, and the netlists in ip/ are unchanged. On
+that drawing, signoff run signoff/core.toml -j 2 gave SIGNOFF PASS with
+DRC clean, LVS matched (364 devices, 16 ports) and hold_step at most
+3.48 uV (ff_hot) over 8 samples at each of the five corners, against 25 uV.
