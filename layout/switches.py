@@ -6,7 +6,9 @@
 # contact above, and the three kinds of wire keep to their own layers:
 #
 #     y     band             layer   nets
+#     7     output shield    met4    vss
 #     9     output tracks    met4    cp, cn
+#     12    output shield    met4    vss, over the on_true line
 #     12    n-gate channel   met2    switch phases, met1 stubs from the gates
 #     19    nfets                    source and drain bars on met1
 #     28    driver vss       met2    sources of the drivers only
@@ -135,9 +137,11 @@ def dummy_widths(name, kind):
 # it coupled into yp more than yn, and the az edge, which comes before S_fb
 # opens, left that charge on the hold node. Its true and bar tracks cross
 # the yp and yn pin risers alike. The sh and on drivers keep their risers
-# beyond the halo of the input switches' gate risers.
+# beyond the halo of the input switches' gate and sum_p risers. At -40 the
+# sh_bar riser stood 7.6 um from the sum_p riser and gave sum_p 0.29 fF
+# that sum_n did not get (design note 2.8).
 DRIVERS = {
-    "sh": (-40.0,  [(0.55, 1.1), (2.2, 4.4), (1.76, 3.52)]),
+    "sh": (-43.0,  [(0.55, 1.1), (2.2, 4.4), (1.76, 3.52)]),
     "on": (-50.0,  [(1.19, 2.38), (4.74, 9.48), (3.79, 7.58)]),
     "az": (-186.0, [(0.42, 0.84), (0.66, 1.32), (0.53, 1.06)]),
 }
@@ -381,12 +385,21 @@ class Half:
 # Output tracks
 # ----------------------------------------------------------------------------
 # cp leaves its switch on the far level and cn on the level next to the
-# on_true line. Where each has run as far under that line as the other
-# will, cp rises on met3 to the near level and cn drops on met2 to the far
-# one, so both see the control channel alike. Both end on the centre line,
-# cp near and cn far, where the mirror image meets them.
+# on_true line, both from the outer switch terminal. Where each has run as
+# far under that line as the other will, cp rises on met3 to the near level
+# and cn drops on met2 to the far one, so both see the control channel
+# alike. Both end on the centre line, cp near and cn far, where the mirror
+# image meets them. vss shields on met4 lie over the near level and under
+# the far one, so each track runs beside vss over the same length.
 
-SWAP_CLEAR = 1.6          # between the ends of the swapped tracks
+SWAP_CLEAR     = 1.6                           # between the ends of the swapped tracks
+OUTPUT_SHIELDS = [(11.8, 12.8), (7.0, 7.8)]    # vss, over the near track and under the far one
+SHIELD_FEED    = -115.0                        # their riser from the vss rail
+
+# With the shields, equal runs under the on_true line left cn 0.05 fF more
+# on_true than cp on the extraction. Moving the swap 12 um toward the
+# switches evens it (design note 2.8).
+SWAP_TRIM      = -12.0
 
 
 def covered(spans, x0, x1):
@@ -397,7 +410,7 @@ def covered(spans, x0, x1):
 def output_tracks(drawer):
     far, near = OUTPUT_TRACKS["cp"], OUTPUT_TRACKS["cn"]
     start_p = min(drawer.outputs["cp"]) - 0.3
-    start_n = min(drawer.outputs["cn"]) - 0.3
+    start_n = start_p                # equal runs beside the shields
     line = [(min(xs) - 0.2, max(xs) + 0.2) for xs in drawer.channel[("n", LEVELS["on_true"])].values()]
 
     # cn near from start_n to the drop, cp near from the rise to the centre
@@ -409,7 +422,7 @@ def output_tracks(drawer):
         if best is None or gap < best[0]:
             best = (gap, x)
         x += 0.05
-    middle = metal.snap(best[1])
+    middle = metal.snap(best[1] + SWAP_TRIM)
     drop, rise, land = middle - SWAP_CLEAR / 2, middle + SWAP_CLEAR / 2, middle + 1.5 * SWAP_CLEAR
     drawer.output_swap = (drop, rise, land, best[0])
 
@@ -431,6 +444,16 @@ def output_tracks(drawer):
         drawer.rect(MET3, x - 0.2, y - 0.35, x + 0.2, y + 0.35)     # met3 area rule
     drawer.rect(MET2, drop - RISER_WIDTH / 2, far - 0.2, drop + RISER_WIDTH / 2, near + 0.2)
     drawer.rect(MET2, drop - 0.2, far - RISER_WIDTH / 2, land + 0.2, far + RISER_WIDTH / 2)
+
+    # The upper shield keeps the phase lines off the near track. The lower
+    # one gives each track vss on one side over its whole run, since the
+    # near runs of cp and cn differ in length.
+    for low, high in OUTPUT_SHIELDS:
+        drawer.rect(MET4, SHIELD_FEED - 0.3, low, 0.0, high)
+        drawer.via(MET3, SHIELD_FEED, (low + high) / 2)
+    drawer.via(MET2, SHIELD_FEED, VSS_RAIL)
+    drawer.via(MET1, SHIELD_FEED, VSS_RAIL)
+    drawer.risers[(SHIELD_FEED, "vss")] = [sum(OUTPUT_SHIELDS[1]) / 2, VSS_RAIL]
 
 
 # ----------------------------------------------------------------------------
