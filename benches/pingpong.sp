@@ -17,6 +17,7 @@ moipong closed-loop gain and supply current with ping-pong running
 * read over edges 2 to 4 and -1 mV over edges 5 to 7.
 .param vdd    = 1.8
 .param vcm    = 0.5
+.param rsource = 1k     $ per side, part of the gain
 .param thalf  = {0.5 / 30k}
 .param tfast  = 0.25u
 .param tsync  = {0.5u + 4 * tfast}
@@ -38,12 +39,12 @@ vrefs  refs  vss    {vdd}
 iref   refs  iref   10u
 
 * ----------------------------------------------------------------------------
-* input, +1 mV then -1 mV, 1 kohm per side
+* input, +1 mV then -1 mV, rsource per side
 * ----------------------------------------------------------------------------
 vsp    srcp  vss    pwl(0 {vcm + 0.5m} {tstep} {vcm + 0.5m} {tstep + 100n} {vcm - 0.5m})
 vsn    srcn  vss    pwl(0 {vcm - 0.5m} {tstep} {vcm - 0.5m} {tstep + 100n} {vcm + 0.5m})
-rsp    srcp  inp    1k
-rsn    srcn  inn    1k
+rsp    srcp  inp    {rsource}
+rsn    srcn  inn    {rsource}
 
 * ----------------------------------------------------------------------------
 * clock, reset and mode, 5 ns edges through 50 ohm
