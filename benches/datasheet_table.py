@@ -18,18 +18,19 @@ ROOT = Path(__file__).resolve().parent.parent
 # schematics with estimated wire loads.
 
 SOURCES = {
-    "pingpong":  "transistors, core extracted",
-    "offset":    "transistors, core extracted",
-    "droop":     "transistors, core extracted",
-    "loops":     "transistors, core extracted",
-    "noise":     "transistors, core extracted, .noise estimate",
-    "startup":   "transistors, core extracted",
-    "model":     "model, parameters from block runs on the extracted core",
-    "residual":  "transistors, core extracted",
-    "tester":    "transistors, core extracted, tester procedure",
-    "sequencer": "RTL in Icarus",
-    "flow":      "OpenROAD flow, routed gates",
-    "core_hold": "core alone, extracted",
+    "pingpong":      "transistors, core extracted",
+    "offset":        "transistors, core extracted",
+    "droop":         "transistors, core extracted",
+    "loops":         "transistors, core extracted",
+    "noise":         "transistors, core extracted, .noise estimate",
+    "startup":       "transistors, core extracted",
+    "model":         "model, parameters from block runs on the extracted core",
+    "residual":      "transistors, core extracted",
+    "tester":        "transistors, core extracted, tester procedure",
+    "tester_droop":  "transistors, core extracted, tester procedure",
+    "sequencer":     "RTL in Icarus",
+    "flow":          "OpenROAD flow, routed gates",
+    "core_hold":     "core alone, extracted",
 }
 
 

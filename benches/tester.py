@@ -487,10 +487,18 @@ def measure_droop(env):
     return reference | droop_figures(rates, reference)
 
 
-def main():
+# Each read-out is a bench of its own, so that the planted droop fault
+# reruns the short droop run alone.
+READOUTS = {"offset": measure_offset, "droop": measure_droop}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in READOUTS:
+        print(f"Error: name one read-out, {' or '.join(READOUTS)}")
+        sys.exit(1)
     try:
         env = whole.environment()
-        found = measure_offset(env) | measure_droop(env)
+        found = READOUTS[argv[0]](env)
         for name, value in found.items():
             if not math.isfinite(value):
                 raise whole.BenchError(f"{name} is not a number")
@@ -501,4 +509,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -13,7 +13,11 @@ electrode input buffer, runs from one supply of 1.71 V to 1.89 V between
 Two matched folded-cascode transconductors, A1 and A2, take turns. While
 one drives the shared Miller output stage, the other has its main inputs
 shorted and nulls its own offset through an auxiliary input pair, whose
-correction is held on four 20 pF MIM capacitors (ping-pong auto-zero). At
+correction is held on four 20 pF MIM capacitors (ping-pong auto-zero). The
+specification names cap_mim_m3_1 hold capacitors. Each hold node here is
+six sites of a cap_mim_m3_2 stacked over a cap_mim_m3_1 of the same
+footprint, so that 20 pF fits where the cap_mim_m3_1 units alone give
+10 pF, and the node's met4 is shared by both MIMs of a site. At
 each change-over the incoming half joins the output before the outgoing
 half leaves, so the signal path is never broken. A sequencer in
 sky130_fd_sc_hd cells turns a 30 kHz clock into six ordered switch phases
@@ -97,7 +101,7 @@ Input common mode              0.40 V to 0.70 V    0.50 V in the specification's
 Output common mode             equal to the input
 Reference current              10 uA               into iref, from its own supply
 Phase clock                    30 kHz              each half online for 16.7 us
-Source resistance              1 kohm per side     part of the gain, 20 (Rin + 1 kohm) = Rf
+Source resistance              1 kohm per side     part of the gain, 20 (Rin + 1 kohm) = Rf, section 4.1
 Load                           5 pF per output
 =============================  ==================  ========================================
 

@@ -482,7 +482,7 @@ needs no extra driver stage, was kept.
 
 The rows below were run on the schematic of the core at commit f91bd60 with
 signoff sim signoff/moipong.toml BENCH --corner CORNER --schematic, at 0.5 V
-of input common mode unless stated. Offsets are |mean| + 3 sigma of 16
+of input common mode unless stated. Offsets are the magnitude of the mean plus 3 sigma of 16
 samples; the tt offsets ran at f91bd60, the other corners at 04a9da0, whose
 switch dummies differ by 0.01 um (note 1.21).
 
@@ -827,7 +827,7 @@ Degeneration resistors     one snake of five folds under each whole unit's sourc
                            snake at each end of the row; each split unit on two series halves
                            of four folds, one under each finger; the auxiliary chain and the
                            vcn resistor in the same row
-Top sources                each split into two fingers of 2.925 um laid p n n p
+Top sources                one whole unit each, side by side (note 2.9)
 yp and yn                  gate tracks equally long, each between two vss tracks, yp's stubs
                            as long as yn's; strip tracks equally long and mirrored about
                            balance in both bands; switch-block tracks of equal length on
@@ -1071,3 +1071,26 @@ Commit 6134670 is the drawing of this note. The top sources stay whole
 that drawing, signoff run signoff/core.toml -j 2 gave SIGNOFF PASS with
 DRC clean, LVS matched (364 devices, 16 ports) and hold_step at most
 3.48 uV (ff_hot) over 8 samples at each of the five corners, against 25 uV.
+
+2.9 Top sources in half-width fingers
+-------------------------------------
+
+The first drawing for the mirror-symmetric network split each top source
+into two fingers of 2.925 um, laid p n n p, so that the two sources would
+share one centroid. LVS merged the fingers into the schematic's one unit
+of 5.85 um, and every check passed. The extraction, however, simulates
+each finger as a device of its own width, and a 2.925 um PMOS falls in
+another width bin of the kit's model and carries more current per um at
+the same gate. With the extracted core at commit 5387b44 the supply
+current at tt was 200.6 uA against 172.9 uA on the schematic, the folded
+outputs sat 15 mV above vcmc, and the output common mode 40 mV below the
+input's, at the edge of the output CM loop's range. An operating point of
+the schematic with only the two top sources split in the same way gave
+196.6 uA and moved the folded outputs by 13.3 mV, while splitting the
+fifth sink pair into fingers of 14.475 um moved them by 0.1 mV. Each top
+source is drawn again as one whole unit of 5.85 um (commit f7ad13c), and
+the pingpong bench on the extraction then gave 174.8 uA at tt
+(signoff sim signoff/moipong.toml pingpong --corner tt at that commit).
+The two top sources of a half stand side by side and are not interleaved,
+because a common centroid needs two whole units a side, which would
+double their current.

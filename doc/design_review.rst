@@ -182,3 +182,52 @@ N1    With the auto-zero loop near 45 kHz and a clock that        serious     Th
       point, so no row saw it.
 ====  ==========================================================  ==========  ==================================================  =====================================================
 
+
+5. Findings on the quiet auto-zero
+==================================
+
+The landed quiet auto-zero was run from a clean clone with an empty HOME,
+and three reviewers read its circuits and benches, its drawn core and its
+documents. The findings are listed below with the run or test that covers
+each in this circuit. RUNREF names the whole run that the figures come
+from.
+
+====  ==========================================================  ==========  ==================================================  =====================================================
+No.   Failing case                                                Severity    Fix                                                 Covered by
+====  ==========================================================  ==========  ==================================================  =====================================================
+P1    Both halves' p-side gates sat on sum_p and only gnK was     serious     Mirror-symmetric switch network: gpK and gnK each   handover_kick at 0.40, 0.50 and 0.70 V at every
+      switched, so each opening switch left its gate-side                     switched to its own summing node by identical       corner, KICKRANGE (RUNREF); design notes 1.26 and
+      charge on one summing node. The kick had one sign at                    S_in, and joined to sum_cm, the summing nodes'      2.8 record the attempts
+      every boundary, up to 15.1 uV at ff_cold and 16.0 uV at                 own average, by identical S_sh while the half
+      ss_cold and 0.70 V.                                                     auto-zeroes; half-size dummies everywhere.
+P2    gn1 and gn2 had different neighbours, C(gn1, sum_p) 11.35   serious     Identical neighbours for gp1, gn1, gp2 and gn2,     tests/test_core_coupling.py (each gate's coupling to
+      fF against 6.12 fF, and the kick depended on the                        asserted by the layout scripts; every phase net     each summing node within 0.5 fF, every phase net's
+      direction of the hand-over.                                             couples alike onto each p and n pair.               pairs within 0.02 fF); handover_kick of each
+                                                                                                                                  direction (RUNREF)
+P3    fold_n and fold_p saw different neighbours, the sinks and   serious     Groups vss, fold_n, tail, fold_p, vss alike in      offset rows with mismatch, hold_step at every
+      steering devices sat p n five times, and both outer input               both halves; sinks and steering devices as whole    corner, LVS of the core (RUNREF); design notes 2.7
+      fingers were A1p near the well edge.                                    units p n n p with the fifth sink pair split; two   and 2.9
+                                                                              dummies at each end of the input row, the well
+                                                                              set back to 11.9 um.
+P4    Saturation margins counted from BSIM's vdsat, so the        serious     Margins from the larger of vdsat and 4 kT/q; vcn    saturation and input_range_saturation at 30 mV on
+      weak-inversion sinks read 52.6 mV on the knee and A_v1 at               from a narrow diode over 1.15 times the sink's I R  the new edge, SATWORST (RUNREF); A_v1 of each half
+      ff_hot was 76.03 dB.                                                    and wider NMOS cascodes.                            printed at every corner (design note 1.25)
+P5    No figure showed the first auto-zero's settling or the      serious     Residual bench: 2.5 mV in series with each half's   autozero_residual and autozero_gain_residual at
+      finite-gain residual.                                                   n-side main gates, both halves from no correction,  every corner, RESWORST (RUNREF); design notes 1.27
+                                                                              24 us period, the first held offset against the     and 1.30
+                                                                              same run's settled level.
+P6    The kick row ran at 0.50 V only and its 20 uV band made     serious     Row over 0.40 to 0.70 V, settling to a 1 uV band    handover_kick at three common modes (RUNREF); the
+      its settling time read 0.                                               that stops short of the next boundary.              datasheet's section 5.1
+P7    The datasheet's table and the records were runs of older    serious     Tables regenerated from the last whole run and      doc/datasheet_results.rst from RUNREF; the records'
+      circuits.                                                   for the     the records rerun on the extracted core, or         own runs are named in doc/montecarlo.rst,
+                                                                  documents   marked with their circuit.                          doc/crossings.rst and doc/model_records.rst
+P8    The tester procedure read offset only, while the            serious     The procedure reads each half's droop rate from     tester_droop_readback at tt, DROOPREAD (RUNREF);
+      specification's test mode also reads the hold droop.                    two captures a known interval apart in its held     tests/test_tester.py; planted fault
+                                                                              mode, and refuses bad captures.                     fault_tester_droop
+P9    The model's k_h came from the switching transient that      minor       k_h from each half's static deck at 1 kHz with      model_agreement (RUNREF); tests/test_model.py;
+      model_agreement judges.                                                 S_fb open; the transient only judges.               design note 1.29
+P10   The README quoted a CPU time that CI did not measure, the   minor       README's CPU table from one named run and the CI    README section 5; tests/test_datasheet_table.py;
+      review table lacked the plan's M7 and cited stale runs,                 time from .ci/run; M7 added and covers rewritten;   the auxiliary tails are recorded as not changed in
+      a no-limit row's tt figure was given as its worst, and                  the table gives a no-limit row's figure of largest  design note 1.31
+      the auxiliary tails are L = 8 um mirrored from L = 4 um.                magnitude with its corner.
+====  ==========================================================  ==========  ==================================================  =====================================================
