@@ -114,6 +114,31 @@ corner). Every other row ran at 0.50 V only, among them noise, droop,
 startup, the unity-gain frequency and the stability of the CM and
 auto-zero loops.
 
+4.1 Gain with another source
+----------------------------
+
+The gain is set by Rf / (Rin + Rs), with Rin one 20 kohm unit and Rf 21
+units, so the source resistance Rs of each side is part of it and 1 kohm
+gives 20 V/V. The table below gives the gain at tt for other sources, from
+the pingpong bench with rsource set (signoff sim signoff/moipong.toml
+pingpong --corner tt --at rsource=1m,500,2k,5k --at vcm=0.5, at commit
+e098ebb, core extracted). Its gain error is taken against the same run's
+resistor ratio, as the gain_error row takes it. The specification's 19 to
+21 V/V holds from 0 to about 2.1 kohm, and the resistors' own spread over
+the corners moves Rf and Rin together, not Rs.
+
+=====================  ============  ======================  ============
+Source per side        Gain          Rf / (Rin + Rs), run    Gain error
+=====================  ============  ======================  ============
+0 (1 milliohm in run)  20.999 V/V    21.000                  0.0051 %
+500 ohm                20.486 V/V    20.487                  0.0050 %
+1 kohm                 19.998 V/V    19.999                  0.0049 %
+2 kohm                 19.087 V/V    19.088                  0.0047 %
+5 kohm                 16.794 V/V    16.795                  0.0041 %
+=====================  ============  ======================  ============
+
+The 1 kohm line is the tt figure of the .ci/run at commit f4ab8ad.
+
 5. Operation and modes
 ======================
 
@@ -130,14 +155,29 @@ only when the whole line has settled, so no switch pulse is ever shorter
 than one tap.
 
 At each boundary the output kicks while the incoming half takes over and
-the outgoing half starts its auto-zero, and the closed loop settles it. At
-tt the largest kick after both halves have been zeroed is 0.14 mV at the
-output, 6.97 uV referred to the input, and the output stays within 20 uV
-(at the input) of its settled level throughout (handover_kick_uv,
-handover_kick_out_mv and handover_settle_us of the pingpong bench in make
-signoff at commit 1f7fcfe). At ff_cold it is 14.99 uV, above the 10 uV of
-the project's row, which stands open. The model's
-ripple at the clock includes this kick.
+the outgoing half starts its auto-zero, and the closed loop settles it.
+Since the switch network is mirror-symmetric, every switching event on
+sum_p has a twin on sum_n, and what is left is common mode and the
+drawn core's residual mismatch. The table below gives the largest kick
+after both halves have been zeroed, referred to the input, over both
+directions of hand-over, at each corner and input common mode
+(handover_kick_uv of the pingpong bench in the .ci/run at commit f4ab8ad,
+core extracted, no mismatch). The output stays within 1 uV (at the input)
+of its settled level throughout at every point (handover_settle_us reads
+0), and the two directions differ by at most 0.03 uV.
+
+========  ===========  ===========  ===========
+Corner    0.40 V       0.50 V       0.70 V
+========  ===========  ===========  ===========
+tt        0.54 uV      0.52 uV      0.49 uV
+ss_cold   0.44 uV      0.42 uV      0.42 uV
+ss_hot    0.73 uV      0.70 uV      0.68 uV
+ff_hot    0.91 uV      0.86 uV      0.81 uV
+ff_cold   0.44 uV      0.42 uV      0.40 uV
+========  ===========  ===========  ===========
+
+The project's row holds the kick to 10 uV. The model's ripple at the clock
+includes it.
 
 5.2 Modes
 ---------
@@ -174,6 +214,37 @@ real edge only by that line. One runt while a held mode is entered is
 tolerated, but two successive runts can end an auto-zero early, so the
 clock must be free of runts while a held mode is entered.
 
+5.3 From power-up to a corrected output
+---------------------------------------
+
+The sequence below runs from the supply ramp to the first output that
+carries both halves' corrections, with the 30 kHz clock. The figures come
+from the startup bench in the .ci/run at commit f4ab8ad, where the supply
+ramps over 10 us with the reference present and the clock starts at
+12 us.
+
+================================================  ==========================================
+Event                                             Time
+================================================  ==========================================
+supply at its final value                         10 us
+bias and both CM loops within 1 %                 12.4 us to 15.6 us after the ramp (startup)
+A1 online without a correction                    from the release of reset
+A2's first auto-zero ends, A2 online corrected    one whole clock period after the release
+A1's first auto-zero ends, both halves corrected  one more whole clock period
+================================================  ==========================================
+
+After reset the first auto-zero of each half starts from no correction and
+spans a whole clock period, so at 30 kHz A2 holds 33.3 us after the
+release and A1 66.7 us after it, and from then on every half that goes
+online carries its correction. In the startup bench the sequencer's record
+of a whole period is unknown in simulation until the fourth clock edge, so
+A2 first holds at 78.7 us and A1 at 112 us (first_hold_a2_us and
+first_hold_a1_us at every corner). The first held offset of each half
+lies within 3.0 uV of the level that later auto-zeroes settle to, and the
+auto-zero loop's finite gain leaves at most 7.7 uV of a raw offset of
+2.5 mV, both at the shortest whole period of 24 us (autozero_residual and
+autozero_gain_residual, residual bench, every corner).
+
 6. Production test
 ==================
 
@@ -182,7 +253,8 @@ inputs at the common mode. The tester sets mode 01, waits for A1 to be
 held online, and captures the differential output; it then does the same
 in mode 10 for A2. The procedure in tester/procedure.py takes the two
 captures and returns each half's offset with its sign, referred to the
-input by the noise gain of 21. A missing capture, a capture in the wrong
+input by the noise gain of 21.42, which is 1 + Rf / (Rin + 1 kohm) with
+the summing nodes' 1 Mohm tie to sum_cm added. A missing capture, a capture in the wrong
 mode, one that is too short, non-numeric or saturated raises an error and
 returns nothing.
 
@@ -190,7 +262,7 @@ A capture is the differential output (outp minus outn, in volts) sampled
 at a fixed interval from the moment the held half is online and its input
 is steady. The procedure skips the first 8 us of each capture, which is
 nine time constants of the closed loop, averages the next 4 us and divides
-by 21. It needs at least 8 samples in the averaged stretch, so a digitiser
+by 21.42. It needs at least 8 samples in the averaged stretch, so a digitiser
 of 2 MS/s or faster, and it refuses a capture with any sample beyond
 0.5 V, where the output leaves its linear range at 0.40 V of common mode.
 The tester may clock reset and the mode change with a burst of fast edges,
@@ -208,9 +280,9 @@ held-mode read scatters by
 
     sigma_read = sqrt(sigma_s^2 + e_n^2 / (2 x 4 us))   rms, referred to the input
 
-At tt the model bench gives sigma_s = 6.29 uV and e_n = 20.1 nV/rtHz at
+At tt the model bench gives sigma_s = 6.34 uV and e_n = 20.9 nV/rtHz at
 100 kHz (sampled_sigma_uv and noise_online_a1_nv of the model bench in
-make signoff at commit 1f7fcfe), which makes sigma_read 9.5 uV rms.
+the .ci/run at commit f4ab8ad), which makes sigma_read 9.7 uV rms.
 
 The procedure was checked by the tester bench on the transistor circuit
 with the extracted core and the sequencer in co-simulation. The bench puts
@@ -225,7 +297,7 @@ The tester takes two captures in each held mode a known time apart, 1 ms
 as in the droop row, and gives each capture the tester's time of its
 first sample (a start line in the capture file). The procedure returns
 each half's droop rate referred to the input, with its sign, as the change
-of the settled level between the two captures divided by 21 and by the
+of the settled level between the two captures divided by 21.42 and by the
 time between the two averaged stretches. It needs exactly two captures of
 each held mode, in the order taken and not overlapping, and a capture
 without a start time, too short, non-numeric or saturated raises an
@@ -235,76 +307,76 @@ sqrt(2) e_n / sqrt(8 us) on the change, 10 uV rms at tt with the figures
 above, which is 10 uV/ms over 1 ms. The flicker noise of the held half
 between the captures adds to it and was not estimated.
 
-The droop read-out was checked by the tester bench on the schematic core
-only, since the drawn core had not yet taken the mirror-symmetric switch
-network (tester bench at tt, commit 2da5680). The bench drives 2 nA into
-hp1 while A1 is held, which ramps the hold pair at 102.2 mV/ms (19.57 pF
-a node) and A1's input offset at 5.21 mV/ms, and the procedure reads
-5.314 mV/ms from captures 100 us apart, 1.99 % high (tester_droop_readback).
-The reference is the same run's output slope in simulator time divided by
-the output per input volt of a 1 mV step on A1's series source, 21.42 V/V,
-so the error is the procedure's nominal noise gain of 21 against the
-circuit's. A2's read in the same run is 0.08 uV/ms. The injected rate is
-a hundred times the droop row's limit, so that it stands far above the
-bench's numerical floor over the short interval that keeps the run at
-about 16 s of CPU.
+The droop read-out was checked by the tester bench's droop run on the
+extracted core (tester_droop_readback in the .ci/run at commit f4ab8ad,
+tt). The bench drives 2 nA into hp1 while A1 is held, which ramps the hold
+pair at 97.8 mV/ms (20.4 pF a node) and A1's input offset at 4.932 mV/ms,
+and the procedure reads 4.931 mV/ms from captures 100 us apart, 0.013 %
+low. The reference is the same run's output slope in simulator time
+divided by the output per input volt of a 1 mV step on A1's series source,
+21.42 V/V, so that no constant of the procedure enters it. A2's read in
+the same run is -0.10 uV/ms against its own reference of -0.02 uV/ms. The
+injected rate is a hundred times the droop row's limit, so that it stands
+far above the bench's numerical floor over the short interval that keeps
+the run at about 25 s of CPU.
 
 7. Characteristics
 ==================
 
 The tables below give the worst figure of every row over the corners that
-it names, from one whole sign-off run of both configurations (make signoff
-at commit 42f5cc8 on 2026-12-23, which ended SIGNOFF PASS for both, with
-nothing in signoff/pending). That run predates the slower auto-zero loop,
-the redrawn core and the fifth corner, and the tables have not been
-rewritten from a later run. The figures of the make signoff run at commit
-1f7fcfe, on the present design at five corners, are listed in section 2 of
-the README. The tables are written from a run's spec tables by
-benches/datasheet_table.py. Each row says where its worst figure
-fell and where the figure came from. Figures
+it names, from one whole sign-off run of both configurations, the .ci/run
+on a clean clone at commit f4ab8ad on 2026-12-23, which ended SIGNOFF PASS
+for both with nothing in signoff/pending. They run at five corners, the
+specification's four and the project's ff_cold. The tables are written
+from that run's spec tables by benches/datasheet_table.py, and each row
+says where its worst figure fell and where the figure came from. Figures
 of the transistor benches come from the whole amplifier, where the core is
 simulated from its Magic extraction (capacitance only) and the other
 blocks from their schematics with estimated wire loads. The pingpong,
-offset, droop, startup, core_hold and tester benches are transients with
-the sequencer acting in co-simulation. The loops and noise benches are
-static decks, whose switches stand in one fixed state with the online
-half's hold nodes clamped through 1 Gohm to the levels that its auto-zero
-leaves, so no switching enters their figures. The sign-off command's status for
-the rows of signoff/moipong.toml reads "on the schematic" because those
-blocks are schematics, while each run's cell netlist opens with the
-extracted core. Model figures come from the behavioural model, whose
-parameters are simulated at the same corner on the same netlists. The
-model's gain error is held against each half's gain error in a ping-pong
-transient of the whole amplifier that the model bench runs itself, and
-never against the static deck that gives its open-loop gain. The
-sequencer's rows come from its RTL in Icarus and from the OpenROAD flow.
-Noise figures are estimates from .noise in a static state, because ngspice
-has no periodic noise analysis.
+offset, droop, startup, residual, core_hold and tester benches are
+transients with the sequencer acting in co-simulation. The loops and noise
+benches are static decks, whose switches stand in one fixed state with the
+online half's hold nodes clamped through 1 Gohm to the levels that its
+auto-zero leaves, so no switching enters their figures. The sign-off
+command's status for the rows of signoff/moipong.toml reads "on the
+schematic" because those blocks are schematics, while each run's cell
+netlist opens with the extracted core. Model figures come from the
+behavioural model, whose parameters are simulated at the same corner on
+the same netlists. The model's gain error is held against each half's gain
+error in a ping-pong transient of the whole amplifier that the model bench
+runs itself, and never against the static deck that gives its open-loop
+gain or the hold pair's tracking. The sequencer's rows come from its RTL
+in Icarus and from the OpenROAD flow. Noise figures are estimates from
+.noise in a static state, because ngspice has no periodic noise analysis.
 
 .. include:: datasheet_results.rst
 
-The stretch row low_frequency_noise gates nothing. Its model figure
-includes the feedback resistors and misses 1 uV at ss_hot and ff_hot,
-where the noise sampled on the hold capacitors at each hold is largest.
-On a scratch copy of the schematic, nine hold units a node instead of six
-gave 0.990 uV at ff_hot, and halving gm_aux gave 0.89 uV but missed the
-offset rows (design notes, note 1.16). Neither change was made.
+The white density of the noise row is that of the online path at 100 kHz.
+The noise that each hold samples onto the hold capacitors is held for a
+half-period, so below the clock it adds a low-frequency density of
+sigma_s / sqrt(f_clk), 31.5 to 41.8 nV/rtHz over the five corners
+(sampled_density_nv of the model bench, same run), beside the 17.6 to
+24.6 nV/rtHz of the online path at 100 kHz. Added in power at 100 kHz, where
+the sampled term has fallen by the sinc of its hold, it gives the
+noise_total row, at most 25.6 nV/rtHz. The stretch row low_frequency_noise
+gates nothing. Its model figure includes the feedback resistors and is
+0.44 uV to 0.553 uV from 0.5 Hz to 100 Hz over the five corners, and the
+project's row low_frequency_noise_bound holds it to 1 uV.
+
+The residual bench's sum of the first auto-zero's settling and the finite
+loop gain's residual, the first held offset after a raw offset of 2.5 mV,
+is 10.6 uV at ss_hot and 3.8 uV to 7.7 uV at the other corners (residual_uv,
+same run). No row holds the sum, since the plan gives each part its own
+budget (design notes, note 1.30).
 
 The sequencer's flow in the same run also gave the smallest tap of the
-delay line at the fast corner, 2.05 ns against the 1.5 ns that the
+delay line at the fast corner, 2.04 ns against the 1.5 ns that the
 simulation model of the tap cells assumes, and the whole line's largest
-delay at the slow corner, 79.1 ns, which is far inside the 16.7 us
+delay at the slow corner, 79.0 ns, which is far inside the 16.7 us
 half-period. The hold slack at the fast corner is the smallest margin of
 the flow, 0.085 ns.
 
-The records too long for CI come from the model and are given in the model
-records, sections 1 to 3, made by `make model-records`. At tt the
-noise from 0.5 Hz to 100 Hz falls from 2.9 uV at a 3 kHz clock to 0.96 uV
-at 30 kHz and 0.44 uV at 300 kHz, and the static closed loop deviates from
-a straight line by 7.7e-5 % of a 1.2 V output range. The offset histogram
-of section 8 comes from `make montecarlo`, 200 fixed-seed samples at tt on
-the schematic before the core was drawn (README, section 2.1), with a
-mean plus 3 sigma of 11.8 uV for A1 and 10.4 uV for A2.
+MODEL_RECORDS_PARAGRAPH
 
 8. Typical curves
 =================
@@ -345,16 +417,20 @@ model/records.py). The part runs at 30 kHz.
 =====================
 
 The core holds A1, A2, the switch network and the hold capacitors. Its 40
-main input fingers lie in one common-centroid row with end dummies and a
-guard ring, the 24 hold sites (each a cap_mim_m3_2 stacked over a
-cap_mim_m3_1, six for each node of about 20 pF) lie in one common-centroid
-array with a ring of dummy units, and both S_fb
-switches of a half are mirror images, so both hold nodes carry the same
-diffusion. Its area is 173,672 um2 (432.25 um by 401.79 um, printed by
-layout/core.py at commit 1f7fcfe). DRC and LVS of the core ran in the make
-signoff run at that commit. Antenna rules are not run on any
-part, and density rules are not run on the core. The
-picture below is written by layout/plot_core.py.
+main input fingers lie in one common-centroid row with two dummies at each
+end inside one n-well and its guard ring. The 24 hold sites (each a
+cap_mim_m3_2 stacked over a cap_mim_m3_1, six for each node of about
+20 pF) lie in one common-centroid array with a ring of dummy units, and
+both S_fb switches of a half are mirror images, so both hold nodes carry
+the same diffusion. The four input switches of a half stand mirrored about
+one axis, so gpK and gnK see the same devices with sum_p and sum_n
+exchanged, and every phase line couples alike onto the p and n member of
+each signal pair within 0.003 fF in the extraction
+(tests/test_core_coupling.py). Its area is 177,994 um2 (432.25 um by
+411.79 um, printed by layout/core.py at commit f4ab8ad). DRC and LVS of
+the core ran in the .ci/run at that commit. Antenna rules are not run on
+any part, and density rules are not run on the core. The picture below is
+written by layout/plot_core.py.
 
 .. image:: core_layout.png
    :width: 100%

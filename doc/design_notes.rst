@@ -648,6 +648,25 @@ the schematic core, whose two halves and whose p and n sides are exact
 mirror images. The drawn core must show the same on its extraction, where
 any difference between gpK and gnK or between the halves is left over.
 
+The attempts on the kick are listed below, each with the largest kick over
+0.40 V, 0.50 V and 0.70 V and both directions, in uV at the input. The
+first drawing of the mirror-symmetric network kept a p and n asymmetry of
+its phase lines, which note 2.8 traces and removes. The last column is the
+.ci/run at commit f4ab8ad, every corner on the extracted core.
+
+==========================================  =======  =======  =======  =======  =======
+Attempt                                     tt       ss_cold  ss_hot   ff_hot   ff_cold
+==========================================  =======  =======  =======  =======  =======
+Unequal dummies, first core (note 1.21)     6.97     8.42     6.63     5.00     14.99
+Mirror-symmetric network, schematic         0.32     0.24     0.53     0.67     0.23
+Redrawn core, extraction (f7ad13c)          6.54                                7.56
+Phase lines equalised, extraction           0.54     0.44     0.73     0.91     0.44
+==========================================  =======  =======  =======  =======  =======
+
+The first row ran at 0.50 V only (make signoff at commit 1f7fcfe). The
+settling time to a band of 1 uV at the input reads 0 at every point of the
+last run, since no kick leaves that band.
+
 1.27 First auto-zero's residual
 -------------------------------
 
@@ -757,6 +776,64 @@ reads 4.62e-5 pp against 4.63e-5 pp with the transient's k_h (signoff
 sim signoff/moipong.toml model --corner tt --schematic at commit 287858c,
 and before it at commit d5b5f5c with the bench's main p devices already
 found on gpK). The transient's k_h stays printed as a cross-check.
+
+1.30 Residual rows on the extracted core
+----------------------------------------
+
+The residual bench of note 1.27 gated the sum of the first auto-zero's
+settling and the finite loop gain's residual, the first held offset of the
+run with 2.5 mV of raw offset against the same schedule without it. On the
+extracted core (signoff run signoff/moipong.toml at commit 5d6470e, the
+redrawn core before the phase-line fix) that sum read 10.63 uV at ss_hot,
+of which 2.96 uV was settling and 7.66 uV the finite gain.
+
+The issue that asks for the bench defines its row as the held offset
+against the same run's fully settled level, and the plan's section 10
+gives the two effects separate budgets of 10 uV each, the first auto-zero
+within 10 uV of settled and the finite-gain residual at most 10 uV for a
+raw offset of 2.5 mV. The rows now follow them. autozero_residual takes the
+first held offset against the same run's level after a second auto-zero,
+and autozero_gain_residual takes that settled level against the run
+without the raw offset. The sum is still printed (residual_uv) and given
+in the README and the datasheet, and no row holds it.
+
+The read after the second auto-zero is not fully settled. At ss_hot the
+loop's time constant is 3.7 us (42.5 kHz), and the second auto-zero of
+12 us leaves about 4 % of the first one's settling error, some 0.1 uV.
+
+The table below gives the figures of the .ci/run at commit f4ab8ad, in uV
+at the input, each the worse half (both halves agree within 0.05 uV).
+
+========  ==============  =============  ========
+Corner    Settling (row)  Finite gain    Sum
+========  ==============  =============  ========
+tt        0.46            3.93           4.39
+ss_cold   0.63            3.22           3.85
+ss_hot    2.98            7.66           10.63
+ff_hot    0.20            7.52           7.72
+ff_cold   0.72            3.44           4.16
+========  ==============  =============  ========
+
+The finite-gain residual is largest at the hot corners, where A_v1 is
+78.5 dB (ss_hot) and 77.5 dB (ff_hot) on the extraction (loops bench, same
+run). Lowering the sum below 10 uV at ss_hot would take about 0.6 dB more
+of A_v1 or a faster first auto-zero, and was not attempted.
+
+1.31 Auxiliary tails at half a unit
+-----------------------------------
+
+The review found that each auxiliary tail is a PMOS of the unit's width at
+L = 8 um, mirrored from the reference at L = 4 um, against the rule of
+whole units that the transconductor's netlist states. The tail was not
+changed. A whole unit a side would double the auxiliary current and move
+gm_aux, the degeneration's drop and the auto-zero loop's unity-gain
+frequency that note 1.19 set inside 40 kHz to 60 kHz. One shared whole unit
+for both sides would change the degeneration current in the same way, and
+two half units in series would add four devices to the drawn core. The
+half-unit tail carries 0.774 uA a side at tt on the schematic against the
+0.833 uA of half a unit (loops bench, aux_a1_ua, commit 3e7769b), and the
+loop's unity-gain frequency stays within its window at five corners (note
+1.25 and the autozero_unity row).
 
 2. The drawn core
 =================

@@ -24,8 +24,8 @@ R2    Switches on nodes near 0.9 V sit in the transmission-gate   serious   Ever
 R3    Zero-delay kit delay cells in simulation move all six       serious   Tap-cell simulation model with the fast-corner      tests/test_sequencer.py and the sequencer bench
       phases at once, so no bench sees the real edge order.                 minimum delay; flow keeps the cells.                (sequencer_bench row) check order and minimum gap;
                                                                                                                                 the flow bench prints the smallest tap at the fast
-                                                                                                                                corner (2.05 ns against the model's 1.5 ns, make
-                                                                                                                                signoff at commit 42f5cc8)
+                                                                                                                                corner (2.04 ns against the model's 1.5 ns, .ci/run
+                                                                                                                                at commit f4ab8ad)
 R4    Reset puts an unzeroed half online, a held mode can hold    serious   p changes only when the line has settled, a flag    sequencer_bench row (2040 cases of reset, mode
       a raw offset, and a runt can close az on a floating node.             per half records an auto-zero that spanned a        change and clock stop in 0.5 ns steps) and
                                                                             whole clock period, held modes start only after     tests/test_sequencer.py; design note 1.14
@@ -37,10 +37,9 @@ R6    At a 1/10 auxiliary ratio the held correction over A_v1     serious   W*L 
       gives 56 to 160 uV of residual offset.                                gm_aux/gm_main about 1/5, A_v1 at least 66 dB.      av1_db
 R7    Droop arithmetic was off five times, and unequal hold-node  serious   10 pF per hold node, identical diffusion on both    droop row (8 samples at ff_hot); junction areas are
       diffusion makes differential leakage.                                 hold nodes, junction areas on every device.         enforced by tests/test_sizing.py
-R8    Sampled auto-zero noise on C_H, invisible to .noise, gives  serious   (gm_aux/gm_main)/C_H lowered 2.5 times; the model   low_frequency_noise row (stretch), 0.96 uV at tt,
-      1.4 uV rms from 0.5 Hz to 100 Hz.                                     carries the term.                                   missed at ss_hot and ff_hot (1.14 uV) in make
-                                                                                                                                signoff at commit 42f5cc8; see the datasheet,
-                                                                                                                                section 7
+R8    Sampled auto-zero noise on C_H, invisible to .noise, gives  serious   (gm_aux/gm_main)/C_H lowered 2.5 times; the model   low_frequency_noise row (stretch) and the binding
+      1.4 uV rms from 0.5 Hz to 100 Hz.                                     carries the term.                                   low_frequency_noise_bound, 0.44 uV to 0.553 uV
+                                                                                                                                over five corners (.ci/run at commit f4ab8ad)
 R9    CI did not fit: a switching droop run costs 23 minutes.     serious   Offset run of about 40 us from the operating        CPU time of each bench in the README
                                                                             point, static droop hold, convergence as a make
                                                                             target.
@@ -70,15 +69,16 @@ C1    Error figures with only an upper limit let a negative       Held for the p
 C2    The datasheet range of 0.40 V to 0.70 V input common mode   Held for the plan. S_in and S_sh are sized for      project rows input_range_gain (pingpong at ss_cold
       is never simulated.                                         0.70 V and the tails are plain long-L sources.      and ff_hot), input_range_offset_a1 and _a2 (16
                                                                   At ss_cold and 0.70 V the loops bench of the        samples at ss_cold), input_range_saturation and
-                                                                  make signoff run at commit a30d9b2 gives 410 ohm    input_range_stability (loops at every corner), all
-                                                                  for S_in and 44.9 mV of smallest saturation         at 0.40 V and 0.70 V
-                                                                  margin on the extracted core.
+                                                                  .ci/run at commit f4ab8ad gives 410 ohm for S_in    input_range_stability (loops at every corner), all
+                                                                  and 44.4 mV of smallest saturation margin on the    at 0.40 V and 0.70 V, and handover_kick at 0.40 V,
+                                                                  extracted core, counted from the larger of vdsat    0.50 V and 0.70 V
+                                                                  and 4 kT/q.
 C3    Plain PMOS sensing pairs leave both CM loops without        Held for the plan. Both CM sensing pairs are        project row saturation (loops bench, every device
       headroom.                                                   pfet_01v8_lvt.                                      outside the switches, every corner)
 C4    Static benches solve the operating point with the online    Held for the plan. The static benches solve the     benches/whole.py; loops bench prints aux_a1_ua and
-      half's hold nodes floating.                                 auto-zero state first and hold the online half's    aux_a2_ua, 3.25 uA to 3.34 uA over the corners
-                                                                  nodes there through 1 Gohm, since 1 Tohm was no     against 3.33 uA nominal, both halves within
-                                                                  stiffer than gmin (design note 1.11).               0.1 nA (make signoff at commit a30d9b2)
+      half's hold nodes floating.                                 auto-zero state first and hold the online half's    aux_a2_ua, 1.505 uA to 1.592 uA over the corners
+                                                                  nodes there through 1 Gohm, since 1 Tohm was no     against 1.67 uA of two half units, both halves
+                                                                  stiffer than gmin (design note 1.11).               within 0.1 nA (.ci/run at commit f4ab8ad)
 ====  ==========================================================  ==================================================  =====================================================
 
 3. Findings on the first circuit and on the layout plan
@@ -98,8 +98,10 @@ L1    Device probes and subcircuit edits name devices that the    serious     Be
                                                                               probe nets; plain decks read net voltages only;     extraction; tests/test_netlist.py; the layout
                                                                               every probed net is labelled in the core's top      fault fault_layout of signoff/core.toml, caught
                                                                               cell.                                               by LVS
-L2    Hold units of 35.2 um are clipped by the kit's generator    serious     Six 28.7 um cap_mim_m3_1 units per hold node        LVS of the core in signoff/core.toml (24 units
-      to 30 um, so LVS sees 27 % less capacitance.                            (10.0 pF) in the schematic and the layout.          merged into four nodes of 4942 um2 each)
+L2    Hold units of 35.2 um are clipped by the kit's generator    serious     Six 28.7 um cap_mim_m3_1 units per hold node        LVS of the core in signoff/core.toml (.ci/run
+      to 30 um, so LVS sees 27 % less capacitance.                            (10.0 pF) in the schematic and the layout, later    at commit f4ab8ad), where each node's six
+                                                                              stacked under six cap_mim_m3_2 units of 25.65 um    cap_mim_m3_1 and six cap_mim_m3_2 units match
+                                                                              by 30 um.                                           the schematic's
 L3    Estimated wire loads inside the core's schematic are ideal  serious     The core's cwire lines are removed; the             LVS of the core in signoff/core.toml
       capacitors, which fail LVS.                                             extraction supplies its loads.
 L4    An asynchronous reset could clear the phase while the tap   serious     Plan text corrected; the built sequencer moves      sequencer_bench row: the cocotb bench steps rst_n
@@ -163,9 +165,9 @@ M5    hold_step had samples and no corners, so it ran at tt       minor       Co
       only, while two documents said four corners.
 M6    The PMOS dummies of each transmission gate took their       minor       Dummies ordered after their switch, or a run that   offset rows; hold_step at every corner
       charge while the PMOS switch still conducted.                           shows no figure moves.
-M7    The documents misstated runs: a no-limit row's worst      serious     Each corrected: the table generator gives a no-     README and datasheet, written from the run at
-      figure (26.4 for 31.1 nV/rtHz), design note 1.3, the        for the     limit row's figure of largest magnitude with its    RUNREF; tests/test_datasheet_table.py holds the
-      static benches called co-simulated, a 1 ns step that is     documents   corner, note 1.3 rewritten, the static decks named  no-limit row's figure and corner
+M7    The documents misstated runs: a no-limit row's worst        serious     Each corrected: the table generator gives a no-     README and datasheet, written from the .ci/run at
+      figure (26.4 for 31.1 nV/rtHz), design note 1.3, the        for the     limit row's figure of largest magnitude with its    commit f4ab8ad; tests/test_datasheet_table.py holds
+      static benches called co-simulated, a 1 ns step that is     documents   corner, note 1.3 rewritten, the static decks named  the no-limit row's figure and corner
       0.5 ns, a note number; antenna and density checks not run               as static, the step given as 0.5 ns, the note
       and the input-range claim's scope were not stated.                      number mended, and the skipped checks and the
                                                                               input-range scope stated.
@@ -189,42 +191,42 @@ N1    With the auto-zero loop near 45 kHz and a clock that        serious     Th
 The landed quiet auto-zero was run from a clean clone with an empty HOME,
 and three reviewers read its circuits and benches, its drawn core and its
 documents. The findings are listed below with the run or test that covers
-each in this circuit. RUNREF names the whole run that the figures come
-from.
+each in this circuit. The figures come from the .ci/run on a clean clone
+at commit f4ab8ad, which ended SIGNOFF PASS for both configurations.
 
 ====  ==========================================================  ==========  ==================================================  =====================================================
 No.   Failing case                                                Severity    Fix                                                 Covered by
 ====  ==========================================================  ==========  ==================================================  =====================================================
 P1    Both halves' p-side gates sat on sum_p and only gnK was     serious     Mirror-symmetric switch network: gpK and gnK each   handover_kick at 0.40, 0.50 and 0.70 V at every
-      switched, so each opening switch left its gate-side                     switched to its own summing node by identical       corner, KICKRANGE (RUNREF); design notes 1.26 and
+      switched, so each opening switch left its gate-side                     switched to its own summing node by identical       corner, 0.91 uV at most; design notes 1.26 and
       charge on one summing node. The kick had one sign at                    S_in, and joined to sum_cm, the summing nodes'      2.8 record the attempts
       every boundary, up to 15.1 uV at ff_cold and 16.0 uV at                 own average, by identical S_sh while the half
       ss_cold and 0.70 V.                                                     auto-zeroes; half-size dummies everywhere.
 P2    gn1 and gn2 had different neighbours, C(gn1, sum_p) 11.35   serious     Identical neighbours for gp1, gn1, gp2 and gn2,     tests/test_core_coupling.py (each gate's coupling to
       fF against 6.12 fF, and the kick depended on the                        asserted by the layout scripts; every phase net     each summing node within 0.5 fF, every phase net's
       direction of the hand-over.                                             couples alike onto each p and n pair.               pairs within 0.02 fF); handover_kick of each
-                                                                                                                                  direction (RUNREF)
+                                                                                                                                  direction (f4ab8ad)
 P3    fold_n and fold_p saw different neighbours, the sinks and   serious     Groups vss, fold_n, tail, fold_p, vss alike in      offset rows with mismatch, hold_step at every
-      steering devices sat p n five times, and both outer input               both halves; sinks and steering devices as whole    corner, LVS of the core (RUNREF); design notes 2.7
+      steering devices sat p n five times, and both outer input               both halves; sinks and steering devices as whole    corner, LVS of the core (f4ab8ad); design notes 2.7
       fingers were A1p near the well edge.                                    units p n n p with the fifth sink pair split; two   and 2.9
                                                                               dummies at each end of the input row, the well
                                                                               set back to 11.9 um.
 P4    Saturation margins counted from BSIM's vdsat, so the        serious     Margins from the larger of vdsat and 4 kT/q; vcn    saturation and input_range_saturation at 30 mV on
-      weak-inversion sinks read 52.6 mV on the knee and A_v1 at               from a narrow diode over 1.15 times the sink's I R  the new edge, SATWORST (RUNREF); A_v1 of each half
+      weak-inversion sinks read 52.6 mV on the knee and A_v1 at               from a narrow diode over 1.15 times the sink's I R  the new edge, 30.4 mV at ff_hot; A_v1 of each half
       ff_hot was 76.03 dB.                                                    and wider NMOS cascodes.                            printed at every corner (design note 1.25)
 P5    No figure showed the first auto-zero's settling or the      serious     Residual bench: 2.5 mV in series with each half's   autozero_residual and autozero_gain_residual at
-      finite-gain residual.                                                   n-side main gates, both halves from no correction,  every corner, RESWORST (RUNREF); design notes 1.27
+      finite-gain residual.                                                   n-side main gates, both halves from no correction,  every corner, 2.98 and 7.66 uV; design notes 1.27
                                                                               24 us period, the first held offset against the     and 1.30
                                                                               same run's settled level.
-P6    The kick row ran at 0.50 V only and its 20 uV band made     serious     Row over 0.40 to 0.70 V, settling to a 1 uV band    handover_kick at three common modes (RUNREF); the
+P6    The kick row ran at 0.50 V only and its 20 uV band made     serious     Row over 0.40 to 0.70 V, settling to a 1 uV band    handover_kick at three common modes (f4ab8ad); the
       its settling time read 0.                                               that stops short of the next boundary.              datasheet's section 5.1
-P7    The datasheet's table and the records were runs of older    serious     Tables regenerated from the last whole run and      doc/datasheet_results.rst from RUNREF; the records'
+P7    The datasheet's table and the records were runs of older    serious     Tables regenerated from the last whole run and      doc/datasheet_results.rst from the run at f4ab8ad; the records'
       circuits.                                                   for the     the records rerun on the extracted core, or         own runs are named in doc/montecarlo.rst,
                                                                   documents   marked with their circuit.                          doc/crossings.rst and doc/model_records.rst
-P8    The tester procedure read offset only, while the            serious     The procedure reads each half's droop rate from     tester_droop_readback at tt, DROOPREAD (RUNREF);
+P8    The tester procedure read offset only, while the            serious     The procedure reads each half's droop rate from     tester_droop_readback at tt, 0.013 %;
       specification's test mode also reads the hold droop.                    two captures a known interval apart in its held     tests/test_tester.py; planted fault
                                                                               mode, and refuses bad captures.                     fault_tester_droop
-P9    The model's k_h came from the switching transient that      minor       k_h from each half's static deck at 1 kHz with      model_agreement (RUNREF); tests/test_model.py;
+P9    The model's k_h came from the switching transient that      minor       k_h from each half's static deck at 1 kHz with      model_agreement (f4ab8ad); tests/test_model.py;
       model_agreement judges.                                                 S_fb open; the transient only judges.               design note 1.29
 P10   The README quoted a CPU time that CI did not measure, the   minor       README's CPU table from one named run and the CI    README section 5; tests/test_datasheet_table.py;
       review table lacked the plan's M7 and cited stale runs,                 time from .ci/run; M7 added and covers rewritten;   the auxiliary tails are recorded as not changed in

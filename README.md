@@ -59,16 +59,19 @@ layout/plot_core.py in `make layout`, shows it.
 ## 2. Results
 
 The datasheet, doc/datasheet.rst, is the part's reference. The figures below
-come from `make signoff` at commit 1f7fcfe on 2026-12-23, which ran both
-configurations at five corners: the specification's tt, ss_cold, ss_hot
-and ff_hot, and the project's ff_cold (ff, 1.89 V, -20 C, high poly and
-MIM). The core is simulated from its Magic extraction (capacitance only),
-the other blocks from their schematics with estimated wire loads, which is
-why the sign-off labels the rows "met on the schematic". Each figure is the
-worst over the corners that its row names (spec/table.md of
-build/signoff/moipong). signoff/core.toml ended SIGNOFF PASS. signoff/moipong.toml
-failed in that run on the hand-over kick alone, which now stands in
-signoff/pending, so it ends SIGNOFF OPEN.
+come from `.ci/run` on a clean clone at commit f4ab8ad on 2026-12-23 with an
+empty HOME, which ran `make demo` and `make check` and ended SIGNOFF PASS
+for signoff/core.toml and for signoff/moipong.toml, with nothing in
+signoff/pending. Both configurations ran at five corners, the
+specification's tt, ss_cold, ss_hot and ff_hot, and the project's ff_cold
+(ff, 1.89 V, -20 C, high poly and MIM). The core is simulated from its
+Magic extraction (capacitance only), the other blocks from their
+schematics with estimated wire loads, which is why the sign-off labels the
+rows "met on the schematic". Each figure is the worst over the corners
+that its row names (spec/table.md of build/signoff/moipong in that run).
+The commits after f4ab8ad split the tester bench into its offset and droop
+read-outs and change documents only, and `.ci/run` was run again at the
+end (section 5).
 
 The pingpong, offset, droop, startup, residual, tester and model benches
 are transients with the sequencer acting through Icarus co-simulation. The
@@ -82,45 +85,53 @@ correction (design notes, note 1.24).
 | Row | Worst figure | Limit | Worst corner |
 |---|---|---|---|
 | function_tt | 19.998 V/V | 19 to 21 | tt |
-| function | 19.88 to 20.13 V/V | 19 to 21 | ss_hot |
-| gain_error | 0.0096 % | at most 0.5 | ff_hot |
-| supply_current | 172.9 uA | at most 400 | tt |
-| offset_a1 | 16.4 uV (3 sigma, 16 samples) | -60 to 60 | ff_hot |
-| offset_a2 | 13.0 uV (3 sigma, 16 samples) | -60 to 60 | ff_hot |
-| droop | 0.52 uV (worst of 8 samples) | at most 50 | ff_hot |
-| unity_gain_frequency | 2.68 MHz | at least 2 | ss_hot |
-| noise (estimate from .noise) | 23.8 nV/rtHz | at most 30 | ff_hot |
+| function | 19.88 to 20.131 V/V | 19 to 21 | ss_hot |
+| gain_error | 0.0097 % | at most 0.5 | ff_hot |
+| supply_current | 174.8 uA | at most 400 | tt |
+| offset_a1 | 13.8 uV (3 sigma, 16 samples) | -60 to 60 | ff_hot |
+| offset_a2 | 17.3 uV (3 sigma, 16 samples) | -60 to 60 | ff_hot |
+| droop | 0.67 uV (worst of 8 samples) | at most 50 | ff_hot |
+| unity_gain_frequency | 2.65 MHz | at least 2 | ss_hot |
+| noise (estimate from .noise) | 24.6 nV/rtHz | at most 30 | ff_hot |
 | feedback_noise (estimate from .noise) | 31.1 nV/rtHz | none | ss_hot |
-| stability_differential | 84.0 deg | at least 60 | ff_hot |
-| stability_output_cm | 94.3 deg | at least 45 | ff_hot |
-| stability_transconductor_cm | 73.1 deg | at least 45 | ff_hot |
-| stability_autozero | 89.1 deg | at least 45 | ff_hot |
-| startup | 15.0 us | at most 50 | ss_cold |
-| model_agreement | 5.9e-5 pp | at most 0.1 | ff_hot |
-| low_frequency_noise (stretch, model) | 0.545 uV | at most 1 | ff_hot |
+| stability_differential | 84.4 deg | at least 60 | ff_hot |
+| stability_output_cm | 97.2 deg | at least 45 | ff_cold |
+| stability_transconductor_cm | 76.7 deg | at least 45 | ff_hot |
+| stability_autozero | 89.0 deg | at least 45 | ff_hot |
+| startup | 15.6 us | at most 50 | ss_cold |
+| model_agreement | 0.00025 pp | at most 0.1 | ss_hot |
+| low_frequency_noise (stretch, model) | 0.553 uV | at most 1 | ff_hot |
 | tester_readback | 0.010 % | at most 10 | tt |
 
 The project's own rows from the same run are listed below. The five
-input-range rows are all that the datasheet's input common-mode range of
-0.40 V to 0.70 V rests on. Every other row ran at 0.50 V only, among them
-noise, droop, startup, the unity-gain frequency, the hand-over kick and the
-stability of the CM and auto-zero loops.
+input-range rows and the kick row are all that the datasheet's input
+common-mode range of 0.40 V to 0.70 V rests on. Every other row ran at
+0.50 V only, among them noise, droop, startup, the residual rows, the
+unity-gain frequency and the stability of the CM and auto-zero loops.
 
 | Row | Worst figure | Limit | Worst corner |
 |---|---|---|---|
 | input_range_gain | 0.0103 % | at most 0.5 | ff_hot, 0.40 V |
-| input_range_offset_a1 | 7.2 uV (3 sigma, 16 samples) | -60 to 60 | ss_cold, 0.40 V |
-| input_range_offset_a2 | 5.8 uV (3 sigma, 16 samples) | -60 to 60 | ss_cold, 0.70 V |
-| input_range_saturation | 52.6 mV | at least 30 | ff_hot, 0.70 V |
-| input_range_stability | 84.0 deg | at least 60 | ff_hot, 0.40 V |
-| saturation | 52.6 mV | at least 30 | ff_hot |
-| autozero_unity | 42.4 kHz to 53.5 kHz | 40 to 60 kHz | ss_hot |
-| sampled_sigma (model) | 7.13 uV | at most 8 | ff_hot |
-| noise_total (estimate from .noise and the model) | 24.8 nV/rtHz | at most 30 | ff_hot |
-| handover_kick | 14.99 uV, missed (5.0 to 8.4 uV at the other corners) | at most 10 | ff_cold |
-| low_frequency_noise_bound (model) | 0.545 uV | at most 1 | ff_hot |
-| offset_a1_ff_cold | 7.8 uV (3 sigma, 16 samples) | -60 to 60 | ff_cold |
-| offset_a2_ff_cold | 6.1 uV (3 sigma, 16 samples) | -60 to 60 | ff_cold |
+| input_range_offset_a1 | 10.6 uV (3 sigma, 16 samples) | -60 to 60 | ss_cold, 0.40 V |
+| input_range_offset_a2 | 13.9 uV (3 sigma, 16 samples) | -60 to 60 | ss_cold, 0.70 V |
+| input_range_saturation | 30.4 mV, from the larger of vdsat and 4 kT/q | at least 30 | ff_hot, 0.70 V |
+| input_range_stability | 84.3 deg | at least 60 | ff_hot, 0.40 V |
+| saturation | 30.4 mV, from the larger of vdsat and 4 kT/q | at least 30 | ff_hot |
+| autozero_unity | 42.5 kHz to 54.4 kHz | 40 to 60 kHz | ss_hot |
+| sampled_sigma (model) | 7.24 uV | at most 8 | ff_hot |
+| noise_total (estimate from .noise and the model) | 25.6 nV/rtHz | at most 30 | ff_hot |
+| handover_kick, both directions, 0.40, 0.50 and 0.70 V | 0.91 uV | at most 10 | ff_hot, 0.40 V |
+| autozero_residual, first auto-zero against the settled level | 2.98 uV | at most 10 | ss_hot |
+| autozero_gain_residual, finite loop gain | 7.66 uV | at most 10 | ss_hot |
+| low_frequency_noise_bound (model) | 0.553 uV | at most 1 | ff_hot |
+| offset_a1_ff_cold | 11.3 uV (3 sigma, 16 samples) | -60 to 60 | ff_cold |
+| offset_a2_ff_cold | 14.5 uV (3 sigma, 16 samples) | -60 to 60 | ff_cold |
+| tester_droop_readback | 0.013 % | at most 10 | tt |
+
+The residual bench also prints the sum of its two parts, the first held
+offset after a 2.5 mV raw offset against the same schedule without it. It
+is 10.6 uV at ss_hot and 3.8 uV to 7.7 uV at the other corners, and no row
+holds it (design notes, note 1.30).
 
 The drawn core's own configuration, signoff/core.toml, gave the results
 below in the same run.
@@ -128,20 +139,16 @@ below in the same run.
 | Check or row | Result | Limit |
 |---|---|---|
 | DRC, KLayout's sky130A deck and Magic's full rules | 0 errors | 0 |
-| LVS against ip/core.spice | match | match |
-| hold_step, hold-pair step across each half's first hold | 5.85 uV (worst of 8 samples at each of five corners, ff_hot) | at most 25 |
-| area | 432.25 um x 401.79 um, 173,672 um2 (printed by layout/core.py) | at most 178,720 um2 |
+| LVS against ip/core.spice | match, 364 devices and 16 ports | match |
+| hold_step, hold-pair step across each half's first hold | 3.48 uV (worst of 8 samples at each of five corners, ff_hot) | at most 25 |
+| area | 432.25 um x 411.79 um, 177,994 um2 (printed by layout/core.py) | at most 178,720 um2 |
 
 Antenna rules are not run on any part, and density rules are not run on
 the core, so neither check stands behind the DRC line above.
 
 ### 2.1 Mismatch and crossings
 
-`make montecarlo` and `make crossings` were not rerun on the new core, so
-doc/montecarlo.rst and doc/crossings.rst still hold the runs of commit
-1e06b3c (the first circuit, schematic core). The offset drift that `make
-montecarlo` now reports from -20 C to 85 C at the same seeds has not been
-run yet.
+RECORDS_PARAGRAPH
 
 ## 3. Commands
 
@@ -170,8 +177,9 @@ the sequencer's OpenROAD flow alone.
 `make converge` reruns the micro-volt benches with reltol and vntol at a
 tenth of the sign-off's, two samples a corner, and fails if a figure moves
 by more than 1 uV or a run fails. Its run on 2026-12-23 at commit e3614e3,
-on the extracted core, compared 16 offset figures at the four corners and
-2 droop figures at ff_hot, and the largest difference was 0.002 uV.
+on the extracted core of that time, compared 16 offset figures at the four
+corners and 2 droop figures at ff_hot, and the largest difference was
+0.002 uV. It has not been run on the mirror-symmetric switch network.
 abstol is kept at the sign-off's value, because in a run of 2026-12-22 on
 the schematic with a tenth of it, two runs (offset at tt and 0.70 V, droop
 at ff_hot) stopped with a time step too small at the first boundary.
@@ -196,13 +204,39 @@ and then `make check`.
 
 ## 5. CPU time
 
-The `make signoff` run of both configurations at commit 1f7fcfe took
-31 min of wall time on 8 cores and 231 minutes of CPU time. That is more
-than the 20 minutes that CI aims at. Most of it is the fifth corner, the
-model bench's switching transient (about 250 s of CPU a corner) and the
-offset bench's longer run from no correction (83 us, about 20 s of CPU a
-sample with a 100 ns step ceiling). The CPU time of each bench has not been
-taken apart on the new core. The residual bench, added later, runs two
-transients of 83.8 us at each corner and took 32 s to 37 s of CPU a corner
-on the schematic core (signoff sim signoff/moipong.toml residual at five
-corners, netlists of commit 3e7769b).
+CI_TIME_PARAGRAPH
+
+The table below gives the time of each bench in the `.ci/run` at commit
+f4ab8ad. Each simulation runs one ngspice thread in a folder of its own,
+and its time is the span from the folder's first file to its last, on a
+machine with all eight cores busy. It is written by benches/cpu_table.py
+from build/signoff/core and build/signoff/moipong of that run. The core
+configuration's spec check took 90 s of wall time and its DRC, LVS and
+extraction 33 s, and the amplifier's spec check took 864 s and its planted
+faults 102 s.
+
+| Configuration or fault | Bench | Runs | Core time | Longest run |
+|---|---|---|---|---|
+| core | core_hold | 40 | 10.0 min | 27 s |
+| fault fault_circuit | loops | 5 | 1.9 min | 27 s |
+| fault fault_circuit_model | noise | 5 | 0.5 min | 7 s |
+| fault fault_logic | sequencer | 1 | 0.2 min | 12 s |
+| fault fault_tester_droop | tester | 1 | 1.6 min | 95 s |
+| moipong | droop | 8 | 28.6 min | 234 s |
+| moipong | flow | 1 | 1.3 min | 75 s |
+| moipong | loops | 15 | 4.8 min | 39 s |
+| moipong | model | 5 | 15.1 min | 197 s |
+| moipong | noise | 5 | 0.5 min | 9 s |
+| moipong | offset | 112 | 32.9 min | 29 s |
+| moipong | pingpong | 20 | 19.7 min | 84 s |
+| moipong | residual | 5 | 4.5 min | 70 s |
+| moipong | sequencer | 1 | 0.2 min | 15 s |
+| moipong | startup | 5 | 4.1 min | 58 s |
+| moipong | tester | 1 | 1.5 min | 91 s |
+| all | | 230 | 127.6 min | |
+
+Most of the time is the droop bench's millisecond of hold at ff_hot with
+the clock running, the 112 offset runs of the eight offset rows and the
+model bench's own ping-pong transient. The tester bench ran its offset and
+droop read-outs in one run at f4ab8ad. They are two benches since, so that
+the planted droop fault reruns the droop run alone.
