@@ -196,7 +196,8 @@ def failures(log, bench):
     """Why each crossing's run of a bench gave no figures, from its printed lines."""
     found = {}
     for corner, text in re.findall(rf"(?m)^{bench} (\S+): (.*)$", log):
-        if not re.match(r"\w+=\S+(, \w+=\S+)*$", text):
+        # signoff sim cuts a long list of figures short with "and N more"
+        if not re.match(r"\w+=\S+(, \w+=\S+)*( and \d+ more)?$", text):
             found[corner] = text
     return found
 

@@ -80,6 +80,11 @@ def test_failed_runs_are_told_from_figures():
     assert crossings.failures(log, "loops") == {"ss_1v71_m20c_high": "the command of bench loops exited with 1: Error: no DC point"}
 
 
+def test_figures_cut_short_are_still_figures():
+    log = "pingpong ff_1v89_85c_low: gain_vv=19.88, handover_kick_uv=0.85837 and 6 more\n"
+    assert crossings.failures(log, "pingpong") == {}
+
+
 def write_tables(out, where=lambda name: name):
     rows = {bench: [] for bench in crossings.BENCHES}
     owner = {"gain_error": "pingpong", "startup": "startup"}

@@ -204,7 +204,13 @@ and then `make check`.
 
 ## 5. CPU time
 
-CI_TIME_PARAGRAPH
+`.ci/run` on a clean clone with an empty HOME at commit f4ab8ad took
+20 min 11 s of wall time on 8 cores and 132 minutes of CPU time, with
+nothing else running on the machine. That is 11 s over the 20 minutes
+that CI aims at. The only change to a bench after it splits the tester
+bench in two, which lets the planted droop fault rerun a run of about 30 s
+in place of the whole tester bench (95 s in that run). The `.ci/run` after
+that change has not been timed on an idle machine.
 
 The table below gives the time of each bench in the `.ci/run` at commit
 f4ab8ad. Each simulation runs one ngspice thread in a folder of its own,
