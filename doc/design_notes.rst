@@ -835,6 +835,25 @@ half-unit tail carries 0.774 uA a side at tt on the schematic against the
 loop's unity-gain frequency stays within its window at five corners (note
 1.25 and the autozero_unity row).
 
+1.32 Crossings outside the corners
+----------------------------------
+
+The crossings record (make crossings at commit e098ebb, extracted core,
+doc/crossings.rst) misses at 18 of its 40 crossings, and no fix was made.
+The auto-zero loop's unity-gain frequency is gm_aux / (2 pi C_H), so it
+is highest where the auxiliary pair is cold and the MIM capacitance low.
+It reads 64 kHz to 73 kHz at -20 C with low passives, at both supplies and
+every process, while the configurations' cold corners take high passives
+(ss_cold, ff_cold) and the only low-passive corner is hot (ff_hot, 54.4
+kHz). It reads 39.9 kHz at fs, 1.71 V, 85 C with high passives. The
+folding sinks' drain voltage is smallest where fast or skewed NMOS meets
+the largest I R of the high-poly sink resistors at 85 C, and the margin
+there reads 2.2 mV (sf, 1.89 V) to 29.9 mV (tt, 1.71 V), while ss_hot, the
+configurations' hot corner with high poly, keeps 37.8 mV. Bringing both
+inside their limits needs a loop frequency that follows the MIM spread and
+a vcn that tracks the sink's threshold at 85 C as well as its I R, and was
+not attempted in this circuit.
+
 2. The drawn core
 =================
 

@@ -148,7 +148,25 @@ the core, so neither check stands behind the DRC line above.
 
 ### 2.1 Mismatch and crossings
 
-RECORDS_PARAGRAPH
+`make crossings` ran the pingpong, loops and startup benches at all 40
+crossings of process, supply, temperature and passives on 2026-12-23 at
+commit e098ebb, on the extracted core, with the kick row and the
+saturation edge at the larger of vdsat and 4 kT/q (doc/crossings.rst). 18
+of the 40 crossings miss a limit. The auto-zero loop's unity-gain
+frequency reads 64 kHz to 73 kHz at -20 C with low passives, at both
+supplies and every process, because gm_aux rises in the cold while the MIM
+capacitance is low, and 39.9 kHz at fs, 1.71 V, 85 C with high passives,
+against 40 kHz to 60 kHz. The saturation margin reads 29.1 mV and 29.9 mV
+at tt, 9.4 mV and 10.2 mV at ff and 2.2 mV and 2.9 mV at sf, all at 85 C
+with high passives, and 29.85 mV at sf, 1.71 V, 85 C with low passives,
+against 30 mV. These crossings pair fast devices with high poly, which no
+corner of the configurations does apart from ff_cold at -20 C. The kick
+stays at or under 1.04 uV, the gain error under 0.016 %, every phase
+margin above 75 degrees and the settling under 16 us at every crossing.
+These misses stand open and are listed as a comment in signoff/pending,
+since no row runs at a crossing.
+
+MONTECARLO_PARAGRAPH
 
 ## 3. Commands
 
