@@ -166,7 +166,17 @@ margin above 75 degrees and the settling under 16 us at every crossing.
 These misses stand open and are listed as a comment in signoff/pending,
 since no row runs at a crossing.
 
-MONTECARLO_PARAGRAPH
+`make montecarlo` ran 200 fixed-seed mismatch samples of the offset bench
+at tt, 24 of the droop bench at ff_hot and the same 200 offset samples at
+-20 C and 85 C for each sample's drift, on 2026-12-23 with the circuit
+files of ip/ as of commit 3e7769b and the extracted core of commit
+e098ebb (doc/montecarlo.rst). Mean plus 3 sigma is 10.9 uV for A1 and
+11.3 uV for A2, the worst droop sample 0.90 uV, and the drift from -20 C to
+85 C 0.059 uV/C for A1 and 0.054 uV/C for A2 at mean plus 3 sigma. The
+three stages ran as the record's own signoff sim commands, started by hand
+side by side rather than one after another by `make montecarlo`, and
+`python3 benches/montecarlo.py report` then wrote the record. The commands
+in the record are those that made its figures.
 
 ## 3. Commands
 
