@@ -376,15 +376,23 @@ delay at the slow corner, 79.0 ns, which is far inside the 16.7 us
 half-period. The hold slack at the fast corner is the smallest margin of
 the flow, 0.085 ns.
 
-MODEL_RECORDS_PARAGRAPH
+The records too long for CI come from the model and are given in the model
+records, sections 1 to 3, made by `make model-records` on 2026-12-23 at
+commit 426e017 on the extracted core. At tt the noise from 0.5 Hz to 100 Hz
+falls from 1.20 uV at a 3 kHz clock to 0.49 uV at 30 kHz and 0.35 uV at
+300 kHz, and the static closed loop deviates from a straight line by
+3.9e-5 % of a 1.2 V output range. The offset histogram of section 8 comes
+from 200 fixed-seed samples at tt on the extracted core (README, section
+2.1), with a mean plus 3 sigma of 10.9 uV for A1 and 11.3 uV for A2.
 
 8. Typical curves
 =================
 
 The closed-loop gain below is that of the static circuit at tt with each
-half online, from the model bench's run at tt (`make datasheet-curves` at
-commit c616be8, written by benches/plot_datasheet.py). The gain is 26.0 dB
-(20 V/V), flat to about 100 kHz.
+half online, from the model bench's run at tt on the extracted core
+(`make datasheet-curves` on 2026-12-23 at commit 426e017, written by
+benches/plot_datasheet.py). The gain is 26.0 dB (20 V/V), flat to about
+100 kHz.
 
 .. image:: gain_frequency.png
    :width: 80%
@@ -393,8 +401,9 @@ The input-referred noise density below comes from the same run. The solid
 curve is .noise of the static circuit with A1 online, without the
 feedback resistors. The dashed curve is the model of the running part,
 where auto-zero removes the flicker noise below the clock and the noise
-sampled on the hold capacitors at each hold adds a floor of about 90
-nV/rtHz up to 15 kHz.
+sampled on the hold capacitors at each hold adds to the online path's
+white noise, for a floor of about 42 nV/rtHz up to 15 kHz (36.6 nV/rtHz of
+sampled density at tt, model records, section 1).
 
 .. image:: noise_density.png
    :width: 80%
@@ -410,7 +419,7 @@ from -20 C to 85 C.
    :width: 80%
 
 The model's noise from 0.5 Hz to 100 Hz against the phase clock is shown
-below (`make model-records` at commit db254dc, written by
+below (`make model-records` on 2026-12-23 at commit 426e017, written by
 model/records.py). The part runs at 30 kHz.
 
 .. image:: model_noise_clock.png
