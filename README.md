@@ -70,8 +70,8 @@ schematics with estimated wire loads, which is why the sign-off labels the
 rows "met on the schematic". Each figure is the worst over the corners
 that its row names (spec/table.md of build/signoff/moipong in that run).
 The commits after f4ab8ad split the tester bench into its offset and droop
-read-outs and change documents only, and `.ci/run` was run again at the
-end (section 5).
+read-outs, mend the crossings report and change documents, and `.ci/run`
+at d109224 ended SIGNOFF PASS for both configurations again (section 5).
 
 The pingpong, offset, droop, startup, residual, tester and model benches
 are transients with the sequencer acting through Icarus co-simulation. The
@@ -232,45 +232,46 @@ and then `make check`.
 
 ## 5. CPU time
 
-`.ci/run` on a clean clone with an empty HOME at commit f4ab8ad took
-20 min 11 s of wall time on 8 cores and 132 minutes of CPU time, with
-nothing else running on the machine. That is 11 s over the 20 minutes
-that CI aims at. The only change to a bench after it splits the tester
-bench in two, which lets the planted droop fault rerun a run of about 30 s
-in place of the whole tester bench (95 s in that run). The `.ci/run` after
-that change has not been timed on an idle machine.
+`.ci/run` on a clean clone with an empty HOME at commit d109224, whose
+code is that of this README, took 19 min 50 s of wall time on 8 cores and
+130 minutes of CPU time, with nothing else running on the machine. It
+passed 341 tests and ended SIGNOFF PASS for both
+configurations, the amplifier's spec check taking 860 s and its planted
+faults 65 s. The run at f4ab8ad, before the tester bench was split into
+its offset and droop read-outs, took 20 min 11 s, and its planted faults
+102 s. The margin to the 20 minutes that CI aims at is 10 s.
 
 The table below gives the time of each bench in the `.ci/run` at commit
-f4ab8ad. Each simulation runs one ngspice thread in a folder of its own,
+d109224. Each simulation runs one ngspice thread in a folder of its own,
 and its time is the span from the folder's first file to its last, on a
 machine with all eight cores busy. It is written by benches/cpu_table.py
 from build/signoff/core and build/signoff/moipong of that run. The core
-configuration's spec check took 90 s of wall time and its DRC, LVS and
-extraction 33 s, and the amplifier's spec check took 864 s and its planted
-faults 102 s.
+configuration's spec check took 96 s of wall time, and the amplifier's
+spec check 860 s and its planted faults 65 s.
 
 | Configuration or fault | Bench | Runs | Core time | Longest run |
 |---|---|---|---|---|
-| core | core_hold | 40 | 10.0 min | 27 s |
-| fault fault_circuit | loops | 5 | 1.9 min | 27 s |
-| fault fault_circuit_model | noise | 5 | 0.5 min | 7 s |
-| fault fault_logic | sequencer | 1 | 0.2 min | 12 s |
-| fault fault_tester_droop | tester | 1 | 1.6 min | 95 s |
-| moipong | droop | 8 | 28.6 min | 234 s |
-| moipong | flow | 1 | 1.3 min | 75 s |
-| moipong | loops | 15 | 4.8 min | 39 s |
-| moipong | model | 5 | 15.1 min | 197 s |
+| core | core_hold | 40 | 11.0 min | 24 s |
+| fault fault_circuit | loops | 5 | 1.6 min | 22 s |
+| fault fault_circuit_model | noise | 5 | 0.4 min | 6 s |
+| fault fault_logic | sequencer | 1 | 0.2 min | 13 s |
+| fault fault_tester_droop | tester_droop | 1 | 0.4 min | 27 s |
+| moipong | droop | 8 | 27.8 min | 234 s |
+| moipong | flow | 1 | 1.3 min | 81 s |
+| moipong | loops | 15 | 5.0 min | 27 s |
+| moipong | model | 5 | 14.1 min | 174 s |
 | moipong | noise | 5 | 0.5 min | 9 s |
-| moipong | offset | 112 | 32.9 min | 29 s |
-| moipong | pingpong | 20 | 19.7 min | 84 s |
-| moipong | residual | 5 | 4.5 min | 70 s |
-| moipong | sequencer | 1 | 0.2 min | 15 s |
-| moipong | startup | 5 | 4.1 min | 58 s |
-| moipong | tester | 1 | 1.5 min | 91 s |
-| all | | 230 | 127.6 min | |
+| moipong | offset | 112 | 31.9 min | 25 s |
+| moipong | pingpong | 20 | 20.2 min | 72 s |
+| moipong | residual | 5 | 4.8 min | 60 s |
+| moipong | sequencer | 1 | 0.2 min | 12 s |
+| moipong | startup | 5 | 3.5 min | 46 s |
+| moipong | tester | 1 | 1.2 min | 75 s |
+| moipong | tester_droop | 1 | 0.5 min | 27 s |
+| all | | 231 | 124.7 min | |
 
 Most of the time is the droop bench's millisecond of hold at ff_hot with
 the clock running, the 112 offset runs of the eight offset rows and the
-model bench's own ping-pong transient. The tester bench ran its offset and
-droop read-outs in one run at f4ab8ad. They are two benches since, so that
-the planted droop fault reruns the droop run alone.
+model bench's own ping-pong transient. The tester bench's offset and droop
+read-outs are two benches, so that the planted droop fault reruns the
+droop run alone.
