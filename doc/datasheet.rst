@@ -157,14 +157,20 @@ than one tap.
 At each boundary the output kicks while the incoming half takes over and
 the outgoing half starts its auto-zero, and the closed loop settles it.
 Since the switch network is mirror-symmetric, every switching event on
-sum_p has a twin on sum_n, and what is left is common mode and the
-drawn core's residual mismatch. The table below gives the largest kick
-after both halves have been zeroed, referred to the input, over both
-directions of hand-over, at each corner and input common mode
+sum_p has a twin on sum_n. Device mismatch is not cancelled. While a
+half auto-zeroes, its output pair rests at about 20 times its raw offset
+(the inverse of the auxiliary-to-main gm ratio, 1/19.1 to 1/19.8 in
+design notes, note 1.19), and S_out shares that charge onto the output
+stage when the half joins. On a part with mismatch each kick is therefore far
+larger than the table below and than the project's 10 uV row.
+
+The table below is for a part without device mismatch. It gives the
+largest kick after both halves have been zeroed, referred to the input,
+over both directions of hand-over, at each corner and input common mode
 (handover_kick_uv of the pingpong bench in the .ci/run at commit f4ab8ad,
-core extracted, no mismatch). The output stays within 1 uV (at the input)
-of its settled level throughout at every point (handover_settle_us reads
-0), and the two directions differ by at most 0.03 uV.
+core extracted). Without mismatch the output stays within 1 uV (at the
+input) of its settled level throughout at every point (handover_settle_us
+reads 0), and the two directions differ by at most 0.03 uV.
 
 ========  ===========  ===========  ===========
 Corner    0.40 V       0.50 V       0.70 V
@@ -176,8 +182,9 @@ ff_hot    0.91 uV      0.86 uV      0.81 uV
 ff_cold   0.44 uV      0.42 uV      0.40 uV
 ========  ===========  ===========  ===========
 
-The project's row holds the kick to 10 uV. The model's ripple at the clock
-includes it.
+The project's row holds this kick to 10 uV. The model's ripple at the
+clock takes this kick without mismatch, so it leaves out the larger kick
+of a part with mismatch.
 
 5.2 Modes
 ---------

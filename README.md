@@ -120,7 +120,7 @@ unity-gain frequency and the stability of the CM and auto-zero loops.
 | autozero_unity | 42.5 kHz to 54.4 kHz | 40 to 60 kHz | ss_hot |
 | sampled_sigma (model) | 7.24 uV | at most 8 | ff_hot |
 | noise_total (estimate from .noise and the model) | 25.6 nV/rtHz | at most 30 | ff_hot |
-| handover_kick, both directions, 0.40, 0.50 and 0.70 V | 0.91 uV | at most 10 | ff_hot, 0.40 V |
+| handover_kick, both directions, 0.40, 0.50 and 0.70 V, without mismatch | 0.91 uV | at most 10 | ff_hot, 0.40 V |
 | autozero_residual, first auto-zero against the settled level | 2.98 uV | at most 10 | ss_hot |
 | autozero_gain_residual, finite loop gain | 7.66 uV | at most 10 | ss_hot |
 | low_frequency_noise_bound (model) | 0.553 uV | at most 1 | ff_hot |
@@ -161,8 +161,9 @@ at tt, 9.4 mV and 10.2 mV at ff and 2.2 mV and 2.9 mV at sf, all at 85 C
 with high passives, and 29.85 mV at sf, 1.71 V, 85 C with low passives,
 against 30 mV. These crossings pair fast devices with high poly, which no
 corner of the configurations does apart from ff_cold at -20 C. The kick
-stays at or under 1.04 uV, the gain error under 0.016 %, every phase
-margin above 75 degrees and the settling under 16 us at every crossing.
+without mismatch stays at or under 1.04 uV, the gain error under 0.016 %,
+every phase margin above 75 degrees and the settling under 16 us at every
+crossing.
 These misses stand open and are listed as a comment in signoff/pending,
 since no row runs at a crossing.
 
