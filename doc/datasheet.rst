@@ -159,10 +159,11 @@ the outgoing half starts its auto-zero, and the closed loop settles it.
 Since the switch network is mirror-symmetric, every switching event on
 sum_p has a twin on sum_n. Device mismatch is not cancelled. While a
 half auto-zeroes, its output pair rests at about 20 times its raw offset
-(the inverse of the auxiliary-to-main gm ratio, 1/19.1 to 1/19.8 in
-design notes, note 1.19), and S_out shares that charge onto the output
-stage when the half joins. On a part with mismatch each kick is therefore far
-larger than the table below and than the project's 10 uV row.
+(the inverse of the auxiliary-to-main gm ratio, 1/19.1 to 1/19.8 on the
+schematic at commit 1c83644, design notes, note 1.19), and S_out shares
+that charge onto the output stage when the half joins. On a part with
+mismatch each kick is therefore far larger than the table below and than
+the project's 10 uV row.
 
 The table below is for a part without device mismatch. It gives the
 largest kick after both halves have been zeroed, referred to the input,

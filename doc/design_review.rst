@@ -233,6 +233,6 @@ P10   The README quoted a CPU time that CI did not measure, the   minor       RE
       a no-limit row's tt figure was given as its worst, and                  the table gives a no-limit row's figure of largest  design note 1.31
       the auxiliary tails are L = 8 um mirrored from L = 4 um.                magnitude with its corner.
 P11   Datasheet and README gave the kick without mismatch as      serious     Figures marked without mismatch.                    No mismatch run measures it
-      the part's. A joining half's output pair, at 20 times its   for the
-      raw offset, kicks far more.                                 documents
+      the part's. A joining half's output pair, at its raw        for the
+      offset over the gm ratio, kicks far more.                   documents
 ====  ==========================================================  ==========  ==================================================  =====================================================
